@@ -1,0 +1,36 @@
+CONFIG := signoff/schram.toml
+CORNER ?= tt
+BENCH ?= loop
+PYTHON ?= python3
+LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: test loop bench signoff presets plots dev crossings clean
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+tuning nonoverlap divider bias ringstart gm:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+presets:
+	$(PYTHON) -m schram.presets
+
+plots:
+	$(PYTHON) -m schram.plot_lock $(LOOP_RUN)/loop.raw doc/plots/lock_$(CORNER).png
+
+dev:
+	mkdir -p build/dev
+	cd build/dev && ngspice -b ../../dev/loop_behavioural.sp > loop_behavioural.log
+	$(PYTHON) -m schram.plot_lock build/dev/loop_behavioural.raw build/dev/loop_behavioural.png --probe-prefix "" --title "closed loop, behavioural development deck"
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+"""Figures of a transient run: edge crossings, phase error, wander and supply power."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, signal, level, edge):
+    """Interpolated times at which signal crosses level, on 'rise' or 'fall' edges."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal-length arrays of two or more points")
+    if not np.all(np.isfinite(signal)) or not np.all(np.isfinite(time)):
+        raise MeasureError("signal holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not run backwards")
+
+    above = signal > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference_edges, sample_edges, period):
+    """Phase error of each sampling instant: the nearest reference edge's time minus the instant.
+
+    Positive means the reference is late. An instant with no reference edge within half a
+    period is a slip and raises, because its error is undefined.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    sample_edges = np.asarray(sample_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if reference_edges.size == 0 or sample_edges.size == 0:
+        raise MeasureError("no edges to compare")
+
+    position = np.searchsorted(reference_edges, sample_edges)
+    before = reference_edges[np.clip(position - 1, 0, reference_edges.size - 1)]
+    after = reference_edges[np.clip(position, 0, reference_edges.size - 1)]
+    nearest = np.where(np.abs(after - sample_edges) < np.abs(before - sample_edges), after, before)
+    errors = nearest - sample_edges
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasureError("a sampling instant has no reference edge within half a period")
+    return errors
+
+
+def wander(errors, cycles=20):
+    """Peak-to-peak phase error over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"{errors.size} cycles measured, {cycles} needed")
+    tail = errors[-cycles:]
+    return float(tail.max() - tail.min())
+
+
+def start_error(errors):
+    """Magnitude of the phase error at the first sampling instant."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no phase error measured")
+    return float(abs(errors[0]))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Average power drawn from a supply whose source current (ngspice sign) is current."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape:
+        raise MeasureError("time and current differ in length")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    energy = -vdd * np.trapezoid(values, grid)
+    return float(energy / (stop - start))
+
+
+def cycle_errors(rise_errors, fall_errors):
+    """Phase error of each reference cycle: the mean of its rising-edge and falling-edge errors.
+
+    The detector adds the two held samples, so the loop nulls their mean. Pairs are taken in
+    order; a trailing unpaired edge is dropped.
+    """
+    rise_errors = np.asarray(rise_errors, dtype=float)
+    fall_errors = np.asarray(fall_errors, dtype=float)
+    count = min(rise_errors.size, fall_errors.size)
+    if count == 0:
+        raise MeasureError("no complete reference cycle")
+    return (rise_errors[:count] + fall_errors[:count]) / 2

@@ -1,0 +1,43 @@
+import numpy as np
+import pytest
+
+from schram import loopbench
+
+
+def test_presets_of_a_missing_corner_fail(tmp_path):
+    table = tmp_path / "presets.csv"
+    table.write_text("# generated\ncorner,band,vctrl,kvco_mhz_v,gtrim\ntt,9,0.91,150,4\n")
+    assert loopbench.load_presets("tt", table) == {"band": 9, "vctrl": 0.91, "gtrim": 4}
+    with pytest.raises(loopbench.BenchError):
+        loopbench.load_presets("nokit_corner", table)
+
+
+def test_code_bits_are_msb_first():
+    assert loopbench.bits(0b10110, 5) == [1, 0, 1, 1, 0]
+    assert loopbench.bits(4, 3) == [1, 0, 0]
+
+
+def test_deck_carries_the_presets_and_the_crystal_delay():
+    text = loopbench.deck("h.spice", "n.spice", 1.8, {"band": 3, "vctrl": 0.87, "gtrim": 5}, 12.5e-9, 2e-6, "x.raw")
+    assert "rband4 band4 0 1k" in text and "rband1 band1 vcode 1k" in text and "rband0 band0 vcode 1k" in text
+    assert "rgtrim2 gtrim2 vcode 1k" in text and "rgtrim1 gtrim1 0 1k" in text
+    assert "v(xcore.vctrl)=0.87" in text
+    assert "sin(0 0.6 100meg 1.250000e-08 0)" in text
+
+
+def synthetic_run(late, vdd=1.8):
+    step = 5e-12
+    time = np.arange(0, 400e-9, step)
+
+    def square(delay):
+        phase = np.mod(time - delay, 10e-9)
+        return np.where(phase < 5e-9, vdd, 0.0)
+
+    return {"time": time, "v(xcore.vx)": square(5e-9 + late), "v(xcore.phi1)": square(0.0)}
+
+
+@pytest.mark.parametrize("late", [300e-12, -150e-12])
+def test_cycle_errors_follow_a_known_offset(late):
+    _, errors = loopbench.cycle_errors(synthetic_run(late), 1.8, 20e-9)
+    assert errors.size > 20
+    assert errors == pytest.approx(np.full(errors.size, late), abs=6e-12)

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from schram import measure
+
+PERIOD = 10e-9
+
+
+def clock(delay, high=5e-9, cycles=6, step=5e-12, edge=0.4e-9):
+    """A trapezoid clock from 0 to 1.8 V whose rising midpoint is at delay + k * PERIOD."""
+    time = np.arange(0, cycles * PERIOD, step)
+    phase = np.mod(time - delay + edge / 2, PERIOD)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return time, 1.8 * (rising - falling)
+
+
+def test_crossings_find_rising_and_falling_midpoints():
+    time, signal = clock(1.234e-9)
+    rise = measure.crossings(time, signal, 0.9, "rise")
+    fall = measure.crossings(time, signal, 0.9, "fall")
+    assert rise == pytest.approx(1.234e-9 + PERIOD * np.arange(rise.size), abs=1e-13)
+    assert fall == pytest.approx(rise[: fall.size] + 5e-9, abs=1e-13)
+
+
+def test_crossings_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([0.0, 0.5, 2.5])
+    assert measure.crossings(time, signal, 1.0, "rise") == pytest.approx([1.25])
+    assert measure.crossings(time, signal, 1.0, "fall").size == 0
+
+
+@pytest.mark.parametrize("bad", [np.array([0.0, np.nan, 1.0]), np.array([0.0, 1.0])])
+def test_crossings_reject_garbled_input(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(np.array([0.0, 1.0, 2.0]), bad, 0.5, "rise")
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "up")
+
+
+def test_late_reference_gives_positive_error_of_its_size():
+    reference = np.array([1.05e-9, 11.05e-9, 21.05e-9])
+    samples = np.array([1.0e-9, 11.0e-9, 21.0e-9])
+    errors = measure.phase_errors(reference, samples, PERIOD)
+    assert errors == pytest.approx([50e-12] * 3, abs=1e-15)
+    assert measure.phase_errors(samples, reference, PERIOD) == pytest.approx([-50e-12] * 3, abs=1e-15)
+
+
+def test_phase_error_takes_the_nearest_reference_edge():
+    reference = np.array([0.0, 10e-9, 20e-9])
+    samples = np.array([9.7e-9, 10.2e-9])
+    assert measure.phase_errors(reference, samples, PERIOD) == pytest.approx([0.3e-9, -0.2e-9])
+
+
+def test_phase_error_refuses_a_slip():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.array([0.0, 30e-9]), np.array([15e-9]), PERIOD)
+
+
+def test_phase_error_refuses_empty_input():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(np.array([]), np.array([1e-9]), PERIOD)
+
+
+def test_cycle_error_is_the_mean_of_both_edges():
+    errors = measure.cycle_errors([10e-12, 20e-12, 30e-12], [30e-12, 0.0])
+    assert errors == pytest.approx([20e-12, 10e-12])
+
+
+def test_cycle_error_needs_a_cycle():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_errors([], [1e-12])
+
+
+def test_wander_is_peak_to_peak_of_the_last_cycles():
+    errors = np.concatenate([np.full(10, 500e-12), np.linspace(-3e-12, 5e-12, 20)])
+    assert measure.wander(errors) == pytest.approx(8e-12)
+    assert measure.wander(np.concatenate([errors[:10], errors[10:][::-1]])) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wander_picks_the_extremes_in_either_order(order):
+    tail = np.array([2e-12, -7e-12] + [0.0] * 18)[::order]
+    assert measure.wander(tail) == pytest.approx(9e-12)
+
+
+def test_wander_needs_twenty_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.wander(np.zeros(19))
+
+
+@pytest.mark.parametrize("first", [400e-12, -400e-12])
+def test_start_error_is_the_first_magnitude(first):
+    assert measure.start_error([first, 1e-12]) == pytest.approx(400e-12)
+
+
+def test_start_error_needs_an_error():
+    with pytest.raises(measure.MeasureError):
+        measure.start_error([])
+
+
+def test_power_of_a_steady_supply_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, -2e-3)
+    assert measure.mean_power(time, current, 1.8, 20e-9, 80e-9) == pytest.approx(3.6e-3)
+
+
+def test_power_averages_only_its_window():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -1e-3, -3e-3)
+    assert measure.mean_power(time, current, 1.8, 50e-9, 100e-9) == pytest.approx(5.4e-3, rel=1e-3)
+    assert measure.mean_power(time, current, 1.8, 0, 49.9e-9) == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, np.zeros_like(time), 1.8, 50e-9, 150e-9)
