@@ -30,7 +30,7 @@ plots:
 dev:
 	mkdir -p build/dev
 	cd build/dev && ngspice -b ../../dev/loop_behavioural.sp > loop_behavioural.log
-	$(PYTHON) -m schram.plot_lock build/dev/loop_behavioural.raw build/dev/loop_behavioural.png --probe-prefix "" --title "closed loop, behavioural development deck"
+	$(PYTHON) -m schram.plot_lock build/dev/loop_behavioural.raw build/dev/loop_behavioural.png --standalone --title "closed loop, behavioural development deck"
 
 clean:
 	rm -rf build

@@ -17,9 +17,17 @@ xgm v3 v4 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
 xlf vctrl park vpark vdd vss loop_filter
 
 * duty sensor after each transfer, window sensors once a reference cycle
-xcmpd v3 v4 vmid vmid phi2 dcmp vdd vss comparator
-xcmph vctrl vctrl vhi vhi refclk whi vdd vss comparator
-xcmpl vlo vlo vctrl vctrl refclk wlo vdd vss comparator
+* each looks through an rc much slower than a cycle, so a latch's kick and its
+* reset average out before they reach the held samples or vctrl
+xrd3 v3 v3s vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xrd4 v4 v4s vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xcd3 v3s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd4 v4s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcmpd v3s v4s vmid vmid phi2 dcmp vdd vss comparator
+xrw vctrl vctrls vss sky130_fd_pr__res_high_po w=0.35 l=215
+xcw vctrls vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcmph vctrls vctrls vhi vhi refclk whi vdd vss comparator
+xcmpl vlo vlo vctrls vctrls refclk wlo vdd vss comparator
 
 * outputs
 xdrv0 p0 clk0 vdd vss clock_driver

@@ -6,6 +6,8 @@ schram closed loop on behavioural blocks (development deck, not signed off)
 
 * reference: 2 V/ns edges, rising midpoint 5 ns + late
 vref vx 0 pulse(0 {vdd} {4.55n+late} 0.9n 0.9n 4.1n 10n)
+* the crystal whose zero crossings the pulse's midpoints follow
+vsine sine 0 sin(0 0.6 100meg 0 0 {-360*(5n+late)*100meg})
 
 * ring phase and divider
 cth theta 0 1
@@ -15,11 +17,14 @@ bphi1 phi1 0 v = {vdd}/2*(1 + tanh(20*sin(v(theta)/{n})))
 bphi2 phi2 0 v = {vdd}/2*(1 + tanh(20*(-sin(v(theta)/{n}) - 0.3)))
 bphi2b phi2b 0 v = {vdd}/2*(1 + tanh(20*(sin(v(theta)/{n}) - 0.3)))
 bphi1b phi1b 0 v = {vdd} - v(phi1)
+bck ck 0 v = {vdd}/2*(1 + tanh(8*sin(v(theta))))
 
 * double-sampling detector
 .model sw sw vt=0.9 vh=0 ron=1k roff=1e12
-s1 vx c1 phi1 0 sw
-s2 vx c2 phi1b 0 sw
+bgate1 gate1 0 v = v(phi1)
+bgate2 gate2 0 v = v(phi1b)
+s1 vx c1 gate1 0 sw
+s2 vx c2 gate2 0 sw
 s3 c1 v3 phi2 0 sw
 s4 c2 v4 phi2b 0 sw
 cc1 c1 0 100f
@@ -39,6 +44,6 @@ cp vctrl 0 0.3p
 set num_threads=1
 option method=trap
 tran 5p 2u 0 5p uic
-write loop_behavioural.raw v(vx) v(phi1) v(vctrl) v(v3) v(v4)
+write loop_behavioural.raw v(sine) v(ck) v(vx) v(gate1) v(gate2) v(vctrl) v(v3) v(v4)
 .endc
 .end

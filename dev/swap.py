@@ -55,6 +55,9 @@ def main():
     parser.add_argument("--band", type=int, default=0)
     parser.add_argument("--gtrim", type=int, default=4)
     parser.add_argument("--vctrl", type=float, default=0.9)
+    parser.add_argument("--override", action="append", default=[], help="BLOCK=PATH: a scratch netlist for a transistor block")
+    parser.add_argument("--options", default="", help="extra ngspice options for the runs")
+    parser.add_argument("--kvco", type=float, default=160.0, help="MHz/V, for the first preset step")
     arguments = parser.parse_args()
 
     chosen = [name for name in arguments.transistor.split(",") if name]
@@ -64,6 +67,7 @@ def main():
     folder = (ROOT / arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    overrides = dict(item.split("=", 1) for item in arguments.override)
     text, vdd = header(arguments.corner)
     (folder / "header.spice").write_text(text)
     parts = []
@@ -71,21 +75,23 @@ def main():
         if name in chosen and name == "divider":
             parts.append((ROOT / "circuits" / "div23.spice").read_text())
         elif name in chosen:
-            parts.append((ROOT / "circuits" / f"{name}.spice").read_text())
+            parts.append(Path(overrides.get(name, ROOT / "circuits" / f"{name}.spice")).read_text())
         else:
             parts.append(behavioural(name))
     (folder / "cells.spice").write_text("\n".join(parts))
 
-    loopbench.PARENTS[:] = [ROOT / "circuits" / "schram_core.spice"]
+    loopbench.PARENTS[:] = [Path(overrides.get("schram_core", ROOT / "circuits" / "schram_core.spice"))]
     if "divider" in chosen:
         loopbench.PARENTS.insert(0, ROOT / "circuits" / "divider.spice")
-    presets = {"band": arguments.band, "gtrim": arguments.gtrim, "vctrl": arguments.vctrl}
+    if arguments.options:
+        loopbench.EXTRA_OPTIONS = arguments.options
+    presets = {"band": arguments.band, "gtrim": arguments.gtrim, "vctrl": arguments.vctrl, "kvco": arguments.kvco * 1e6}
     h, n = str(folder / "header.spice"), str(folder / "cells.spice")
-    pre = loopbench.simulate(folder, "loop_pre", loopbench.deck(h, n, vdd, presets, loopbench.PRE_REFERENCE, loopbench.PRE_RUN, "loop_pre.raw"))
+    vctrl, pre = loopbench.preset_vctrl(folder, h, n, vdd, presets)
     delay = loopbench.reference_delay(pre, vdd)
     stop = arguments.stop + delay
-    run = loopbench.simulate(folder, "loop", loopbench.deck(h, n, vdd, presets, delay, stop, "loop.raw"))
-    _, errors = loopbench.cycle_errors(run, vdd, delay)
+    run = loopbench.simulate(folder, "loop", loopbench.deck(h, n, vdd, presets, vctrl, delay, stop, "loop.raw"))
+    _, errors = loopbench.output_errors(run, vdd)
     power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - loopbench.POWER_WINDOW, run["time"][-1])
     print(f"transistor blocks: {', '.join(chosen) or 'none'}")
     print(f"start error {measure.start_error(errors) * 1e12:.1f} ps, wander {measure.wander(errors) * 1e12:.2f} ps, "

@@ -19,17 +19,26 @@ from schram.rawfile import read_raw
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
 PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "schram_core.spice"]
+KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 REFERENCE_PERIOD = 10e-9
 RATIO = 8
-TARGET_START_ERROR = 420e-12
+TARGET_START_ERROR = 330e-12
 RING_RELEASE = 2e-9
-PRE_RUN = 60e-9
-PRE_REFERENCE = 40e-9
+PRE_RUN = 110e-9
+SETTLE_EDGES = 2
+PRE_REFERENCE = 80e-9
+COUNT_FROM = 45e-9
+TARGET_FREQUENCY = RATIO / REFERENCE_PERIOD
+FREQUENCY_TOLERANCE = 1e-3
+PRESET_PASSES = 3
 RUN = 2.0e-6
-MAX_STEP = 25e-12
+MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
-PROBES = ["v(xcore.vx)", "v(xcore.phi1)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "i(vsupply)"]
+# looser than the defaults to keep the 2 us run near 10 minutes; the presets are
+# measured under the same options, so the ring frequency they give is the one simulated
+EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
+PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.xdet.gate2)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
 
 
 class BenchError(RuntimeError):
@@ -41,7 +50,8 @@ def load_presets(corner, path=PRESETS):
         rows = [line for line in handle if not line.startswith("#")]
     for row in csv.DictReader(rows):
         if row["corner"] == corner:
-            return {"band": int(row["band"]), "vctrl": float(row["vctrl"]), "gtrim": int(row["gtrim"])}
+            return {"band": int(row["band"]), "vctrl": float(row["vctrl"]), "gtrim": int(row["gtrim"]),
+                    "kvco": float(row["kvco_mhz_v"]) * 1e6}
     raise BenchError(f"no loop preset for corner {corner} in {path}")
 
 
@@ -49,7 +59,7 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(header, netlist, vdd, presets, reference_delay, stop, raw):
+def deck(header, netlist, vdd, presets, vctrl, reference_delay, stop, raw):
     band = bits(presets["band"], 5)
     gtrim = bits(presets["gtrim"], 3)
     dtrim = bits(0b10000, 5)
@@ -89,20 +99,25 @@ cload90 clk90 0 150f
 crefclk refclk 0 20f
 cdivclk divclk 0 10f
 
-.ic v(xcore.vctrl)={presets['vctrl']} v(xcore.xlf.z)={presets['vctrl']}
+.ic v(xcore.vctrl)={vctrl:.5f} v(xcore.xlf.z)={vctrl:.5f}
 
 .control
 set num_threads=1
-option method=trap
+option method=trap {EXTRA_OPTIONS}
 save {probes}
 tran 5p {stop:.6e} 0 {MAX_STEP:.3e}
 write {raw} {probes}
+rusage totiter traniter tranpoints trancuriters time
 .endc
 .end
 """
 
 
 def simulate(directory, name, text):
+    # the kit's models expect its spinit (ngbehavior=hsa), which changes how nf devices are read
+    if not KIT_SPINIT.exists():
+        raise BenchError(f"the kit's spinit is missing: {KIT_SPINIT}")
+    (directory / ".spiceinit").write_text(KIT_SPINIT.read_text())
     path = directory / f"{name}.sp"
     path.write_text(text)
     log = directory / f"{name}.log"
@@ -118,37 +133,98 @@ def simulate(directory, name, text):
 
 
 def edges(run, vdd):
+    """Reference edges and hold instants of a run.
+
+    The reference edges are the crystal's zero crossings moved by the buffer's settled
+    delay. vx itself is not timed at mid-supply, because in lock the samplers switch at that
+    very instant and their kick moves its crossing by several picoseconds.
+    """
     time = run["time"]
     level = vdd / 2
+    lag_rise, lag_fall = buffer_lags(run, vdd)
     return {
-        "ref_rise": measure.crossings(time, run["v(xcore.vx)"], level, "rise"),
-        "ref_fall": measure.crossings(time, run["v(xcore.vx)"], level, "fall"),
-        "hold_rise": measure.crossings(time, run["v(xcore.phi1)"], level, "fall"),
-        "hold_fall": measure.crossings(time, run["v(xcore.phi1)"], level, "rise"),
+        "ref_rise": measure.crossings(time, run["v(sine)"], 0.0, "rise") + lag_rise,
+        "ref_fall": measure.crossings(time, run["v(sine)"], 0.0, "fall") + lag_fall,
+        "hold_rise": measure.crossings(time, run["v(xcore.xdet.gate1)"], level, "fall"),
+        "hold_fall": measure.crossings(time, run["v(xcore.xdet.gate2)"], level, "fall"),
     }
 
 
+def buffer_lags(run, vdd):
+    """Delay from the crystal's zero crossings to vx at mid-supply, on edge SETTLE_EDGES.
+
+    The buffer's first edges come early while its input coupling settles.
+    """
+    time = run["time"]
+    lags = []
+    for edge in ("rise", "fall"):
+        crystal = measure.crossings(time, run["v(sine)"], 0.0, edge)
+        buffered = measure.crossings(time, run["v(xcore.vx)"], vdd / 2, edge)
+        if crystal.size <= SETTLE_EDGES:
+            raise BenchError(f"the run holds {crystal.size} crystal edges, too few to time the buffer")
+        anchor = crystal[SETTLE_EDGES]
+        near = buffered[(buffered > anchor - REFERENCE_PERIOD / 4) & (buffered < anchor + REFERENCE_PERIOD / 4)]
+        if near.size != 1:
+            raise BenchError(f"vx shows {near.size} {edge} edges within a quarter period of the crystal's")
+        lags.append(near[0] - anchor)
+    return lags
+
+
+def ring_frequency(run, vdd, start, stop):
+    """Mean ring frequency from the rising edges of ck between start and stop."""
+    rise = measure.crossings(run["time"], run["v(xcore.ck)"], vdd / 2, "rise")
+    rise = rise[(rise > start) & (rise < stop)]
+    if rise.size < 4:
+        raise BenchError(f"the ring gave {rise.size} edges between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return (rise.size - 1) / (rise[-1] - rise[0])
+
+
+def preset_vctrl(directory, header, netlist, vdd, presets):
+    """vctrl that puts the free-running ring within FREQUENCY_TOLERANCE of N times the reference.
+
+    Each pass is a pre-run whose crystal starts at PRE_REFERENCE, so the ring runs free
+    before that (the detector's samples are equal and the loop does not act) and settles
+    from its release. The first step uses the tuning bench's K_VCO, later ones the
+    measured slope. Returns the vctrl and the pre-run made with it.
+    """
+    vctrl, slope = presets["vctrl"], presets["kvco"]
+    history = []
+    for attempt in range(PRESET_PASSES):
+        name = f"loop_pre{attempt}"
+        run = simulate(directory, name, deck(header, netlist, vdd, presets, vctrl, PRE_REFERENCE, PRE_RUN, f"{name}.raw"))
+        frequency = ring_frequency(run, vdd, COUNT_FROM, PRE_REFERENCE - 1e-9)
+        print(f"free-running at vctrl {vctrl:.4f} V: {frequency / 1e6:.2f} MHz")
+        if history and vctrl != history[-1][0]:
+            slope = (frequency - history[-1][1]) / (vctrl - history[-1][0])
+        history.append((vctrl, frequency))
+        if abs(frequency / TARGET_FREQUENCY - 1) < FREQUENCY_TOLERANCE:
+            return vctrl, run
+        if slope <= 0:
+            raise BenchError("the ring does not speed up with vctrl")
+        vctrl += (TARGET_FREQUENCY - frequency) / slope
+    raise BenchError(f"the free-running ring stayed {frequency / TARGET_FREQUENCY - 1:+.2%} off after {PRESET_PASSES} presets")
+
+
 def reference_delay(pre, vdd):
-    """Delay of the crystal that puts the first rising reference edge TARGET_START_ERROR late.
+    """Delay of the crystal that puts its first rising edge TARGET_START_ERROR late.
 
     The pre-run starts the crystal at PRE_REFERENCE, after the sampling instant that is
     aimed at, so the loop has not acted before it and the main run repeats the pre-run
     exactly up to its own, earlier, crystal start.
     """
     found = edges(pre, vdd)
-    holds = found["hold_rise"][(found["hold_rise"] > 20e-9) & (found["hold_rise"] < PRE_REFERENCE - 2e-9)]
-    references = found["ref_rise"][found["ref_rise"] > PRE_REFERENCE]
-    if holds.size == 0 or references.size == 0:
-        raise BenchError("the pre-run shows no sampling instant or no reference edge")
-    lag = references[0] - PRE_REFERENCE
-    return holds[0] + TARGET_START_ERROR - lag
+    holds = found["hold_rise"][(found["hold_rise"] > PRE_REFERENCE - 20e-9) & (found["hold_rise"] < PRE_REFERENCE - 2e-9)]
+    if holds.size == 0:
+        raise BenchError("the pre-run shows no sampling instant before the crystal starts")
+    lag_rise = found["ref_rise"][0] - PRE_REFERENCE
+    return holds[0] + TARGET_START_ERROR - lag_rise
 
 
-def first_reference_start(run, vdd):
-    """Time just before the first rising reference edge of a run."""
-    rise = measure.crossings(run["time"], run["v(xcore.vx)"], vdd / 2, "rise")
+def first_reference_start(run):
+    """Time just before the crystal's first rising edge."""
+    rise = measure.crossings(run["time"], run["v(sine)"], 0.0, "rise")
     if rise.size == 0:
-        raise BenchError("the run shows no reference edge")
+        raise BenchError("the run shows no crystal edge")
     return rise[0] - REFERENCE_PERIOD / 4
 
 
@@ -161,6 +237,15 @@ def cycle_errors(run, vdd, start):
     rise = measure.phase_errors(ref_rise, hold_rise, REFERENCE_PERIOD)
     fall = measure.phase_errors(ref_fall, hold_fall, REFERENCE_PERIOD)
     return hold_rise, measure.cycle_errors(rise, fall)
+
+
+def output_errors(run, vdd):
+    """Phase error of the 0 degree output against the crystal, one value a reference cycle."""
+    found = edges(run, vdd)
+    start = first_reference_start(run)
+    reference = found["ref_rise"][found["ref_rise"] > start]
+    output = measure.crossings(run["time"], run["v(clk0)"], vdd / 2, "rise")
+    return reference[:-1], measure.output_phase_errors(reference, output, REFERENCE_PERIOD, RATIO)
 
 
 def main():
@@ -177,12 +262,12 @@ def main():
     try:
         presets = load_presets(corner)
         print(f"presets at {corner}: band {presets['band']}, gtrim {presets['gtrim']}, vctrl {presets['vctrl']} V")
-        pre = simulate(directory, "loop_pre", deck(header, netlist, vdd, presets, PRE_REFERENCE, PRE_RUN, "loop_pre.raw"))
+        vctrl, pre = preset_vctrl(directory, header, netlist, vdd, presets)
         delay = reference_delay(pre, vdd)
-        print(f"crystal delayed by {delay * 1e9:.3f} ns")
+        print(f"vctrl preset {vctrl:.4f} V, crystal delayed by {delay * 1e9:.3f} ns")
         stop = RUN + delay
-        run = simulate(directory, "loop", deck(header, netlist, vdd, presets, delay, stop, "loop.raw"))
-        _, errors = cycle_errors(run, vdd, delay)
+        run = simulate(directory, "loop", deck(header, netlist, vdd, presets, vctrl, delay, stop, "loop.raw"))
+        _, errors = output_errors(run, vdd)
         power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - POWER_WINDOW, run["time"][-1])
     except (BenchError, measure.MeasureError, OSError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)

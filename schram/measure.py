@@ -63,12 +63,16 @@ def wander(errors, cycles=20):
     return float(tail.max() - tail.min())
 
 
-def start_error(errors):
-    """Magnitude of the phase error at the first sampling instant."""
+def start_error(errors, cycles=20):
+    """Distance of the first cycle's phase error from the phase the loop settles to.
+
+    The settled phase is the mean of the last cycles, so the loop's static offset (Gm
+    offset, sampler turn-off) does not count as a displacement it had to correct.
+    """
     errors = np.asarray(errors, dtype=float)
-    if errors.size == 0:
-        raise MeasureError("no phase error measured")
-    return float(abs(errors[0]))
+    if errors.size < cycles + 1:
+        raise MeasureError(f"{errors.size} cycles measured, more than {cycles} needed")
+    return float(abs(errors[0] - errors[-cycles:].mean()))
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -98,3 +102,28 @@ def cycle_errors(rise_errors, fall_errors):
     if count == 0:
         raise MeasureError("no complete reference cycle")
     return (rise_errors[:count] + fall_errors[:count]) / 2
+
+
+def output_phase_errors(reference_edges, output_edges, period, ratio):
+    """Phase error of each reference cycle, from the output clock's edges within it.
+
+    The output runs at ratio times the reference, so its edges sit on a grid of
+    period / ratio. Each cycle's output phase is the circular mean of its edges' offsets
+    from that grid, which averages the ratio edges of the cycle. The error is the
+    reference's time less the output's (positive: reference late), unwrapped from cycle to
+    cycle so that it stays continuous through acquisition.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    spacing = period / ratio
+    errors = []
+    for start, stop in zip(reference_edges[:-1], reference_edges[1:]):
+        inside = output_edges[(output_edges >= start) & (output_edges < stop)]
+        if inside.size < ratio - 1:
+            raise MeasureError(f"{inside.size} output edges in a reference cycle, {ratio} expected")
+        angle = 2 * np.pi * (inside - start) / spacing
+        mean = np.angle(np.mean(np.exp(1j * angle)))
+        errors.append(-mean)
+    return np.unwrap(np.array(errors)) * spacing / (2 * np.pi)

@@ -17,17 +17,16 @@ def main():
     parser.add_argument("raw")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--probe-prefix", default="xcore.")
+    parser.add_argument("--standalone", action="store_true", help="nodes at the top level, as in the behavioural deck")
     parser.add_argument("--title", default="closed loop at tt, /8, transistors")
     arguments = parser.parse_args()
 
     run = read_raw(arguments.raw)
-    prefix = arguments.probe_prefix
-    if prefix != "xcore.":
-        for name in ("vx", "phi1", "vctrl"):
-            run[f"v(xcore.{name})"] = run[f"v({prefix}{name})"]
-    start = loopbench.first_reference_start(run, arguments.vdd)
-    holds, errors = loopbench.cycle_errors(run, arguments.vdd, start)
+    if arguments.standalone:
+        for name, node in (("vx", "vx"), ("xdet.gate1", "gate1"), ("xdet.gate2", "gate2"), ("vctrl", "vctrl")):
+            run[f"v(xcore.{name})"] = run[f"v({node})"]
+        run["v(clk0)"] = run["v(ck)"]
+    holds, errors = loopbench.output_errors(run, arguments.vdd)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(run["time"] * 1e6, run["v(xcore.vctrl)"], linewidth=0.8)
@@ -35,7 +34,7 @@ def main():
     top.set_title(arguments.title)
     top.grid(True, alpha=0.3)
     bottom.plot(holds[: errors.size] * 1e6, errors * 1e12, marker=".", linewidth=0.8)
-    bottom.set_ylabel("phase error (ps)")
+    bottom.set_ylabel("clk0 phase error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -7,7 +7,7 @@ from schram import loopbench
 def test_presets_of_a_missing_corner_fail(tmp_path):
     table = tmp_path / "presets.csv"
     table.write_text("# generated\ncorner,band,vctrl,kvco_mhz_v,gtrim\ntt,9,0.91,150,4\n")
-    assert loopbench.load_presets("tt", table) == {"band": 9, "vctrl": 0.91, "gtrim": 4}
+    assert loopbench.load_presets("tt", table) == {"band": 9, "vctrl": 0.91, "gtrim": 4, "kvco": 150e6}
     with pytest.raises(loopbench.BenchError):
         loopbench.load_presets("nokit_corner", table)
 
@@ -18,14 +18,14 @@ def test_code_bits_are_msb_first():
 
 
 def test_deck_carries_the_presets_and_the_crystal_delay():
-    text = loopbench.deck("h.spice", "n.spice", 1.8, {"band": 3, "vctrl": 0.87, "gtrim": 5}, 12.5e-9, 2e-6, "x.raw")
+    text = loopbench.deck("h.spice", "n.spice", 1.8, {"band": 3, "gtrim": 5}, 0.87, 12.5e-9, 2e-6, "x.raw")
     assert "rband4 band4 0 1k" in text and "rband1 band1 vcode 1k" in text and "rband0 band0 vcode 1k" in text
     assert "rgtrim2 gtrim2 vcode 1k" in text and "rgtrim1 gtrim1 0 1k" in text
-    assert "v(xcore.vctrl)=0.87" in text
+    assert "v(xcore.vctrl)=0.87000" in text
     assert "sin(0 0.6 100meg 1.250000e-08 0)" in text
 
 
-def synthetic_run(late, vdd=1.8):
+def synthetic_run(late, vdd=1.8, lag=0.8e-9):
     step = 5e-12
     time = np.arange(0, 400e-9, step)
 
@@ -33,7 +33,16 @@ def synthetic_run(late, vdd=1.8):
         phase = np.mod(time - delay, 10e-9)
         return np.where(phase < 5e-9, vdd, 0.0)
 
-    return {"time": time, "v(xcore.vx)": square(5e-9 + late), "v(xcore.phi1)": square(0.0)}
+    # crystal from 1 ns, buffered lag later; s1 holds as phi1 falls (5 ns), s2 as it rises (10 ns)
+    crystal = np.where(time > 1e-9, 0.6 * np.sin(2 * np.pi * 100e6 * (time - 5e-9 - late + lag)), 0.0)
+    return {"time": time, "v(sine)": crystal, "v(xcore.vx)": square(5e-9 + late),
+            "v(xcore.xdet.gate1)": square(0.0), "v(xcore.xdet.gate2)": square(5e-9)}
+
+
+def test_buffer_lag_is_found():
+    lag_rise, lag_fall = loopbench.buffer_lags(synthetic_run(100e-12), 1.8)
+    assert lag_rise == pytest.approx(0.8e-9, abs=6e-12)
+    assert lag_fall == pytest.approx(0.8e-9, abs=6e-12)
 
 
 @pytest.mark.parametrize("late", [300e-12, -150e-12])
@@ -41,3 +50,16 @@ def test_cycle_errors_follow_a_known_offset(late):
     _, errors = loopbench.cycle_errors(synthetic_run(late), 1.8, 20e-9)
     assert errors.size > 20
     assert errors == pytest.approx(np.full(errors.size, late), abs=6e-12)
+
+
+def test_ring_frequency_from_ck_edges():
+    time = np.arange(0, 40e-9, 2e-12)
+    ck = 0.9 + 0.9 * np.sin(2 * np.pi * 812.5e6 * time)
+    frequency = loopbench.ring_frequency({"time": time, "v(xcore.ck)": ck}, 1.8, 5e-9, 40e-9)
+    assert frequency == pytest.approx(812.5e6, rel=1e-4)
+
+
+def test_ring_frequency_needs_edges():
+    time = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(loopbench.BenchError):
+        loopbench.ring_frequency({"time": time, "v(xcore.ck)": np.zeros_like(time)}, 1.8, 5e-9, 40e-9)

@@ -94,12 +94,18 @@ def test_wander_needs_twenty_cycles():
 
 @pytest.mark.parametrize("first", [400e-12, -400e-12])
 def test_start_error_is_the_first_magnitude(first):
-    assert measure.start_error([first, 1e-12]) == pytest.approx(400e-12)
+    assert measure.start_error([first] + [0.0] * 20) == pytest.approx(400e-12)
 
 
-def test_start_error_needs_an_error():
+@pytest.mark.parametrize("first, settled, expected", [(300e-12, -350e-12, 650e-12), (-300e-12, -350e-12, 50e-12)])
+def test_start_error_counts_from_the_settled_phase(first, settled, expected):
+    errors = [first] + [settled - 2e-12] * 10 + [settled + 2e-12] * 10
+    assert measure.start_error(errors) == pytest.approx(expected)
+
+
+def test_start_error_needs_a_settled_tail():
     with pytest.raises(measure.MeasureError):
-        measure.start_error([])
+        measure.start_error([400e-12] * 20)
 
 
 def test_power_of_a_steady_supply_current():
@@ -119,3 +125,42 @@ def test_power_window_outside_the_run_fails():
     time = np.linspace(0, 100e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.mean_power(time, np.zeros_like(time), 1.8, 50e-9, 150e-9)
+
+
+def grid(offset, cycles=30, ratio=8, drift=0.0):
+    reference = np.arange(cycles) * PERIOD
+    output = np.concatenate([k * PERIOD + offset + drift * k + np.arange(ratio) * PERIOD / ratio for k in range(cycles)])
+    return reference, output
+
+
+@pytest.mark.parametrize("offset", [100e-12, -100e-12, 300e-12])
+def test_output_phase_of_a_known_offset(offset):
+    reference, output = grid(offset)
+    errors = measure.output_phase_errors(reference, output, PERIOD, 8)
+    assert errors == pytest.approx(np.full(errors.size, -offset), abs=1e-15)
+
+
+def test_output_phase_averages_the_edges_of_a_cycle():
+    reference, output = grid(0.0, cycles=3)
+    output = output.copy()
+    output[8] += 16e-12
+    output[9] -= 8e-12
+    errors = measure.output_phase_errors(reference, output, PERIOD, 8)
+    assert errors[1] == pytest.approx(-1e-12, abs=0.05e-12)
+    assert errors[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_output_phase_is_unwrapped_through_a_drift():
+    # an output 0.4% slow falls 40 ps a cycle behind, past a whole output period
+    reference = np.arange(40) * PERIOD
+    output = np.arange(40 * 8) * PERIOD / 8 * 1.004
+    errors = measure.output_phase_errors(reference, output, PERIOD, 8)
+    # a cycle that holds nine edges mixes two phases, 2.5 ps off
+    assert np.diff(errors) == pytest.approx(np.full(errors.size - 1, -40e-12), abs=3e-12)
+    assert errors[-1] - errors[0] == pytest.approx(-38 * 40e-12, abs=6e-12)
+
+
+def test_output_phase_refuses_missing_edges():
+    reference, output = grid(0.0, cycles=5)
+    with pytest.raises(measure.MeasureError):
+        measure.output_phase_errors(reference, output[::2], PERIOD, 8)

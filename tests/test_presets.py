@@ -9,7 +9,7 @@ def test_figures_are_read_from_a_log(tmp_path):
     assert presets.figures(log) == {"band800": 9.0, "vctrl800": 0.87, "kvco800_mhz_v": 155.2}
 
 
-@pytest.mark.parametrize("kvco, code", [(160.0, 4), (160.0 / 0.76, 1), (160.0 / 1.24, 7), (1000.0, 0)])
+@pytest.mark.parametrize("kvco, code", [(160.0, 4), (160.0 / 0.766, 1), (160.0 / 1.333, 7), (160.0 / 1.111, 5), (1000.0, 0)])
 def test_gain_trim_normalises_kvco(kvco, code):
     assert presets.gtrim_for(kvco) == code
 

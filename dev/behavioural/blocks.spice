@@ -23,6 +23,7 @@ brefclk refclk vss v = v(vdd)/2*(1 + tanh(40*v(xin)))
 .param fcenter=800e6 kvco=160e6
 rib ib_ring vss 10k
 cth theta vss 1
+rth theta vss 1e9
 bth vss theta i = v(en) > 0.9 ? {2*pi}*({fcenter} + {kvco}*(v(vctrl) - 0.9)) : 0
 bck ck vss v = v(vdd)/2*(1 + tanh(8*sin(v(theta))))
 bckb ckb vss v = v(vdd)/2*(1 - tanh(8*sin(v(theta))))
@@ -53,8 +54,10 @@ ada [dphi1 dphi1b] [phi1 phi1b] dacd
 .model dacd dac_bridge(out_low=0 out_high=1.8 t_rise=40p t_fall=40p)
 bearly early_out vss v = v(div)
 .model sw sw vt=0.9 vh=0 ron=1k roff=1e12
-s1 vx c1 phi1 vss sw
-s2 vx c2 phi1b vss sw
+bgate1 gate1 vss v = v(phi1)
+bgate2 gate2 vss v = v(phi1b)
+s1 vx c1 gate1 vss sw
+s2 vx c2 gate2 vss sw
 s3 c1 v3 phi2 vss sw
 s4 c2 v4 phi2b vss sw
 cc1 c1 vss 100f

@@ -1,0 +1,118 @@
+bias and refbuf start-up from a supply ramp
+
+* supply ramp and enable
+vramp vsrc 0 pwl(0 0 1u {vdd})
+rsrc vsrc vdd 0.5
+ren vdd en 1k
+
+* reference crystal, clipped sine through 50 ohm
+bxtal xtal 0 v = max(min(0.8*sin(6.283185307e8*time), 0.4), -0.4)
+rxtal xtal xin 50
+
+* codes: ptrim 1000, dtrim 10000
+rp3 vdd ptrim3 1k
+rp2 ptrim2 0 1k
+rp1 ptrim1 0 1k
+rp0 ptrim0 0 1k
+rd4 vdd dtrim4 1k
+rd3 dtrim3 0 1k
+rd2 dtrim2 0 1k
+rd1 dtrim1 0 1k
+rd0 dtrim0 0 1k
+
+xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref_b ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+xref xin en dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
+
+* current sense resistors
+rs_ref ib_ref_b ib_ref 1k
+rs_ring ib_ring ib_ring_d 1k
+
+* consumers' diode loads
+xd_ring ib_ring_d ib_ring_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd_gm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparator gates on the ladder taps
+cg_mid vmid 0 10f
+cg_hi vhi 0 5f
+cg_lo vlo 0 5f
+
+* loop filter on vpark through the park switch
+xpk_n vpark vdd vctrl 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpk_p vpark 0 vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlf_r vctrl vz 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
+xlf_cz vz 0 sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
+xlf_cp vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+
+* sampler load on vx: the tracking capacitor as seen through its closed switch
+xcsmp vx 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* logic load on refclk
+cl_refclk refclk 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(vx) v(refclk) v(ib_ring) v(ib_ring_d) v(ib_ref_b) v(ib_ref) v(vmid) v(vpark) i(vramp)
+tran 20p 4u 0 20p
+
+* final values over the last 20 reference cycles
+let tend = 4u
+let t0 = tend - 200n
+meas tran vsup find v(vdd) at=3.9u
+let half = vsup/2
+let iring = (v(ib_ring) - v(ib_ring_d))/1k
+let iref = (v(ib_ref_b) - v(ib_ref))/1k
+meas tran ib_ring_a avg iring from=$&t0 to=$&tend
+meas tran ib_ref_a avg iref from=$&t0 to=$&tend
+meas tran vmid_v avg v(vmid) from=$&t0 to=$&tend
+meas tran isup avg i(vramp) from=$&t0 to=$&tend
+let ib_ring_ua = ib_ring_a*1e6
+let ib_ref_ua = ib_ref_a*1e6
+let power_mw = -isup*vsup*1e3
+
+* ib_ring settles: last exit from a 5% band
+let ring_err = abs(iring - ib_ring_a)/ib_ring_a
+meas tran t_ring when ring_err=0.05 cross=last
+
+* refclk: 10 ns windows, each with full swing and one 10 ns period
+let hi = 0.9*vsup
+let lo = 0.1*vsup
+let t_ck = 0
+let tw = 0
+while tw < (tend - 40n)
+  let tw_end = tw + 10n
+  meas tran wmax max v(refclk) from=$&tw to=$&tw_end
+  meas tran wmin min v(refclk) from=$&tw to=$&tw_end
+  meas tran tr_a when v(refclk)=$&half rise=1 td=$&tw
+  let tw_next = tr_a + 5n
+  meas tran tr_b when v(refclk)=$&half rise=1 td=$&tw_next
+  let period = tr_b - tr_a
+  if (wmax < hi) | (wmin > lo) | (period < 9.5n) | (period > 10.5n)
+    let t_ck = tw_end
+  end
+  let tw = tw + 10n
+end
+let start_s = t_ck
+if t_ring > start_s
+  let start_s = t_ring
+end
+* taken from the start of the ramp, so the ramp itself counts against the limit
+let start_us = start_s*1e6
+
+* vx at mid-supply, last cycles
+let dvx = deriv(v(vx))
+meas tran slope_rise find dvx when v(vx)=$&half rise=last
+meas tran slope_fall find dvx when v(vx)=$&half fall=last
+let vx_rise_mvps = slope_rise*1e-9
+let vx_fall_mvps = -slope_fall*1e-9
+let t_duty = tend - 30n
+meas tran tx_r1 when v(vx)=$&half rise=1 td=$&t_duty
+meas tran tx_f1 when v(vx)=$&half fall=1 td=$&tx_r1
+let t_next = tx_r1 + 1n
+meas tran tx_r2 when v(vx)=$&half rise=1 td=$&t_next
+let vx_duty_pct = 100*(tx_f1 - tx_r1)/(tx_r2 - tx_r1)
+
+print start_us ib_ring_ua ib_ref_ua vmid_v power_mw
+print vx_rise_mvps vx_fall_mvps vx_duty_pct
+.endc
+.end
