@@ -25,7 +25,7 @@ presets:
 	$(PYTHON) -m schram.presets
 
 plots:
-	$(PYTHON) -m schram.plot_lock $(LOOP_RUN)/loop.raw doc/plots/lock_$(CORNER).png
+	$(PYTHON) -m schram.plot_lock $(LOOP_RUN)/loop.raw doc/plots/lock_$(CORNER).png --title "closed loop at $(CORNER), /8, 800 MHz (schematic)"
 
 dev:
 	mkdir -p build/dev

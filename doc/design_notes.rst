@@ -83,6 +83,21 @@ Slow restart after en
 Series MIM units left floating nodes
    Cause: two units in series have an inner node with no DC path, which gave a singular matrix and failed gmin and source stepping. Fix: the smallest bank bit is two units in series with the switch shorting the lower one, which keeps a DC path and adds about 4.6 fF of fixed capacitance to each node.
 
+Ring, second design
+   The first ring reached only 763 MHz at ss_hot and overlapped by 4.7% there. It was rebuilt with stronger stages (lvt PMOS 12/0.35 and NMOS 6/0.3 µm), 1.8 × 1.8 µm bank units, keepers that break the equal-output state on stages 1 and 3 only, and tails that stay on. The tuning bench now gives 854.9 MHz at ss_hot with 8.9% overlap.
+
+Frequency drifted after release
+   Cause: the tail source switches threw about 0.17 V onto the PMOS bias line at release, and its 1 pF took about 20 ns to recover, so the first cycles ran 5 to 7% slow and spoiled the tuning figures. Fix: the tails stay on, and only stage 1 works against its force devices while en is low.
+
+Keeper margin against speed
+   Cause: with 3.4/1.6 µm keepers the ring held a1 = b1 = 1.48 V and a2 = b2 = 0.28 V for ever, and bigger main devices needed bigger keepers. Fix: 5/3.6 µm keepers on stages 1 and 3, about 6% of speed, where keepers on every stage cost about 12%.
+
+pfet_01v8_lvt below 0.35 µm
+   Cause: the kit has no model bin for it, and the netlist fails to load. Fix: l 0.35 µm.
+
+Operating point at ff_cold
+   Cause: gmin and source stepping stalled, most likely on the divider's dynamic latches, which have no DC path, and ngspice's fallback search ran for over 10 minutes. Fix: ``option rshunt=1e9`` in the tuning and ring start-up benches.
+
 Detector, Gm stage, comparator and filter
 -----------------------------------------
 
@@ -124,6 +139,21 @@ Gm rose 8% at 0.5 V common mode
 
 Gm offset
    Cause: small tails and mirror units gave 88 nA (σ) of output offset in a 20-sample mismatch run at tt. Fix, partial: tails of w 20, l 4 µm and 4/4 µm mirror units halve it to 42 nA, still about 40 mV input-referred, or 10 ps of static phase error. It is listed as open.
+
+Gm input capacitance
+   Cause: see the loop notes. Fix: an lvt pair of w 40, l 0.15 µm, whose high W/L keeps it in weak inversion so the tails stay saturated at 0.5 V common mode, about 23 fF on each sample. Narrower or longer pairs let the tails fall into triode at 0.5 V, and Gm there rose up to 2.2 times at ff_cold.
+
+Gm sign with both samples near ground
+   Cause: with both inputs under the NMOS threshold the pair is off and nothing sets the sign of iout, which a large phase error causes. Fix: a small PMOS pair with a 0.5 µA tail folded into the same loads, steered off above about 0.45 V of common mode.
+
+Gm mirror pole
+   Cause: see the loop notes. Fix: mirror units of w 1, l 1 µm and cascodes of w 5, l 0.5 µm, which leave 2.3° of lag at 2.5 MHz (AC run of the Gm stage alone at tt).
+
+Comparator kickback
+   Cause: the input devices sat on the clocked tail and on nodes that swing from rail to rail. Fix: a static NMOS preamp with res_high_po loads in front of a small latch, so the latch reaches the pins only through overlap capacitance (0.37 to 0.49 fC of kick, comparator bench). PMOS diode loads were tried first and left the pair in triode at 0.9 to 1.3 V inputs.
+
+Park switch too slow
+   Cause: the switch had up to 12 kΩ at ss_hot near 0.9 V, so vpark took 1.9 µs to settle the filter. Fix: nfet w 8 and pfet w 24 µm, with 18 to 19 pA of leakage at 105 °C.
 
 MIM multiplier ignored
    Cause: the kit's cap_mim_m3_1 model does not scale its capacitance by ``mult``. Fix: Cz is four separate 4 pF instances.

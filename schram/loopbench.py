@@ -277,7 +277,6 @@ def main():
     print(f"wander_ps = {measure.wander(errors) * 1e12:.3f}")
     print(f"start_error_ps = {measure.start_error(errors) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.3f}")
     return 0
 
 

@@ -16,7 +16,33 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic simulations (ngspice, the kit's combined models, junction areas and estimated wire loads) from one `signoff run signoff/schram.toml` on 2026-12-20, the run that the pending list was written from. Nothing is from an extracted layout yet, and nothing here comes from the model, which is not built. Rows still open are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| range_low (MHz) | ≤ 600 | 440.3 | 324.1 | 565.2 | tuning |
+| range_high (MHz) | ≥ 800 | 1142.5 | 854.9 | 1511.1 | tuning |
+| band_overlap (%) | ≥ 5 | 18.1 | 8.9 | 35.2 | tuning |
+| phase_spacing (ps) | ±25 | 1.98 | 2.91 | 1.41 | divider |
+| nonoverlap_gap (ps) | ≥ 100 | 345 | 317 | 282 | nonoverlap |
+| bias_start (µs, from the start of the 1 µs ramp) | ≤ 5 | 0.89 | 0.89 | 0.89 | bias |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 4.4 | 1.1 | 16.0 (open) | loop |
+| lock_start (ps) | ≥ 300 | 670 | 682 | 593 | loop |
+| power (mW, analog blocks and drivers at 800 MHz) | ≤ 10 | 6.52 | | | loop |
+| ring_start (cases without oscillation) | 0 | 0 | 0 | 0 | ringstart |
+| ring_start_time (ns) | ≤ 30 | 7.1 | 13.4 | 4.8 | ringstart |
+| gm_sign (wrong-sign points) | 0 | 0 | 0 | 0 | gm |
+| gm_common_mode (%) | ≤ 10 | 3.6 | 2.4 | 2.6 | gm |
+| divider_count | 1 | 1 | 1 | 1 | divider |
+| comparator_kick (fC) | ≤ 2 | 0.42 | 0.37 | 0.49 | comparator |
+| comparator_decisions | 0 | 0 | 0 | 0 | comparator |
+| comparator_speed (ns) | ≤ 2 | 0.42 | 0.57 | 0.32 | comparator |
+
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench finds at the corner, dtrim at its reset value 10000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles of a 2 µs run, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt is in `doc/plots/lock_tt.png`, drawn by `make plots` (`schram/plot_lock.py`) from that run.
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+Run times in that sign-off run, with every bench sharing the 8-core machine: the closed loop took 23, 21 and 28 minutes at tt, ss_hot and ff_cold (the 2 µs transient alone 1257, 1138 and 1481 s of ngspice time), the tuning bench up to 10 minutes and the gm bench up to 14. The whole run took 34 minutes. The 15-minute target for the loop at tt is not met under that load and is listed as open.
 
 ## Running it
 
