@@ -35,10 +35,10 @@ PRESET_PASSES = 3
 RUN = 2.0e-6
 MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
-# looser than the defaults to keep the 2 us run near 10 minutes; the presets are
-# measured under the same options, so the ring frequency they give is the one simulated
+# looser than the defaults, which cut the 2 us run's time points by a fifth; the presets
+# are measured under the same options, so the ring frequency they give is the one simulated
 EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
-PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.xdet.gate2)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
+PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
 
 
 class BenchError(RuntimeError):
@@ -133,7 +133,7 @@ def simulate(directory, name, text):
 
 
 def edges(run, vdd):
-    """Reference edges and hold instants of a run.
+    """Rising reference edges and the first sampler's hold instants of a run.
 
     The reference edges are the crystal's zero crossings moved by the buffer's settled
     delay. vx itself is not timed at mid-supply, because in lock the samplers switch at that
@@ -141,33 +141,27 @@ def edges(run, vdd):
     """
     time = run["time"]
     level = vdd / 2
-    lag_rise, lag_fall = buffer_lags(run, vdd)
     return {
-        "ref_rise": measure.crossings(time, run["v(sine)"], 0.0, "rise") + lag_rise,
-        "ref_fall": measure.crossings(time, run["v(sine)"], 0.0, "fall") + lag_fall,
+        "ref_rise": measure.crossings(time, run["v(sine)"], 0.0, "rise") + buffer_lag(run, vdd),
         "hold_rise": measure.crossings(time, run["v(xcore.xdet.gate1)"], level, "fall"),
-        "hold_fall": measure.crossings(time, run["v(xcore.xdet.gate2)"], level, "fall"),
     }
 
 
-def buffer_lags(run, vdd):
-    """Delay from the crystal's zero crossings to vx at mid-supply, on edge SETTLE_EDGES.
+def buffer_lag(run, vdd):
+    """Delay from the crystal's rising zero crossing to vx's at mid-supply, on edge SETTLE_EDGES.
 
     The buffer's first edges come early while its input coupling settles.
     """
     time = run["time"]
-    lags = []
-    for edge in ("rise", "fall"):
-        crystal = measure.crossings(time, run["v(sine)"], 0.0, edge)
-        buffered = measure.crossings(time, run["v(xcore.vx)"], vdd / 2, edge)
-        if crystal.size <= SETTLE_EDGES:
-            raise BenchError(f"the run holds {crystal.size} crystal edges, too few to time the buffer")
-        anchor = crystal[SETTLE_EDGES]
-        near = buffered[(buffered > anchor - REFERENCE_PERIOD / 4) & (buffered < anchor + REFERENCE_PERIOD / 4)]
-        if near.size != 1:
-            raise BenchError(f"vx shows {near.size} {edge} edges within a quarter period of the crystal's")
-        lags.append(near[0] - anchor)
-    return lags
+    crystal = measure.crossings(time, run["v(sine)"], 0.0, "rise")
+    buffered = measure.crossings(time, run["v(xcore.vx)"], vdd / 2, "rise")
+    if crystal.size <= SETTLE_EDGES:
+        raise BenchError(f"the run holds {crystal.size} crystal edges, too few to time the buffer")
+    anchor = crystal[SETTLE_EDGES]
+    near = buffered[(buffered > anchor - REFERENCE_PERIOD / 4) & (buffered < anchor + REFERENCE_PERIOD / 4)]
+    if near.size != 1:
+        raise BenchError(f"vx shows {near.size} rising edges within a quarter period of the crystal's")
+    return near[0] - anchor
 
 
 def ring_frequency(run, vdd, start, stop):
@@ -226,17 +220,6 @@ def first_reference_start(run):
     if rise.size == 0:
         raise BenchError("the run shows no crystal edge")
     return rise[0] - REFERENCE_PERIOD / 4
-
-
-def cycle_errors(run, vdd, start):
-    found = edges(run, vdd)
-    ref_rise = found["ref_rise"][found["ref_rise"] > start]
-    ref_fall = found["ref_fall"][found["ref_fall"] > start]
-    hold_rise = found["hold_rise"][found["hold_rise"] > ref_rise[0] - REFERENCE_PERIOD / 2]
-    hold_fall = found["hold_fall"][found["hold_fall"] > hold_rise[0]]
-    rise = measure.phase_errors(ref_rise, hold_rise, REFERENCE_PERIOD)
-    fall = measure.phase_errors(ref_fall, hold_fall, REFERENCE_PERIOD)
-    return hold_rise, measure.cycle_errors(rise, fall)
 
 
 def output_errors(run, vdd):

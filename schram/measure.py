@@ -31,29 +31,6 @@ def crossings(time, signal, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def phase_errors(reference_edges, sample_edges, period):
-    """Phase error of each sampling instant: the nearest reference edge's time minus the instant.
-
-    Positive means the reference is late. An instant with no reference edge within half a
-    period is a slip and raises, because its error is undefined.
-    """
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    sample_edges = np.asarray(sample_edges, dtype=float)
-    if period <= 0:
-        raise MeasureError("period must be positive")
-    if reference_edges.size == 0 or sample_edges.size == 0:
-        raise MeasureError("no edges to compare")
-
-    position = np.searchsorted(reference_edges, sample_edges)
-    before = reference_edges[np.clip(position - 1, 0, reference_edges.size - 1)]
-    after = reference_edges[np.clip(position, 0, reference_edges.size - 1)]
-    nearest = np.where(np.abs(after - sample_edges) < np.abs(before - sample_edges), after, before)
-    errors = nearest - sample_edges
-    if np.any(np.abs(errors) > period / 2):
-        raise MeasureError("a sampling instant has no reference edge within half a period")
-    return errors
-
-
 def wander(errors, cycles=20):
     """Peak-to-peak phase error over the last cycles."""
     errors = np.asarray(errors, dtype=float)
@@ -88,20 +65,6 @@ def mean_power(time, current, vdd, start, stop):
     values = np.interp(grid, time, current)
     energy = -vdd * np.trapezoid(values, grid)
     return float(energy / (stop - start))
-
-
-def cycle_errors(rise_errors, fall_errors):
-    """Phase error of each reference cycle: the mean of its rising-edge and falling-edge errors.
-
-    The detector adds the two held samples, so the loop nulls their mean. Pairs are taken in
-    order; a trailing unpaired edge is dropped.
-    """
-    rise_errors = np.asarray(rise_errors, dtype=float)
-    fall_errors = np.asarray(fall_errors, dtype=float)
-    count = min(rise_errors.size, fall_errors.size)
-    if count == 0:
-        raise MeasureError("no complete reference cycle")
-    return (rise_errors[:count] + fall_errors[:count]) / 2
 
 
 def output_phase_errors(reference_edges, output_edges, period, ratio):

@@ -33,23 +33,24 @@ def synthetic_run(late, vdd=1.8, lag=0.8e-9):
         phase = np.mod(time - delay, 10e-9)
         return np.where(phase < 5e-9, vdd, 0.0)
 
-    # crystal from 1 ns, buffered lag later; s1 holds as phi1 falls (5 ns), s2 as it rises (10 ns)
+    # crystal from 1 ns, vx a lag later, s1 holding as phi1 falls (5 ns), clk0 at 800 MHz
     crystal = np.where(time > 1e-9, 0.6 * np.sin(2 * np.pi * 100e6 * (time - 5e-9 - late + lag)), 0.0)
+    output = 0.9 + 0.9 * np.sin(2 * np.pi * 800e6 * (time - 5e-9 - late - 0.3125e-9))
     return {"time": time, "v(sine)": crystal, "v(xcore.vx)": square(5e-9 + late),
-            "v(xcore.xdet.gate1)": square(0.0), "v(xcore.xdet.gate2)": square(5e-9)}
+            "v(xcore.xdet.gate1)": square(0.0), "v(clk0)": output}
 
 
 def test_buffer_lag_is_found():
-    lag_rise, lag_fall = loopbench.buffer_lags(synthetic_run(100e-12), 1.8)
-    assert lag_rise == pytest.approx(0.8e-9, abs=6e-12)
-    assert lag_fall == pytest.approx(0.8e-9, abs=6e-12)
+    assert loopbench.buffer_lag(synthetic_run(100e-12), 1.8) == pytest.approx(0.8e-9, abs=6e-12)
 
 
 @pytest.mark.parametrize("late", [300e-12, -150e-12])
-def test_cycle_errors_follow_a_known_offset(late):
-    _, errors = loopbench.cycle_errors(synthetic_run(late), 1.8, 20e-9)
-    assert errors.size > 20
-    assert errors == pytest.approx(np.full(errors.size, late), abs=6e-12)
+def test_output_errors_follow_the_reference(late):
+    # clk0 rises a quarter output period after each reference edge, so it is 312.5 ps late
+    references, errors = loopbench.output_errors(synthetic_run(late), 1.8)
+    assert errors.size == references.size > 20
+    # vx is a square wave on a 5 ps grid, so its crossing, and the lag, is known to 5 ps
+    assert errors == pytest.approx(np.full(errors.size, -312.5e-12), abs=5e-12)
 
 
 def test_ring_frequency_from_ck_edges():

@@ -41,40 +41,6 @@ def test_crossings_reject_unknown_edge():
         measure.crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "up")
 
 
-def test_late_reference_gives_positive_error_of_its_size():
-    reference = np.array([1.05e-9, 11.05e-9, 21.05e-9])
-    samples = np.array([1.0e-9, 11.0e-9, 21.0e-9])
-    errors = measure.phase_errors(reference, samples, PERIOD)
-    assert errors == pytest.approx([50e-12] * 3, abs=1e-15)
-    assert measure.phase_errors(samples, reference, PERIOD) == pytest.approx([-50e-12] * 3, abs=1e-15)
-
-
-def test_phase_error_takes_the_nearest_reference_edge():
-    reference = np.array([0.0, 10e-9, 20e-9])
-    samples = np.array([9.7e-9, 10.2e-9])
-    assert measure.phase_errors(reference, samples, PERIOD) == pytest.approx([0.3e-9, -0.2e-9])
-
-
-def test_phase_error_refuses_a_slip():
-    with pytest.raises(measure.MeasureError):
-        measure.phase_errors(np.array([0.0, 30e-9]), np.array([15e-9]), PERIOD)
-
-
-def test_phase_error_refuses_empty_input():
-    with pytest.raises(measure.MeasureError):
-        measure.phase_errors(np.array([]), np.array([1e-9]), PERIOD)
-
-
-def test_cycle_error_is_the_mean_of_both_edges():
-    errors = measure.cycle_errors([10e-12, 20e-12, 30e-12], [30e-12, 0.0])
-    assert errors == pytest.approx([20e-12, 10e-12])
-
-
-def test_cycle_error_needs_a_cycle():
-    with pytest.raises(measure.MeasureError):
-        measure.cycle_errors([], [1e-12])
-
-
 def test_wander_is_peak_to_peak_of_the_last_cycles():
     errors = np.concatenate([np.full(10, 500e-12), np.linspace(-3e-12, 5e-12, 20)])
     assert measure.wander(errors) == pytest.approx(8e-12)
