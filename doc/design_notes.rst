@@ -27,10 +27,13 @@ vctrl kicked by the window comparators
    Cause: the StrongARM input devices on vctrl pulled about ±50 mV onto vctrl at every comparator clock, because vctrl has only Cp (0.3 pF) in front of the 20 kΩ resistor. Fix: each comparator looks at its signal through an RC of a few hundred nanoseconds in ``schram_core`` (200 kΩ and 0.5 pF on vctrl, 2 MΩ and 0.2 pF on each of v3 and v4), so a latch's kick and its reset average out before they reach the filter or the held samples.
 
 Sampling instants taken at phi1
-   Cause: the detector's phi1 output is high for 4.5 ns of the 10 ns at /8, while the sampler gates hold 5 ns apart, so phase errors taken from phi1 carried a 250 ps offset between the two edges. Fix: the bench takes the hold instants from the falling edges of the two sampler gates.
+   Cause: the detector's phi1 output is high for 4.5 ns of the 10 ns at /8, while the sampler gates hold 5 ns apart, so phase errors taken from phi1 carried a 250 ps offset between the two edges. Fix: the bench aims the start from the falling edge of the first sampler's gate.
 
-Reference buffer's first edges come early
-   Cause: the first two edges after the crystal starts come up to 190 ps early while the input coupling settles. Fix: the bench aims the start error at the third edge and measures from there.
+vx timed at the samplers' kick
+   Cause: in lock the samplers switch just as vx crosses mid-supply, and their kick moved that crossing by up to 13 ps from cycle to cycle (13 ps peak to peak at 0.9 V against 2.6 ps at 0.6 V, development run at tt). Fix: the reference edges are the crystal's zero crossings moved by the buffer's delay, which is taken once, on the third edge, because the buffer's first two edges come up to 190 ps early while its input coupling settles.
+
+One edge a cycle is noisy
+   Cause: a single hold instant a cycle carried 3 to 8 ps of cycle-to-cycle scatter from the integration steps, enough to fill the 10 ps wander limit alone. Fix: each cycle's phase is that of clk0, the circular mean of its eight rising edges against the crystal, which is the output that the PHY uses and averages the scatter of single edges.
 
 Loop rang at about 1 MHz
    Cause: the Gm stage's mirrors (w 4, l 4 µm, 20 units on the diode) put about 2.7 pF on a node carrying 1 µA, a pole near 2 MHz, so the Gm stage lagged 43° at 1 MHz and 91° at 2.5 MHz, right at the crossover. The transistor loop at tt went from 141 ps of error into a growing swing of ±900 ps with a 1 µs period. Fix: small mirror units, which leave the Gm stage within a few degrees at the crossover (see the Gm stage's notes).

@@ -38,7 +38,7 @@ All figures below are schematic simulations (ngspice, the kit's combined models,
 | comparator_decisions | 0 | 0 | 0 | 0 | comparator |
 | comparator_speed (ns) | ≤ 2 | 0.42 | 0.57 | 0.32 | comparator |
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench finds at the corner, dtrim at its reset value 10000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles of a 2 µs run, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt is in `doc/plots/lock_tt.png`, drawn by `make plots` (`schram/plot_lock.py`) from that run.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench finds at the corner, dtrim at its reset value 10000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles of a 2 µs run, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt is in `doc/plots/lock_tt.png`, drawn by `schram/plot_lock.py` from the tt loop run of that sign-off run (`make plots` draws the same from the last `make loop`).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
