@@ -33,7 +33,7 @@ vx timed at the samplers' kick
    Cause: in lock the samplers switch just as vx crosses mid-supply, and their kick moved that crossing by up to 13 ps from cycle to cycle (13 ps peak to peak at 0.9 V against 2.6 ps at 0.6 V, development run at tt). Fix: the reference edges are the crystal's zero crossings moved by the buffer's delay, which is taken once, on the third edge, because the buffer's first two edges come up to 190 ps early while its input coupling settles.
 
 One edge a cycle is noisy
-   Cause: a single hold instant a cycle carried 3 to 8 ps of cycle-to-cycle scatter from the integration steps, enough to fill the 10 ps wander limit alone. Fix: each cycle's phase is that of clk0, the circular mean of its eight rising edges against the crystal, which is the output that the PHY uses and averages the scatter of single edges.
+   Cause: a single hold instant a cycle moved by 3 to 8 ps (standard deviation) from one cycle to the next in development runs at tt, enough to fill the 10 ps wander limit alone. The ring's period scattered by 1.5 to 2 ps in the same runs, which points at the integration steps rather than the circuit. Fix: each cycle's phase is that of clk0, the circular mean of its eight rising edges against the crystal, which is the output that the PHY uses and averages the scatter of single edges.
 
 Loop rang at about 1 MHz
    Cause: the Gm stage's mirrors (w 4, l 4 µm, 20 units on the diode) put about 2.7 pF on a node carrying 1 µA, a pole near 2 MHz, so the Gm stage lagged 43° at 1 MHz and 91° at 2.5 MHz, right at the crossover. The transistor loop at tt went from 141 ps of error into a growing swing of ±900 ps with a 1 µs period. Fix: small mirror units, which leave the Gm stage within a few degrees at the crossover (see the Gm stage's notes).
