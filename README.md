@@ -54,7 +54,7 @@ The tests of the measurement code:
 
     make test
 
-Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck.
+Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
 
 ## Sign-off
 
