@@ -42,7 +42,7 @@ The loop bench starts the whole transistor loop at 800 MHz (/8) from the band an
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times in that sign-off run, with every bench sharing the 8-core machine: the closed loop took 23, 21 and 28 minutes at tt, ss_hot and ff_cold (the 2 µs transient alone 1257, 1138 and 1481 s of ngspice time), the tuning bench up to 10 minutes and the gm bench up to 14. The whole run took 34 minutes. The 15-minute target for the loop at tt is not met under that load and is listed as open.
+Run times: in that sign-off run, which shared the 8-core machine with a separate run of the loop, the closed loop took 23, 21 and 28 minutes at tt, ss_hot and ff_cold (the 2 µs transient alone 1257, 1138 and 1481 s of ngspice time), the tuning bench up to 10 minutes and the gm bench up to 14, and the whole run 34 minutes. In the later `.ci/run` on a clean clone, with the same figures, the loop took 17, 16 and 25 minutes (894 s of ngspice time for the 2 µs transient at tt) and the whole of CI 34 minutes. The 15-minute target for the loop at tt is not met and is listed as open.
 
 ## Running it
 
