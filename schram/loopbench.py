@@ -32,7 +32,8 @@ COUNT_FROM = 45e-9
 TARGET_FREQUENCY = RATIO / REFERENCE_PERIOD
 FREQUENCY_TOLERANCE = 1e-3
 PRESET_PASSES = 3
-RUN = 2.0e-6
+# the loop settles within 1 us at every corner, so the last 20 cycles lie 0.3 us past it
+RUN = 1.5e-6
 MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
 # looser than the defaults, which cut the 2 us run's time points by a fifth; the presets
@@ -99,7 +100,7 @@ cload90 clk90 0 150f
 crefclk refclk 0 20f
 cdivclk divclk 0 10f
 
-.ic v(xcore.vctrl)={vctrl:.5f} v(xcore.xlf.z)={vctrl:.5f}
+.ic v(xcore.vctrl)={vctrl:.5f} v(xcore.xlf.vz)={vctrl:.5f}
 
 .control
 set num_threads=1
@@ -127,7 +128,9 @@ def simulate(directory, name, text):
     if result.returncode != 0 or not raw.exists():
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
     for line in log.read_text(errors="replace").splitlines():
-        if "error" in line.lower() and "reltol" not in line.lower():
+        lowered = line.lower()
+        # a preset on a missing node is only a warning, and the preset is lost
+        if ("error" in lowered and "reltol" not in lowered) or "non-existent node" in lowered:
             raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
     return read_raw(raw)
 
