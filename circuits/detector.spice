@@ -18,6 +18,11 @@ xmnb1 clkb oddb ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 xmpb1 clkb oddt ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnb2 clkb oddt ckb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpb2 clkb oddb ckb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* select loads, 25 fF each: the mux channels kick the selects on every clock edge
+xcs_oddb oddb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcs_oddt oddt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcs_fixb fixb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcs_fixt fixt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * data and early copy
 xmp2 divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -44,15 +49,49 @@ xmnb5 nb2 clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmpb6 qb sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb6 qb clkb nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb7 nb3 sb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dynamic node loads
+* these nodes float between clock edges and take a clocked switch's channel charge, which
+* without 5 to 10 fF here lifted them 0.1 to 0.25 V past a rail at ff_cold. The first
+* stages stay at 5 and 10 fF because their setup at ss_hot allows no more (15 fF on sa1
+* or sb1 moved a hold by 40 to 600 ps), which leaves their kick near 0.1 V at ff_cold
+xcd_na1 na1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_sa1 sa1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcd_na2 na2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_sa2 sa2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_nb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_sb1 sb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcd_nb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_sb2 sb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcd_qa qa vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcd_qb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * sampler phases, track (trk) and hold (hld)
 * each sampler turns on a delay after flop a, to keep its booster's kick on vx off the other hold
-xmp14 late1 qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn14 late1 qa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp15 late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn15 late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp16 spare1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn16 spare1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* delay inverters, starved by long devices on the rail side
+* short switches at the output, because a long switch's channel coupled the fast input edge
+* onto its light output by 0.5 V
+xmp14 late1 qa p14 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmq14 p14 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn14 late1 qa n14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmm14 n14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp15 late2 late1 p15 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmq15 p15 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn15 late2 late1 n15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmm15 n15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp16 spare1 qb p16 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmq16 p16 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn16 spare1 qb n16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmm16 n16 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* delay and stack node loads
+xcl_late1 late1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl_late2 late2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl_spare1 spare1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcp14 p14 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcp15 p15 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcp16 p16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn14 n14 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn15 n15 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn16 n16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 cw_spare1 spare1 vss 2f
 xmp4 n4 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 trk1 qb n4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,9 +102,15 @@ xmp7 trk2 qa n6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xmn6 trk2 qa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn7 trk2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp8 hld1 trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmn8 hld1 trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow hld falls: the cascode switch's channel charge otherwise pulls gate1 and gate2 below vss
+xmn8 hld1 trk1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp9 hld2 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmn9 hld2 trk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn9 hld2 trk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* stack node and track loads
+xcn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xctrk1 trk1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xctrk2 trk2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * phi1 rises with flop a and falls with flop b
 xmp10 n10 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -78,31 +123,44 @@ xmp13 spare2 hld2 n12 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xmn12 spare2 trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn13 spare2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_spare2 spare2 vss 10f
+* phi1, its copy and their stack nodes, against the hld edges' coupling
+xcn10 n10 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn12 n12 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcphi1 phi1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcspare2 spare2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * booster and sampler s1, vx onto c1 while trk1 is high
-xmnc1 bot1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc1 top1 gate1 vdd top1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd1 gate1 ctl1 top1 top1 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnd1 vx gate1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne1 gate1 vdd casc1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* thick oxide on top1, gate1, bot1 and ctl1, all but the sampler: top1 and gate1 reach
+* vx + vdd, and with thin devices bot1 and ctl1 fell 0.5 V below vss as the boost started
+xmnc1 bot1 hld1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmpc1 top1 gate1 vdd top1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd1 gate1 ctl1 top1 top1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd1 vx gate1 bot1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 um cascode, twice the thin one it replaces, for its weaker drive at l=0.5
+xmne1 gate1 vdd casc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmnf1 casc1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpg1 ctl1 trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmng1 ctl1 trk1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcb1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xmpg1 ctl1 trk1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmng1 ctl1 trk1 bot1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 200 fF, so that the boost still clears the thick bottom-plate switch's threshold with its body effect at ss_hot
+xcb1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 8 um: tracking lag near 25 ps, so rising and falling samples lag alike
 xmns1 vx gate1 c1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnx1 c1 hld1 c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * booster and sampler s2, vx onto c2 while trk2 is high
-xmnc2 bot2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc2 top2 gate2 vdd top2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd2 gate2 ctl2 top2 top2 sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnd2 vx gate2 bot2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne2 gate2 vdd casc2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* thick oxide on top2, gate2, bot2 and ctl2, all but the sampler: top2 and gate2 reach
+* vx + vdd, and with thin devices bot2 and ctl2 fell 0.5 V below vss as the boost started
+xmnc2 bot2 hld2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmpc2 top2 gate2 vdd top2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd2 gate2 ctl2 top2 top2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd2 vx gate2 bot2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 um cascode, twice the thin one it replaces, for its weaker drive at l=0.5
+xmne2 gate2 vdd casc2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmnf2 casc2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmpg2 ctl2 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmng2 ctl2 trk2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcb2 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xmpg2 ctl2 trk2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmng2 ctl2 trk2 bot2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 200 fF, so that the boost still clears the thick bottom-plate switch's threshold with its body effect at ss_hot
+xcb2 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 8 um: tracking lag near 25 ps, so rising and falling samples lag alike
 xmns2 vx gate2 c2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnx2 c2 hld2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -116,6 +174,9 @@ xmp17 phi2n phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xmn17 phi2n phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp18 phi2bn phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn18 phi2bn phi2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* transfer phase loads
+xcphi2n phi2n vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcphi2bn phi2bn vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xmnt1 c1 phi2 v3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt1 c1 phi2n v3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmny1 v3 phi2n v3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
