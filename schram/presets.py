@@ -9,12 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from schram.gain import gtrim_for
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-NOMINAL_KVCO = 160.0
-# gm_stage gain against code 100: output legs of 9 + gtrim0 + 2 gtrim1 units
-# against a diode of 20 units, or 29 while gtrim2 is low
-GTRIM_RATIOS = [(9 + (code & 1) + 2 * ((code >> 1) & 1)) / (20 if code & 4 else 29) / (9 / 20) for code in range(8)]
+RATIO = 8
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -27,17 +26,12 @@ def figures(log):
     return found
 
 
-def gtrim_for(kvco):
-    wanted = NOMINAL_KVCO / kvco
-    return min(range(8), key=lambda code: abs(GTRIM_RATIOS[code] - wanted))
-
-
 def preset_row(corner, found):
     for name in ("band800", "vctrl800", "kvco800_mhz_v"):
         if name not in found:
             raise SystemExit(f"tuning at {corner} printed no {name}")
     kvco = found["kvco800_mhz_v"]
-    return f"{corner},{int(found['band800'])},{found['vctrl800']:.4f},{kvco:.1f},{gtrim_for(kvco)}"
+    return f"{corner},{int(found['band800'])},{found['vctrl800']:.4f},{kvco:.1f},{gtrim_for(kvco * 1e6, RATIO)}"
 
 
 def main():

@@ -9,9 +9,15 @@ def test_figures_are_read_from_a_log(tmp_path):
     assert presets.figures(log) == {"band800": 9.0, "vctrl800": 0.87, "kvco800_mhz_v": 155.2}
 
 
-@pytest.mark.parametrize("kvco, code", [(160.0, 4), (160.0 / 0.766, 1), (160.0 / 1.333, 7), (160.0 / 1.111, 5), (1000.0, 0)])
-def test_gain_trim_normalises_kvco(kvco, code):
-    assert presets.gtrim_for(kvco) == code
+@pytest.mark.parametrize("kvco, code", [(256.3, 17), (157.2, 26), (445.3, 7), (2000.0, 0), (40.0, 31)])
+def test_gain_trim_follows_kvco_at_eight(kvco, code):
+    row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": kvco})
+    assert row.split(",")[-1] == str(code)
+
+
+def test_garbled_kvco_fails():
+    with pytest.raises(ValueError):
+        presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": -256.3})
 
 
 def test_missing_tuning_figure_fails():
@@ -21,4 +27,4 @@ def test_missing_tuning_figure_fails():
 
 def test_preset_row_format():
     row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.9123, "kvco800_mhz_v": 160.04})
-    assert row == "tt,9,0.9123,160.0,4"
+    assert row == "tt,9,0.9123,160.0,26"
