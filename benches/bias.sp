@@ -9,19 +9,20 @@ ren vdd en 1k
 bxtal xtal 0 v = max(min(0.8*sin(6.283185307e8*time), 0.4), -0.4)
 rxtal xtal xin 50
 
-* codes: ptrim 1000, dtrim 10000
+* codes: ptrim 1000, dtrim 100000
 rp3 vdd ptrim3 1k
 rp2 ptrim2 0 1k
 rp1 ptrim1 0 1k
 rp0 ptrim0 0 1k
-rd4 vdd dtrim4 1k
+rd5 vdd dtrim5 1k
+rd4 dtrim4 0 1k
 rd3 dtrim3 0 1k
 rd2 dtrim2 0 1k
 rd1 dtrim1 0 1k
 rd0 dtrim0 0 1k
 
 xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref_b ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
-xref xin en dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
+xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
 
 * current sense resistors
 rs_ref ib_ref_b ib_ref 1k
