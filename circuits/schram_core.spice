@@ -1,10 +1,10 @@
 .subckt schram_core xin en ring_en park ratio1 ratio0 band4 band3 band2 band1 band0
-+ gtrim2 gtrim1 gtrim0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim3 ptrim2 ptrim1 ptrim0
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim3 ptrim2 ptrim1 ptrim0
 + clk0 clk90 refclk divclk dcmp whi wlo vdd vss
 
 * references and bias
 xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss bias
-xref xin en dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss refbuf
+xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss refbuf
 
 * oscillator and feedback
 xring vctrl band4 band3 band2 band1 band0 ring_en ib_ring ck ckb p0 p90 vdd vss ring
@@ -13,7 +13,7 @@ xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
 * detector and filter
 xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
-xgm v3 v4 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
+xgm v3 v4 gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
 xlf vctrl park vpark vdd vss loop_filter
 
 * duty sensor after each transfer, window sensors once a reference cycle

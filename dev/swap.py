@@ -53,7 +53,7 @@ def main():
     parser.add_argument("--stop", type=float, default=1e-6)
     parser.add_argument("--folder", default="build/dev/swap")
     parser.add_argument("--band", type=int, default=0)
-    parser.add_argument("--gtrim", type=int, default=4)
+    parser.add_argument("--gtrim", type=int, default=16)
     parser.add_argument("--vctrl", type=float, default=0.9)
     parser.add_argument("--override", action="append", default=[], help="BLOCK=PATH: a scratch netlist for a transistor block")
     parser.add_argument("--options", default="", help="extra ngspice options for the runs")

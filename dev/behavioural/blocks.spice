@@ -12,7 +12,7 @@ blo vlo vss v = 0.5
 bpark vpark vss v = 0.5 + 0.8/15*(8*u(v(ptrim3)-0.9) + 4*u(v(ptrim2)-0.9) + 2*u(v(ptrim1)-0.9) + u(v(ptrim0)-0.9))
 .ends bias
 
-.subckt refbuf xin en dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss
+.subckt refbuf xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss
 rib ib_ref vss 20k
 bvx vxi vss v = v(vdd)/2*(1 + tanh(5.9*v(xin)/0.9*0.9))
 rvx vxi vx 100
@@ -73,7 +73,7 @@ bphi2 phi2 vss v = v(vdd)/2*(1 + tanh(20*(min(0.9 - v(phi1d), 0.9 - v(early)))))
 bphi2b phi2b vss v = v(vdd)/2*(1 + tanh(20*(min(v(phi1d) - 0.9, v(early) - 0.9))))
 .ends nonoverlap
 
-.subckt gm_stage v3 v4 gtrim2 gtrim1 gtrim0 iout ib_gm vdd vss
+.subckt gm_stage v3 v4 gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 iout ib_gm vdd vss
 rib ib_gm vss 100k
 ggm vss iout v3 v4 1.05u
 .ends gm_stage
