@@ -1,23 +1,88 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the rules that it must follow, so that the design it starts from already carries the fixes of the design review.
+The logic (``rtl/schram_logic.sv``, top ``schram_logic``) runs on refclk at 100 MHz and has an asynchronous active-low reset, released synchronously into the refclk domain. It brings the loop up, holds it in lock and reports through a small register block. The divider-cycle counter (``rtl/divider_counter.sv``) runs on divclk as a 6-bit binary counter with a Gray-coded copy, and the copy is read in refclk through two flops. A sample therefore holds either the old or the new count, and a count step of up to 7 a reference cycle is resolved, against 3.15 at the fastest divclk that the search can produce (315 MHz, the top band at ff_cold 1.25 times over at /6).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - refclk, rst_n
+     - in
+     - reference clock, asynchronous reset (active low)
+   * - divclk
+     - in
+     - divider output, counted in its own domain
+   * - bias_ready, whi, wlo, dcmp
+     - in
+     - bias ready, vctrl above vhi, vctrl below vlo, duty comparator (high when vx's high time is too long); each passes two flops
+   * - address[2:0], write_data[31:0], write_strobe, read_data[31:0]
+     - in, out
+     - synchronous single-port register interface; read_data is registered
+   * - band[4:0], gtrim[4:0], dtrim[5:0], ptrim[4:0], itrim[4:0], ratio[1:0], park, ring_en
+     - out
+     - controls of the analog blocks, all registered
 
 Sequence
 --------
 
-The logic runs on refclk, which exists as soon as the enable pin starts the bias and the reference buffer, and has an asynchronous reset. After reset it waits for the bias-ready flag, enables the ring with vctrl parked at mid-window, and searches the band by binary steps, counting divider cycles against 64 reference cycles at each step. It then counts 128 reference cycles with vctrl parked at each end of the window. The two counts set gtrim, confirm that the target lies inside the band (otherwise the neighbouring band is taken), and set ptrim so that vpark lands within 1% of the target frequency. Park is then released. After a window whose count is exact, the duty cycle is trimmed by successive approximation (16 comparator decisions a step, 0.5 µs of settling between steps), and lock is declared after two more exact 128-cycle windows.
+After reset the logic waits for bias_ready, enables the ring with vctrl parked at mid-window (ptrim 16) and searches the band by binary steps. A higher band code gives a slower ring. Each step counts divider cycles against 64 reference cycles and keeps the trial bit when the count reaches 64. A step ends as soon as its verdict is certain: after k reference cycles the divclk rate lies between (count - 1)/k and (count + 1)/k, and one more count is allowed for a sample that resolved late, so a trial band far from the target is decided in 8 to 30 cycles. The search then ends on the slowest band whose mid-window count reaches 64, with the target below that band's mid-window frequency.
 
-A search that cannot bring the count within ±2 at any band, a gain trim at either end of its range, or a duty trim at a rail sets cal_error and never sets lock. A write to ratio restarts the sequence.
+The window ends are counted next, 128 reference cycles with vctrl parked at vlo (ptrim 0) and then at vhi (ptrim 31). Each count is also accumulated with the weight j(128 - j) on the step seen in cycle j, which is the least-squares slope of the count over the window. The result is kept in units of 1/16 divider cycle (3/512 of the weighted sum), so the target sits at 2048. The first band must hold the target 20 units (1%) inside both ends, because an end that beats slowly against the reference is not resolved closer than that. Otherwise its neighbour is counted, once, and must enclose the target. A band whose ends and whose neighbour's ends miss the target sets cal_error (band), which is also the outcome when the search ends on band 0 or 31 and the target lies beyond it.
 
-Tracking
---------
+The park code comes from a 32-entry copy of the ring's nominal tuning curve (the fraction of the end-to-end span at each ptrim, from the tuning bench at tt). The first code is counted once more for 128 cycles, and the final code lies on the curve through that count and the window end on the far side of the target.
 
-The band is held while lock is set. A band step moves the ring by about 3% near 800 MHz, which the loop cannot follow: the Gm stage gives at most about 1.26 µA, which corrects 4 MHz at once through the 20 kΩ resistor and needs at least 1.9 µs to move vctrl the 150 mV into 16 pF, so the detector slips cycles and the count window clears lock (design review, case S1).
+The gain code is set once the final park code p is known. D128, the difference of the two window-end values, follows the chord of the tuning curve across the window, while the loop gain follows the slope where the loop locks, and the curve bows (its slope runs from about 1.3 times the chord at vlo to about 0.5 times at vhi). D128 is therefore scaled by the slope of the nominal curve at p, relative to its chord:
 
-Drift of temperature and supply after calibration is absorbed instead by a slow coarse control that the loop can follow: when a window comparator reports vctrl past vhi or vlo, the logic ramps the ring's fixed tail current by one small step over tens of microseconds. That control and a transistor run of one such correction come with the logic.
+.. math::
 
-A window with a wrong count clears lock, counts a loss-of-lock event and re-acquires on the stored band. A second failure reruns the search, and a third sets cal_error.
+   D_\mathrm{eff} = \left\lfloor \frac{D_{128} \cdot (\mathrm{curve}(p+1) - \mathrm{curve}(p-1)) \cdot 31 + 1024}{2048} \right\rfloor
+
+At p = 0 and p = 31 the one-sided difference is taken twice. gtrim is the number of entries of ``GTRIM_EDGE`` (``rtl/gtrim_table.svh``) at or above D_eff. The table and the rule are generated and checked by ``schram/gain.py``, which holds the same curve as the logic. A code of 0 or 31 sets cal_error (gain), and so does a vhi count that does not exceed the vlo count. Under gain override the written gtrim is kept.
+
+Park is then released. After 136 reference cycles for acquisition, a 128-cycle window must count exactly 128, with up to three tries. The duty trim follows as a successive approximation on dtrim[5:0] from code 100000. Each step takes 16 comparator decisions, one a reference cycle, and clears the trial bit when 8 or more report a high time that is too long. Steps after the first wait 0.5 µs for the held samples to settle. The last decision dithers dtrim between the result and the next code on alternate reference cycles, so that the held samples carry the half-code point, and rounds up when that point is still short. A final code of 0 or 63 sets cal_error (duty). Lock is declared after two more exact 128-cycle windows.
+
+.. list-table:: Sequence timing at the typical corner, /8 (logic bench, model)
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - Time (µs)
+   * - bias_ready synchronised, ring start
+     - 19
+     - 0.19
+   * - band search, five steps ended early
+     - about 120 to 350
+     - 1.2 to 3.5
+   * - window ends, two counts of 128
+     - 276
+     - 2.76
+   * - gain code, first park code, refine count, final park code, park settling
+     - 165
+     - 1.65
+   * - acquisition and exact window
+     - 264
+     - 2.64
+   * - duty trim, seven decisions and six settlings
+     - 425
+     - 4.25
+   * - lock detection, two windows of 128
+     - 258
+     - 2.58
+
+In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model), lock came 16.8 to 19.0 µs after reset in the calibration cases that lock, with bias_ready at 2 µs, against the limit of 20 µs. Taking the neighbour band adds 1.38 µs.
+
+Tracking and relock
+-------------------
+
+The band is held while lock is set. Each 128-cycle window in lock must count exactly 128. When whi or wlo has reported during a window and the other has not, itrim steps by one code towards bringing vctrl back (up for whi), and then stays put for four more windows, so that at most one code is taken every 6.4 µs while the slow ramp of the tail current settles. The hold must be longer than that ramp, and is to be revisited when the bias lands its itrim. An itrim step onto 0 or 31 is a loss of lock, and itrim returns to 16.
+
+A window with a wrong count clears lock, counts a loss-of-lock event and sets the sticky flag. The first failure relocks on the stored band and itrim: the window ends, gain code, park code, acquisition and duty trim are all redone, and the neighbour may be taken. A second failure, or a relock whose band and neighbour both miss the target, reruns the search, and a third sets cal_error (relock). An acquisition that finds no exact window counts as a failure in the same way. Reaching lock clears the failure count. A write to ratio, or of restart, starts the sequence again from the bias wait with itrim at 16, without counting a loss.
 
 Registers
 ---------
@@ -25,17 +90,34 @@ Registers
 .. list-table::
    :header-rows: 1
 
-   * - Register
-     - Fields
-   * - CTRL
-     - enable, ratio[1:0], restart, track enable, band override, gain override, duty override
-   * - STATUS
-     - locked, cal_error (band, gain, duty, relock), bias_ready, state, lol sticky
-   * - BAND
-     - band[4:0], gtrim[2:0], ptrim[3:0] (read back, or written under override)
-   * - DTRIM
-     - dtrim[4:0] (read back, or written under override)
-   * - LOLCNT
-     - loss-of-lock count, saturating at 255
+   * - Address
+     - Register
+     - Bits (reset value)
+   * - 0
+     - CTRL
+     - [0] enable (1), [2:1] ratio (10: /8; 00 /6, 01 /7), [3] restart (write 1), [4] track enable (1), [5] band override (0), [6] gain override (0), [7] duty override (0)
+   * - 1
+     - STATUS
+     - [0] locked, [1] cal_error, [2] band error, [3] gain error, [4] duty error, [5] relock error, [6] bias_ready, [7] lol sticky (write 1 to clear), [12:8] state (all 0)
+   * - 2
+     - BAND
+     - [4:0] band (16), [12:8] gtrim (16), [20:16] ptrim (16), [28:24] itrim (16)
+   * - 3
+     - DTRIM
+     - [5:0] dtrim (100000)
+   * - 4
+     - LOLCNT
+     - [7:0] loss-of-lock count, [15:8] lock count, each saturating at 255 (0); a write clears both
 
-The duty trim's polarity follows the reference buffer: a higher dtrim code gives a longer high time of vx (46.5% at code 0, 50.2% at 10000 and 53.2% at 11111, schematic at tt, from a development run of the buffer alone that is not one of the benches).
+Under band override, a write to BAND sets band, ptrim and itrim, the search and the enclosure test are skipped and the written ptrim is parked. Under gain override it sets gtrim, and under duty override a write to DTRIM sets dtrim and the trim is skipped.
+
+Verification
+------------
+
+``python3 -m schram.logicbench`` builds the RTL in Icarus and runs two cocotb modules in ``tests/logic``. The reset test drives every input to a known level and counts x and z bits on the outputs, first in reset with no clock and again 20 cycles after release. The case module closes the RTL around ``schram.plant``, fed from ``benches/tuning_table.csv``, which ``schram/tuning_table.py`` writes from the tuning bench's logs at tt, ss_hot and ff_cold. The plant takes each band's frequencies at the two window ends and the normalised curve of the band that the tuning bench follows through the window, a 2% itrim step reaching the ring with a 2 µs time constant, a vx duty of 46.5 to 53.2% over dtrim plus an offset a case, a duty comparator on the mean of the last two cycles, and a loop that acquires in 1.3 µs from within 1% and holds vctrl between 0.3 and 1.5 V.
+
+Icarus 13 reads no array parameter, so the bench gives Icarus the values of ``GTRIM_EDGE`` as an array set at time 0. Verilator and Yosys read the file as written.
+
+In that run the bench counted 15 failed checks in 4 of its 22 cases. Three cases end in cal_error (gain) because the gain trim runs out of range. At ss_hot /8 the logic locks in band 1 near 0.92 V, where the ring's slope is 1.10 times its chord against 0.97 on the tt curve that the logic holds, so the scaled D128 falls below the last table edge. In ``band_edge`` and ``relock_after_drift`` the loop locks high in the window (near 1.2 V), where the slope is 0.53 to 0.59 of the chord and needs 1.66 to 1.9 µA/V of Gm against 1.475 µA/V at gtrim 31. The fourth case, ff_cold /8, locks in band 26 where the slope is about 295 MHz/V, and gtrim lands at 14 against the case's expected range of 1 to 9, which assumed the 445 MHz/V of band 21. A band choice that places the target low in the window, or a wider Gm range, is needed. The failures are listed in ``signoff/pending``.
+
+A higher dtrim gives a longer high time of vx: 46.9% at code 0, 50.06% at 100000 and 52.88% at 111111 (schematic at tt, from a development run of the buffer with its bias and the loop bench's crystal, not one of the benches).

@@ -1,0 +1,288 @@
+"""What the logic sees of the analog loop at one corner: ring, park ladder, comparators and acquisition.
+
+The ring follows the tuning bench: each band's frequency at the two window ends, and between
+them the normalised shape of the band that the bench follows through the window. The shape is
+a cubic through the bench's points with the slope of the parabola through each point and its
+neighbours, so that the ring's gain changes smoothly with vctrl as it does on silicon.
+"""
+
+import bisect
+import csv
+import math
+from pathlib import Path
+
+REFERENCE = 100e6
+VLO = 0.5
+VHI = 1.3
+CODES = 32
+MID_CODE = 16
+
+DEFAULTS = {
+    "itrim_step": 0.02,
+    "itrim_ramp": 2e-6,
+    "duty_low": 46.5,
+    "duty_high": 53.2,
+    "duty_offset": 0.0,
+    "duty_null": 50.0,
+    "pull_in": 0.01,
+    "acquire_time": 1.3e-6,
+    "hold_low": 0.3,
+    "hold_high": 1.5,
+    "lock_phase": 0.3,
+    "drift": [],
+    "kicks": [],
+}
+
+
+class PlantError(ValueError):
+    pass
+
+
+def read_table(path, corner):
+    """Band ends and window shape at a corner from benches/tuning_table.csv."""
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    points = {}
+    for row in csv.DictReader(lines):
+        try:
+            if row["corner"] != corner:
+                continue
+            band = int(row["band"])
+            points.setdefault(band, []).append((float(row["vctrl"]), float(row["f_mhz"]) * 1e6))
+        except (KeyError, TypeError, ValueError) as error:
+            raise PlantError(f"{path}: bad row {row}") from error
+    if sorted(points) != list(range(CODES)):
+        raise PlantError(f"{path}: corner {corner} has bands {sorted(points)}")
+    low, high = [], []
+    for band in range(CODES):
+        curve = dict(points[band])
+        if VLO not in curve or VHI not in curve:
+            raise PlantError(f"{path}: band {band} at {corner} lacks a window end")
+        low.append(curve[VLO])
+        high.append(curve[VHI])
+    richest = max(points, key=lambda band: len(points[band]))
+    if len(points[richest]) < 3:
+        raise PlantError(f"{path}: corner {corner} has no band followed through the window")
+    curve = sorted(points[richest])
+    span = curve[-1][1] - curve[0][1]
+    shape = [((v - VLO) / (VHI - VLO), (f - curve[0][1]) / span) for v, f in curve]
+    return {"f_low": low, "f_high": high, "shape": shape}
+
+
+def shape_slopes(us, ss):
+    """Slope at each point of the parabola through it and its two neighbours (the end ones at the ends)."""
+    if len(us) < 3:
+        return [(ss[-1] - ss[0]) / (us[-1] - us[0])] * len(us)
+    slopes = []
+    for k in range(len(us)):
+        middle = min(max(k, 1), len(us) - 2)
+        x0, x1, x2 = us[middle - 1], us[middle], us[middle + 1]
+        y0, y1, y2 = ss[middle - 1], ss[middle], ss[middle + 1]
+        at = us[k]
+        slopes.append(y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+                      + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+                      + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    return slopes
+
+
+class Plant:
+    def __init__(self, parameters):
+        self.p = dict(DEFAULTS)
+        self.p.update(parameters)
+        for key in ("f_low", "f_high", "shape"):
+            if key not in self.p:
+                raise PlantError(f"plant parameter {key} missing")
+        if len(self.p["f_low"]) != CODES or len(self.p["f_high"]) != CODES:
+            raise PlantError("plant needs both window ends of 32 bands")
+        shape = sorted(self.p["shape"])
+        if shape[0] != (0.0, 0.0) or shape[-1] != (1.0, 1.0):
+            raise PlantError(f"window shape must run from (0, 0) to (1, 1): {shape}")
+        if any(b[1] <= a[1] for a, b in zip(shape, shape[1:])):
+            raise PlantError("window shape must rise")
+        self.shape_u = [u for u, _ in shape]
+        self.shape_s = [s for _, s in shape]
+        self.shape_m = shape_slopes(self.shape_u, self.shape_s)
+        grid = [k / 256 for k in range(257)]
+        if any(self.shape_slope(u) <= 0 for u in grid):
+            raise PlantError("window shape must rise throughout")
+        self.time = 0.0
+        self.band = MID_CODE
+        self.ptrim = MID_CODE
+        self.itrim = MID_CODE
+        self.itrim_effect = float(MID_CODE)
+        self.ratio = 8
+        self.park = True
+        self.ring_en = False
+        self.vctrl = self.vpark(MID_CODE)
+        self.locked = False
+        self.acquire_until = None
+        self.acquire_from = None
+        self.was_parked = True
+        self.duty_history = [self.duty(32), self.duty(32)]
+        self.kicks = sorted(self.p["kicks"])
+
+    # ring
+    def window_shape(self, u):
+        us, ss, ms = self.shape_u, self.shape_s, self.shape_m
+        # straight beyond the window along the end tangents
+        if u <= us[0]:
+            return ss[0] + ms[0] * (u - us[0])
+        if u >= us[-1]:
+            return ss[-1] + ms[-1] * (u - us[-1])
+        k = min(bisect.bisect_right(us, u) - 1, len(us) - 2)
+        h = us[k + 1] - us[k]
+        t = (u - us[k]) / h
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * ss[k] + (t ** 3 - 2 * t ** 2 + t) * h * ms[k]
+                + (3 * t ** 2 - 2 * t ** 3) * ss[k + 1] + (t ** 3 - t ** 2) * h * ms[k + 1])
+
+    def shape_slope(self, u):
+        us, ss, ms = self.shape_u, self.shape_s, self.shape_m
+        if u <= us[0]:
+            return ms[0]
+        if u >= us[-1]:
+            return ms[-1]
+        k = min(bisect.bisect_right(us, u) - 1, len(us) - 2)
+        h = us[k + 1] - us[k]
+        t = (u - us[k]) / h
+        return ((6 * t ** 2 - 6 * t) * (ss[k] - ss[k + 1]) / h + (3 * t ** 2 - 4 * t + 1) * ms[k]
+                + (3 * t ** 2 - 2 * t) * ms[k + 1])
+
+    def inverse_shape(self, s):
+        us, ss, ms = self.shape_u, self.shape_s, self.shape_m
+        if s <= ss[0]:
+            return us[0] + (s - ss[0]) / ms[0]
+        if s >= ss[-1]:
+            return us[-1] + (s - ss[-1]) / ms[-1]
+        k = min(bisect.bisect_right(ss, s) - 1, len(ss) - 2)
+        low, high = us[k], us[k + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.window_shape(middle) < s:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def drift(self, time):
+        points = self.p["drift"]
+        if not points:
+            return 0.0
+        times = [t for t, _ in points]
+        k = bisect.bisect_right(times, time) - 1
+        if k < 0:
+            return points[0][1]
+        if k >= len(points) - 1:
+            return points[-1][1]
+        (t0, d0), (t1, d1) = points[k], points[k + 1]
+        return d0 + (d1 - d0) * (time - t0) / (t1 - t0)
+
+    def scale(self, time=None):
+        time = self.time if time is None else time
+        return (1 + self.p["itrim_step"] * (self.itrim_effect - MID_CODE)) * (1 + self.drift(time))
+
+    def ring_frequency(self, band, vctrl, time=None):
+        low, high = self.p["f_low"][band], self.p["f_high"][band]
+        u = (vctrl - VLO) / (VHI - VLO)
+        return (low + (high - low) * self.window_shape(u)) * self.scale(time)
+
+    def slope(self, band, vctrl, time=None):
+        """K_VCO in Hz/V at vctrl."""
+        low, high = self.p["f_low"][band], self.p["f_high"][band]
+        u = (vctrl - VLO) / (VHI - VLO)
+        return (high - low) * self.shape_slope(u) / (VHI - VLO) * self.scale(time)
+
+    def vctrl_for(self, band, frequency):
+        low, high = self.p["f_low"][band], self.p["f_high"][band]
+        base = frequency / self.scale()
+        return VLO + (VHI - VLO) * self.inverse_shape((base - low) / (high - low))
+
+    # bias, comparators and refbuf
+    @staticmethod
+    def vpark(code):
+        return VLO + (VHI - VLO) * code / (CODES - 1)
+
+    def whi(self):
+        return self.vctrl > VHI
+
+    def wlo(self):
+        return self.vctrl < VLO
+
+    def duty(self, code):
+        return self.p["duty_low"] + (self.p["duty_high"] - self.p["duty_low"]) * code / 63 + self.p["duty_offset"]
+
+    def dcmp(self):
+        # the held samples carry the mean of the last two cycles
+        return sum(self.duty_history) / len(self.duty_history) > self.p["duty_null"]
+
+    # loop
+    def target(self):
+        return self.ratio * REFERENCE
+
+    def frequency(self):
+        if not self.ring_en:
+            return 0.0
+        if self.locked:
+            return self.target()
+        if self.acquire_until is not None:
+            start, stop = self.acquire_from
+            share = 1 - (self.acquire_until - self.time) / self.p["acquire_time"]
+            return start + (stop - start) * min(max(share, 0.0), 1.0)
+        return self.ring_frequency(self.band, self.vctrl)
+
+    def divclk_frequency(self):
+        return self.frequency() / self.ratio
+
+    def step(self, time, band, ptrim, itrim, park, ring_en, ratio, dtrim):
+        """Advance to time (s) under the logic's outputs, once a reference cycle."""
+        elapsed = max(time - self.time, 0.0)
+        self.time = time
+        self.itrim = itrim
+        self.itrim_effect += (itrim - self.itrim_effect) * (1 - math.exp(-elapsed / self.p["itrim_ramp"]))
+        self.duty_history = [self.duty_history[-1], self.duty(dtrim)]
+        divide = min(6 + ratio, 8)
+        changed = band != self.band or divide != self.ratio or park or not ring_en
+        self.band, self.ptrim, self.park, self.ring_en = band, ptrim, park, ring_en
+        self.ratio = divide
+        if changed:
+            self.locked = False
+            self.acquire_until = None
+        while self.kicks and self.kicks[0] <= time:
+            self.kicks.pop(0)
+            if self.locked or self.acquire_until is not None:
+                self.locked = False
+                self.acquire_until = None
+                self.vctrl = self.p["hold_low"]
+        if park or not ring_en:
+            self.vctrl = self.vpark(ptrim)
+            self.was_parked = True
+            return
+        if self.locked:
+            needed = self.vctrl_for(band, self.target())
+            if self.p["hold_low"] <= needed <= self.p["hold_high"]:
+                self.vctrl = needed
+            else:
+                self.locked = False
+                self.vctrl = min(max(needed, self.p["hold_low"]), self.p["hold_high"])
+            return
+        if self.acquire_until is not None:
+            if time >= self.acquire_until:
+                self.locked = True
+                self.acquire_until = None
+                self.vctrl = self.vctrl_for(band, self.target())
+            return
+        if self.was_parked:
+            self.was_parked = False
+            free = self.ring_frequency(band, self.vctrl)
+            if abs(free / self.target() - 1) <= self.p["pull_in"]:
+                self.acquire_until = time + self.p["acquire_time"]
+                self.acquire_from = (free, self.target())
+
+    def next_edge(self, now):
+        """Time of the next rising edge of divclk after an edge at now, or None while the ring is off."""
+        if self.locked:
+            period = 1 / REFERENCE
+            return (math.floor(now / period - self.p["lock_phase"] + 1e-6) + 1 + self.p["lock_phase"]) * period
+        frequency = self.divclk_frequency()
+        if frequency <= 0:
+            return None
+        return now + 1 / frequency

@@ -1,0 +1,273 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from schram import logicbench
+from schram import plant as plant_model
+from schram import tuning_table
+from schram.logicbench import BenchError
+from schram.plant import Plant, PlantError
+
+LOW = [1000e6 - 10e6 * band for band in range(32)]
+HIGH = [1200e6 - 10e6 * band for band in range(32)]
+SHAPE = [(0.0, 0.0), (0.25, 0.3), (0.5, 0.6), (1.0, 1.0)]
+
+
+def make(**extra):
+    parameters = {"f_low": list(LOW), "f_high": list(HIGH), "shape": list(SHAPE)}
+    parameters.update(extra)
+    return Plant(parameters)
+
+
+def run(plant, start, stop, **controls):
+    settings = {"band": 0, "ptrim": 16, "itrim": 16, "park": False, "ring_en": True, "ratio": 2, "dtrim": 32}
+    settings.update(controls)
+    time = start
+    while time < stop:
+        plant.step(time, **settings)
+        time += 10e-9
+    return time
+
+
+def test_ring_follows_window_ends_and_shape():
+    plant = make()
+    assert plant.ring_frequency(3, 0.5) == pytest.approx(970e6)
+    assert plant.ring_frequency(3, 1.3) == pytest.approx(1170e6)
+    assert plant.ring_frequency(3, 0.9) == pytest.approx(970e6 + 0.6 * 200e6)
+    assert plant.ring_frequency(3, 0.7) == pytest.approx(970e6 + 0.3 * 200e6)
+    # between points on the cubic, and beyond the window along the end tangent (8/15 of the span)
+    assert plant.ring_frequency(3, 1.1) == pytest.approx(970e6 + 5 / 6 * 200e6)
+    assert plant.ring_frequency(3, 1.5) == pytest.approx(1170e6 + 0.25 * 8 / 15 * 200e6)
+
+
+def test_vctrl_for_inverts_the_ring():
+    plant = make()
+    for frequency in (980e6, 1050e6, 1160e6):
+        assert plant.ring_frequency(3, plant.vctrl_for(3, frequency)) == pytest.approx(frequency)
+
+
+def test_slope_follows_the_bow_of_the_shape():
+    plant = make()
+    chord = 200e6 / 0.8
+    assert plant.slope(3, 0.6) == pytest.approx(1.2 * chord)
+    assert plant.slope(3, 1.1) == pytest.approx(0.8 * chord)
+    # smooth across a point of the shape
+    assert plant.slope(3, 0.9 - 1e-9) == pytest.approx(plant.slope(3, 0.9 + 1e-9), rel=1e-6)
+    rise = plant.ring_frequency(3, 1.0 + 1e-6) - plant.ring_frequency(3, 1.0 - 1e-6)
+    assert plant.slope(3, 1.0) == pytest.approx(rise / 2e-6, rel=1e-6)
+
+
+def test_project_table_bows_at_every_corner():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        plant = Plant(plant_model.read_table(plant_model_table(), corner))
+        band = 9
+        chord = (plant.p["f_high"][band] - plant.p["f_low"][band]) / 0.8
+        assert plant.slope(band, 0.6) / chord > 1.1
+        assert plant.slope(band, 1.2) / chord < 0.9
+
+
+def plant_model_table():
+    return Path(__file__).resolve().parent.parent / "benches" / "tuning_table.csv"
+
+
+def test_vpark_ladder_spans_the_window():
+    assert Plant.vpark(0) == pytest.approx(0.5)
+    assert Plant.vpark(31) == pytest.approx(1.3)
+    assert Plant.vpark(16) - Plant.vpark(15) == pytest.approx(0.8 / 31)
+
+
+def test_duty_law_and_comparator():
+    plant = make(duty_offset=0.5)
+    assert plant.duty(0) == pytest.approx(47.0)
+    assert plant.duty(63) == pytest.approx(53.7)
+    assert plant.duty(1) - plant.duty(0) == pytest.approx(6.7 / 63)
+    plant.duty_history = [plant.duty(33), plant.duty(33)]
+    assert plant.dcmp() == (plant.duty(33) > 50)
+    plant.duty_history = [plant.duty(20), plant.duty(20)]
+    assert not plant.dcmp()
+    plant.duty_history = [plant.duty(40), plant.duty(40)]
+    assert plant.dcmp()
+
+
+def test_window_comparators():
+    plant = make()
+    plant.vctrl = 1.31
+    assert plant.whi() and not plant.wlo()
+    plant.vctrl = 0.49
+    assert plant.wlo() and not plant.whi()
+    plant.vctrl = 0.9
+    assert not plant.whi() and not plant.wlo()
+
+
+def test_acquires_from_within_one_percent():
+    # band 20 runs 800 to 1000 MHz; 800 MHz at /8 sits at 0.5 V, so ptrim 1 is about 0.8% above
+    plant = make()
+    time = run(plant, 0, 1e-6, band=20, ptrim=1, park=True)
+    assert not plant.locked
+    time = run(plant, time, time + 1.2e-6, band=20, ptrim=1)
+    assert not plant.locked
+    run(plant, time, time + 0.2e-6, band=20, ptrim=1)
+    assert plant.locked
+    assert plant.divclk_frequency() == pytest.approx(100e6)
+    assert plant.vctrl == pytest.approx(0.5, abs=1e-9)
+
+
+def test_no_lock_beyond_pull_in():
+    plant = make()
+    time = run(plant, 0, 1e-6, band=20, ptrim=4, park=True)
+    run(plant, time, time + 5e-6, band=20, ptrim=4)
+    assert not plant.locked
+    assert plant.divclk_frequency() == pytest.approx(plant.ring_frequency(20, Plant.vpark(4)) / 8)
+
+
+def test_divclk_is_ring_over_ratio():
+    plant = make()
+    run(plant, 0, 100e-9, band=5, ptrim=31, park=True, ratio=0)
+    assert plant.ratio == 6
+    assert plant.divclk_frequency() == pytest.approx(1150e6 / 6)
+    assert plant.next_edge(1e-6) == pytest.approx(1e-6 + 6 / 1150e6)
+    run(plant, 200e-9, 300e-9, band=5, ptrim=31, park=True, ring_en=False)
+    assert plant.next_edge(1e-6) is None
+
+
+def test_locked_edges_sit_on_the_reference():
+    plant = make(lock_phase=0.3)
+    plant.locked = True
+    plant.ring_en = True
+    assert plant.next_edge(0.0) == pytest.approx(3e-9)
+    assert plant.next_edge(3e-9) == pytest.approx(13e-9)
+    assert plant.next_edge(12e-9) == pytest.approx(13e-9)
+
+
+def test_drift_and_itrim_move_the_ring():
+    plant = make(drift=[(1e-6, 0.0), (3e-6, -0.1)], itrim_step=0.02, itrim_ramp=1e-9)
+    assert plant.drift(0.0) == 0.0
+    assert plant.drift(2e-6) == pytest.approx(-0.05)
+    assert plant.drift(5e-6) == pytest.approx(-0.1)
+    plant.time = 5e-6
+    assert plant.ring_frequency(0, 0.5) == pytest.approx(0.9 * 1000e6)
+    run(plant, 5e-6, 5.1e-6, itrim=18, park=True)
+    assert plant.itrim_effect == pytest.approx(18)
+    assert plant.ring_frequency(0, 0.5) == pytest.approx(0.9 * 1.04 * 1000e6)
+
+
+def test_itrim_reaches_the_ring_as_a_ramp():
+    plant = make(itrim_ramp=2e-6)
+    run(plant, 0, 2e-6, itrim=17, park=True)
+    assert plant.itrim_effect == pytest.approx(16 + (1 - math.exp(-1)), abs=0.02)
+
+
+def test_lock_follows_drift_until_the_hold_range():
+    # the loop holds up to 1.5 V, where band 20 runs 1026.7 MHz, so lock ends at a drift of -22.1%
+    plant = make(drift=[(0.0, 0.0), (3e-6, 0.0), (33e-6, -0.30)], itrim_ramp=1e-9)
+    time = run(plant, 0, 1e-6, band=20, ptrim=1, park=True)
+    time = run(plant, time, 3e-6, band=20, ptrim=1)
+    assert plant.locked
+    time = run(plant, time, 24e-6, band=20, ptrim=1)
+    assert plant.locked and plant.whi() and plant.vctrl < 1.5
+    run(plant, time, 27e-6, band=20, ptrim=1)
+    assert not plant.locked and plant.vctrl == pytest.approx(1.5)
+
+
+def test_kick_breaks_lock():
+    plant = make(kicks=[5e-6])
+    time = run(plant, 0, 1e-6, band=20, ptrim=1, park=True)
+    time = run(plant, time, 4.9e-6, band=20, ptrim=1)
+    assert plant.locked
+    run(plant, time, 6e-6, band=20, ptrim=1)
+    assert not plant.locked
+
+
+def test_missing_or_bad_parameters_fail():
+    with pytest.raises(PlantError):
+        Plant({"f_low": LOW, "f_high": HIGH})
+    with pytest.raises(PlantError):
+        Plant({"f_low": LOW[:31], "f_high": HIGH, "shape": SHAPE})
+    with pytest.raises(PlantError):
+        Plant({"f_low": LOW, "f_high": HIGH, "shape": [(0.0, 0.0), (0.5, 0.7), (1.0, 0.6)]})
+
+
+LOG = "\n".join([f"band {b} f05 {700 - 5 * b:.3f} f13 {900 - 5 * b:.3f}" for b in range(32)]
+                + ['"band 3 curve 685 720 760 790 885"', "band800 = 3"])
+
+
+def test_table_from_log_and_back(tmp_path):
+    rows = tuning_table.parse_log(LOG, "tt")
+    band3 = [(v, f) for c, b, v, f in rows if b == 3]
+    assert band3 == [(0.5, 685.0), (0.7, 720.0), (0.9, 760.0), (1.1, 790.0), (1.3, 885.0)]
+    path = tmp_path / "table.csv"
+    path.write_text(tuning_table.render(rows))
+    assert path.read_text().startswith("# generated by schram/tuning_table.py")
+    parameters = plant_model.read_table(path, "tt")
+    assert parameters["f_low"][0] == pytest.approx(700e6)
+    assert parameters["f_high"][31] == pytest.approx(745e6)
+    assert parameters["shape"][2] == pytest.approx((0.5, 75 / 200))
+
+
+def test_table_lacking_a_band_or_curve_fails(tmp_path):
+    with pytest.raises(tuning_table.TableError):
+        tuning_table.parse_log(LOG.replace("band 7 f05", "band 7 fxx"), "tt")
+    with pytest.raises(tuning_table.TableError):
+        tuning_table.parse_log(LOG.replace("curve", "bend"), "tt")
+    path = tmp_path / "table.csv"
+    path.write_text(tuning_table.render(tuning_table.parse_log(LOG, "tt")))
+    with pytest.raises(PlantError):
+        plant_model.read_table(path, "ss_hot")
+    path.write_text(path.read_text().replace("tt,5,1.30", "tt,5,1.3x"))
+    with pytest.raises(PlantError):
+        plant_model.read_table(path, "tt")
+
+
+def test_project_table_holds_every_corner():
+    table = Path(__file__).resolve().parent.parent / "benches" / "tuning_table.csv"
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        parameters = plant_model.read_table(table, corner)
+        assert all(high > low for low, high in zip(parameters["f_low"], parameters["f_high"]))
+        assert parameters["f_low"][0] > parameters["f_low"][31]
+
+
+# the logic bench's table for icarus and its summary
+EDGES = list(range(900, 900 - 31 * 20, -20))
+TABLE = "// table\nlocalparam int unsigned GTRIM_EDGE [0:30] = '{\n  " + ", ".join(map(str, EDGES)) + "\n};\n"
+
+
+def test_icarus_table_keeps_every_value_in_order():
+    text = logicbench.icarus_table(TABLE)
+    assert text.startswith("int unsigned GTRIM_EDGE [0:30];")
+    assert "GTRIM_EDGE[0] = 900;" in text
+    assert "GTRIM_EDGE[30] = 300;" in text
+    assert text.count("GTRIM_EDGE[") == 31
+
+
+@pytest.mark.parametrize("text", [
+    TABLE.replace("GTRIM_EDGE", "GAIN_EDGE"),
+    TABLE.replace("900, ", ""),
+    TABLE.replace("880, 860", "860, 880"),
+    "",
+])
+def test_icarus_table_rejects_a_garbled_table(text):
+    with pytest.raises(BenchError):
+        logicbench.icarus_table(text)
+
+
+def record(name, *passed):
+    return {"case": name, "checks": [{"check": f"c{i}", "passed": p} for i, p in enumerate(passed)]}
+
+
+def test_summary_counts_failed_checks_and_cases():
+    cases = [record("a", True, False, False), record("b", True), record("c", False)]
+    figures = logicbench.summarise(cases, (3, 2), [{"unknown_outputs": 4}], (1, 1))
+    assert figures == {"failures": 3, "cases": 3, "unknown_outputs": 4}
+
+
+def test_summary_fails_on_a_crashed_case_or_a_missing_reset_result():
+    cases = [record("a", True), record("b", True)]
+    with pytest.raises(BenchError):
+        logicbench.summarise(cases, (3, 1), [{"unknown_outputs": 0}], (1, 0))
+    with pytest.raises(BenchError):
+        logicbench.summarise(cases, (2, 0), [], (1, 0))
+    with pytest.raises(BenchError):
+        logicbench.summarise(cases, (2, 0), [{"unknown": {}}], (1, 0))
+    with pytest.raises(BenchError):
+        logicbench.summarise(cases, (2, 0), [{"unknown_outputs": 0}], (0, 0))
