@@ -7,9 +7,11 @@ xcz1 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcz2 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcz3 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcz4 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcz5 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * pole
-xcp vctrl vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* 0.25 pF on vctrl with the switch and wiring, for the phase margin at the top of the gain spread
+xcp vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
 
 * park switch
 * wide for vpark settling into cz, about 19 pA off leakage at 105 C (mostly the pfet junction)
