@@ -29,7 +29,7 @@ rs_ref ib_ref_b ib_ref 1k
 rs_ring ib_ring ib_ring_d 1k
 
 * consumers' diode loads
-xd_ring ib_ring_d ib_ring_d 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd_ring ib_ring_d ib_ring_d 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xd_gm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
