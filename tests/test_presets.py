@@ -11,20 +11,22 @@ def test_figures_are_read_from_a_log(tmp_path):
 
 @pytest.mark.parametrize("kvco, code", [(256.3, 17), (157.2, 26), (445.3, 7), (2000.0, 0), (40.0, 31)])
 def test_gain_trim_follows_kvco_at_eight(kvco, code):
-    row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": kvco})
-    assert row.split(",")[-1] == str(code)
+    row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": kvco, "band600": 21.0, "vctrl600": 0.79})
+    assert row.split(",")[4] == str(code)
 
 
 def test_garbled_kvco_fails():
     with pytest.raises(ValueError):
-        presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": -256.3})
+        presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.8, "kvco800_mhz_v": -256.3, "band600": 21.0, "vctrl600": 0.79})
 
 
 def test_missing_tuning_figure_fails():
     with pytest.raises(SystemExit):
         presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.9})
+    with pytest.raises(SystemExit):
+        presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.9, "kvco800_mhz_v": 160.0, "band600": 21.0})
 
 
 def test_preset_row_format():
-    row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.9123, "kvco800_mhz_v": 160.04})
-    assert row == "tt,9,0.9123,160.0,26"
+    row = presets.preset_row("tt", {"band800": 9.0, "vctrl800": 0.9123, "kvco800_mhz_v": 160.04, "band600": 21.0, "vctrl600": 0.79254})
+    assert row == "tt,9,0.9123,160.0,26,21,0.7925"
