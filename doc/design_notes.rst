@@ -44,6 +44,15 @@ Gm input capacitance shares the held charge
 The kit's models need its spinit
    Cause: sign-off runs ngspice with the kit's ``spinit`` (``ngbehavior=hsa``), which changes how multi-finger devices are read, and scratch decks without it gave a different vx fall slope (2.08 against 1.73 mV/ps). Fix: every scratch run and the loop bench copy the kit's ``spinit`` into the run folder as ``.spiceinit``.
 
+Closed loop over 15 minutes at tt
+   Cause: the 2 µs transient of about 60,000 time points took 894 s of ngspice time in a CI run with the default sparse solver, and the whole bench 17 minutes. Fix: every deck solves with KLU, which gives the same time points 1.6 to 1.8 times faster (a 110 ns pre-run of the loop at tt took 53 s against 33 s with the same 3214 time points, and the ring frequency agreed to 5 parts in 10⁹), and the run stops at 1.5 µs. The loop at tt settles within about 1 µs, so the last 20 cycles lie past it. The loop bench at tt then took 751 s and at ss_hot 747 s under ``signoff sim`` on the shared 8-core machine (2026-12-20, before the blocks of the later notes were changed).
+
+Preset of the zero lost
+   Cause: the loop deck set ``.ic`` on ``xcore.xlf.z``, a node that does not exist (the zero capacitor's node is ``vz``). ngspice only warns, so the zero started from the operating point. Fix: the node that exists, and the loop bench fails on the warning.
+
+Wander wanders with the window
+   Cause: after the loop has settled, the clk0 phase at tt still moves by about ±6 ps over a few hundred nanoseconds, so the peak-to-peak over the last 20 cycles is 3 to 10 ps depending on where the run ends (3.0 ps at 2 µs, 9.7 ps at 1.5 µs, loop bench at tt with the first detector). Open-loop runs of the detector at a fixed phase show no cycle-to-cycle scatter of the held samples at either tolerance (see the detector's notes), and in the loop the falling sample follows the ring's own edge error of about 3.5 ps a period, so the time-step control of the free ring is the likely cause. Fix: not made. The run at reltol 1e-4 with 50 or more points a cycle is still to be made.
+
 Reference buffer and bias
 -------------------------
 
@@ -70,6 +79,24 @@ vpark slow to fall
 
 vmid kicked by code steps
    Cause: the vpark amplifier disturbed vmid by ±50 mV at a code step, and the DAC's supply current through the enable switch moved it by 1.4 mV with the code. Fix: 1 pF on vmid, and an enable switch of twice the width with the top resistor re-trimmed (0.9 mV).
+
+Trim stepped 0.16% a code
+   Cause: the 5-bit trim's figures came from a crystal crossing zero at 0.5 V/ns, while the loop's crystal crosses at 0.38 V/ns. Fix: six bits of units of a twentieth of the trim current, 0.095% a step at tt (46.9% at code 0, 50.06% at 100000, 52.88% at 111111, development run of the buffer with its bias).
+
+Carry into dtrim5 went backwards at ss_hot
+   Cause: a minimum switch dropped 0.65 V carrying 32 units and pushed them into triode, so the replica fell 1.2 mV from code 31 to 32. Fix: switches of 1, 2 and 4 µm on bits 3 to 5.
+
+Cut-off trim units stored charge
+   Cause: a unit switched off charged its drain towards vdd and dumped that charge into the replica when switched on, so an alternating code delivered nearly the higher code. Fix: unselected units are steered to ground.
+
+vx duty followed the hold placement
+   Cause: vx's slope rises from about 1.6 to 3.9 mV/ps once a sampler lets go, so at code 100000 at tt the duty was 49.7% with the hold 24 ps before the crossing and 48.9% with it 52 ps after. Fix: the refbuf bench places the holds as the locked loop would, with the two held samples equal, and places them again after every search step.
+
+Duty comparator read the spread of v3 and v4
+   Cause: at ff_cold, sample 1, with the held samples 55 mV apart, the comparator decided high with their mean 3.8 mV below vmid, and the search ended a code low. Fix: the bench re-places the crystal after every step. In the loop v3 - v4 sits at the Gm offset over Gm, so part of that offset reaches the duty trim. This is not yet quantified.
+
+Trim search settling
+   Cause: the logic waits 0.5 µs between search steps, about one time constant of the duty comparator's input RC (0.46 µs), after about 150 ns of settling of the buffer's input bias. A behavioural model of the search (not a schematic run) ends up to 6.4 codes (0.64%) off with 0.5 µs, 1.9 codes with 1 µs. The refbuf bench starts each step settled and does not cover this. Fix: not made (a smaller RC with a faster input bias, or longer settling).
 
 Ring
 ----
@@ -100,6 +127,15 @@ pfet_01v8_lvt below 0.35 µm
 
 Operating point at ff_cold
    Cause: gmin and source stepping stalled, most likely on the divider's dynamic latches, which have no DC path, and ngspice's fallback search ran for over 10 minutes. Fix: ``option rshunt=1e9`` in the tuning and ring start-up benches.
+
+Skew from the tap inverters
+   Cause: p0 and p90 came from a1 and a3 through 2/1 µm inverters whose input edges are slow (about 8 mV/ps at 800 MHz, tt), so their mismatch turned into time. At ss_hot, 600 MHz, one of ten samples gave -15.09 ps, about -12 ps of it from the taps. Fix: the a1, b1, a3 and b3 taps are 4/2 µm, which keeps stages 1 and 3 loaded alike. The ring is about 2% slower at a given band and vctrl. Ten samples give -7.62 to +3.31 ps at ss_hot and -6.43 to +2.22 ps at tt (phases bench, 2026-12-20).
+
+Ring noise from the fixed tail current
+   Cause: the bias block's ib_ring noise reached pbias unfiltered, 0.41 µV/√Hz referred to vctrl at 1 MHz, where the loop does not remove it, so the ring sat at -82.4 dBc/Hz at 1 MHz and the model's jitter estimate was 15.1 ps at tt. Fix: 0.5 MΩ and 5 pF between the diode and the fixed-current mirror, shorted while en is low, a longer mirror, and doubled pbias and nbias branches, whose own flicker noise is common to every stage. The model bench at tt then estimates -99.1 dBc/Hz at 1 MHz and 2.75 ps. The filter's time constant is 2.74, 3.53 and 2.08 µs at tt, ss_hot and ff_cold, so an itrim step reaches the ring as a ramp. About 150 µA more flows in the bias branches.
+
+Output phases at ff_cold, 600 MHz
+   Cause: over ten mismatch samples the free-running ring in band 31 spreads from 546 to 638 MHz at one vctrl, and one sample flattens out at 612.7 MHz, so the phases bench cannot tune it to 600 MHz. Fix: none yet.
 
 Detector, Gm stage, comparator and filter
 -----------------------------------------
@@ -141,7 +177,32 @@ Gm rose 8% at 0.5 V common mode
    Cause: the tails left saturation and shunted the degeneration. Fix: a wider input pair and tails in weak inversion.
 
 Gm offset
-   Cause: small tails and mirror units gave 88 nA (σ) of output offset in a 20-sample mismatch run at tt. Fix, partial: tails of w 20, l 4 µm and 4/4 µm mirror units halve it to 42 nA, still about 40 mV input-referred, or 10 ps of static phase error. It is listed as open.
+   Cause: small tails and mirror units gave 88 nA (σ) of output offset in a 20-sample mismatch run at tt. Tails of w 20, l 4 µm and 4/4 µm mirror units halved it to 42 nA. The 5-bit trim's 148 small lvt units a mirror side raised it again to 62.5 mV σ input-referred (40 samples, about 18 ps of static phase error), and the gm_offset bench reaches 152 mV in one of ten samples against ±100 mV. Units of w 1 µm give 42 mV σ but lag 3.5 to 8° at the crossover. Fix: not made; the row is listed as open.
+
+Grouped units drew one unit's mismatch
+   Cause: the kit draws one mismatch per instance, scaled by the instance's area including ``mult``, and the cells give multiples with ``m`` alone, so a group of 36 units got the spread of one unit (136 mV against 41.6 mV σ in the old Gm stage). Fix: ``mult=m`` in gm_stage. The other cells still give multiples with ``m`` alone, so their mismatch rows are pessimistic.
+
+Gain trim over five to one
+   Cause: K_VCO over the ratio spans 16 to 79 MHz/V over corners and ratios, and a linear trim DAC has 10% steps at its bottom. Fix: the trim sits in the mirrors as a product of two parts. Three bits add 1, 2 and 4 units to an output leg of 15, and two bits switch the diode between 33, 51, 80 and 126 units. The gm bench gives 5.27:1 in steps of 4.6 to 6.6% at every corner.
+
+Degeneration trim lifted Gm at the crossover
+   Cause: switching part of the res_high_po degeneration put its body capacitance inside the degeneration, which raised Gm by 8 to 30% at 2.7 MHz in AC runs. Fix: a fixed resistor, with the whole trim in the mirrors, and 3.9 fF across the resistor to cancel the lag of the larger diode nodes (2.8°, 1.1° and 4.8° at 2.7 MHz at tt, ss_hot and ff_cold).
+
+Booster over-voltage
+   Cause: the boosted top plate and sampler gate reach vx + vdd, and with thin-oxide devices the bottom plate and control node fell 0.5 V below vss as the boost started, 2.3 V between terminals. Fix: every booster device except the sampler itself is thick oxide (L 0.5 µm), with a 200 fF boost capacitor so that the boost still clears the thick bottom-plate switch's threshold at ss_hot.
+
+Delay-inverter overshoot
+   Cause: the long-channel delay inverters coupled the flop's fast edge onto their light outputs, 0.55 V past the rail. Fix: short switches at the output, starved by long devices on the rail side.
+
+Dynamic-node kicks
+   Cause: the flops' dynamic nodes, the clock selects and the stack nodes took the channel charge of clocked switches, 0.1 to 0.25 V past a rail at ff_cold. Fix: 5 to 25 fF on each. 15 fF on the flops' first stages moved a hold by 40 to 600 ps at ss_hot, and 27 fF on phi1 closed the nonoverlap gap there, so those nodes carry 5 to 10 fF, which leaves flop b's first stage at 2.000 V at ff_cold (stress bench), over the 1.95 V allowed. A flop with a static first stage is the likely fix.
+
+Held samples do not repeat in the loop
+   Cause: open-loop runs of the first detector at tt, /8, at a fixed phase settle smoothly (-120.2 to -127.0 mV over 12 cycles at the loop's tolerance, -126.4 to -133.2 mV at reltol 1e-4 with 200 points a ring cycle) with no cycle-to-cycle scatter, so kicks from the boosters, the comparator or the divider, which repeat under a periodic drive, cannot cause it. In the tt loop run v4 alternates by 20 to 25 mV, following the falling hold's error, which alternates by about 14 ps, equal to the ring's own edge scatter accumulated over four periods. Fix: none in the circuit. The cause is taken to be the loose time-step control of the loop run, still to be confirmed by the run at reltol 1e-4.
+
+Open-loop placement does not reach the null
+   Cause: the samplers' kicks move vx's crossing by about 60% of any shift in the hold placement, because vx is driven by a current-source slope, so the stress bench's placement ends 150 to 590 mV of v3 - v4 from the null after two steps, and its held-difference scatter still holds settling. Fix: not made; the held_scatter row is listed as open.
+
 
 Gm input capacitance
    Cause: see the loop notes. Fix: an lvt pair of w 40, l 0.15 µm, whose high W/L keeps it in weak inversion so the tails stay saturated at 0.5 V common mode, about 23 fF on each sample. Narrower or longer pairs let the tails fall into triode at 0.5 V, and Gm there rose up to 2.2 times at ff_cold.
@@ -160,3 +221,27 @@ Park switch too slow
 
 MIM multiplier ignored
    Cause: the kit's cap_mim_m3_1 model does not scale its capacitance by ``mult``. Fix: Cz is four separate 4 pF instances.
+
+Model and logic
+---------------
+
+Impulse sensitivity read the ring's start-up drift
+   Cause: the period crept by 0.3 ps a cycle over 150 ns while the bias settled, and a straight-line fit of the edges charged that to the kicks (cycle mean -0.62 rad/pC against -0.12 rad/pC from a DC injection). Fix: the fit carries a smooth drift up to the fifth power of the cycle count.
+
+Held difference settles over several cycles
+   Cause: C1 shares its charge with C3 and the Gm input, so a transfer moves only 0.51 to 0.59 of a new sample, about 7 ns of loop delay beyond half a reference period. Fix: the model carries the share.
+
+Filter fit above 1 GHz
+   Cause: the kit's MIM and resistor models add series loss there. Fix: the fit of the filter's AC run is held to 1 kHz to 300 MHz.
+
+Gain code from the window chord
+   Cause: D128 measures the chord of the band's tuning curve across the whole window, while the loop gain follows the slope where it locks, and the curve bows (1.3 times the chord at vlo to 0.5 times at vhi). A code from D128 alone missed the target product by up to 58%, and the logic bench's case at ss_hot /8 read code 31 and set cal_error. Fix: the logic scales D128 by the slope of its nominal tuning curve at the final park code (see the logic's description). The curve holds the tt shape only, and where the loop locks high in the window the slope falls below what gtrim 31 can make up, so three cases still end in cal_error (gain).
+
+Park code off the straight line
+   Cause: a straight line through the two window ends missed the park voltage by up to 2.8%, because the curve's mid-window point sits 14% of the span above the chord at tt. Fix: the logic holds a 32-entry copy of the tt curve, counts once at the first park code and re-aims through that count (worst miss 0.82% in the model).
+
+Window ends near the target
+   Cause: a window end within about 1% of the target beats slowly against the reference and cannot be resolved from the counts. Fix: the first band must hold the target 1% inside both ends, or its neighbour is counted.
+
+Icarus reads no array parameter
+   Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, is entered at the end (S1 and S2). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), and one found by the phases bench (R18). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -18,17 +18,17 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Power-up deadlock. refclk comes from vx, vx needs the bias, and the bias was to be enabled by the logic after reset, so nothing toggles. A fixed 2 µs bias wait was also shorter than the 5 µs allowed for bias start-up.
      - serious
      - The enable pin starts the bias and the reference buffer directly. The logic has an asynchronous reset and waits for a bias-ready flag.
-     - Bench ``bias`` (bias, refbuf and refclk from a supply ramp, row bias_start at all three corners, so at -40 and 105 °C). The logic case with refclk starting late is pending (``logic``).
+     - Bench ``bias`` (bias, refbuf and refclk from a supply ramp, row bias_start at all three corners, so at -40 and 105 °C). Logic bench case ``refclk_late``.
    * - R2
      - The gain trim cannot resolve K_VCO. Counts at vpark ± 0.2 V over 64 cycles differ by 2.7 to 5.0, so one count is 26% and a -30% ring reads as typical.
      - serious
      - Count 128 cycles at each end of the whole vctrl window (about 41 counts apart), giving K_VCO to ±10%.
-     - Logic bench cases at K_VCO -30%, typical and +30% (pending, ``logic``). Rows bandwidth and phase_margin (pending, ``model``).
+     - Logic bench cases at K_VCO of 157 and 445 MHz/V (``ss_hot_div8_kvco157``, ``ff_cold_div8_kvco445``) and rows bandwidth and phase_margin of the model bench. The count resolution of ±2% is not met in the worst case (0.7 to 8% in a model of the Gray-sampled count), listed with row logic_bench.
    * - R3
      - Bandwidth centred too high. A held sample waits a whole period, so the loop delay is T_ref/2, not T_ref/4, and the plan's values gave 5.0 to 7.3 MHz.
      - serious
      - Delay taken as T_ref/2 plus the transfer. Crossover 2.7 MHz, Cz 16 pF, Cp 0.3 pF, for 4.2 MHz and 63°.
-     - Rows bandwidth, phase_margin and model_agreement (pending, ``model``). The loop filter carries these values (``circuits/loop_filter.spice``).
+     - The model bench carries the delay of half a period, the transfer and its charge share (rows bandwidth and phase_margin). Row model_agreement compares it with the transistor loop and is listed as open until the loop bench prints it.
    * - R4
      - Detector gain follows the constant-gm current over temperature (0.67 to 1.39 of nominal from -40 to 105 °C at tt). The sign-off corners pair heat with high RC, which hides it.
      - serious
@@ -43,12 +43,12 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Acquisition overruns the lock budget: the binary search lands within a coarse step and pull-in takes 5 to 12 µs, so lock takes 22 µs. Band 0 was never counted.
      - serious
      - The two window counts confirm the band or take its neighbour, the vpark ladder presets vctrl within 1%, and the duty trim waits for an exact-count window.
-     - Row lock_time (pending, ``model``). Logic cases with the target on a band edge and at bands 0 and 31 (pending, ``logic``).
+     - Logic bench cases ``band_edge``, ``band_edge_overlapping``, ``band_0`` and ``band_31``. Row lock_time is listed as open until the model bench runs the logic.
    * - R7
      - Drift after calibration. Heating from 27 to 85 °C moves ib_ring by 29%, vctrl rails, and re-acquisition on the stored band loops for ever with cal_error clear. A ratio write while locked does the same.
      - serious
      - Window comparators on vctrl (the comparator cell, two instances in ``schram_core``), a second failure reruns the search and a third sets cal_error, and a ratio write restarts. Case S1 shows that the band step this fix relied on breaks lock, so the band is now held while locked (see S1).
-     - Logic cases for drift after lock, a ratio change while locked and a calibration that cannot succeed (pending, ``logic``).
+     - Logic bench cases ``drift_after_lock``, ``ratio_write_while_locked``, ``unreachable_target``, ``duty_at_rail`` and ``gain_past_range``.
    * - R8
      - The duty sensor nulls the sampled duty, not the duty of vx. At ss_hot a transmission gate's PMOS is off near 0.855 V, and the phi1b inverter and the retimer add 55 ps, so vx trims to 50.55%.
      - serious
@@ -73,14 +73,79 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Budget corrections: the ring's 1/f² noise integrates to 5.9 ps through the loop's plateau (6.2 ps in all), and 5 mV of comparator offset is 5 ps of duty.
      - minor
      - Budgets corrected. The 8 ps stretch needs the ring at -90 dBc/Hz or lower.
-     - Rows jitter and jitter_stretch (pending, ``model``).
+     - Rows jitter and jitter_stretch of the model bench (estimates). The ring reaches -99.1 dBc/Hz at 1 MHz after its fixed tail current was filtered (see the ring's design notes).
    * - S1
      - Stepping the band while locked throws the loop out of lock. Near 800 MHz a band step moves the ring by about 24 MHz. The Gm stage gives at most 1.26 µA, which corrects 4 MHz at once through 20 kΩ, and needs at least 1.9 µs to move vctrl the 150 mV into 16 pF, so the detector slips cycles and the 1.28 µs count window clears lock.
      - serious
      - The band is held while locked. Drift is absorbed by a slow coarse control that the loop can follow, a ramp of the ring's fixed tail current over tens of microseconds, with a transistor run of one such correction.
-     - Holds by the calculation above. The logic and the coarse current control are not built (pending, ``logic_band_hold``).
+     - Logic bench case ``drift_after_lock`` (itrim steps, band held, lock kept). The ring's filter on its fixed current turns an itrim step into a ramp of 2 to 3.5 µs. The bias's itrim and the transistor run of one step are listed as open (``logic_band_hold``).
    * - S2
      - The ring can latch instead of oscillating. With both outputs of each stage equal (stage 1 both high, stage 2 both low, and so on), four inversions keep the state and only the keepers oppose it. No bench started the ring from its enable.
      - serious
      - en low forces opposite levels on the two outputs of every stage, so a release always starts from a legal state.
      - Bench ``ringstart``: release of en at every band, and starts from the equal-output state, at every corner (rows ring_start and ring_start_time).
+   * - L1
+     - The detector's boosted sampler gates reach about 3.3 V, and booster devices saw more than 1.8 V between terminals.
+     - serious
+     - Every booster device on a boosted or dipping node is thick oxide, the delay inverters are starved on the rail side, and dynamic nodes carry 5 to 25 fF. The samplers stay thin-oxide NMOS switches held by the matched retimer outputs.
+     - Bench ``stress``, row detector_stress (1.95 V) at every corner. Met at tt and ss_hot, missed at ff_cold (flop b's first stage), listed as open.
+   * - L2
+     - K_VCO at 800 MHz spans 157 to 445 MHz/V over the corners, past the 3-bit gain trim.
+     - serious
+     - A 5-bit gain trim in the Gm stage's mirrors, 5.27:1 in steps of 4.6 to 6.6%, and a code picked from the slope at the operating point.
+     - Bench ``gm`` (rows gm_trim_range, gm_trim_step and gm_trim_monotonic at every corner) and row lock_corners of the loop bench, with the preset code that the gain rule picks from the tuning bench's slope at 800 MHz.
+   * - L3
+     - The loop deck preset a node that does not exist (``xcore.xlf.z``).
+     - minor
+     - The node that exists (``vz``), and the loop bench fails on ngspice's warning.
+     - Bench ``loop``.
+   * - L4
+     - The loop values were set for gains the first loop did not measure, and its bandwidth sat in the row by chance.
+     - moderate
+     - The model, fed by block runs at the corner, puts the ring's noise above the reference path's up to 25 to 45 MHz, so the highest bandwidth that the spreads allow is best. Cz went to 20 pF and Cp to 0.25 pF. The target product for about 4.6 MHz needs about 1.35 times today's Gm, which the trim's range does not reach at ss_hot.
+     - Rows bandwidth and phase_margin of the model bench, listed as open where missed.
+   * - L5
+     - The loop runs at reltol 2e-3 and about 35 points a ring cycle, and single edges scatter by 3 to 8 ps.
+     - moderate
+     - A run of the locked loop at reltol 1e-4 with 50 or more points a cycle.
+     - Not run yet (``crossings``).
+   * - L6
+     - The Gm stage's offset was measured on an earlier version only.
+     - minor
+     - Bench ``gm_offset``, ten mismatch samples at four codes.
+     - Row gm_offset (±100 mV, 29 ps of static phase error), missed at 152 mV in one sample and listed as open.
+   * - L7
+     - In lock the held difference scatters by 65 mV from cycle to cycle in a noiseless run.
+     - serious
+     - Open-loop runs at both tolerances show no scatter, and in the loop the falling sample follows the ring's own edge error, so the cause is taken to be numerical.
+     - Bench ``stress``, row held_scatter (3.5 mV, 1 ps of detected phase), listed as open because the open-loop placement does not yet reach the null.
+   * - R13
+     - The search set cal_error at 600 MHz at ff_cold, where the slowest band runs near 690 MHz at mid-window.
+     - serious
+     - The search's exit test is the window-end counts of the final band or a neighbour.
+     - Logic bench case ``ff_cold_div6_below_slowest_mid``.
+   * - R14
+     - The gain trim could not hold K_VCO·Gm to the bandwidth's budget.
+     - serious
+     - Window-end counts with a least-squares slope over each window, a 5-bit trim of about 5% a step, and the code from the slope at the park code.
+     - Logic bench cases at 157 and 445 MHz/V, rows gm_trim_step and bandwidth. The ss_hot /8 case still ends in cal_error (gain), listed with row logic_bench.
+   * - R15
+     - The reference duty budget did not close with a 5-bit trim and a search that can stop a step from the null.
+     - serious
+     - A 6-bit trim of about 0.1% a step with a last decision that rounds, and ε budgeted at 15 ps.
+     - Bench ``refbuf`` (row ref_duty) and bench ``divider`` (row phase_spacing). The settling between search steps is not covered (see the reference buffer's notes).
+   * - R16
+     - A relock on the stored band failed once itrim had moved.
+     - moderate
+     - A relock redoes the window counts and ptrim at the present itrim.
+     - Logic bench case ``relock_after_drift``, which now ends in cal_error (gain) because the relock point lies high in the window, listed with row logic_bench.
+   * - R17
+     - The 4-bit vpark ladder stepped 1.5% at ff_cold.
+     - minor
+     - A 5-bit ladder. The logic drives ptrim[4:0]; the bias cell still has four bits.
+     - Logic bench (vpark within 1% in every locked case). The bias cell's fifth bit is listed as open (``bias_trims``).
+   * - R18
+     - The 0 to 90 degree skew reached -15.09 ps in one of ten samples at ss_hot, from the mismatch of the p0 and p90 taps on slow ring edges.
+     - serious
+     - The stage 1 and 3 taps at twice the width.
+     - Bench ``phases``, row skew, ten samples at every corner.
