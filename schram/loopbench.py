@@ -32,8 +32,8 @@ COUNT_FROM = 45e-9
 TARGET_FREQUENCY = RATIO / REFERENCE_PERIOD
 FREQUENCY_TOLERANCE = 1e-3
 PRESET_PASSES = 3
-# the loop settles within 1 us at every corner, so the last 20 cycles lie 0.3 us past it
-RUN = 1.5e-6
+# the loop settles within about 1 us at tt and ss_hot, so the last 20 cycles lie past it
+RUN = 1.2e-6
 MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
