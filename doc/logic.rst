@@ -75,7 +75,7 @@ Park is then released. After 136 reference cycles for acquisition, a 128-cycle w
      - 258
      - 2.58
 
-In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model), lock came 16.8 to 19.0 µs after reset in the calibration cases that lock, with bias_ready at 2 µs, against the limit of 20 µs. Taking the neighbour band adds 1.38 µs.
+In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model, before the tuning table was regenerated for the new ring), lock came 16.8 to 19.0 µs after reset in the calibration cases that lock, with bias_ready at 2 µs, against the limit of 20 µs. Taking the neighbour band adds 1.38 µs.
 
 Tracking and relock
 -------------------
@@ -118,6 +118,6 @@ Verification
 
 Icarus 13 reads no array parameter, so the bench gives Icarus the values of ``GTRIM_EDGE`` as an array set at time 0. Verilator and Yosys read the file as written.
 
-In that run the bench counted 15 failed checks in 4 of its 22 cases. Three cases end in cal_error (gain) because the gain trim runs out of range. At ss_hot /8 the logic locks in band 1 near 0.92 V, where the ring's slope is 1.10 times its chord against 0.97 on the tt curve that the logic holds, so the scaled D128 falls below the last table edge. In ``band_edge`` and ``relock_after_drift`` the loop locks high in the window (near 1.2 V), where the slope is 0.53 to 0.59 of the chord and needs 1.66 to 1.9 µA/V of Gm against 1.475 µA/V at gtrim 31. The fourth case, ff_cold /8, locks in band 26 where the slope is about 295 MHz/V, and gtrim lands at 14 against the case's expected range of 1 to 9, which assumed the 445 MHz/V of band 21. A band choice that places the target low in the window, or a wider Gm range, is needed. The failures are listed in ``signoff/pending``.
+In the logic bench of the CI run on 2026-12-20 (RTL around the acquisition model, fed from the tuning table of the ring with its widened taps and filtered tail current) the bench counted 9 failed checks in 4 of its 22 cases. ``band_edge`` and ``relock_after_drift`` end in cal_error (gain), because the loop locks high in the window (near 1.2 V), where the slope is 0.53 to 0.59 of the chord and needs 1.66 to 1.9 µA/V of Gm against 1.475 µA/V at gtrim 31. ``ss_hot_div6`` locks, but 28.5 µs after reset, past the 20 µs limit. ``ff_cold_div8_kvco445`` locks with gtrim 10, outside the case's expected range of 1 to 9, which assumed the 445 MHz/V of the band that the tuning bench picks, while the logic locks in another band where the slope is lower. The logic's nominal tuning curve holds the tt shape only. A band choice that places the target low in the window, or a wider Gm range, is needed. The failures are listed in ``signoff/pending``.
 
 A higher dtrim gives a longer high time of vx: 46.9% at code 0, 50.06% at 100000 and 52.88% at 111111 (schematic at tt, from a development run of the buffer with its bias and the loop bench's crystal, not one of the benches).

@@ -16,33 +16,50 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-All figures below are schematic simulations (ngspice, the kit's combined models, junction areas and estimated wire loads) from one `signoff run signoff/schram.toml` on 2026-12-20, the run that the pending list was written from. Nothing is from an extracted layout yet, and nothing here comes from the model, which is not built. Rows still open are listed in `signoff/pending`.
+The figures below come from one run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run signoff/schram.toml`, verdict OPEN), unless a row says otherwise. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads; rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| range_low (MHz) | ≤ 600 | 440.3 | 324.1 | 565.2 | tuning |
-| range_high (MHz) | ≥ 800 | 1142.5 | 854.9 | 1511.1 | tuning |
-| band_overlap (%) | ≥ 5 | 18.1 | 8.9 | 35.2 | tuning |
-| phase_spacing (ps) | ±25 | 1.98 | 2.91 | 1.41 | divider |
-| nonoverlap_gap (ps) | ≥ 100 | 345 | 317 | 282 | nonoverlap |
-| bias_start (µs, from the start of the 1 µs ramp) | ≤ 5 | 0.89 | 0.89 | 0.89 | bias |
-| lock_typical, lock_corners: wander (ps) | ≤ 10 | 4.4 | 1.1 | 16.0 (open) | loop |
-| lock_start (ps) | ≥ 300 | 670 | 682 | 593 | loop |
-| power (mW, analog blocks and drivers at 800 MHz) | ≤ 10 | 6.52 | | | loop |
-| ring_start (cases without oscillation) | 0 | 0 | 0 | 0 | ringstart |
-| ring_start_time (ns) | ≤ 30 | 7.1 | 13.4 | 4.8 | ringstart |
-| gm_sign (wrong-sign points) | 0 | 0 | 0 | 0 | gm |
-| gm_common_mode (%) | ≤ 10 | 3.6 | 2.4 | 2.6 | gm |
-| divider_count | 1 | 1 | 1 | 1 | divider |
-| comparator_kick (fC) | ≤ 2 | 0.42 | 0.37 | 0.49 | comparator |
-| comparator_decisions | 0 | 0 | 0 | 0 | comparator |
-| comparator_speed (ns) | ≤ 2 | 0.42 | 0.57 | 0.32 | comparator |
+| range_low (MHz) | ≤ 600 | 434.5 | 321.1 | 553.9 | schematic, tuning |
+| range_high (MHz) | ≥ 800 | 1122.6 | 840.1 | 1482.8 | schematic, tuning |
+| band_overlap (%) | ≥ 5 | 18.6 | 9.1 | 36.4 | schematic, tuning |
+| ref_duty (%, 10 samples) | 49.5 to 50.5 | 50.32 to 50.54 (open) | 50.00 to 50.55 (open) | 46.50 to 53.41 (open) | schematic, refbuf |
+| skew (ps, 10 samples) | ±15 | -6.43 to +2.22 | -7.62 to +3.31 | -8.90 to +1.64 in 9 samples, one gives no figure (open) | schematic, phases |
+| out_duty (%, 10 samples) | 48 to 52 | 49.20 to 50.16 | 49.31 to 50.38 | 48.40 to 49.74 in 9 samples, one gives no figure (open) | schematic, phases |
+| phase_spacing (ps) | ±25 | 4.97 | -11.15 | 2.17 | schematic, divider |
+| nonoverlap_gap (ps) | ≥ 100 | 379.6 | 498.9 | 289.3 | schematic, nonoverlap |
+| bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
+| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 2.97 to 3.20 (open) | 3.26 to 3.56 | 2.96 to 3.85 (open) | model, model |
+| phase_margin (°) | ≥ 55 | 65.6 | 65.8 | 63.6 | model, model |
+| jitter (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12 (stretch 8) | 3.22 | | | model, model |
+| spur_stretch (dBc) | ≤ -40 | -94.3 | -102.0 | -88.3 | model, model |
+| power (mW) | ≤ 10 | 6.86 | | | schematic, loop |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 0.57 ¹ | 2.57 ¹ | 21.3 ¹ (open) | schematic, loop |
+| lock_start (ps) | ≥ 300 | 663.6 | 702.0 | 616.7 | schematic, loop |
+| lock_time (µs) | ≤ 20 | not printed yet (open) | | | model |
+| model_agreement (%) | ≤ 20 | not printed yet (open) | | | model against schematic |
+| logic_bench (failed checks) | 0 | 9 (open) | | | RTL, logic |
+| logic_cases | ≥ 6 | 22 | | | RTL, logic |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
+| flow_violations, flow_slack | | not built (open) | | | |
+| detector_stress (V) | ≤ 1.95 | 1.893 | 1.787 | 2.000 (open) | schematic, stress |
+| held_scatter (mV) | ≤ 3.5 | 4.48 (open) | 4.33 (open) | 3.22 | schematic, stress |
+| gm_offset (mV, 10 samples) | ±100 | -104.8 to 151.9 (open) | | | schematic, gm_offset |
+| gm_trim_range, gm_trim_step, gm_trim_monotonic | ≥ 4, ≤ 7%, ≥ 2% | 5.27, 6.6, 4.6 | 5.30, 6.7, 4.6 | 5.26, 6.5, 4.6 | schematic, gm |
+| ring_start, ring_start_time (ns) | 0, ≤ 30 | 0, 7.1 | 0, 10.6 | 0, 4.8 | schematic, ringstart |
+| gm_sign, gm_common_mode (%) | 0, ≤ 10 | 0, 3.8 | 0, 2.7 | 0, 2.5 | schematic, gm |
+| divider_count | 1 | 1 | 1 | 1 | schematic, divider |
+| comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.37 to 0.49 fC, 0 wrong decisions and 0.32 to 0.57 ns over the three corners | | | schematic, comparator |
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench finds at the corner, dtrim at its reset value 10000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles of a 2 µs run, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt is in `doc/plots/lock_tt.png`, drawn by `schram/plot_lock.py` from the tt loop run of that sign-off run (`make plots` draws the same from the last `make loop`).
+¹ From the CI run's 1.5 µs loop runs. The loop bench now stops at 1.2 µs; the same runs read at 1.2 µs give 2.41, 1.76 and 17.2 ps.
+
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt in `doc/plots/lock_tt.png` is from the first loop's sign-off run (2 µs, 3-bit gain trim), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model, estimate) and `doc/plots/tuning.png` are drawn by `schram/plot_model.py` from model and tuning runs made with the helper scripts on 2026-12-20, before the ring's taps and filter changed.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times: in that sign-off run, which shared the 8-core machine with a separate run of the loop, the closed loop took 23, 21 and 28 minutes at tt, ss_hot and ff_cold (the 2 µs transient alone 1257, 1138 and 1481 s of ngspice time), the tuning bench up to 10 minutes and the gm bench up to 14, and the whole run 34 minutes. In the later `.ci/run` on a clean clone, with the same figures, the loop took 17, 16 and 25 minutes (894 s of ngspice time for the 2 µs transient at tt) and the whole of CI 34 minutes. The 15-minute target for the loop at tt is not met and is listed as open.
+Run times: the CI run took 3046 s (51 minutes) for the tests and the whole sign-off on 8 cores. The loop bench took 17.5 minutes at tt, 14.6 at ss_hot and 21.5 at ff_cold (899 s of ngspice time for the 1.5 µs transient at tt), with the refbuf, phases and model benches sharing the machine, so it misses its 15-minute target at tt. The loop now runs for 1.2 µs, which by scaling takes about 14.5 minutes at tt under the same load; that is not yet measured in CI. The refbuf bench's 30 samples take 4 to 6 minutes each.
+
+The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
 ## Running it
 
@@ -50,7 +67,7 @@ The main job, the closed loop on transistors at the typical corner:
 
     make loop
 
-The tests of the measurement code:
+The tests of the measurement code, the model and the logic's acquisition model (pytest):
 
     make test
 
@@ -58,7 +75,7 @@ Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's sign-off tool), ngspice 45 and the SKY130 kit under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/schram.toml`, which simulates every bench at the three corners (tt, ss_hot at 1.71 V and 105 °C, ff_cold at 1.89 V and -40 °C) and holds each figure to the specification's limits in `signoff/schram.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict can be at best SIGNOFF OPEN. The pending list holds every row not met yet and every part of the specification not built yet, each with its reason.
+The project needs the `signoff` command (the machine's sign-off tool), ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog and cocotb (from the Python registry; `.ci/run` installs it). `make signoff` runs `signoff run signoff/schram.toml`, which simulates every bench at the three corners (tt, ss_hot at 1.71 V and 105 °C, ff_cold at 1.89 V and -40 °C) and holds each figure to the specification's limits in `signoff/schram.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict can be at best SIGNOFF OPEN. The pending list holds every row not met yet and every part of the specification not built yet, each with its reason.
 
 The measurement code that turns a closed-loop run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/loopbench.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here.
 
@@ -68,8 +85,9 @@ The measurement code that turns a closed-loop run into figures (`schram/measure.
 |---|---|
 | circuits | one subcircuit a block, and the parents `divider` and `schram_core` |
 | benches | sign-off decks and the loop presets |
-| schram | measurement code, the closed-loop bench, presets and plots |
+| schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
+| rtl | the logic in SystemVerilog |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | dev | the behavioural development deck and the block-swap harness |
 | doc | design notes, the design-review table and plots |
-| tests | tests of the measurement code, with their own inputs in tests/cases |
+| tests | pytest cases, the cocotb modules of the logic bench (tests/logic), planted faults (tests/faults) and the tests' own inputs (tests/cases) |
