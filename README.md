@@ -53,7 +53,7 @@ The figures below come from one run of `.ci/run` in a fresh clone on 2026-12-20 
 
 ¹ From the CI run's 1.5 µs loop runs. The loop bench now stops at 1.2 µs; the same runs read at 1.2 µs give 2.41, 1.76 and 17.2 ps.
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt in `doc/plots/lock_tt.png` is from the first loop's sign-off run (2 µs, 3-bit gain trim), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model, estimate) and `doc/plots/tuning.png` are drawn by `schram/plot_model.py` from model and tuning runs made with the helper scripts on 2026-12-20, before the ring's taps and filter changed.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt in `doc/plots/lock_tt.png` is from the first loop's sign-off run (2 µs, 3-bit gain trim), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of the CI run of 2026-12-20) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
