@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run signoff/schram.toml`, verdict OPEN), unless a row says otherwise. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads; rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from the last run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run signoff/schram.toml`, verdict OPEN, on the code of this change), unless a row says otherwise. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads; rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -34,8 +34,8 @@ The figures below come from one run of `.ci/run` in a fresh clone on 2026-12-20 
 | jitter (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12 (stretch 8) | 3.22 | | | model, model |
 | spur_stretch (dBc) | ≤ -40 | -94.3 | -102.0 | -88.3 | model, model |
 | power (mW) | ≤ 10 | 6.86 | | | schematic, loop |
-| lock_typical, lock_corners: wander (ps) | ≤ 10 | 0.57 ¹ | 2.57 ¹ | 21.3 ¹ (open) | schematic, loop |
-| lock_start (ps) | ≥ 300 | 663.6 | 702.0 | 616.7 | schematic, loop |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 2.27 | 2.04 | 17.22 (open) | schematic, loop |
+| lock_start (ps) | ≥ 300 | 665.6 | 703.8 | 604.9 | schematic, loop |
 | lock_time (µs) | ≤ 20 | not printed yet (open) | | | model |
 | model_agreement (%) | ≤ 20 | not printed yet (open) | | | model against schematic |
 | logic_bench (failed checks) | 0 | 9 (open) | | | RTL, logic |
@@ -51,13 +51,12 @@ The figures below come from one run of `.ci/run` in a fresh clone on 2026-12-20 
 | divider_count | 1 | 1 | 1 | 1 | schematic, divider |
 | comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.37 to 0.49 fC, 0 wrong decisions and 0.32 to 0.57 ns over the three corners | | | schematic, comparator |
 
-¹ From the CI run's 1.5 µs loop runs. The loop bench now stops at 1.2 µs; the same runs read at 1.2 µs give 2.41, 1.76 and 17.2 ps.
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt in `doc/plots/lock_tt.png` is from the first loop's sign-off run (2 µs, 3-bit gain trim), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of the CI run of 2026-12-20) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of that CI run (1.2 µs), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of the CI run of 2026-12-20) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times: the CI run took 3046 s (51 minutes) for the tests and the whole sign-off on 8 cores. The loop bench took 17.5 minutes at tt, 14.6 at ss_hot and 21.5 at ff_cold (899 s of ngspice time for the 1.5 µs transient at tt), with the refbuf, phases and model benches sharing the machine, so it misses its 15-minute target at tt. The loop now runs for 1.2 µs, which by scaling takes about 14.5 minutes at tt under the same load; that is not yet measured in CI. The refbuf bench's 30 samples take 4 to 6 minutes each.
+Run times: that CI run took 2420 s (40 minutes) for the tests and the whole sign-off on 8 cores. The loop bench took 9.1 minutes at tt, 9.0 at ss_hot and 13.8 at ff_cold, inside its 15-minute target. An earlier CI run the same day, with the loop at 1.5 µs, took 51 minutes, and its loop 17.5 minutes at tt. The refbuf bench's 30 samples take 4 to 6 minutes each.
 
 The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
