@@ -7,19 +7,17 @@ wander_ps, start_error_ps and power_mw.
 
 import csv
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from schram import measure
-from schram.rawfile import read_raw
+from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
 PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "schram_core.spice"]
-KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 REFERENCE_PERIOD = 10e-9
 RATIO = 8
@@ -37,7 +35,7 @@ RUN = 1.2e-6
 MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
-# looser than the defaults, which cut the 2 us run's time points by a fifth; the presets
+# looser than the defaults, which cut the loop run's time points by a fifth; the presets
 # are measured under the same options, so the ring frequency they give is the one simulated
 EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
 PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
@@ -113,27 +111,6 @@ rusage totiter traniter tranpoints trancuriters time
 .endc
 .end
 """
-
-
-def simulate(directory, name, text):
-    # the kit's models expect its spinit (ngbehavior=hsa), which changes how nf devices are read
-    if not KIT_SPINIT.exists():
-        raise BenchError(f"the kit's spinit is missing: {KIT_SPINIT}")
-    (directory / ".spiceinit").write_text(KIT_SPINIT.read_text())
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    raw = directory / f"{name}.raw"
-    if result.returncode != 0 or not raw.exists():
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        lowered = line.lower()
-        # a preset on a missing node is only a warning, and the preset is lost
-        if ("error" in lowered and "reltol" not in lowered) or "non-existent node" in lowered:
-            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    return read_raw(raw)
 
 
 def edges(run, vdd):
@@ -256,7 +233,7 @@ def main():
         run = simulate(directory, "loop", deck(header, netlist, vdd, presets, vctrl, delay, stop, "loop.raw"))
         _, errors = output_errors(run, vdd)
         power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - POWER_WINDOW, run["time"][-1])
-    except (BenchError, measure.MeasureError, OSError) as failure:
+    except (BenchError, SpiceError, measure.MeasureError, OSError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 

@@ -4,7 +4,6 @@ import csv
 import os
 import pickle
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,12 +13,12 @@ import numpy as np
 
 from schram import gain, measure, model
 from schram.rawfile import read_raw
+from schram.spice import SpiceError, run as run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
 GTRIM_TABLE = ROOT / "rtl" / "gtrim_table.svh"
 DIVIDER = ROOT / "circuits" / "divider.spice"
-KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
@@ -117,35 +116,6 @@ def gtrim_edges(path=GTRIM_TABLE):
 def d128(f_low, f_high, ratio):
     """Window-end count difference over 128 reference cycles, in 1/16 divider cycle."""
     return int(round(16 * (f_high - f_low) * 128 * PERIOD / ratio))
-
-
-def gtrim_for(count, edges):
-    """The logic's rule: the number of table entries at or above D128."""
-    return sum(1 for edge in edges if edge >= count)
-
-
-def run_deck(directory, name, text, timeout=900):
-    directory.mkdir(parents=True, exist_ok=True)
-    if not KIT_SPINIT.exists():
-        raise BenchError(f"the kit's spinit is missing: {KIT_SPINIT}")
-    (directory / ".spiceinit").write_text(KIT_SPINIT.read_text())
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran past {timeout} s on {path}") from None
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
-    for line in output.splitlines():
-        lower = line.lower()
-        if ("error" in lower and "reltol" not in lower) or "non-existent node" in lower or "aborted" in lower:
-            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    return output
 
 
 def echoed(output, key):
@@ -941,7 +911,7 @@ def main():
     try:
         blocks = measure_blocks(header, netlist, directory, corner, vdd)
         figures, _, _ = evaluate(blocks)
-    except (BenchError, model.ModelError, measure.MeasureError, OSError, ValueError) as failure:
+    except (BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
 

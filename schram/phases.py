@@ -3,19 +3,17 @@
 import argparse
 import csv
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from schram.measure import MeasureError, crossings
-from schram.rawfile import RawFileError, read_raw
+from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
 PARENTS = [ROOT / "circuits" / "divider.spice"]
-KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 # ratio bits of the divider as the loop runs it at each frequency
 TARGETS = {600e6: {"ratio1": 0, "ratio0": 0, "columns": ("band600", "vctrl600")},
@@ -200,27 +198,6 @@ rusage time
 """
 
 
-def simulate(directory, name, text):
-    # the kit's models expect its spinit (ngbehavior=hsa), which changes how nf devices are read
-    if not KIT_SPINIT.exists():
-        raise BenchError(f"the kit's spinit is missing: {KIT_SPINIT}")
-    (directory / ".spiceinit").write_text(KIT_SPINIT.read_text())
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    raw = directory / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not raw.exists():
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        lowered = line.lower()
-        if ("error" in lowered and "reltol" not in lowered) or "timestep too small" in lowered:
-            raise BenchError(f"ngspice reported '{line.strip()}' in {log}")
-    return read_raw(raw)
-
-
 def run_frequency(run, vdd):
     rises = window(crossings(run["time"], run["v(clk0)"], vdd / 2, "rise"), RELEASE + SETTLE, RELEASE + SETTLE + WINDOW)
     return 1 / mean_period(rises)
@@ -294,7 +271,7 @@ def main(argv=None):
         presets = load_presets(corner, args.presets)
         results = {frequency: tuned_run(directory, header, netlist, vdd, frequency, preset)
                    for frequency, preset in sorted(presets.items())}
-    except (BenchError, MeasureError, RawFileError, OSError) as failure:
+    except (BenchError, SpiceError, MeasureError, OSError) as failure:
         print(f"phases bench failed: {failure}", file=sys.stderr)
         return 1
 

@@ -8,7 +8,6 @@ cycle-to-cycle scatter of the held difference v3 - v4 read just before each tran
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,11 +16,10 @@ from pathlib import Path
 import numpy as np
 
 from schram import measure
-from schram.rawfile import RawFileError, read_raw
+from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = [ROOT / "circuits" / "divider.spice"]
-KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "spinit"
 
 REFERENCE_PERIOD = 10e-9
 RATIOS = (6, 7, 8)
@@ -343,30 +341,6 @@ def probe_list(devices):
 
 # runs
 
-def simulate(directory, name, text):
-    directory.mkdir(parents=True, exist_ok=True)
-    # the kit's models expect its spinit (ngbehavior=hsa), which changes how nf devices are read
-    if not KIT_SPINIT.exists():
-        raise StressError(f"the kit's spinit is missing: {KIT_SPINIT}")
-    (directory / ".spiceinit").write_text(KIT_SPINIT.read_text())
-    path = directory / f"{name}.sp"
-    path.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
-    raw = directory / f"{name}.raw"
-    if result.returncode != 0 or not raw.exists():
-        raise StressError(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        lowered = line.lower()
-        if ("error" in lowered and "reltol" not in lowered) or "non-existent node" in lowered:
-            raise StressError(f"ngspice reported '{line.strip()}' in {log}")
-    try:
-        return read_raw(raw)
-    except RawFileError as failure:
-        raise StressError(str(failure)) from None
-
-
 def crystal_placement(run, vdd, delay):
     """Crystal delay that centres both hold instants on vx's mid-supply crossings.
 
@@ -469,7 +443,7 @@ def main(argv=None):
             jobs = [pool.submit(run_ratio, directory, header, netlist, vdd, ratio, devices, codes, arguments.options, arguments.points)
                     for ratio in RATIOS]
             results = [job.result() for job in jobs]
-    except (StressError, measure.MeasureError, OSError) as failure:
+    except (StressError, SpiceError, measure.MeasureError, OSError) as failure:
         print(f"stress bench failed: {failure}", file=sys.stderr)
         return 1
 

@@ -211,3 +211,11 @@ def test_garbled_d128_fails(count):
 
 def test_unknown_option_fails():
     assert gain.main(["--verilog"]) == 2
+
+
+def test_gtrim_counts_the_table_entries_at_or_above():
+    table = list(range(3100, 0, -100))
+    assert gain.gtrim_from_d128(3100, table) == 1
+    assert gain.gtrim_from_d128(3101, table) == 0
+    assert gain.gtrim_from_d128(1550, table) == 16
+    assert gain.gtrim_from_d128(1, table) == 31

@@ -254,14 +254,6 @@ def test_d128_matches_the_logic_rule():
     assert modelbench.d128(700e6, 900e6, 6) > modelbench.d128(700e6, 900e6, 8)
 
 
-def test_gtrim_counts_the_edges_at_or_above():
-    edges = list(range(3100, 0, -100))
-    assert modelbench.gtrim_for(3100, edges) == 1
-    assert modelbench.gtrim_for(3101, edges) == 0
-    assert modelbench.gtrim_for(1550, edges) == 16
-    assert modelbench.gtrim_for(1, edges) == 31
-
-
 def test_gtrim_table(tmp_path):
     table = tmp_path / "gtrim_table.svh"
     values = ", ".join(str(value) for value in range(3100, 0, -100))
