@@ -1,19 +1,16 @@
-"""Closed-loop bench: the whole transistor loop at 800 MHz (/8) from preset codes.
+"""The whole transistor loop at 800 MHz (/8) from preset codes, for the loop bench.
 
-Run by the sign-off tool as a command bench. It reads the corner's model header and the
-cells' netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints
-wander_ps, start_error_ps and power_mw.
+The deck holds the corner's model header and the cells' netlist; the phase error of each
+reference cycle is the phase of clk0 against the crystal.
 """
 
 import csv
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from schram import measure
-from schram.spice import SpiceError, simulate
+from schram.spice import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
@@ -38,6 +35,8 @@ DTRIM_RESET = 0b100000
 # looser than the defaults, which cut the loop run's time points by a fifth; the presets
 # are measured under the same options, so the ring frequency they give is the one simulated
 EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
+# the wander and the settled vctrl are read over the last 20 reference cycles
+SETTLED_CYCLES = 20
 PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
 
 
@@ -212,37 +211,25 @@ def output_errors(run, vdd):
     return reference[:-1], measure.output_phase_errors(reference, output, REFERENCE_PERIOD, RATIO)
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"loop bench: {missing} is not set; it runs under the sign-off tool", file=sys.stderr)
-        return 2
-
-    try:
-        presets = load_presets(corner)
-        print(f"presets at {corner}: band {presets['band']}, gtrim {presets['gtrim']}, vctrl {presets['vctrl']} V")
-        vctrl, pre = preset_vctrl(directory, header, netlist, vdd, presets)
-        delay = reference_delay(pre, vdd)
-        print(f"vctrl preset {vctrl:.4f} V, crystal delayed by {delay * 1e9:.3f} ns")
-        stop = RUN + delay
-        run = simulate(directory, "loop", deck(header, netlist, vdd, presets, vctrl, delay, stop, "loop.raw"))
-        _, errors = output_errors(run, vdd)
-        power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - POWER_WINDOW, run["time"][-1])
-    except (BenchError, SpiceError, measure.MeasureError, OSError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        return 1
-
-    print(f"cycles measured: {errors.size}")
-    print(f"wander_ps = {measure.wander(errors) * 1e12:.3f}")
-    print(f"start_error_ps = {measure.start_error(errors) * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    return 0
+def settled_vctrl(run):
+    """Mean of vctrl over the last SETTLED_CYCLES reference cycles."""
+    time = run["time"]
+    late = time >= time[-1] - SETTLED_CYCLES * REFERENCE_PERIOD
+    if np.count_nonzero(late) < 2:
+        raise BenchError("the run holds too few time points in its settled part")
+    return float(np.trapezoid(run["v(xcore.vctrl)"][late], time[late]) / (time[late][-1] - time[late][0]))
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def run_loop(directory, header, netlist, corner, vdd, log=print):
+    """The closed loop from its presets: phase errors, power and the start and settled states."""
+    presets = load_presets(corner)
+    log(f"presets at {corner}: band {presets['band']}, gtrim {presets['gtrim']}, vctrl {presets['vctrl']} V")
+    vctrl, pre = preset_vctrl(directory, header, netlist, vdd, presets)
+    delay = reference_delay(pre, vdd)
+    log(f"vctrl preset {vctrl:.4f} V, crystal delayed by {delay * 1e9:.3f} ns")
+    stop = RUN + delay
+    run = simulate(directory, "loop", deck(header, netlist, vdd, presets, vctrl, delay, stop, "loop.raw"))
+    _, errors = output_errors(run, vdd)
+    power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - POWER_WINDOW, run["time"][-1])
+    return {"presets": presets, "errors": errors, "power": power, "vctrl_start": vctrl, "vz_start": vctrl,
+            "vctrl_settled": settled_vctrl(run)}

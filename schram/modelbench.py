@@ -1,6 +1,6 @@
-"""Model bench: the loop's blocks measured at the corner, then the phase-domain model on them."""
+"""Model and loop benches: the loop's blocks measured at the corner, the phase-domain model on them,
+and the transistor loop beside the model started from the same state."""
 
-import csv
 import os
 import pickle
 import re
@@ -11,12 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from schram import gain, measure, model
+from schram import gain, loopbench, measure, model
 from schram.rawfile import read_raw
 from schram.spice import SpiceError, run as run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-PRESETS = ROOT / "benches" / "loop_presets.csv"
 GTRIM_TABLE = ROOT / "rtl" / "gtrim_table.svh"
 DIVIDER = ROOT / "circuits" / "divider.spice"
 
@@ -91,15 +90,6 @@ def code_levels(ports, stem, value):
     if not 0 <= value < 2 ** len(names):
         raise BenchError(f"code {value} does not fit {len(names)} bits of {stem}")
     return {name: (value >> (len(names) - 1 - index)) & 1 for index, name in enumerate(names)}
-
-
-def load_presets(corner, path=PRESETS):
-    with open(path, newline="") as handle:
-        rows = [line for line in handle if not line.startswith("#")]
-    for row in csv.DictReader(rows):
-        if row["corner"] == corner:
-            return {"band": int(row["band"]), "vctrl": float(row["vctrl"]), "gtrim": int(row["gtrim"])}
-    raise BenchError(f"no loop preset for corner {corner} in {path}")
 
 
 def gtrim_edges(path=GTRIM_TABLE):
@@ -748,15 +738,16 @@ def measure_gm_and_filter(deck, directory, codes, vctrl):
 
 # the bench
 
-def measure_blocks(header, netlist, directory, corner, vdd, log=print, noise=True):
+def measure_blocks(header, netlist, directory, corner, vdd, log=print, noise=True, loop_gtrim=None):
     """Every block measurement of the model at one corner, as a dict.
 
     With noise False the ring's impulse sensitivity and noise runs are left out, which
-    leaves the loop's gains (what the closed-loop comparison needs).
+    leaves the loop's gains (what the closed-loop comparison needs); loop_gtrim adds the
+    transistor loop's own gain trim code to the Gm runs.
     """
     directory = Path(directory)
     deck = Deck(header, netlist, vdd)
-    presets = load_presets(corner)
+    presets = loopbench.load_presets(corner)
     refbuf_ports = subckt_ports(deck.netlist_text, "refbuf")
     width = len(bit_names(refbuf_ports, "dtrim"))
     dtrim = code_levels(refbuf_ports, "dtrim", 2 ** (width - 1))
@@ -800,7 +791,8 @@ def measure_blocks(header, netlist, directory, corner, vdd, log=print, noise=Tru
             else:
                 codes[ratio] = presets["gtrim"]
         detector_job = pool.submit(timed, "detector and reference path", detector_worker, codes[8])
-        gm_job = pool.submit(timed, "gm stage and filter", measure_gm_and_filter, deck, directory / "gm", codes,
+        measured = dict(codes) if loop_gtrim is None else {**codes, "loop": loop_gtrim}
+        gm_job = pool.submit(timed, "gm stage and filter", measure_gm_and_filter, deck, directory / "gm", measured,
                              presets["vctrl"])
         gm = gm_job.result()
         detector = detector_job.result()
@@ -883,13 +875,14 @@ def noise_of(blocks, loop):
                        temperature=kt / model.BOLTZMANN)
 
 
-def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd):
+def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd, gm=None):
     """agree_pct of a transistor run at /8 against the model built from this corner's figures.
 
+    gm (A/V) replaces the figures' Gm at /8 when the transistor run holds another code.
     The held samples are clipped at half the supply, the swing of vx about its crossing.
     Returns the figure and the model's own phase error per cycle.
     """
-    loop = model.loop_from(figures, 8)
+    loop = model.loop_from(figures, 8) if gm is None else model.loop_from(figures, 8, gm=gm)
     return model.agree_pct(errors, vctrl, vz, vctrl_lock, loop, limit=vdd / 2)
 
 
@@ -897,25 +890,26 @@ PRINTED = ["kpd_v_rad", "rise_slope_mv_ps", "balance_ps", "share", "transfer_ns"
            "ripple_current_na", "ripple_mv", "ring_dbc_1mhz", "ring_over_reference_db"]
 
 
-def main():
+def environment(bench):
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "directory": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"],
+                "vdd": float(os.environ["SIGNOFF_VDD"])}
     except KeyError as missing:
-        print(f"model bench: {missing} is not set; it runs under the sign-off tool", file=sys.stderr)
-        return 2
+        print(f"{bench} bench: {missing} is not set; it runs under the sign-off tool", file=sys.stderr)
+        return None
+
+
+def model_main(place):
     started = time.time()
     try:
-        blocks = measure_blocks(header, netlist, directory, corner, vdd)
+        blocks = measure_blocks(place["header"], place["netlist"], place["directory"], place["corner"], place["vdd"])
         figures, _, _ = evaluate(blocks)
     except (BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
 
-    with open(directory / "model_blocks.pkl", "wb") as handle:
+    with open(place["directory"] / "model_blocks.pkl", "wb") as handle:
         pickle.dump(blocks, handle)
 
     print("model figures (phase-domain model on block simulations at this corner; noise and jitter are estimates)")
@@ -943,5 +937,49 @@ def main():
     return 0
 
 
+def loop_main(place):
+    """The transistor loop, and the model from its starting state beside it."""
+    started = time.time()
+    try:
+        presets = loopbench.load_presets(place["corner"])
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            # the block runs take three workers of their own and finish well inside the loop's run
+            blocks_job = pool.submit(measure_blocks, place["header"], place["netlist"], place["directory"] / "model",
+                                     place["corner"], place["vdd"], noise=False, loop_gtrim=presets["gtrim"])
+            loop_job = pool.submit(loopbench.run_loop, place["directory"], place["header"], place["netlist"],
+                                   place["corner"], place["vdd"])
+            run = loop_job.result()
+            blocks = blocks_job.result()
+        figures = figures_of(blocks)
+        gm = blocks["gm"]["gm"][presets["gtrim"]]
+        figure, _ = agreement(run["errors"], run["vctrl_start"], run["vz_start"], run["vctrl_settled"], figures,
+                              place["vdd"], gm=gm)
+    except (BenchError, loopbench.BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError,
+            ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    errors = run["errors"]
+    print(f"cycles measured: {errors.size}")
+    print(f"model at gtrim {presets['gtrim']}: Gm {gm * 1e6:.4g} uA/V, K_VCO {figures['kvco8_mhz_v']:.4g} MHz/V, "
+          f"vctrl from {run['vctrl_start']:.4f} to {run['vctrl_settled']:.4f} V")
+    print(f"wander_ps = {measure.wander(errors) * 1e12:.3f}")
+    print(f"start_error_ps = {measure.start_error(errors) * 1e12:.3f}")
+    print(f"power_mw = {run['power'] * 1e3:.4f}")
+    print(f"agree_pct = {figure:.2f}")
+    print(f"bench time {time.time() - started:.0f} s")
+    return 0
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("model", "loop"):
+        print("usage: python3 -m schram.modelbench model|loop", file=sys.stderr)
+        return 2
+    place = environment(argv[0])
+    if place is None:
+        return 2
+    return model_main(place) if argv[0] == "model" else loop_main(place)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -65,3 +65,18 @@ def test_ring_frequency_needs_edges():
     time = np.arange(0, 40e-9, 2e-12)
     with pytest.raises(loopbench.BenchError):
         loopbench.ring_frequency({"time": time, "v(xcore.ck)": np.zeros_like(time)}, 1.8, 5e-9, 40e-9)
+
+
+def test_settled_vctrl_is_the_mean_of_the_last_cycles():
+    time = np.linspace(0, 1e-6, 1001)
+    vctrl = np.where(time < 0.7e-6, 0.6, 0.8)
+    vctrl[time >= 0.9e-6] = 0.9
+    run = {"time": time, "v(xcore.vctrl)": vctrl}
+    # the last 200 ns hold 0.8 V for 100 ns and 0.9 V for 100 ns
+    assert loopbench.settled_vctrl(run) == pytest.approx(0.85, abs=1e-3)
+
+
+def test_settled_vctrl_needs_points():
+    run = {"time": np.array([0.0, 1e-6]), "v(xcore.vctrl)": np.array([0.8, 0.8])}
+    with pytest.raises(loopbench.BenchError):
+        loopbench.settled_vctrl(run)

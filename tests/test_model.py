@@ -406,14 +406,6 @@ def test_read_table(tmp_path):
         modelbench.read_table(tmp_path / "missing.txt", 1)
 
 
-def test_presets(tmp_path):
-    table = tmp_path / "presets.csv"
-    table.write_text("# generated\ncorner,band,vctrl,kvco_mhz_v,gtrim\ntt,9,0.8059,256.3,0\n")
-    assert modelbench.load_presets("tt", table) == {"band": 9, "vctrl": 0.8059, "gtrim": 0}
-    with pytest.raises(BenchError):
-        modelbench.load_presets("nokit_corner", table)
-
-
 def detector_run(slope=1.5e9, share=0.6, balance=-30e-12, delay=5e-9, sign=1, cycles=None):
     """A detector whose held difference moves toward -2 S (phase - balance) by share at each transfer."""
     period = modelbench.PERIOD
@@ -512,3 +504,13 @@ def test_detector_without_a_balance_estimates_it():
     with pytest.raises(modelbench.NoBalance) as missed:
         modelbench.analyse_detector(run, 1.8, delay)
     assert missed.value.estimate == pytest.approx(500e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit"], ["model", "loop"]])
+def test_bench_needs_one_known_mode(argv):
+    assert modelbench.main(argv) == 2
+
+
+def test_bench_needs_the_sign_off_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert modelbench.main(["loop"]) == 2
