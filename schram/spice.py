@@ -18,7 +18,7 @@ class SpiceError(RuntimeError):
 
 def run(directory, name, text, timeout=None):
     """Run the deck text as directory/name.sp in batch mode and return its log."""
-    directory = Path(directory)
+    directory = Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     # the kit's models expect its spinit (ngbehavior=hsa), which changes how nf devices are read
     if not KIT_SPINIT.exists():
