@@ -42,6 +42,9 @@ module schram_logic (
 
   // codes
   localparam logic [4:0] MidCode = 5'd16;
+  // the search runs at this park code, a third of the way up the window, so that the band it ends on
+  // holds the target in the lower part of the window, where the ring's gain is high and steady
+  localparam logic [4:0] SearchCode = 5'd10;
   localparam logic [4:0] TopCode = 5'd31;
   localparam logic [5:0] DutyResetCode = 6'b100000;
 
@@ -51,6 +54,10 @@ module schram_logic (
   // so the first band tried must hold the target that far inside, or its neighbour is taken
   localparam logic signed [15:0] EndMargin = 16'sd20;
   localparam logic [9:0] SearchTarget = 10'd64;
+  // the first park code aims this far (3%) under the target, because a count within 1% of the
+  // target beats too slowly against the reference to be resolved, and the nominal curve can miss
+  // the corner's by 1.5%
+  localparam logic signed [15:0] RefineOffset = 16'sd64;
   localparam logic [9:0] ExactLong = 10'd128;
 
   typedef enum logic [4:0] {
@@ -205,7 +212,10 @@ module schram_logic (
   assign slope_span = (ptrim == 0 || ptrim == TopCode)
                       ? 13'(unsigned'(curve(slope_high) - curve(slope_low))) << 1
                       : 13'(unsigned'(curve(slope_high) - curve(slope_low)));
-  assign operating_difference = (32'(unsigned'(difference[14:0])) * 32'(slope_span) * 32'd31 + 32'd1024) >> 11;
+  // the curve is the tt shape, whose slope over chord in the lower part of the window lies about 3%
+  // under the mean of the three corners (ss_hot 1% under, ff_cold 7% over), so the chord's 31 codes
+  // are taken as 32 to centre the gain code over the corners
+  assign operating_difference = (32'(unsigned'(difference[14:0])) * 32'(slope_span) * 32'd32 + 32'd1024) >> 11;
 
   always_comb begin
     gain_code = '0;
@@ -226,13 +236,16 @@ module schram_logic (
   logic signed [12:0] curve_span;
   logic signed [29:0] park_left;
   logic signed [29:0] park_right;
+  logic signed [15:0] park_aim;
+  logic refine_pass;
 
   assign park_trial = park_code | (5'd1 << park_bit);
   assign half_step = (13'(curve(park_trial - 5'd1)) + 13'(curve(park_trial)) + 13'sd1) >>> 1;
   assign curve_left = half_step - 13'(curve(point_a));
   assign curve_span = 13'(curve(point_b)) - 13'(curve(point_a));
   assign park_left = 30'(curve_left) * 30'(freq_b - freq_a);
-  assign park_right = 30'(Target - freq_a) * 30'(curve_span);
+  assign park_aim = refine_pass ? Target : Target - RefineOffset;
+  assign park_right = 30'(park_aim - freq_a) * 30'(curve_span);
 
   // control and status
   logic ctrl_enable;
@@ -253,7 +266,6 @@ module schram_logic (
   logic [2:0] search_bit;
   logic neighbour_tried;
   logic relocking;
-  logic refine_pass;
   logic signed [15:0] freq_low, freq_high;
   logic [1:0] exact_tries;
   logic [2:0] duty_bit;
@@ -284,6 +296,11 @@ module schram_logic (
   logic unused_write;
   assign unused_write = ^{write_data[31:29], write_data[23:21], write_data[15:13]};
   assign difference = freq_high - freq_low;
+
+  // the target over 5/8 of the way up the span between the window ends, which a search at SearchCode
+  // leaves only after drift: the faster neighbour holds it lower
+  logic upper_part;
+  assign upper_part = 17'(Target - freq_low) * 17'sd8 > 17'(measured - freq_low) * 17'sd5;
 
   always_ff @(posedge refclk or negedge reset_n) begin
     if (!reset_n) begin
@@ -354,7 +371,7 @@ module schram_logic (
           if (bias_ready_sync) begin
             ring_en <= 1'b1;
             park <= 1'b1;
-            ptrim <= MidCode;
+            ptrim <= SearchCode;
             timer <= StartCycles;
             state <= RingStart;
           end
@@ -440,7 +457,7 @@ module schram_logic (
         HighCount: begin
           if (window_done) begin
             freq_high <= measured;
-            if (measured < Target + EndMargin && !neighbour_tried && band != 0) begin
+            if ((measured < Target + EndMargin || upper_part) && !neighbour_tried && band != 0) begin
               band <= band - 5'd1;
               neighbour_tried <= 1'b1;
               ptrim <= 5'd0;
@@ -482,7 +499,11 @@ module schram_logic (
         ParkTrim: begin
           if (park_left <= park_right) park_code <= park_trial;
           if (park_bit == 0) begin
-            if (!refine_pass) begin
+            if (!refine_pass && park_left > park_right && park_code == 0) begin
+              // aimed at the low end, which is counted already: straight to the final code
+              refine_pass <= 1'b1;
+              park_bit <= 3'd4;
+            end else if (!refine_pass) begin
               ptrim <= (park_left <= park_right) ? park_trial : park_code;
               timer <= EndSettleCycles;
               state <= RefineSettle;
@@ -495,8 +516,8 @@ module schram_logic (
           end
         end
 
-        // one count at the first park code, then the line through it and the end beyond the target,
-        // because the ring's tuning is far from straight across the window
+        // one count at the first park code, then the curve through it and the low end, because every
+        // corner's curve is the nominal one scaled over the lower part of the window but not over the top
         RefineSettle: begin
           if (timer == 0) begin
             window_start <= 1'b1;
@@ -510,13 +531,7 @@ module schram_logic (
             refine_pass <= 1'b1;
             park_code <= '0;
             park_bit <= 3'd4;
-            if (measured < Target && ptrim != TopCode) begin
-              point_a <= ptrim;
-              freq_a <= measured;
-              point_b <= TopCode;
-              freq_b <= freq_high;
-              state <= ParkTrim;
-            end else if (measured > Target && ptrim != 0) begin
+            if (measured != Target && measured > freq_low) begin
               point_a <= 5'd0;
               freq_a <= freq_low;
               point_b <= ptrim;
@@ -559,6 +574,8 @@ module schram_logic (
                 duty_round <= 1'b0;
                 decisions <= '0;
                 ones <= '0;
+                window_start <= 1'b1;
+                window_long <= 1'b1;
                 state <= DutyDecide;
               end
             end else if (exact_tries != ExactTries - 2'd1) begin
@@ -573,9 +590,13 @@ module schram_logic (
         end
 
         // duty trim: 16 decisions a step, then one decision with the code dithered over the
-        // two nearest codes, which the held samples average to the half-code point
+        // two nearest codes, which the held samples average to the half-code point; windows run
+        // back to back meanwhile, and each must count exactly
         DutySettle: begin
-          if (timer == 0) begin
+          if (window_done && window_count != ExactLong) begin
+            failures <= failures + 2'd1;
+            fail_attempt();
+          end else if (timer == 0) begin
             decisions <= '0;
             ones <= '0;
             state <= DutyDecide;
@@ -583,7 +604,10 @@ module schram_logic (
         end
 
         DutyDecide: begin
-          if (decisions != DutyDecisions) begin
+          if (window_done && window_count != ExactLong) begin
+            failures <= failures + 2'd1;
+            fail_attempt();
+          end else if (decisions != DutyDecisions) begin
             decisions <= decisions + 5'd1;
             ones <= ones + 5'(dcmp_sync);
           end else if (!duty_round) begin
@@ -604,9 +628,10 @@ module schram_logic (
               error_duty <= 1'b1;
               state <= Failed;
             end else begin
+              // the window under way saw the last code change, so a fresh one confirms the lock
               window_start <= 1'b1;
               window_long <= 1'b1;
-              confirm_second <= 1'b0;
+              confirm_second <= 1'b1;
               state <= Confirm;
             end
           end
@@ -672,6 +697,12 @@ module schram_logic (
         default: state <= Idle;
       endcase
 
+      // the next window of the duty trim
+      if ((state == DutySettle || state == DutyDecide) && window_done && window_count == ExactLong) begin
+        window_start <= 1'b1;
+        window_long <= 1'b1;
+      end
+
       // register writes, which override the sequence
       if (write_ctrl) begin
         ctrl_enable <= write_data[0];
@@ -731,7 +762,7 @@ module schram_logic (
       end
       2'd1: begin
         relocking <= 1'b0;
-        ptrim <= MidCode;
+        ptrim <= SearchCode;
         timer <= StartCycles;
         state <= RingStart;
       end

@@ -55,27 +55,40 @@ def summarise(case_records, case_results, reset_records, reset_results):
     return {"failures": failures, "cases": tests, "unknown_outputs": int(reset_records[-1]["unknown_outputs"])}
 
 
-def run(work):
-    from cocotb_tools.runner import get_results, get_runner
+def build(work):
+    """The RTL built in Icarus under work; returns the runner and its build folder."""
+    from cocotb_tools.runner import get_runner
 
     include = work / "include"
     include.mkdir(parents=True, exist_ok=True)
     (include / "gtrim_table.svh").write_text(icarus_table(TABLE.read_text()))
     runner = get_runner("icarus")
-    build = work / "sim_build"
+    folder = work / "sim_build"
     try:
-        runner.build(sources=SOURCES, includes=[include], hdl_toplevel=TOP, build_dir=build,
+        runner.build(sources=SOURCES, includes=[include], hdl_toplevel=TOP, build_dir=folder,
                      timescale=("1ns", "1ps"), always=True, log_file=work / "build.log")
     except Exception as error:
         raise BenchError(f"the RTL did not build in Icarus: {error}") from error
-    environment = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS), os.environ.get("PYTHONPATH", "")])}
+    return runner, folder
+
+
+def cocotb_environment(**extra):
+    path = os.pathsep.join([str(ROOT), str(TESTS), os.environ.get("PYTHONPATH", "")])
+    return dict({"PYTHONPATH": path}, **extra)
+
+
+def run(work):
+    from cocotb_tools.runner import get_results
+
+    runner, build_folder = build(work)
+    environment = cocotb_environment()
     outcomes = {}
     for module in ("logic_reset", "logic_cases"):
         records = work / f"{module}.jsonl"
         records.unlink(missing_ok=True)
         xml = work / f"{module}.xml"
         xml.unlink(missing_ok=True)
-        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=TESTS,
+        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_folder, test_dir=TESTS,
                     extra_env=dict(environment, LOGIC_RESULTS=str(records)), results_xml=str(xml),
                     timescale=("1ns", "1ps"), log_file=work / f"{module}.log")
         if not xml.is_file():

@@ -901,10 +901,17 @@ def environment(bench):
 
 
 def model_main(place):
+    from schram import locktime
+
     started = time.time()
     try:
-        blocks = measure_blocks(place["header"], place["netlist"], place["directory"], place["corner"], place["vdd"])
+        deck = Deck(place["header"], place["netlist"], place["vdd"])
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            bands_job = pool.submit(locktime.measure_bands, deck, place["directory"] / "bands")
+            blocks = measure_blocks(place["header"], place["netlist"], place["directory"], place["corner"], place["vdd"])
+            bands = bands_job.result()
         figures, _, _ = evaluate(blocks)
+        lock = locktime.lock_times(locktime.plant_parameters(blocks, bands), place["directory"] / "lock")
     except (BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
@@ -933,6 +940,10 @@ def model_main(place):
     print(f"pm_deg = {figures['pm_deg']:.3f}")
     print(f"jitter_ps = {figures['jitter_ps']:.4f}")
     print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    print("lock time from reset: the logic's RTL in Icarus around the model of this corner's blocks")
+    for ratio in RATIOS:
+        print(f"lock{ratio}_us = {lock[ratio]:.3f}")
+    print(f"lock_us = {locktime.worst_lock(lock)[1]:.3f}")
     print(f"bench time {time.time() - started:.0f} s")
     return 0
 

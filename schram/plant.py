@@ -4,12 +4,17 @@ The ring follows the tuning bench: each band's frequency at the two window ends,
 them the normalised shape of the band that the bench follows through the window. The shape is
 a cubic through the bench's points with the slope of the parabola through each point and its
 neighbours, so that the ring's gain changes smoothly with vctrl as it does on silicon.
+
+Acquisition after park release takes a fixed time from within a fixed pull-in range, or, given
+the corner's loop (detector gain, Gm at each gain code, filter), the time that the phase-domain
+model of schram.model takes to settle from the parked frequency.
 """
 
 import bisect
 import csv
 import math
-from pathlib import Path
+
+from schram import model
 
 REFERENCE = 100e6
 VLO = 0.5
@@ -31,7 +36,11 @@ DEFAULTS = {
     "lock_phase": 0.3,
     "drift": [],
     "kicks": [],
+    "settled_error": 100e-12,
+    "settle_cycles": 500,
 }
+
+LOOP_KEYS = ("kpd", "gm_law", "r", "cz", "cp", "transfer", "share", "limit")
 
 
 class PlantError(ValueError):
@@ -94,7 +103,7 @@ class Plant:
                 raise PlantError(f"plant parameter {key} missing")
         if len(self.p["f_low"]) != CODES or len(self.p["f_high"]) != CODES:
             raise PlantError("plant needs both window ends of 32 bands")
-        shape = sorted(self.p["shape"])
+        shape = sorted(tuple(point) for point in self.p["shape"])
         if shape[0] != (0.0, 0.0) or shape[-1] != (1.0, 1.0):
             raise PlantError(f"window shape must run from (0, 0) to (1, 1): {shape}")
         if any(b[1] <= a[1] for a, b in zip(shape, shape[1:])):
@@ -120,6 +129,15 @@ class Plant:
         self.was_parked = True
         self.duty_history = [self.duty(32), self.duty(32)]
         self.kicks = sorted(self.p["kicks"])
+        self.gtrim = None
+        self.acquisitions = []
+        loop = self.p.get("loop")
+        if loop is not None:
+            missing = [key for key in LOOP_KEYS if key not in loop]
+            if missing:
+                raise PlantError(f"loop parameters {missing} missing")
+            if len(loop["gm_law"]) != CODES or any(gm <= 0 for gm in loop["gm_law"]):
+                raise PlantError("the loop needs a positive Gm at each of 32 gain codes")
 
     # ring
     def window_shape(self, u):
@@ -224,19 +242,56 @@ class Plant:
         if self.locked:
             return self.target()
         if self.acquire_until is not None:
-            start, stop = self.acquire_from
-            share = 1 - (self.acquire_until - self.time) / self.p["acquire_time"]
+            start, stop, length = self.acquire_from
+            share = 1 - (self.acquire_until - self.time) / length if length > 0 else 1.0
             return start + (stop - start) * min(max(share, 0.0), 1.0)
         return self.ring_frequency(self.band, self.vctrl)
 
     def divclk_frequency(self):
         return self.frequency() / self.ratio
 
-    def step(self, time, band, ptrim, itrim, park, ring_en, ratio, dtrim):
+    def acquisition(self, band, free):
+        """Time from park release to lock, or None when the loop does not acquire.
+
+        Without loop parameters the loop acquires in acquire_time from within pull_in. With
+        them, the phase-domain model runs from the parked vctrl with the reference a quarter
+        period early, on time and a quarter period late, and the slowest start sets the time
+        after which the phase error stays under settled_error. A start whose error passes half
+        a reference period slips a cycle, which the model cannot follow, so it counts as none.
+        """
+        target = self.target()
+        loop = self.p.get("loop")
+        if loop is None:
+            return self.p["acquire_time"] if abs(free / target - 1) <= self.p["pull_in"] else None
+        if self.gtrim is None:
+            raise PlantError("the loop model needs the gain code at park release")
+        lock_vctrl = self.vctrl_for(band, target)
+        kvco = self.slope(band, lock_vctrl)
+        if kvco <= 0:
+            raise PlantError(f"band {band} has no gain at {target / 1e6:.0f} MHz")
+        # the parked ring runs where the band's curve puts it, so vctrl is referred to that offset
+        offset = (free - target) / kvco
+        phase_loop = model.Loop(kpd=loop["kpd"], gm=loop["gm_law"][self.gtrim], r=loop["r"], cz=loop["cz"],
+                                cp=loop["cp"], kvco=kvco, ratio=self.ratio, transfer=loop["transfer"],
+                                share=loop["share"])
+        period = 1 / REFERENCE
+        longest = 0
+        for start in (-period / 4, 0.0, period / 4):
+            errors = model.settle(phase_loop, start, offset, offset, 0.0, self.p["settle_cycles"], limit=loop["limit"])
+            if max(abs(error) for error in errors) >= period / 2:
+                return None
+            outside = [cycle for cycle, error in enumerate(errors) if abs(error) > self.p["settled_error"]]
+            if outside and outside[-1] == len(errors) - 1:
+                return None
+            longest = max(longest, outside[-1] + 1 if outside else 0)
+        return longest * period
+
+    def step(self, time, band, ptrim, itrim, park, ring_en, ratio, dtrim, gtrim=None):
         """Advance to time (s) under the logic's outputs, once a reference cycle."""
         elapsed = max(time - self.time, 0.0)
         self.time = time
         self.itrim = itrim
+        self.gtrim = gtrim
         self.itrim_effect += (itrim - self.itrim_effect) * (1 - math.exp(-elapsed / self.p["itrim_ramp"]))
         self.duty_history = [self.duty_history[-1], self.duty(dtrim)]
         divide = min(6 + ratio, 8)
@@ -273,9 +328,11 @@ class Plant:
         if self.was_parked:
             self.was_parked = False
             free = self.ring_frequency(band, self.vctrl)
-            if abs(free / self.target() - 1) <= self.p["pull_in"]:
-                self.acquire_until = time + self.p["acquire_time"]
-                self.acquire_from = (free, self.target())
+            duration = self.acquisition(band, free)
+            self.acquisitions.append((time, free, duration))
+            if duration is not None:
+                self.acquire_until = time + duration
+                self.acquire_from = (free, self.target(), duration)
 
     def next_edge(self, now):
         """Time of the next rising edge of divclk after an edge at now, or None while the ring is off."""

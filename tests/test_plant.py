@@ -121,6 +121,50 @@ def test_no_lock_beyond_pull_in():
     assert plant.divclk_frequency() == pytest.approx(plant.ring_frequency(20, Plant.vpark(4)) / 8)
 
 
+LOOP = {"kpd": 4.52, "gm_law": [code * 0.05e-6 + 0.3e-6 for code in range(32)], "r": 20e3, "cz": 20e-12,
+        "cp": 0.25e-12, "transfer": 0.42e-9, "share": 0.56, "limit": 0.9}
+
+
+def release(plant, ptrim, gtrim, stop=4e-6):
+    time = run(plant, 0, 1e-6, band=20, ptrim=ptrim, gtrim=gtrim, park=True)
+    run(plant, time, stop, band=20, ptrim=ptrim, gtrim=gtrim)
+    return plant.acquisitions
+
+
+def test_loop_model_sets_the_acquisition_time():
+    # ptrim 1 parks 1% above 800 MHz, where the ring's gain is 300 MHz/V; the phase-domain model
+    # of that loop settles in 0.79 us from the worst of its three starting phases
+    plant = make(loop=LOOP)
+    (at, free, duration), = release(plant, 1, 16)
+    assert free == pytest.approx(plant.ring_frequency(20, Plant.vpark(1)))
+    assert 0.7e-6 < duration < 1.0e-6
+    assert plant.locked
+    # a loop with a quarter of the Gm settles more slowly
+    weak = make(loop=dict(LOOP, gm_law=[gm / 4 for gm in LOOP["gm_law"]]))
+    (_, _, slow), = release(weak, 1, 16)
+    assert slow > 1.3 * duration
+
+
+def test_loop_model_slips_from_far_off():
+    # ptrim 5 parks about 5% off: the phase error passes half a reference period
+    plant = make(loop=LOOP)
+    (_, _, duration), = release(plant, 5, 16)
+    assert duration is None
+    assert not plant.locked
+
+
+def test_loop_model_needs_its_parameters_and_the_gain_code():
+    with pytest.raises(PlantError):
+        make(loop={key: value for key, value in LOOP.items() if key != "kpd"})
+    with pytest.raises(PlantError):
+        make(loop=dict(LOOP, gm_law=LOOP["gm_law"][:31]))
+    with pytest.raises(PlantError):
+        make(loop=dict(LOOP, gm_law=[0.0] * 32))
+    plant = make(loop=LOOP)
+    with pytest.raises(PlantError):
+        release(plant, 1, None)
+
+
 def test_divclk_is_ring_over_ratio():
     plant = make()
     run(plant, 0, 100e-9, band=5, ptrim=31, park=True, ratio=0)

@@ -89,7 +89,8 @@ class Harness:
             await RisingEdge(dut.refclk)
             ring_en = bool(dut.ring_en.value)
             self.plant.step(self.now(), int(dut.band.value), int(dut.ptrim.value), int(dut.itrim.value),
-                            bool(dut.park.value), ring_en, int(dut.ratio.value), int(dut.dtrim.value))
+                            bool(dut.park.value), ring_en, int(dut.ratio.value), int(dut.dtrim.value),
+                            int(dut.gtrim.value))
             dut.whi.value = int(ring_en and self.plant.whi())
             dut.wlo.value = int(ring_en and self.plant.wlo())
             dut.dcmp.value = int(self.plant.dcmp())

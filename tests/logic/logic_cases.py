@@ -14,6 +14,11 @@ def mid_frequency(parameters, band):
     return low + (high - low) * middle
 
 
+def quarter_frequency(parameters, band):
+    low, high = parameters["f_low"][band], parameters["f_high"][band]
+    return low + (high - low) / 4
+
+
 async def calibrate(dut, name, corner, ratio, scale=1.0, duty_offset=0.0, expect_band=None, gtrim_near=None):
     parameters = corner_parameters(corner, scale, duty_offset=duty_offset)
     await calibrate_with(dut, name, parameters, ratio, expect_band, gtrim_near)
@@ -118,9 +123,11 @@ async def band_edge_overlapping(dut):
 
 @cocotb.test()
 async def band_edge(dut):
-    # bands as wide as at tt that overlap by only 1%, with the target 0.2% under band 8,
-    # where the search ends, so that the window ends must take band 9
-    width, overlap = 0.23, 0.01
+    # bands as wide as at tt that overlap by 5%, the least that the band plan allows (row
+    # band_overlap), with the target 0.2% under band 8, where the search ends, so that the window
+    # ends must take band 9. An overlap of 1% put the target at the top of band 9, where the ring's
+    # gain (about 100 MHz/V) lies under the gain trim's range and cal_error (gain) is the right outcome.
+    width, overlap = 0.23, 0.05
     step = (1 + width) / (1 + overlap)
     low = [800e6 * 1.002 * step ** (8 - band) for band in range(32)]
     parameters = corner_parameters("tt", f_low=low, f_high=[f * (1 + width) for f in low])
@@ -136,8 +143,11 @@ async def band_0(dut):
 
 @cocotb.test()
 async def band_31(dut):
+    # the search ends on the band that holds the target in the lower part of its window, so
+    # band 31 is the answer for a target a quarter of the way up its span, not at its middle,
+    # where bands 28 to 30 hold it lower
     parameters = corner_parameters("tt")
-    scale = 600e6 / mid_frequency(parameters, 31)
+    scale = 600e6 / quarter_frequency(parameters, 31)
     await calibrate(dut, "band_31", "tt", 6, scale=scale, expect_band=31)
 
 
@@ -200,7 +210,9 @@ async def drift_after_lock(dut):
 
 @cocotb.test()
 async def relock_after_drift(dut):
-    parameters = corner_parameters("tt", drift=[(25e-6, 0.0), (75e-6, -0.10)], kicks=[85e-6])
+    # a drift of 14% takes vctrl past vhi from a lock point in the lower part of the window, so that
+    # itrim has moved before the kick
+    parameters = corner_parameters("tt", drift=[(25e-6, 0.0), (75e-6, -0.14)], kicks=[85e-6])
     harness = Harness(dut, "relock_after_drift", parameters)
     await harness.start()
     await harness.run_until_locked(LOCK_BUDGET + 5e-6)
@@ -221,6 +233,25 @@ async def relock_after_drift(dut):
     harness.check("relock without a new search", not harness.searched_since(85e-6), "")
     harness.check("ptrim redone", after["ptrim"] != first["ptrim"], f"ptrim {first['ptrim']} to {after['ptrim']}")
     harness.finish(**after)
+
+
+@cocotb.test()
+async def kick_during_duty_trim(dut):
+    # the loop is knocked out half way through the duty trim: a window counted during the trim must
+    # catch it, and the attempt fails and relocks on the stored band without a loss of lock counted
+    kick = 13.5e-6
+    harness = Harness(dut, "kick_during_duty_trim", corner_parameters("tt", kicks=[kick]))
+    await harness.start()
+    await harness.run_until_locked(kick + LOCK_BUDGET)
+    harness.check("no lock before the kick is caught", all(t > kick + 1e-6 for t in harness.lock_times),
+                  f"locks at {harness.lock_times}")
+    elapsed = harness.check_lock_time(kick)
+    await harness.run_for(SETTLE_AFTER_LOCK)
+    state = await check_calibration(harness, 8)
+    harness.check("a failed attempt, not a loss", state["lock_count"] == 1 and state["lol_count"] == 0,
+                  f"locks {state['lock_count']} losses {state['lol_count']}")
+    harness.check("relock without a new search", not harness.searched_since(kick), "")
+    harness.finish(relock_us=None if elapsed is None else round(elapsed * 1e6, 3), **state)
 
 
 @cocotb.test()
