@@ -33,6 +33,10 @@ module schram_logic (
   localparam logic [7:0] StartCycles = 8'd16;
   localparam logic [7:0] SearchSettleCycles = 8'd4;
   localparam logic [7:0] EndSettleCycles = 8'd8;
+  // an itrim step reaches the ring as a ramp of 2.1 to 3.5 us (the bias filter), so the ends are
+  // counted again after the longest wait the timer holds; a count still on the ramp errs
+  // towards one code more, never towards a target outside the window
+  localparam logic [7:0] ItrimSettleCycles = 8'd255;
   localparam logic [7:0] ParkSettleCycles = 8'd16;
   localparam logic [7:0] AcquireCycles = 8'd136;
   localparam logic [7:0] DutySettleCycles = 8'd50;
@@ -419,7 +423,10 @@ module schram_logic (
           end
         end
 
-        // window ends, low end first because the search leaves the target below mid-window
+        // window ends, low end first because the search leaves the target below mid-window; when
+        // the slowest band is too fast at vlo, or the fastest too slow at vhi, itrim steps one code
+        // and both ends are counted again, until the target lies inside or itrim reaches 1 or 30,
+        // the last codes that lock can hold
         LowSettle: begin
           if (timer == 0) begin
             window_start <= 1'b1;
@@ -435,6 +442,11 @@ module schram_logic (
               band <= band + 5'd1;
               neighbour_tried <= 1'b1;
               timer <= EndSettleCycles;
+              state <= LowSettle;
+            end else if (measured > Target && band == TopCode && itrim > 5'd1
+                         && !ctrl_band_override) begin
+              itrim <= itrim - 5'd1;
+              timer <= ItrimSettleCycles;
               state <= LowSettle;
             end else if (measured > Target && !ctrl_band_override) begin
               band_missed();
@@ -462,6 +474,12 @@ module schram_logic (
               neighbour_tried <= 1'b1;
               ptrim <= 5'd0;
               timer <= EndSettleCycles;
+              state <= LowSettle;
+            end else if (measured < Target && band == 0 && itrim < TopCode - 5'd1
+                         && !ctrl_band_override) begin
+              itrim <= itrim + 5'd1;
+              ptrim <= 5'd0;
+              timer <= ItrimSettleCycles;
               state <= LowSettle;
             end else if (measured < Target && !ctrl_band_override) begin
               band_missed();

@@ -5,6 +5,12 @@ them the normalised shape of the band that the bench follows through the window.
 a cubic through the bench's points with the slope of the parabola through each point and its
 neighbours, so that the ring's gain changes smoothly with vctrl as it does on silicon.
 
+An itrim code moves the ring by a fraction of its frequency that falls geometrically across the
+window, from itrim_step at vlo to itrim_step_high at vhi, because the fixed tail current that
+itrim sets is a small share of the tail once the vctrl converter conducts. Beyond the window
+the fraction stays at the end's value. A mismatch of the fixed current is given as itrim_offset,
+in codes, and acts as if itrim were that much higher.
+
 Acquisition after park release takes a fixed time from within a fixed pull-in range, or, given
 the corner's loop (detector gain, Gm at each gain code, filter), the time that the phase-domain
 model of schram.model takes to settle from the parked frequency.
@@ -22,8 +28,13 @@ VHI = 1.3
 CODES = 32
 MID_CODE = 16
 
+# one itrim code at vlo, the middle of each corner's spread in the schematic runs of 2026-12-20
+ITRIM_STEPS = {"tt": 0.02, "ss_hot": 0.0115, "ff_cold": 0.034}
+
 DEFAULTS = {
     "itrim_step": 0.02,
+    "itrim_step_high": 0.0022,
+    "itrim_offset": 0.0,
     "itrim_ramp": 2e-6,
     "duty_low": 46.5,
     "duty_high": 53.2,
@@ -103,6 +114,11 @@ class Plant:
                 raise PlantError(f"plant parameter {key} missing")
         if len(self.p["f_low"]) != CODES or len(self.p["f_high"]) != CODES:
             raise PlantError("plant needs both window ends of 32 bands")
+        steps = (self.p["itrim_step"], self.p["itrim_step_high"])
+        if not all(isinstance(step, (int, float)) and 0 < step < 1 / MID_CODE for step in steps):
+            raise PlantError(f"itrim steps {steps} must lie between 0 and 1/{MID_CODE} of the frequency")
+        if not isinstance(self.p["itrim_offset"], (int, float)) or abs(self.p["itrim_offset"]) >= MID_CODE:
+            raise PlantError(f"itrim offset {self.p['itrim_offset']!r} must lie within {MID_CODE} codes")
         shape = sorted(tuple(point) for point in self.p["shape"])
         if shape[0] != (0.0, 0.0) or shape[-1] != (1.0, 1.0):
             raise PlantError(f"window shape must run from (0, 0) to (1, 1): {shape}")
@@ -194,25 +210,58 @@ class Plant:
         (t0, d0), (t1, d1) = points[k], points[k + 1]
         return d0 + (d1 - d0) * (time - t0) / (t1 - t0)
 
-    def scale(self, time=None):
-        time = self.time if time is None else time
-        return (1 + self.p["itrim_step"] * (self.itrim_effect - MID_CODE)) * (1 + self.drift(time))
+    def itrim_fraction(self, vctrl):
+        """Fraction of the ring's frequency that one itrim code moves at vctrl."""
+        u = min(max((vctrl - VLO) / (VHI - VLO), 0.0), 1.0)
+        low, high = self.p["itrim_step"], self.p["itrim_step_high"]
+        return low * (high / low) ** u
 
-    def ring_frequency(self, band, vctrl, time=None):
+    def itrim_factor(self, vctrl, effect=None):
+        effect = self.itrim_effect if effect is None else effect
+        return 1 + self.itrim_fraction(vctrl) * (effect + self.p["itrim_offset"] - MID_CODE)
+
+    def ring_frequency(self, band, vctrl, time=None, effect=None):
+        time = self.time if time is None else time
         low, high = self.p["f_low"][band], self.p["f_high"][band]
         u = (vctrl - VLO) / (VHI - VLO)
-        return (low + (high - low) * self.window_shape(u)) * self.scale(time)
+        base = low + (high - low) * self.window_shape(u)
+        return base * self.itrim_factor(vctrl, effect) * (1 + self.drift(time))
 
     def slope(self, band, vctrl, time=None):
         """K_VCO in Hz/V at vctrl."""
+        time = self.time if time is None else time
         low, high = self.p["f_low"][band], self.p["f_high"][band]
         u = (vctrl - VLO) / (VHI - VLO)
-        return (high - low) * self.shape_slope(u) / (VHI - VLO) * self.scale(time)
+        base = low + (high - low) * self.window_shape(u)
+        base_slope = (high - low) * self.shape_slope(u) / (VHI - VLO)
+        factor_slope = 0.0
+        if 0 < u < 1:
+            rate = math.log(self.p["itrim_step_high"] / self.p["itrim_step"]) / (VHI - VLO)
+            factor_slope = self.itrim_fraction(vctrl) * rate * (self.itrim_effect + self.p["itrim_offset"] - MID_CODE)
+        return (base_slope * self.itrim_factor(vctrl) + base * factor_slope) * (1 + self.drift(time))
 
     def vctrl_for(self, band, frequency):
-        low, high = self.p["f_low"][band], self.p["f_high"][band]
-        base = frequency / self.scale()
-        return VLO + (VHI - VLO) * self.inverse_shape((base - low) / (high - low))
+        # bisection with a Newton step where it lands inside the bracket; a frequency beyond the
+        # bracket, far outside the loop's hold range, gives the bracket's end
+        low, high = VLO - (VHI - VLO), VHI + (VHI - VLO)
+        below, above = self.ring_frequency(band, low), self.ring_frequency(band, high)
+        if frequency <= below:
+            return low
+        if frequency >= above:
+            return high
+        vctrl = VLO + (VHI - VLO) * (frequency - below) / (above - below)
+        for _ in range(100):
+            error = self.ring_frequency(band, vctrl) - frequency
+            if abs(error) <= frequency * 1e-12 or high - low < 1e-12:
+                return vctrl
+            if error < 0:
+                low = vctrl
+            else:
+                high = vctrl
+            gain = self.slope(band, vctrl)
+            step = vctrl - error / gain if gain > 0 else low
+            vctrl = step if low < step < high else (low + high) / 2
+        raise PlantError(f"band {band}: no vctrl found for {frequency / 1e6:.3f} MHz")
 
     # bias, comparators and refbuf
     @staticmethod

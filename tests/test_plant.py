@@ -202,6 +202,67 @@ def test_itrim_reaches_the_ring_as_a_ramp():
     assert plant.itrim_effect == pytest.approx(16 + (1 - math.exp(-1)), abs=0.02)
 
 
+def test_itrim_effect_falls_across_the_window():
+    plant = make(itrim_step=0.02, itrim_step_high=0.0022)
+    assert plant.itrim_fraction(0.5) == pytest.approx(0.02)
+    assert plant.itrim_fraction(1.3) == pytest.approx(0.0022)
+    assert plant.itrim_fraction(0.9) == pytest.approx(math.sqrt(0.02 * 0.0022))
+    # held at the end values beyond the window
+    assert plant.itrim_fraction(0.3) == pytest.approx(0.02)
+    assert plant.itrim_fraction(1.5) == pytest.approx(0.0022)
+    plant.itrim_effect = 18
+    assert plant.ring_frequency(3, 0.5) == pytest.approx(970e6 * 1.04)
+    assert plant.ring_frequency(3, 1.3) == pytest.approx(1170e6 * 1.0044)
+    assert plant.ring_frequency(3, 0.9) == pytest.approx((970e6 + 0.6 * 200e6) * (1 + 2 * math.sqrt(0.02 * 0.0022)))
+    plant.itrim_effect = 13
+    assert plant.ring_frequency(3, 0.5) == pytest.approx(970e6 * 0.94)
+    assert plant.ring_frequency(3, 1.3) == pytest.approx(1170e6 * (1 - 3 * 0.0022))
+
+
+def test_corner_sets_the_effect_at_vlo():
+    assert plant_model.ITRIM_STEPS["ff_cold"] > plant_model.ITRIM_STEPS["tt"] > plant_model.ITRIM_STEPS["ss_hot"]
+    fast = make(itrim_step=plant_model.ITRIM_STEPS["ff_cold"])
+    fast.itrim_effect = 15
+    assert fast.ring_frequency(3, 0.5) == pytest.approx(970e6 * (1 - 0.034))
+    assert fast.ring_frequency(3, 1.3) == pytest.approx(1170e6 * (1 - 0.0022))
+
+
+def test_itrim_offset_acts_as_a_higher_code():
+    raised = make(itrim_offset=2.5)
+    stepped = make()
+    stepped.itrim_effect = 18.5
+    for vctrl in (0.4, 0.5, 0.8, 1.1, 1.3):
+        assert raised.ring_frequency(5, vctrl) == pytest.approx(stepped.ring_frequency(5, vctrl))
+        assert raised.slope(5, vctrl) == pytest.approx(stepped.slope(5, vctrl))
+
+
+@pytest.mark.parametrize("effect", [11.0, 16.0, 21.0])
+def test_slope_and_inverse_follow_the_itrim_effect(effect):
+    plant = make(drift=[(0.0, 0.03)])
+    plant.itrim_effect = effect
+    for vctrl in (0.55, 0.7, 0.9, 1.2):
+        rise = plant.ring_frequency(3, vctrl + 1e-6) - plant.ring_frequency(3, vctrl - 1e-6)
+        assert plant.slope(3, vctrl) == pytest.approx(rise / 2e-6, rel=1e-5)
+        assert plant.vctrl_for(3, plant.ring_frequency(3, vctrl)) == pytest.approx(vctrl, abs=1e-9)
+
+
+def test_lowering_itrim_steepens_the_bottom_of_the_window():
+    # the fraction falls with vctrl, so a lower code takes more off at vlo than above it
+    plant = make()
+    nominal = plant.slope(3, 0.6)
+    plant.itrim_effect = 13
+    assert plant.slope(3, 0.6) > nominal * (1 - 3 * plant.itrim_fraction(0.6))
+    plant.itrim_effect = 19
+    assert plant.slope(3, 0.6) < nominal
+
+
+@pytest.mark.parametrize("extra", [{"itrim_step": 0.0}, {"itrim_step": -0.02}, {"itrim_step_high": 0.07},
+                                   {"itrim_step": "0.02"}, {"itrim_offset": 16}, {"itrim_offset": None}])
+def test_bad_itrim_parameters_fail(extra):
+    with pytest.raises(PlantError):
+        make(**extra)
+
+
 def test_lock_follows_drift_until_the_hold_range():
     # the loop holds up to 1.5 V, where band 20 runs 1026.7 MHz, so lock ends at a drift of -22.1%
     plant = make(drift=[(0.0, 0.0), (3e-6, 0.0), (33e-6, -0.30)], itrim_ramp=1e-9)

@@ -19,11 +19,13 @@ CTRL, STATUS, BAND, DTRIM, LOLCNT = range(5)
 RATIO_CODE = {6: 0, 7: 1, 8: 2}
 LOCK_BUDGET = 20e-6
 SEARCH_STATE = 4
+FAILED_STATE = 20
 REFERENCE_PERIOD_NS = 10
 
 
 def corner_parameters(corner, scale=1.0, **extra):
     parameters = plant_model.read_table(TABLE, corner)
+    parameters["itrim_step"] = plant_model.ITRIM_STEPS[corner]
     parameters["f_low"] = [f * scale for f in parameters["f_low"]]
     parameters["f_high"] = [f * scale for f in parameters["f_high"]]
     parameters.update(extra)
@@ -47,7 +49,8 @@ class Harness:
         self.running = True
         self.traced = None
         self.states = []
-        self.lock_scale = 1.0
+        self.lock_effect = float(plant_model.MID_CODE)
+        self.lock_time = 0.0
         self.origin = sim_now()
 
     def now(self):
@@ -106,7 +109,8 @@ class Harness:
             locked = bool(dut.locked.value)
             if locked and not self.locked:
                 self.lock_times.append(self.now())
-                self.lock_scale = self.plant.scale()
+                self.lock_effect = self.plant.itrim_effect
+                self.lock_time = self.plant.time
             if self.locked and not locked:
                 self.unlock_times.append(self.now())
             self.locked = locked
@@ -195,15 +199,23 @@ class Harness:
 
     # expected values
     def enclosing_bands(self, ratio):
+        # at the itrim and drift of the moment of lock
         target = ratio * plant_model.REFERENCE
-        p = self.plant.p
-        return [b for b in range(32) if p["f_low"][b] <= target <= p["f_high"][b]]
+        plant = self.plant
+        ends = [[plant.ring_frequency(b, v, self.lock_time, self.lock_effect) for v in (plant_model.VLO, plant_model.VHI)]
+                for b in range(32)]
+        return [b for b in range(32) if ends[b][0] <= target <= ends[b][1]]
 
     def ideal_gtrim(self, band, ratio):
         # the loop's gain goes with the slope where it locks, not with the chord over the window
         target = ratio * plant_model.REFERENCE
         kvco = self.plant.slope(band, self.plant.vctrl_for(band, target))
         return gain.gtrim_for(kvco, ratio)
+
+    def failed_at(self):
+        """Time from reset at which the sequence gave up, in us, or None."""
+        times = [at for at, state in self.states if state == FAILED_STATE]
+        return round((times[0] - self.reset_time) * 1e6, 3) if times else None
 
     def searched_since(self, time):
         return any(state == SEARCH_STATE and at >= time for at, state in self.states)

@@ -24,7 +24,7 @@ async def calibrate(dut, name, corner, ratio, scale=1.0, duty_offset=0.0, expect
     await calibrate_with(dut, name, parameters, ratio, expect_band, gtrim_near)
 
 
-async def calibrate_with(dut, name, parameters, ratio, expect_band=None, gtrim_near=None):
+async def calibrate_with(dut, name, parameters, ratio, expect_band=None, gtrim_near=None, itrim_under=None):
     harness = Harness(dut, name, parameters)
     await harness.start()
     if ratio != 8:
@@ -34,6 +34,8 @@ async def calibrate_with(dut, name, parameters, ratio, expect_band=None, gtrim_n
     await harness.run_for(SETTLE_AFTER_LOCK)
     await check_calibration(harness, ratio, expect_band, gtrim_near)
     state = await harness.status()
+    if itrim_under is not None:
+        harness.check("itrim stepped down", state["itrim"] < itrim_under, f"itrim {state['itrim']}")
     harness.check("one lock, no loss", state["lock_count"] == 1 and state["lol_count"] == 0 and not state["lol_sticky"],
                   f"locks {state['lock_count']} losses {state['lol_count']}")
     harness.finish(lock_time_us=None if elapsed is None else round(elapsed * 1e6, 3), **state)
@@ -55,8 +57,8 @@ async def check_calibration(harness, ratio, expect_band=None, gtrim_near=None):
         low, high = gtrim_near
         harness.check("gtrim near its range end", low <= state["gtrim"] <= high, f"gtrim {state['gtrim']} in {gtrim_near}")
     # at the itrim and drift of the moment of lock, before tracking moved them
-    at_lock = harness.lock_scale / plant.scale()
-    park = plant.ring_frequency(state["band"], plant.vpark(state["ptrim"])) * at_lock / target - 1
+    park = plant.ring_frequency(state["band"], plant.vpark(state["ptrim"]), harness.lock_time,
+                                harness.lock_effect) / target - 1
     harness.check("vpark within 1%", abs(park) <= 0.01, f"{100 * park:+.2f}% at ptrim {state['ptrim']}")
     duty = plant.duty(state["dtrim"])
     harness.check("duty within 49.5 to 50.5%", 49.5 <= duty <= 50.5, f"{duty:.2f}% at dtrim {state['dtrim']}")
@@ -135,6 +137,17 @@ async def band_edge(dut):
 
 
 @cocotb.test()
+async def band_edge_narrow_overlap(dut):
+    # the earlier form of band_edge: bands as wide as at tt that overlap by only 1%, with the
+    # target 0.2% under band 8, so that the window ends must take band 9
+    width, overlap = 0.23, 0.01
+    step = (1 + width) / (1 + overlap)
+    low = [800e6 * 1.002 * step ** (8 - band) for band in range(32)]
+    parameters = corner_parameters("tt", f_low=low, f_high=[f * (1 + width) for f in low])
+    await calibrate_with(dut, "band_edge_narrow_overlap", parameters, 8, expect_band=9)
+
+
+@cocotb.test()
 async def band_0(dut):
     parameters = corner_parameters("tt")
     scale = 800e6 / mid_frequency(parameters, 0)
@@ -151,17 +164,71 @@ async def band_31(dut):
     await calibrate(dut, "band_31", "tt", 6, scale=scale, expect_band=31)
 
 
+def band_31_above_target():
+    # mismatch has raised the ring's fixed tail current, which alone sets the low end of band 31
+    # at ff_cold, so that band 31 runs 3% above 600 MHz at vlo at itrim 16. The ramp is the
+    # ff_cold bias filter's.
+    parameters = corner_parameters("ff_cold", duty_offset=-2.0, itrim_ramp=2.08e-6)
+    parameters["itrim_offset"] = (1.03 * 600e6 / parameters["f_low"][31] - 1) / parameters["itrim_step"]
+    return parameters
+
+
+@cocotb.test()
+async def ff_cold_div6_band_31_above_target(dut):
+    await calibrate_with(dut, "ff_cold_div6_band_31_above_target", band_31_above_target(), 6, expect_band=31,
+                         itrim_under=16)
+
+
+@cocotb.test()
+async def relock_keeps_searched_itrim(dut):
+    kick = 30e-6
+    parameters = dict(band_31_above_target(), kicks=[kick])
+    harness = Harness(dut, "relock_keeps_searched_itrim", parameters)
+    await harness.start()
+    await harness.set_ratio(6)
+    await harness.run_until_locked(kick - harness.now())
+    first = await harness.status()
+    await harness.run_until(kick + 0.01e-6)
+    harness.check("loss seen", await harness.run_until_unlocked(3e-6), f"unlocks at {harness.unlock_times}")
+    await harness.run_until_locked(LOCK_BUDGET)
+    elapsed = harness.check_lock_time(kick)
+    await harness.run_for(SETTLE_AFTER_LOCK)
+    after = await check_calibration(harness, 6, expect_band=31)
+    harness.check("itrim kept", first["itrim"] < 16 and after["itrim"] == first["itrim"],
+                  f"itrim {first['itrim']} to {after['itrim']}")
+    harness.check("relock without a new search", not harness.searched_since(kick), "")
+    harness.finish(relock_us=None if elapsed is None else round(elapsed * 1e6, 3), **after)
+
+
 # failures that must set cal_error
 
 @cocotb.test()
 async def unreachable_target(dut):
+    # band 0 is 16% short at vhi, so itrim steps up to 30 before the band error, about 5 us a code
     harness = Harness(dut, "unreachable_target", corner_parameters("ss_hot", 0.8))
     await harness.start()
-    await harness.run_for(30e-6)
+    await harness.run_for(90e-6)
     state = await harness.status()
     harness.check("cal_error (band) set", state["cal_error"] and state["error_band"], state)
     harness.check("lock never set", not harness.lock_times, f"locks at {harness.lock_times}")
-    harness.finish(**state)
+    harness.finish(failed_us=harness.failed_at(), **state)
+
+
+@cocotb.test()
+async def band_31_past_itrim_range(dut):
+    # band 31's low end at 2.2 times 600 MHz at ff_cold: itrim 1 takes 51% off at vlo, which
+    # leaves it 8% above
+    parameters = corner_parameters("ff_cold")
+    scale = 2.2 * 600e6 / parameters["f_low"][31]
+    harness = Harness(dut, "band_31_past_itrim_range", corner_parameters("ff_cold", scale, itrim_ramp=2.08e-6))
+    await harness.start()
+    await harness.set_ratio(6)
+    await harness.run_for(90e-6)
+    state = await harness.status()
+    harness.check("cal_error (band) set", state["cal_error"] and state["error_band"], state)
+    harness.check("itrim at its low end", state["itrim"] == 1 and state["band"] == 31, f"itrim {state['itrim']}")
+    harness.check("lock never set", not harness.lock_times, f"locks at {harness.lock_times}")
+    harness.finish(failed_us=harness.failed_at(), **state)
 
 
 @cocotb.test()
@@ -172,7 +239,7 @@ async def duty_at_rail(dut):
     state = await harness.status()
     harness.check("cal_error (duty) set", state["cal_error"] and state["error_duty"], state)
     harness.check("lock never set", not harness.lock_times, f"locks at {harness.lock_times}")
-    harness.finish(**state)
+    harness.finish(failed_us=harness.failed_at(), **state)
 
 
 @cocotb.test()
@@ -186,7 +253,7 @@ async def gain_past_range(dut):
     state = await harness.status()
     harness.check("cal_error (gain) set", state["cal_error"] and state["error_gain"] and state["gtrim"] == 0, state)
     harness.check("lock never set", not harness.lock_times, f"locks at {harness.lock_times}")
-    harness.finish(**state)
+    harness.finish(failed_us=harness.failed_at(), **state)
 
 
 # tracking and relock
