@@ -18,6 +18,15 @@ xmnb1 clkb oddb ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 xmpb1 clkb oddt ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnb2 clkb oddt ckb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpb2 clkb oddb ckb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* complementary clocks for the transmission gates, through a second mux of the same size
+xmna3c clkan fixb ckb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpa3c clkan fixt ckb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmna4c clkan fixt ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpa4c clkan fixb ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnb3c clkbn oddb ckb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpb3c clkbn oddt ckb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnb4c clkbn oddt ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpb4c clkbn oddb ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * select loads, 25 fF each: the mux channels kick the selects on every clock edge
 xcs_oddb oddb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcs_oddt oddt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -25,45 +34,58 @@ xcs_fixb fixb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcs_fixt fixt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * data and early copy
+* 6 fF on div, whose edge from the divider went 59 mV past the rail at ff_cold
+xcdiv div vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 xmp2 divb div vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmn2 divb div vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xcdivb divb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xmp3 early_out divb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn3 early_out divb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* flop a samples divb, flop b samples div
-xmpa3 na1 divb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpa4 sa1 clka na1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna3 sa1 divb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmpa5 sa2 clka vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna4 sa2 sa1 na2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna5 na2 clka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpa6 qa sa2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmna6 qa clka na3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmna7 na3 sa2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb3 nb1 div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb4 sb1 clkb nb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb3 sb1 div vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmpb5 sb2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb4 sb2 sb1 nb2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb5 nb2 clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb6 qb sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb6 qb clkb nb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb7 nb3 sb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dynamic node loads
-* these nodes float between clock edges and take a clocked switch's channel charge, which
-* without 5 to 10 fF here lifted them 0.1 to 0.25 V past a rail at ff_cold. The first
-* stages stay at 5 and 10 fF because their setup at ss_hot allows no more (15 fF on sa1
-* or sb1 moved a hold by 40 to 600 ps), which leaves their kick near 0.1 V at ff_cold
-xcd_na1 na1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_sa1 sa1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcd_na2 na2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_sa2 sa2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_nb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_sb1 sb1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcd_nb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_sb2 sb2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xcd_qa qa vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcd_qb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* retiming flops, transmission-gate master and slave, flop a on divb and flop b on div
+* the held nodes (ma, mb, sa, sb) have no keepers: a static latch powered up in either state, and
+* at /7 the first hold then came a reference cycle late. Each floats for half a ring period at most.
+* half-size dummies and 8 fF on the held nodes keep the gates' channel charge under 50 mV past a
+* rail at ff_cold
+xmnfa1 divb clkan ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpfa1 divb clka ma vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnda1 ma clka ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda1 ma clkan ma vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmpfa2 mna ma vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnfa2 mna ma vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnfa3 mna clka sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpfa3 mna clkan sa vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmnda3 sa clkan sa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpda3 sa clka sa vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmpfa4 sna sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnfa4 sna sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpfa5 qa sna vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnfa5 qa sna vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcma ma vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcmna mna vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsna sna vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xmnfb1 div clkbn mb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpfb1 div clkb mb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmndb1 mb clkb mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb1 mb clkbn mb vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmpfb2 mnb mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnfb2 mnb mb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnfb3 mnb clkb sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpfb3 mnb clkbn sb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmndb3 sb clkbn sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpdb3 sb clkb sb vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmpfb4 snb sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnfb4 snb sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpfb5 qb snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnfb5 qb snb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmb mb vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcmnb mnb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsnb snb vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* output loads slow the q edges, whose coupling otherwise lifted trk1 and trk2 past the rail
+xcqa qa vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * sampler phases, track (trk) and hold (hld)
 * each sampler turns on a delay after flop a, to keep its booster's kick on vx off the other hold
@@ -96,36 +118,42 @@ cw_spare1 spare1 vss 2f
 xmp4 n4 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 trk1 qb n4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn4 trk1 qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn5 trk1 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* thick oxide on xmn5 and xmn7: at /6 and /8 qa falls as qb rises, and late1 dipped below vss while
+* trk1 rose past vdd, 1.96 V across the thin device at ff_cold
+xmn5 trk1 late1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp6 n6 late2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp7 trk2 qa n6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn6 trk2 qa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn7 trk2 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn7 trk2 late2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp8 hld1 trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * slow hld falls: the cascode switch's channel charge otherwise pulls gate1 and gate2 below vss
 xmn8 hld1 trk1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmp9 hld2 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmn9 hld2 trk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * stack node and track loads
-xcn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcn6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xctrk1 trk1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xctrk2 trk2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xcn6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xctrk1 trk1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xctrk2 trk2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * phi1 rises with flop a and falls with flop b
-xmp10 n10 trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp11 phi1 hld1 n10 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* hld1 on the rail side, and a clamp from n10 to phi1 while hld1 is high: with hld1's fast rise
+* on the output device, phi1 went 75 mV past the rail at ff_cold
+xmp10 n10 hld1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp11 phi1 trk2 n10 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn10 phi1 trk2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn11 phi1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn10c n10 hld1 phi1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load balance for trk1 and hld2
-xmp12 n12 trk1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp13 spare2 hld2 n12 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp12 n12 hld2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp13 spare2 trk1 n12 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn12 spare2 trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn13 spare2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn12c n12 hld2 spare2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_spare2 spare2 vss 10f
 * phi1, its copy and their stack nodes, against the hld edges' coupling
-xcn10 n10 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-xcn12 n12 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcn10 n10 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xcn12 n12 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xcphi1 phi1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcspare2 spare2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
@@ -190,6 +218,8 @@ xc4 v4 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
 cw_clka clka vss 2f
 cw_clkb clkb vss 2f
+cw_clkan clkan vss 2f
+cw_clkbn clkbn vss 2f
 cw_c1 c1 vss 2f
 cw_c2 c2 vss 2f
 .ends detector

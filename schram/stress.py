@@ -26,9 +26,15 @@ RATIOS = (6, 7, 8)
 RATIO_CODES = {6: (0, 0), 7: (0, 1), 8: (1, 0)}
 CLOCK_EDGE = 200e-12
 CLOCK_START = 0.8e-9
-PRE_RUN = 52e-9
-SETTLE = 50e-9
+PRE_RUN = 30e-9
+# the first transfers carry samples taken while the buffer starts, and v3 and v4 take
+# about ten cycles to forget them
+SETTLE = 90e-9
 NULL_STEPS = 2
+NULL_TOLERANCE = 3e-3
+# c1 - c2 against the crystal delay, -3.15 mV/ps in runs at tt /8
+NULL_SLOPE = -3.1e9
+NULL_LARGEST_STEP = 1e-9
 SETTLED_CYCLES = 12
 POINTS_PER_CYCLE = 200
 OPTIONS = "reltol=1e-4"
@@ -363,37 +369,46 @@ def crystal_placement(run, vdd, delay):
     return float(np.mod(delay + np.mean(distances), REFERENCE_PERIOD))
 
 
-def lock_correction(run, vdd):
-    """Crystal delay change that nulls v3 - v4, as the loop does, and the held v3 and v4.
+def held_samples(run, vdd):
+    """c1 just before the run's last transfer onto c3, and c2 just before its last onto c4.
 
-    The held values are read before the run's last phi2 transfer. Each sample is vx at an
-    effective instant, where vx's edge passes the held value; moving the crystal later by d
-    samples vx(t - d) at those instants instead, and d is taken where the two are equal.
+    These are the samples that v3 and v4 settle to. The held v3 and v4 of a short run are
+    still moving towards them by about half the remaining step a cycle.
     """
     time = run["time"]
     late = time[-1] - 2 * REFERENCE_PERIOD
-    edges = measure.crossings(time, run["v(phi2)"], 0.1 * vdd, "rise")
-    edges = edges[edges > late]
-    if edges.size == 0:
-        raise StressError("the run shows no transfer in its last two cycles")
-    rising_sample = float(np.interp(edges[-1], time, run["v(v3)"]))
-    falling_sample = float(np.interp(edges[-1], time, run["v(v4)"]))
+    samples = []
+    for phase, node in (("v(phi2)", "c1"), ("v(phi2b)", "c2")):
+        edges = measure.crossings(time, run[phase], 0.1 * vdd, "rise")
+        edges = edges[edges > late]
+        if edges.size == 0:
+            raise StressError(f"the run shows no transfer on {phase} in its last two cycles")
+        vector = f"v({INSTANCE}.{node})"
+        if vector not in run:
+            raise StressError(f"the run lacks {vector}")
+        samples.append(float(np.interp(edges[-1], time, run[vector])))
+    return tuple(samples)
 
-    vx = run["v(vx)"]
-    instants = []
-    for level, edge in ((rising_sample, "rise"), (falling_sample, "fall")):
-        found = measure.crossings(time, vx, level, edge)
-        found = found[found > late - REFERENCE_PERIOD]
-        if found.size == 0:
-            raise StressError(f"vx never passes the held {level:.3f} V on a {edge} near the run's end")
-        instants.append(found[0])
-    shifts = np.arange(-REFERENCE_PERIOD / 4, REFERENCE_PERIOD / 4, 1e-13)
-    difference = np.interp(instants[0] - shifts, time, vx) - np.interp(instants[1] - shifts, time, vx)
-    change = np.nonzero(np.diff(np.sign(difference)) != 0)[0]
-    if change.size == 0:
-        raise StressError("no crystal delay within a quarter period nulls v3 - v4")
-    nearest = change[np.argmin(np.abs(shifts[change]))]
-    return float(shifts[nearest]), (rising_sample, falling_sample)
+
+def next_delay(points, slope=NULL_SLOPE, largest=NULL_LARGEST_STEP):
+    """Crystal delay that brings c1 - c2 to zero, from (delay, c1 - c2) pairs of earlier runs.
+
+    The first step uses the nominal slope and later ones the secant of the last two runs. A
+    secant that is flatter than a quarter of the nominal slope, or of the wrong sign, means a
+    clipped sample, and the nominal slope is used again.
+    """
+    if not points:
+        raise StressError("no placement run to step from")
+    delay, difference = points[-1]
+    if not np.isfinite(difference):
+        raise StressError("the held difference of the last placement run is not finite")
+    if len(points) > 1:
+        earlier, before = points[-2]
+        span = np.mod(delay - earlier + REFERENCE_PERIOD / 2, REFERENCE_PERIOD) - REFERENCE_PERIOD / 2
+        if span != 0 and (difference - before) / span * np.sign(slope) > abs(slope) / 4:
+            slope = (difference - before) / span
+    step = float(np.clip(-difference / slope, -largest, largest))
+    return float(np.mod(delay + step, REFERENCE_PERIOD))
 
 
 def run_ratio(directory, header, netlist, vdd, ratio, devices, codes, options, points=POINTS_PER_CYCLE):
@@ -402,20 +417,22 @@ def run_ratio(directory, header, netlist, vdd, ratio, devices, codes, options, p
     simulation = lambda name, delay, stop, preset=(vdd / 2, vdd / 2): simulate(
         folder, name, deck(header, netlist, vdd, ratio, delay, stop, f"{name}.raw", options, probes, codes, points, preset))
 
-    # holds on the crossings, then two steps to the loop's null (the samplers' kicks move
-    # vx's edges with the placement), then the measured run
+    # holds on the crossings, then secant steps on c1 - c2 to the null that the loop holds; the
+    # last step is taken by the measured run itself, which prints where it landed
     delay = crystal_placement(simulation("place", 0.0, PRE_RUN), vdd, 0.0)
     lead = lambda delay: float(np.mod(-delay, REFERENCE_PERIOD))
-    total = 0.0
+    placements = []
     for step in range(NULL_STEPS):
-        correction, held = lock_correction(simulation(f"null{step}", delay, lead(delay) + PRE_RUN), vdd)
-        delay = float(np.mod(delay + correction, REFERENCE_PERIOD))
-        total += correction
+        held = held_samples(simulation(f"null{step}", delay, lead(delay) + PRE_RUN), vdd)
+        placements.append((delay, held[0] - held[1]))
+        if abs(placements[-1][1]) < NULL_TOLERANCE:
+            break
+        delay = next_delay(placements)
     start = lead(delay) + SETTLE
     run = simulation("stress", delay, start + (SETTLED_CYCLES + 0.6) * REFERENCE_PERIOD, held)
 
     stress = terminal_stress(devices, run, start)
-    return {"ratio": ratio, "delay": delay, "correction": total, "stress": stress, "held": held_differences(run, vdd, start),
+    return {"ratio": ratio, "delay": delay, "null": placements, "stress": stress, "held": held_differences(run, vdd, start),
             "points": run["time"].size, "run": run}
 
 
@@ -450,8 +467,9 @@ def main(argv=None):
     for result in results:
         rising, falling = result["held"]
         volts, name, pair, _ = worst_terminal({result["ratio"]: result["stress"]})
-        print(f"/{result['ratio']}: crystal delay {result['delay'] * 1e9:.3f} ns ({result['correction'] * 1e12:+.1f} ps "
-              f"for the null), {result['points']} points, "
+        steps = ", ".join(f"{1e3 * difference:+.1f}" for _, difference in result["null"])
+        print(f"/{result['ratio']}: crystal delay {result['delay'] * 1e9:.3f} ns (c1 - c2 in the placement runs {steps} mV), "
+              f"{result['points']} points, "
               f"worst {name} v{''.join(pair)} {volts:.3f} V, held v3 - v4 before phi2 "
               f"{1e3 * rising.mean():+.2f} mV p-p {1e3 * np.ptp(rising):.2f}, before phi2b "
               f"{1e3 * falling.mean():+.2f} mV p-p {1e3 * np.ptp(falling):.2f}")

@@ -219,21 +219,66 @@ def test_crystal_placement_without_a_hold_fails():
         stress.crystal_placement(run, 1.8, 0.0)
 
 
-@pytest.mark.parametrize("held", [-0.2, 0.05])
-def test_lock_correction_from_the_held_difference_and_slope(held):
-    run = placement_run(0.0, 0.0)
-    time = run["time"]
+def sampled_run(rising, falling, vdd=1.8):
+    """c1 and c2 moving every cycle, with transfers onto c3 at 8 ns and onto c4 at 3 ns."""
+    time = np.arange(0, 40e-9, 5e-12)
     phase = np.mod(time, 10e-9)
-    run["v(phi2)"] = np.where((phase > 8e-9) & (phase < 9e-9), 1.8, 0.0)
-    run["v(v3)"] = np.full_like(time, 0.9 + held / 2)
-    run["v(v4)"] = np.full_like(time, 0.9 - held / 2)
-    correction, held_values = stress.lock_correction(run, 1.8)
-    assert held_values == (pytest.approx(0.9 + held / 2), pytest.approx(0.9 - held / 2))
-    assert correction == pytest.approx(held / 4e9, abs=0.3e-12)
+    cycle = np.floor(time / 10e-9)
+    return {"time": time, "v(phi2)": np.where((phase > 8e-9) & (phase < 9e-9), vdd, 0.0),
+            "v(phi2b)": np.where((phase > 3e-9) & (phase < 4e-9), vdd, 0.0),
+            "v(xdet.c1)": rising + 0.01 * cycle, "v(xdet.c2)": falling - 0.01 * cycle}
 
 
-def test_lock_correction_without_a_transfer_fails():
-    run = placement_run(0.0, 0.0)
-    run.update({"v(phi2)": np.zeros_like(run["time"]), "v(v3)": run["v(vx)"], "v(v4)": run["v(vx)"]})
-    with pytest.raises(stress.StressError, match="transfer"):
-        stress.lock_correction(run, 1.8)
+@pytest.mark.parametrize("rising, falling", [(0.4, 1.3), (1.2, 0.6)])
+def test_held_samples_read_before_the_last_transfers(rising, falling):
+    assert stress.held_samples(sampled_run(rising, falling), 1.8) == (pytest.approx(rising + 0.03),
+                                                                      pytest.approx(falling - 0.03))
+
+
+def test_held_samples_without_a_transfer_fail():
+    run = sampled_run(0.4, 1.3)
+    run["v(phi2b)"] = np.zeros_like(run["time"])
+    with pytest.raises(stress.StressError, match="phi2b"):
+        stress.held_samples(run, 1.8)
+    run = sampled_run(0.4, 1.3)
+    del run["v(xdet.c1)"]
+    with pytest.raises(stress.StressError, match="c1"):
+        stress.held_samples(run, 1.8)
+
+
+@pytest.mark.parametrize("difference", [-0.31, 0.155])
+def test_first_step_uses_the_nominal_slope(difference):
+    found = stress.next_delay([(3e-9, difference)], slope=-3.1e9)
+    assert found == pytest.approx(3e-9 + difference / 3.1e9, abs=1e-15)
+
+
+def test_secant_reaches_the_null_of_a_line():
+    null, slope = 2.4e-9, -2.0e9
+    points = [(3e-9, slope * (3e-9 - null))]
+    for _ in range(2):
+        delay = stress.next_delay(points, slope=-3.1e9)
+        points.append((delay, slope * (delay - null)))
+    assert points[-1][0] == pytest.approx(null, abs=1e-15)
+
+
+def test_secant_across_the_period_end():
+    found = stress.next_delay([(9.9e-9, 0.3), (0.1e-9, -0.3)])
+    assert min(found, 10e-9 - found) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("flat", [-0.5, -0.6, -0.2])
+def test_clipped_samples_fall_back_to_the_nominal_slope(flat):
+    # a flat or wrong-sign secant would step far off, so the nominal slope is used
+    found = stress.next_delay([(3e-9, -0.5), (3.2e-9, flat)], slope=-3e9)
+    assert found == pytest.approx(3.2e-9 + flat / 3e9, abs=1e-15)
+
+
+def test_step_is_bounded():
+    assert stress.next_delay([(5e-9, -9.0)], slope=-3e9, largest=1e-9) == pytest.approx(4e-9)
+
+
+def test_step_without_runs_fails():
+    with pytest.raises(stress.StressError):
+        stress.next_delay([])
+    with pytest.raises(stress.StressError):
+        stress.next_delay([(3e-9, float("nan"))])
