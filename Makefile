@@ -4,13 +4,17 @@ BENCH ?= loop
 PYTHON ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: test loop bench signoff presets plots dev crossings clean
+.PHONY: test loop tight-loop bench signoff presets plots dev crossings clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop once more at reltol 1e-4 and 50 points a ring cycle, from the same start as the last make loop
+tight-loop:
+	$(PYTHON) dev/tight_loop.py $(LOOP_RUN) --folder build/dev/tight_$(CORNER)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

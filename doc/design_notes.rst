@@ -51,10 +51,19 @@ Preset of the zero lost
    Cause: the loop deck set ``.ic`` on ``xcore.xlf.z``, a node that does not exist (the zero capacitor's node is ``vz``). ngspice only warns, so the zero started from the operating point. Fix: the node that exists, and the loop bench fails on the warning.
 
 Wander wanders with the window
-   Cause: after the loop has settled, the clk0 phase at tt still moves by about ±6 ps over a few hundred nanoseconds, so the peak-to-peak over the last 20 cycles is 3 to 10 ps depending on where the run ends (3.0 ps at 2 µs, 9.7 ps at 1.5 µs, loop bench at tt with the first detector and filter). With the new blocks the tt run settles to 0.57 ps at 1.5 µs, while at ff_cold the phase still moves by about 10 ps over 0.3 µs (21.3 ps of wander, CI run of 2026-12-20). Open-loop runs of the detector at a fixed phase show no cycle-to-cycle scatter of the held samples at either tolerance (see the detector's notes), and in the loop the falling sample follows the ring's own edge error of about 3.5 ps a period, so the time-step control of the free ring is the likely cause. Fix: not made. The run at reltol 1e-4 with 50 or more points a cycle is still to be made.
+   Cause: after the loop has settled, the clk0 phase at tt still moves by about ±6 ps over a few hundred nanoseconds, so the peak-to-peak over the last 20 cycles is 3 to 10 ps depending on where the run ends (3.0 ps at 2 µs, 9.7 ps at 1.5 µs, loop bench at tt with the first detector and filter). With the new blocks the tt run settles to 0.57 ps at 1.5 µs, while at ff_cold the phase still moves by about 10 ps over 0.3 µs (21.3 ps of wander, CI run of 2026-12-20). Open-loop runs of the detector at a fixed phase show no cycle-to-cycle scatter of the held samples at either tolerance (see the detector's notes), and in the loop the falling sample follows the ring's own edge error of about 3.5 ps a period, so the time-step control of the free ring is the likely cause. At tt the loop deck was run again at reltol 1e-4 with a 25 ps step limit (168,000 time points, about 165 a ring cycle, 30 minutes), from the same preset and crystal delay as the loop bench run at tt of 2026-12-20 (wander 2.27 ps). It settles along the same smooth tail, to a phase 6.3 ps away, with 1.01 ps of wander over the last 20 cycles, so at tt the bench's figure is the end of the settling plus about 1 ps of time-step error, and no meander is seen. ``make tight-loop`` (``dev/tight_loop.py``) makes the same run from any loop bench folder. Fix at ff_cold: not made, the tight run there is still to be made.
 
 Reference buffer and bias
 -------------------------
+
+vpark ladder at five bits
+   Cause: four bits stepped 53 mV, 1.5% of the ring's frequency at ff_cold, past the 1% that acquisition needs. Fix: a fifth R-2R section, a feedback resistor of 0.46 R, and 2R legs shortened by the code inverters' on-resistance of about 3 kΩ, without which the most significant step was 22.2 mV against 26.2 mV. The ladder steps 25.65 to 25.90 mV at tt, 23.74 to 24.66 mV at ss_hot and 26.96 to 27.36 mV at ff_cold, with its ends within 2.73 mV of vlo and vhi (bias bench, schematic, 2026-12-20).
+
+Drift trim of the ring's fixed current
+   Design: ib_ring is 10 µA plus 2.5 µA a code of itrim, so the reset code 16 gives the former 50 µA and the range is 20 to 174% of it at every corner. Each unit is steered to ib_ring or to ground, so a code step puts no kick on the bias line that the refbuf and Gm currents share. The steered-off units cost 63 to 73 µW at code 16.
+
+Drift trim reaches the bottom of the window only
+   Cause: the fixed current is a small share of the ring's tail current once the vctrl converter conducts, so one itrim code moves the ring by about 2% at vctrl 0.5 V, 0.57% at 0.9 V and 0.22% at 1.3 V at tt (3.0 to 3.8% at vlo at ff_cold). At a fixed band and vctrl the ring drifts by -17.5 to +19.1% at 1.3 V between 105 °C at 1.71 V and -40 °C at 1.89 V (tuning bench on tt models at those temperatures and supplies, 2026-12-20), which itrim covers at the bottom of the window only. The logic bench's plant carries this dependence on vctrl, and its cases ``drift_after_lock`` and ``relock_after_drift`` (drifts of -12% and -14% at tt) miss. Fix: not made. It needs a trim of the ring's whole tail current.
 
 Bias start-up stuck at 9 µA at -40 °C
    Cause: the start-up device injected into the NMOS diode and found a false equilibrium with the core half on. Fix: the start-up device pulls the PMOS gate line down directly, sensed by an lvt device.
@@ -135,7 +144,7 @@ Ring noise from the fixed tail current
    Cause: the bias block's ib_ring noise reached pbias unfiltered, 0.41 µV/√Hz referred to vctrl at 1 MHz, where the loop does not remove it, so the ring sat at -82.4 dBc/Hz at 1 MHz and the model's jitter estimate was 15.1 ps at tt. Fix: 0.5 MΩ and 5 pF between the diode and the fixed-current mirror, shorted while en is low, a longer mirror, and doubled pbias and nbias branches, whose own flicker noise is common to every stage. The model bench at tt then estimates -99.1 dBc/Hz at 1 MHz and 2.75 ps. The filter's time constant is 2.74, 3.53 and 2.08 µs at tt, ss_hot and ff_cold, so an itrim step reaches the ring as a ramp. About 150 µA more flows in the bias branches.
 
 Output phases at ff_cold, 600 MHz
-   Cause: over ten mismatch samples the free-running ring in band 31 spreads from 546 to 638 MHz at one vctrl, and one sample flattens out at 612.7 MHz, so the phases bench cannot tune it to 600 MHz. Fix: none yet.
+   Cause: over ten mismatch samples the free-running ring in band 31 spreads from 546 to 638 MHz at one vctrl, and one sample flattens out at 612.7 MHz, so the phases bench could not tune it to 600 MHz. At -40 °C the lvt vctrl converter is off below about 0.5 V (its source resistor carries 0.3 mV at 0.41 V), so band 31's low end is set by the fixed tail current alone, which mismatch had raised to 61.1 µA against 51.7 µA. That sample ran at 622.1 MHz at vlo. Fix: the bias's itrim lowers the fixed current, and the phases bench steps itrim one code at a time when the ring would need vctrl outside the window, as the logic's search does. The sample then settles at itrim 14.
 
 Detector, Gm stage, comparator and filter
 -----------------------------------------
@@ -195,14 +204,19 @@ Delay-inverter overshoot
    Cause: the long-channel delay inverters coupled the flop's fast edge onto their light outputs, 0.55 V past the rail. Fix: short switches at the output, starved by long devices on the rail side.
 
 Dynamic-node kicks
-   Cause: the flops' dynamic nodes, the clock selects and the stack nodes took the channel charge of clocked switches, 0.1 to 0.25 V past a rail at ff_cold. Fix: 5 to 25 fF on each. 15 fF on the flops' first stages moved a hold by 40 to 600 ps at ss_hot, and 27 fF on phi1 closed the nonoverlap gap there, so those nodes carry 5 to 10 fF, which leaves flop b's first stage at 2.000 V at ff_cold (stress bench), over the 1.95 V allowed. A flop with a static first stage is the likely fix.
+   Cause: the flops' dynamic nodes, the clock selects and the stack nodes took the channel charge of clocked switches, 0.1 to 0.25 V past a rail at ff_cold. Fix, first attempt: 5 to 25 fF on each. 15 fF on the flops' first stages moved a hold by 40 to 600 ps at ss_hot, and 27 fF on phi1 closed the nonoverlap gap there, so those nodes carried 5 to 10 fF, which left flop b's first stage at 2.000 V at ff_cold (stress bench, CI run of 2026-12-20), over the 1.95 V allowed.
+
+Retimer nodes pumped past the rail
+   Cause: the single-clock dynamic retiming flops left stack and output nodes floating between clock edges, and a switch's channel charge lifted them 60 to 110 mV past a rail at ff_cold. Fix: master-slave flops of transmission gates and inverters, clocked by complementary outputs of two equal muxes, with half-size dummy switches and 8 fF on the four held nodes. The held nodes have no keepers, because a static latch powered up in either state and the divider bench's first hold at /7, ss_hot, then came a reference cycle late. Flop a samples divb and flop b div, so that the tight /7 case has one gate before the master's output. The divider bench gives 3.10, 8.05 and 0.73 ps of hold spacing at tt, ss_hot and ff_cold (schematic, signoff sim runs of 2026-12-20).
+
+Logic nodes past the rail at ff_cold
+   Cause: with the flops mended, the stress bench still found 1.95 to 1.98 V. hld1's fast rise coupled through the NOR's output device onto phi1 (75 mV past vdd), the divider's div edge overshot by 59 mV, and at /6 and /8, where qa falls as qb rises, late1 dipped below vss while trk1 rose past vdd. Fix: hld1 and hld2 drive the rail-side devices of their NOR stacks, with a clamp from the stack node to the output, 6 fF on div, 16 fF on n4 and n6, 8 fF on trk1 and trk2, and thick oxide on the late pull-downs. Larger loads on late1 and trk1 delayed phi1's rise, and the nonoverlap bench then found no phi2b at 1.15 GHz, /7, ss_hot. The stress bench gives 1.855, 1.764 and 1.944 V at tt, ss_hot and ff_cold (schematic, signoff sim runs of 2026-12-20). The margin at ff_cold is 6 mV, at the spare NOR's pull-down, so the extracted detector must be run through the stress bench again.
 
 Held samples do not repeat in the loop
-   Cause: open-loop runs of the first detector at tt, /8, at a fixed phase settle smoothly (-120.2 to -127.0 mV over 12 cycles at the loop's tolerance, -126.4 to -133.2 mV at reltol 1e-4 with 200 points a ring cycle) with no cycle-to-cycle scatter, so kicks from the boosters, the comparator or the divider, which repeat under a periodic drive, cannot cause it. In the tt loop run v4 alternates by 20 to 25 mV, following the falling hold's error, which alternates by about 14 ps, equal to the ring's own edge scatter accumulated over four periods. Fix: none in the circuit. The cause is taken to be the loose time-step control of the loop run, still to be confirmed by the run at reltol 1e-4.
+   Cause: open-loop runs of the first detector at tt, /8, at a fixed phase settle smoothly (-120.2 to -127.0 mV over 12 cycles at the loop's tolerance, -126.4 to -133.2 mV at reltol 1e-4 with 200 points a ring cycle) with no cycle-to-cycle scatter, so kicks from the boosters, the comparator or the divider, which repeat under a periodic drive, cannot cause it. In the tt loop run v4 alternates by 20 to 25 mV, following the falling hold's error, which alternates by about 14 ps, equal to the ring's own edge scatter accumulated over four periods. With the holds placed at the null, the open-loop held difference of the present detector repeats within 0.25, 0.36 and 0.29 mV at tt, ss_hot and ff_cold (stress bench, schematic, 2026-12-20), and what remains is the bow of the slow drift. Fix: none in the circuit. At tt the loop at reltol 1e-4 settles smoothly (see the loop's notes), which supports a numerical cause.
 
-Open-loop placement does not reach the null
-   Cause: the samplers' kicks move vx's crossing by about 60% of any shift in the hold placement, because vx is driven by a current-source slope, so the stress bench's placement ends 150 to 590 mV of v3 - v4 from the null after two steps, and its held-difference scatter still holds settling. Fix: not made; the held_scatter row is listed as open.
-
+Open-loop placement did not reach the null
+   Cause: the stress bench read v3 and v4 at the end of short runs, while they still moved towards the new samples by about half the remaining step a cycle, so each correction came out near 40% of the step needed, and the placement ended 150 to 590 mV from the null with its scatter figure still holding settling. Holds on vx's mid-supply crossings also start about 370 ps from the null at tt /8. Fix: the bench reads c1 and c2 just before the transfers, which settle within a cycle, and steps to their null by secant. The measured run starts 90 ns ahead of its window, because the first transfers carry samples taken while the buffer starts. The held difference ends within 1 to 8 mV of the null.
 
 Gm input capacitance
    Cause: see the loop notes. Fix: an lvt pair of w 40, l 0.15 µm, whose high W/L keeps it in weak inversion so the tails stay saturated at 0.5 V common mode, about 23 fF on each sample. Narrower or longer pairs let the tails fall into triode at 0.5 V, and Gm there rose up to 2.2 times at ff_cold.
@@ -235,7 +249,16 @@ Filter fit above 1 GHz
    Cause: the kit's MIM and resistor models add series loss there. Fix: the fit of the filter's AC run is held to 1 kHz to 300 MHz.
 
 Gain code from the window chord
-   Cause: D128 measures the chord of the band's tuning curve across the whole window, while the loop gain follows the slope where it locks, and the curve bows (1.3 times the chord at vlo to 0.5 times at vhi). A code from D128 alone missed the target product by up to 58%, and the logic bench's case at ss_hot /8 read code 31 and set cal_error. Fix: the logic scales D128 by the slope of its nominal tuning curve at the final park code (see the logic's description). The curve holds the tt shape only, and where the loop locks high in the window the slope falls below what gtrim 31 can make up, so three cases still end in cal_error (gain).
+   Cause: D128 measures the chord of the band's tuning curve across the whole window, while the loop gain follows the slope where it locks, and the curve bows (1.3 times the chord at vlo to 0.5 times at vhi). A code from D128 alone missed the target product by up to 58%, and the logic bench's case at ss_hot /8 read code 31 and set cal_error. Fix: the logic scales D128 by the slope of its nominal tuning curve at the final park code (see the logic's description). The curve holds the tt shape only, and where the loop locks high in the window the slope falls below what gtrim 31 can make up, so three cases still end in cal_error (gain). Second fix: the search runs at ptrim 10, so the band it ends on holds the target in the lower part of its window, where the slope is 1.29 to 1.42 times the chord at every corner, and a relock whose target lies more than 5/8 of the way up the span takes the faster neighbour once. With the wider Gm law every calibration case then locks (logic bench, 2026-12-20).
+
+Gain code two steps high at ff_cold
+   Cause: in the lower part of the window the tt curve's slope over its chord lies 1% above ss_hot's and 7% below ff_cold's, and the rule with a chord of 31 codes put gtrim two codes high at ff_cold (case ``ff_cold_div8_kvco445`` read gtrim 10, where 445 MHz/V asks for 7). Fix: the chord is taken as 32 codes, which centres the three corners within about ±4%. The case's expectation of 1 to 9 was right, and the case now reads 6.
+
+Refine count in the slow beat
+   Cause: the first park code aimed at the target itself, where the count beats too slowly against the reference to be resolved (a ring 0.22% fast read 1.1% fast). At ss_hot /6 the final code then landed 1% low, acquisition failed and the full relock put lock at 28.5 µs. Fix: the first code aims 3% under the target, and the final code comes from the nominal curve scaled through the low window end and that count. The case now locks at 15.4 µs.
+
+Band search steps itrim
+   Cause: at ff_cold a mismatch sample's band 31 runs at 622 MHz at vlo at itrim 16, so 600 MHz lay outside every band and the search ended in cal_error (band). Fix: the search steps itrim one code at a time while band 31 counts above the target at vlo (or band 0 below it at vhi), waiting 255 reference cycles for the filter's ramp before each recount. In the logic bench (model, 2026-12-20) a die 3% above the target locks at itrim 14, but after 21.89 µs, over the 20 µs limit, because each code costs 3.86 µs and the count taken during the ramp asks for a second code. A die 8% past itrim 1 sets cal_error (band) after 61.9 µs.
 
 Park code off the straight line
    Cause: a straight line through the two window ends missed the park voltage by up to 2.8%, because the curve's mid-window point sits 14% of the span above the chord at tt. Fix: the logic holds a 32-entry copy of the tt curve, counts once at the first park code and re-aims through that count (worst miss 0.82% in the model).

@@ -31,21 +31,23 @@ Ports
 Sequence
 --------
 
-After reset the logic waits for bias_ready, enables the ring with vctrl parked at mid-window (ptrim 16) and searches the band by binary steps. A higher band code gives a slower ring. Each step counts divider cycles against 64 reference cycles and keeps the trial bit when the count reaches 64. A step ends as soon as its verdict is certain: after k reference cycles the divclk rate lies between (count - 1)/k and (count + 1)/k, and one more count is allowed for a sample that resolved late, so a trial band far from the target is decided in 8 to 30 cycles. The search then ends on the slowest band whose mid-window count reaches 64, with the target below that band's mid-window frequency.
+After reset the logic waits for bias_ready, enables the ring with vctrl parked low in the window (ptrim 10) and searches the band by binary steps. A higher band code gives a slower ring. Each step counts divider cycles against 64 reference cycles and keeps the trial bit when the count reaches 64. A step ends as soon as its verdict is certain: after k reference cycles the divclk rate lies between (count - 1)/k and (count + 1)/k, and one more count is allowed for a sample that resolved late, so a trial band far from the target is decided in 8 to 30 cycles. The search then ends on the slowest band whose count at ptrim 10 reaches 64, so the target lies in the lower part of that band's window. There the ring's slope is 1.29 to 1.42 times the chord across the window at every corner, against 0.4 to 0.9 times near vhi, so the gain trim works where the slope is steep and repeatable.
 
-The window ends are counted next, 128 reference cycles with vctrl parked at vlo (ptrim 0) and then at vhi (ptrim 31). Each count is also accumulated with the weight j(128 - j) on the step seen in cycle j, which is the least-squares slope of the count over the window. The result is kept in units of 1/16 divider cycle (3/512 of the weighted sum), so the target sits at 2048. The first band must hold the target 20 units (1%) inside both ends, because an end that beats slowly against the reference is not resolved closer than that. Otherwise its neighbour is counted, once, and must enclose the target. A band whose ends and whose neighbour's ends miss the target sets cal_error (band), which is also the outcome when the search ends on band 0 or 31 and the target lies beyond it.
+The window ends are counted next, 128 reference cycles with vctrl parked at vlo (ptrim 0) and then at vhi (ptrim 31). Each count is also accumulated with the weight j(128 - j) on the step seen in cycle j, which is the least-squares slope of the count over the window. The result is kept in units of 1/16 divider cycle (3/512 of the weighted sum), so the target sits at 2048. The first band must hold the target 20 units (1%) inside both ends, because an end that beats slowly against the reference is not resolved closer than that. Otherwise its neighbour is counted, once, and must enclose the target. On a relock, when the target lies more than 5/8 of the way up the span between the window ends, the faster neighbour is counted once instead, so that the loop again locks low in a window. A band whose ends and whose neighbour's ends miss the target sets cal_error (band), which is also the outcome when the search ends on band 0 or 31 and the target lies beyond it.
 
-The park code comes from a 32-entry copy of the ring's nominal tuning curve (the fraction of the end-to-end span at each ptrim, from the tuning bench at tt). The first code is counted once more for 128 cycles, and the final code lies on the curve through that count and the window end on the far side of the target.
+When the search ends on band 31 and its vlo count still lies above the target, itrim steps down one code. The logic then waits 255 reference cycles, about 1.2 time constants of the ring's fixed-current filter at ff_cold, and counts both window ends again. This repeats until the target lies inside the window, and the sequence then goes on at that itrim. In the same way, band 0 whose vhi count lies below the target steps itrim up. A count taken while the ramp is still under way can only ask for one code more, never place the target outside the window. The search stops at itrim 1 and 30, the last codes that lock can hold, and a target still outside sets cal_error (band). Each code costs 3.86 µs downwards and about 5.2 µs upwards, where both ends are counted again. The itrim found is kept through lock, where drift tracking starts from it, and through a relock. Under band override no step is taken.
+
+The park code comes from a 32-entry copy of the ring's nominal tuning curve (the fraction of the end-to-end span at each ptrim, from the tuning bench at tt). The first code aims 64 units (3%) under the target and is counted once more for 128 cycles, because a count closer to the target beats too slowly against the reference to be resolved (a ring 0.22% fast read 1.1% fast). The final code lies on the nominal curve scaled through the low window end and that count, since over the lower part of the window each corner's curve is the tt curve scaled (about 1.07 times at ff_cold, 0.98 to 0.99 times at ss_hot). When the first code is 0, the low end's count serves and no extra count is taken.
 
 The gain code is set once the final park code p is known. D128, the difference of the two window-end values, follows the chord of the tuning curve across the window, while the loop gain follows the slope where the loop locks, and the curve bows (its slope runs from about 1.3 times the chord at vlo to about 0.5 times at vhi). D128 is therefore scaled by the slope of the nominal curve at p, relative to its chord:
 
 .. math::
 
-   D_\mathrm{eff} = \left\lfloor \frac{D_{128} \cdot (\mathrm{curve}(p+1) - \mathrm{curve}(p-1)) \cdot 31 + 1024}{2048} \right\rfloor
+   D_\mathrm{eff} = \left\lfloor \frac{D_{128} \cdot (\mathrm{curve}(p+1) - \mathrm{curve}(p-1)) \cdot 32 + 1024}{2048} \right\rfloor
 
-At p = 0 and p = 31 the one-sided difference is taken twice. gtrim is the number of entries of ``GTRIM_EDGE`` (``rtl/gtrim_table.svh``) at or above D_eff. The table and the rule are generated and checked by ``schram/gain.py``, which holds the same curve as the logic. A code of 0 or 31 sets cal_error (gain), and so does a vhi count that does not exceed the vlo count. Under gain override the written gtrim is kept.
+At p = 0 and p = 31 the one-sided difference is taken twice. The chord is taken as 32 codes rather than 31: in the lower part of the window the tt curve's slope over its chord lies 1% above ss_hot's and 7% below ff_cold's, which put gtrim two codes high at ff_cold with 31, and 32 centres the three corners within about ±4%. gtrim is the number of entries of ``GTRIM_EDGE`` (``rtl/gtrim_table.svh``) at or above D_eff. The table and the rule are generated and checked by ``schram/gain.py``, which holds the same curve as the logic. A code of 0 or 31 sets cal_error (gain), and so does a vhi count that does not exceed the vlo count. Under gain override the written gtrim is kept.
 
-Park is then released. After 136 reference cycles for acquisition, a 128-cycle window must count exactly 128, with up to three tries. The duty trim follows as a successive approximation on dtrim[5:0] from code 100000. Each step takes 16 comparator decisions, one a reference cycle, and clears the trial bit when 8 or more report a high time that is too long. Steps after the first wait 0.5 µs for the held samples to settle. The last decision dithers dtrim between the result and the next code on alternate reference cycles, so that the held samples carry the half-code point, and rounds up when that point is still short. A final code of 0 or 63 sets cal_error (duty). Lock is declared after two more exact 128-cycle windows.
+Park is then released. After 136 reference cycles for acquisition, a 128-cycle window must count exactly 128, with up to three tries. From then on 128-cycle windows run back to back through the duty trim, and any window that does not count exactly 128 fails the attempt. The duty trim follows as a successive approximation on dtrim[5:0] from code 100000. Each step takes 16 comparator decisions, one a reference cycle, and clears the trial bit when 8 or more report a high time that is too long. Steps after the first wait 0.5 µs for the held samples to settle. The last decision dithers dtrim between the result and the next code on alternate reference cycles, so that the held samples carry the half-code point, and rounds up when that point is still short. A final code of 0 or 63 sets cal_error (duty). Lock is declared after one exact window begun after the trim's last code change, so at least three exact windows are counted across the trim.
 
 .. list-table:: Sequence timing at the typical corner, /8 (logic bench, model)
    :header-rows: 1
@@ -54,28 +56,31 @@ Park is then released. After 136 reference cycles for acquisition, a 128-cycle w
      - Reference cycles
      - Time (µs)
    * - bias_ready synchronised, ring start
-     - 19
-     - 0.19
-   * - band search, five steps ended early
+     - 20
+     - 0.20
+   * - band search at ptrim 10, five steps ended early
      - about 120 to 350
      - 1.2 to 3.5
    * - window ends, two counts of 128
-     - 276
-     - 2.76
-   * - gain code, first park code, refine count, final park code, park settling
-     - 165
-     - 1.65
+     - 278
+     - 2.78
+   * - first park code, refine count, gain code, final park code, park settling
+     - 167
+     - 1.67
    * - acquisition and exact window
-     - 264
-     - 2.64
+     - 267
+     - 2.67
    * - duty trim, seven decisions and six settlings
      - 425
      - 4.25
-   * - lock detection, two windows of 128
-     - 258
-     - 2.58
+   * - one window after the trim
+     - 130
+     - 1.30
+   * - itrim step, only on a die whose end band misses the target
+     - 386 a code down, about 520 up
+     - 3.86, about 5.2
 
-In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model, before the tuning table was regenerated for the new ring), lock came 16.8 to 19.0 µs after reset in the calibration cases that lock, with bias_ready at 2 µs, against the limit of 20 µs. Taking the neighbour band adds 1.38 µs.
+In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model and the tuning table), lock came 15.4 to 19.3 µs after reset in the calibration cases that need no itrim step (17.27 µs at tt /8), with bias_ready at 2 µs, against the limit of 20 µs. An ff_cold die whose band 31 runs 3% above 600 MHz at vlo steps itrim to 14 and locks after 21.89 µs. The model bench prints the same figure at each corner from the RTL closed around its own block runs (row lock_time).
 
 Tracking and relock
 -------------------
@@ -114,10 +119,10 @@ Under band override, a write to BAND sets band, ptrim and itrim, the search and 
 Verification
 ------------
 
-``python3 -m schram.logicbench`` builds the RTL in Icarus and runs two cocotb modules in ``tests/logic``. The reset test drives every input to a known level and counts x and z bits on the outputs, first in reset with no clock and again 20 cycles after release. The case module closes the RTL around ``schram.plant``, fed from ``benches/tuning_table.csv``, which ``schram/tuning_table.py`` writes from the tuning bench's logs at tt, ss_hot and ff_cold. The plant takes each band's frequencies at the two window ends and the normalised curve of the band that the tuning bench follows through the window, a 2% itrim step reaching the ring with a 2 µs time constant, a vx duty of 46.5 to 53.2% over dtrim plus an offset a case, a duty comparator on the mean of the last two cycles, and a loop that acquires in 1.3 µs from within 1% and holds vctrl between 0.3 and 1.5 V.
+``python3 -m schram.logicbench`` builds the RTL in Icarus and runs two cocotb modules in ``tests/logic``. The reset test drives every input to a known level and counts x and z bits on the outputs, first in reset with no clock and again 20 cycles after release. The case module closes the RTL around ``schram.plant``, fed from ``benches/tuning_table.csv``, which ``schram/tuning_table.py`` writes from the tuning bench's logs at tt, ss_hot and ff_cold. The plant takes each band's frequencies at the two window ends and the normalised curve of the band that the tuning bench follows through the window, an itrim step that moves the ring by a fraction of its frequency falling geometrically from 2% at vlo (3.4% at ff_cold, 1.15% at ss_hot) to 0.22% at vhi, reaching the ring with a 2 µs time constant (2.08 µs in the ff_cold itrim cases), a vx duty of 46.5 to 53.2% over dtrim plus an offset a case, a duty comparator on the mean of the last two cycles, and a loop that acquires in 1.3 µs from within 1% and holds vctrl between 0.3 and 1.5 V.
 
 Icarus 13 reads no array parameter, so the bench gives Icarus the values of ``GTRIM_EDGE`` as an array set at time 0. Verilator and Yosys read the file as written.
 
-In the logic bench of the CI run on 2026-12-20 (RTL around the acquisition model, fed from the tuning table of the ring with its widened taps and filtered tail current) the bench counted 9 failed checks in 4 of its 22 cases. ``band_edge`` and ``relock_after_drift`` end in cal_error (gain), because the loop locks high in the window (near 1.2 V), where the slope is 0.53 to 0.59 of the chord and needs 1.66 to 1.9 µA/V of Gm against 1.475 µA/V at gtrim 31. ``ss_hot_div6`` locks, but 28.5 µs after reset, past the 20 µs limit. ``ff_cold_div8_kvco445`` locks with gtrim 10, outside the case's expected range of 1 to 9, which assumed the 445 MHz/V of the band that the tuning bench picks, while the logic locks in another band where the slope is lower. The logic's nominal tuning curve holds the tt shape only. A band choice that places the target low in the window, or a wider Gm range, is needed. The failures are listed in ``signoff/pending``.
+The bench counts 7 failed checks in 3 of its 27 cases (``signoff sim`` on 2026-12-20). ``ff_cold_div6_band_31_above_target`` locks with itrim 14 but 21.89 µs after reset, because each code waits for the filter's ramp and the count taken during the ramp asks for a second code. ``drift_after_lock`` and ``relock_after_drift`` lose the drift of -12% and -14% at tt, because one itrim code moves the ring by only 0.22% at vhi (see the design notes on the drift trim). The misses are listed in ``signoff/pending``.
 
 A higher dtrim gives a longer high time of vx: 46.9% at code 0, 50.06% at 100000 and 52.88% at 111111 (schematic at tt, from a development run of the buffer with its bias and the loop bench's crystal, not one of the benches).
