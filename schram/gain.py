@@ -17,18 +17,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "gtrim_table.svh"
 
-# gm bench at tt (schematic, signoff sim ... gm --corner tt, 2026-12-20): Gm in uA/V at
-# codes 0 to 31, samples at 0.9 V common mode, output held at 0.9 V
+# gm bench at tt (schematic, signoff sim ... gm --corner tt on 2026-12-20, the stage with the 3-bit
+# geometric diode and 2-bit output trim): Gm in uA/V at codes 0 to 31, samples at 0.9 V common mode,
+# output held at 0.9 V
 GM_LAW_UA_V = (
-    0.279826, 0.298011, 0.316159, 0.334277, 0.352352, 0.370408, 0.388431, 0.406430,
-    0.433310, 0.461443, 0.489514, 0.517535, 0.545482, 0.573401, 0.601265, 0.629088,
-    0.668551, 0.711877, 0.755093, 0.798226, 0.841217, 0.884170, 0.927028, 0.969814,
-    1.018770, 1.084530, 1.150090, 1.215500, 1.280620, 1.345690, 1.410580, 1.475340,
+    0.399796, 0.426391, 0.452834, 0.479150, 0.504281, 0.537732, 0.570984, 0.604070,
+    0.635890, 0.677954, 0.719754, 0.761338, 0.801667, 0.854548, 0.907081, 0.959335,
+    1.009140, 1.075530, 1.141450, 1.207010, 1.274450, 1.358050, 1.441030, 1.523560,
+    1.604320, 1.709260, 1.813380, 1.916910, 2.028750, 2.161040, 2.292210, 2.422630,
 )
 
-# K_VCO * Gm / N in Hz/V times A/V: the first transistor loop at tt, which settled with a
-# bandwidth near 3.8 to 4.4 MHz at /8 with K_VCO 256.3 MHz/V and Gm 0.7187 uA/V (its code 0)
-TARGET_PRODUCT = 256.3e6 * 0.7187e-6 / 8
+# K_VCO * Gm / N in Hz/V times A/V, set to centre the bandwidth: with this law and target the model
+# bench (signoff sim ... model at tt, ss_hot and ff_cold on 2026-12-20, schematic) gives 3.97 to 5.41 MHz
+# over every corner and ratio, and at least 61 degrees of phase margin
+TARGET_PRODUCT = 30.0
 
 RATIOS = (6, 7, 8)
 CODES = len(GM_LAW_UA_V)
@@ -46,6 +48,9 @@ CURVE = (
     891, 913, 934, 955, 974, 992, 1008, 1024,
 )
 SLOPE_SHIFT = 11
+# the logic takes the chord as 32 codes, not 31: the tt curve's slope over chord in the lower part of the
+# window lies 1% above ss_hot's and 7% under ff_cold's, and 32 centres the three corners
+CHORD_CODES = 32
 
 
 def _positive(name, value):
@@ -128,7 +133,7 @@ def operating_d128(count, park_code):
     """D128 scaled to the slope at the park code, rounded as the logic rounds it."""
     if isinstance(count, bool) or not isinstance(count, Integral) or count < 0:
         raise ValueError(f"D128 must be a non-negative integer, not {count!r}")
-    scaled = count * slope_span(park_code) * (CODES - 1)
+    scaled = count * slope_span(park_code) * CHORD_CODES
     return (scaled + 2 ** (SLOPE_SHIFT - 1)) >> SLOPE_SHIFT
 
 

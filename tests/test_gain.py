@@ -11,20 +11,21 @@ def product(kvco, ratio, code):
     return kvco * gain.GM_LAW_UA_V[code] * 1e-6 / ratio
 
 
-def test_law_rises_over_four_to_one():
+def test_law_rises_six_to_one_in_even_steps():
     law = gain.GM_LAW_UA_V
     assert len(law) == 32
-    assert all(later > earlier for earlier, later in zip(law, law[1:]))
-    assert law[-1] / law[0] >= 4
+    steps = [later / earlier - 1 for earlier, later in zip(law, law[1:])]
+    assert 0.05 < min(steps) and max(steps) < 0.07
+    assert law[-1] / law[0] >= 6
 
 
-def test_first_loop_gain_lands_on_its_own_code():
-    # 256.3 MHz/V against 0.7187 uA/V at /8 is the target, and code 17 has 0.7119 uA/V
-    assert gain.gtrim_for(256.3e6, 8) == 17
-    assert product(256.3e6, 8, 17) / gain.TARGET_PRODUCT == pytest.approx(0.7119 / 0.7187, rel=1e-3)
+def test_first_loop_gain_lands_on_the_nearest_code():
+    # 256.3 MHz/V at /8 wants 30 * 8 / 256.3 = 0.9364 uA/V, and code 15 has 0.9593 uA/V
+    assert gain.gtrim_for(256.3e6, 8) == 15
+    assert product(256.3e6, 8, 15) / gain.TARGET_PRODUCT == pytest.approx(0.9593 / 0.9364, rel=1e-3)
 
 
-@pytest.mark.parametrize("kvco, code", [(157.2e6, 26), (445.3e6, 7), (130e6, 30), (520e6, 4)])
+@pytest.mark.parametrize("kvco, code", [(157.2e6, 23), (445.3e6, 5), (130e6, 26), (520e6, 2)])
 def test_known_codes_at_eight(kvco, code):
     assert gain.gtrim_for(kvco, 8) == code
 
@@ -60,17 +61,24 @@ def test_every_trimmed_product_is_within_half_a_step():
 
 
 def test_ratio_changes_the_code():
-    # 300 MHz/V needs 0.614 uA/V at /8, 0.537 uA/V at /7 and 0.461 uA/V at /6
-    assert gain.gtrim_for(300e6, 8) == 14
-    assert gain.gtrim_for(300e6, 7) == 12
-    assert gain.gtrim_for(300e6, 6) == 9
+    # 300 MHz/V needs 0.8 uA/V at /8, 0.7 uA/V at /7 and 0.6 uA/V at /6
+    assert gain.gtrim_for(300e6, 8) == 12
+    assert gain.gtrim_for(300e6, 7) == 10
+    assert gain.gtrim_for(300e6, 6) == 7
 
 
 @pytest.mark.parametrize("ratio", [6, 7, 8])
 @pytest.mark.parametrize("kvco", [140e6, 200e6, 256.3e6, 330e6, 445.3e6])
 def test_d128_route_gives_the_same_code(kvco, ratio):
-    count = round(gain.d128(kvco, ratio))
-    assert gain.gtrim_from_d128(count) == gain.gtrim_for(kvco, ratio)
+    # away from a tie; within half a count of one the rounded count may take the neighbour
+    exact = gain.d128(kvco, ratio)
+    law = gain.GM_LAW_UA_V
+    ties = [16 * 0.8 * 1.28e-6 * gain.TARGET_PRODUCT / (math.sqrt(low * high) * 1e-6) for low, high in zip(law, law[1:])]
+    code = gain.gtrim_from_d128(round(exact))
+    if min(abs(exact - tie) for tie in ties) > 0.5:
+        assert code == gain.gtrim_for(kvco, ratio)
+    else:
+        assert abs(code - gain.gtrim_for(kvco, ratio)) <= 1
 
 
 def test_d128_counts_sixteenths_over_the_window():
@@ -104,6 +112,12 @@ def test_curve_matches_the_logic():
     assert [values[code] for code in range(32)] == list(gain.CURVE)
 
 
+def test_chord_matches_the_logic():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "schram_logic.sv").read_text()
+    line = next(line for line in text.splitlines() if line.strip().startswith("assign operating_difference"))
+    assert f"* 32'd{gain.CHORD_CODES} + 32'd1024) >> {gain.SLOPE_SHIFT}" in line
+
+
 def test_slope_ratio_on_the_curve():
     # codes 9 and 11 sit at 385 and 472, against the chord's 2 * 1024 / 31 a code pair
     assert gain.slope_span(10) == 87
@@ -121,18 +135,18 @@ def test_slope_ratio_bows_about_the_chord():
 
 
 def test_code_from_d128_and_park_code():
-    # 400 at park code 10 counts as 400 * 87 * 31 / 2048 = 526.8, which rounds to 527
-    assert gain.operating_d128(400, 10) == 527
-    # and lies between the edges 546 and 514 of codes 16 and 17
-    assert gain.gtrim_at_park(400, 10) == gain.gtrim_from_d128(527) == 17
-    # the same D128 in the flat top of the curve counts as 224 and takes the top code
-    assert gain.operating_d128(400, 28) == 224
-    assert gain.gtrim_at_park(400, 28) == 31
+    # 400 at park code 10 counts as 400 * 87 * 32 / 2048 = 543.75, which rounds to 544
+    assert gain.operating_d128(400, 10) == 544
+    # and lies between the edges 558 and 526 of codes 13 and 14
+    assert gain.gtrim_at_park(400, 10) == gain.gtrim_from_d128(544) == 14
+    # the same D128 in the flat top of the curve counts as 231, between the edges 234 and 220
+    assert gain.operating_d128(400, 28) == 231
+    assert gain.gtrim_at_park(400, 28) == 29
 
 
 def test_code_at_both_park_ends():
-    assert gain.operating_d128(400, 0) == round(400 * 86 * 31 / 2048)
-    assert gain.operating_d128(400, 31) == round(400 * 32 * 31 / 2048)
+    assert gain.operating_d128(400, 0) == round(400 * 86 * 32 / 2048)
+    assert gain.operating_d128(400, 31) == round(400 * 32 * 32 / 2048)
     assert gain.gtrim_at_park(2000, 0) == 0
     assert gain.gtrim_at_park(100, 31) == 31
 
