@@ -43,7 +43,7 @@ Random jitter and phase noise from the model are estimates built from these simu
 Agreement with the transistor loop
 ----------------------------------
 
-The loop bench runs the transistor loop at /8 and, beside it, the block runs that the model needs (without the noise runs), at the same corner. The model is then started from the transistor run's own starting state: the phase error of its first reference cycle, the preset vctrl and the zero's voltage (both preset to the same value), with vctrl relative to the settled value of the transistor run (its mean over the last 20 reference cycles). The model uses the Gm of the gain trim code that the transistor run holds.
+The loop bench runs the transistor loop at /8 and, beside it, the block runs that the model needs (without the noise runs), at the same corner. The model is then started from the transistor run's own starting state: the phase error of its first reference cycle, the preset vctrl and the zero's voltage (both preset to the same value), with vctrl relative to the settled value of the transistor run (its mean over the last 20 reference cycles). The model uses the Gm of the gain trim code that the transistor run holds, and the Gm stage's large-signal transfer at that code, measured at the corner out to ±1 V of held difference and taken less its current at zero input (the loop settles where the offset is nulled, and both runs are compared from their settled phases).
 
 The model's time response is a discrete-time run of the same loop (``model.settle``): the rising and falling reference edges are sampled half a period apart, each held sample moves onto its capacitor with its share after the transfer time, and Gm drives the filter between moves. The held samples are clipped at half the supply, the swing of vx about its crossing.
 

@@ -322,17 +322,44 @@ def _expm(matrix):
     return result
 
 
-def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=None):
+def gm_current(loop, difference, curve=None):
+    """Gm output current (A) for a held difference v3 - v4 (V).
+
+    curve is the stage's measured large-signal transfer, (v3 - v4 in V, current in A) pairs
+    in rising order; without it the stage is linear at loop.gm. Outside the curve the
+    current holds its end values, as the stage's does once one side is cut off.
+    """
+    if curve is None:
+        return loop.gm * difference
+    return float(np.interp(difference, curve[0], curve[1]))
+
+
+def check_curve(curve):
+    if curve is None:
+        return None
+    inputs, currents = (np.asarray(part, dtype=float) for part in curve)
+    if inputs.ndim != 1 or inputs.shape != currents.shape or inputs.size < 3:
+        raise ModelError("a Gm curve needs three or more (input, current) pairs")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(currents)) or np.any(np.diff(inputs) <= 0):
+        raise ModelError("a Gm curve needs finite values on rising inputs")
+    if not inputs[0] < 0 < inputs[-1]:
+        raise ModelError("a Gm curve must span zero input")
+    return inputs, currents
+
+
+def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=None, curve=None):
     """Phase error of each reference cycle (s, positive: reference late) from a start state.
 
     A discrete-time run of the same loop: the rising and falling reference edges are
     sampled half a period apart at the ring's hold instants, each sample moves onto its
     hold capacitor `transfer` later with the fraction `share`, and Gm drives the filter
     from v3 - v4 between moves. The ring runs K_VCO (vctrl - vctrl_lock) off N f_ref.
-    limit (V) clips each held sample to the swing of vx about its crossing.
+    limit (V) clips each held sample to the swing of vx about its crossing, and curve is the
+    Gm stage's large-signal transfer (see gm_current).
     """
     if cycles < 1 or steps < 4 or steps % 2:
         raise ModelError("settle needs one cycle or more and an even step count of 4 or more")
+    curve = check_curve(curve)
     period = loop.period
     dt = period / steps
     target = loop.ratio * loop.f_ref
@@ -373,14 +400,14 @@ def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=Non
                     v3 = loop.share * value + (1 - loop.share) * v3
                 else:
                     v4 = loop.share * value + (1 - loop.share) * v4
-            state[3] = loop.gm * (v3 - v4)
+            state[3] = gm_current(loop, v3 - v4, curve)
             total += state[2]
             state = step_matrix @ state
         errors.append(total / steps)
     return np.array(errors)
 
 
-def agree_pct(errors, vctrl, vz, vctrl_lock, loop, linear_range=250e-12, settled_cycles=20, limit=None):
+def agree_pct(errors, vctrl, vz, vctrl_lock, loop, linear_range=250e-12, settled_cycles=20, limit=None, curve=None):
     """Agreement of the model with a transistor run on the same start.
 
     errors are the transistor run's phase errors, one a reference cycle (s); vctrl and vz
@@ -407,14 +434,14 @@ def agree_pct(errors, vctrl, vz, vctrl_lock, loop, linear_range=250e-12, settled
     # until its own first cycle matches (the map is affine without clipping, so two
     # secant steps are enough)
     guesses = [start, 1.1 * start]
-    firsts = [settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit)[0] for guess in guesses]
+    firsts = [settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit, curve=curve)[0] for guess in guesses]
     for _ in range(3):
         if firsts[1] == firsts[0]:
             break
         guess = guesses[1] + (start - firsts[1]) * (guesses[1] - guesses[0]) / (firsts[1] - firsts[0])
         guesses = [guesses[1], guess]
-        firsts = [firsts[1], settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit)[0]]
-    model = settle(loop, guesses[1], vctrl, vz, vctrl_lock, errors.size, limit=limit)
+        firsts = [firsts[1], settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit, curve=curve)[0]]
+    model = settle(loop, guesses[1], vctrl, vz, vctrl_lock, errors.size, limit=limit, curve=curve)
     first = inside[0]
     difference = np.abs(offset[first:] - model[first:]).max()
     return float(100 * difference / abs(start)), model

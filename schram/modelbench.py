@@ -46,6 +46,8 @@ PLATEAU_CYCLES = 6
 DETECTOR_CYCLES = FIRST_CYCLES + PLATEAU_CYCLES * (len(PHASES) - 1)
 CLOCK_EDGE = 40e-12
 CLOCK_SOURCE = 200
+CURVE_SPAN = 1.0
+CURVE_STEP = 0.025
 
 
 class BenchError(RuntimeError):
@@ -671,6 +673,10 @@ def gm_deck(deck, codes, vctrl):
     for index in range(len(codes)):
         control += [f"let g{index} = (i(vout{index})[1] - i(vout{index})[0])/0.02", f'echo "gm {index} $&g{index}"']
     control.append("destroy all")
+    # large-signal transfer, out to the clip of the held samples at half the supply
+    control.append(f"dc vdm {-CURVE_SPAN:.3f} {CURVE_SPAN:.3f} {CURVE_STEP:.3f}")
+    control += [f"wrdata gm_curve_{index}.txt i(vout{index})" for index in range(len(codes))]
+    control.append("destroy all")
     for index in range(len(codes)):
         control += [f"noise v(hold{index}, out{index}) vdm dec 5 1e3 1e9", "setplot previous", f"wrdata gm_noise_{index}.txt onoise_spectrum",
                     "destroy all"]
@@ -715,6 +721,19 @@ def fit_filter(frequency, admittance, high=2e8):
     return float(r), float(cz), float(cp)
 
 
+def centred_curve(inputs, values):
+    """The Gm stage's transfer less its current at zero input.
+
+    The loop settles where the offset current is nulled, and the agreement compares both runs
+    from their settled phases, so the model's stage carries the curve's shape without its offset.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    currents = np.asarray(values, dtype=float).reshape(-1)
+    if inputs.size < 3 or inputs.size != currents.size or not inputs[0] < 0 < inputs[-1]:
+        raise BenchError(f"the Gm curve holds {inputs.size} points that do not span zero input")
+    return inputs, currents - float(np.interp(0.0, inputs, currents))
+
+
 def measure_gm_and_filter(deck, directory, codes, vctrl):
     distinct = sorted(set(codes.values()))
     output = run_deck(directory, "gm", gm_deck(deck, distinct, vctrl))
@@ -723,6 +742,7 @@ def measure_gm_and_filter(deck, directory, codes, vctrl):
         raise BenchError(f"the gm deck gave {len(rows)} of {len(distinct)} values")
     gm = {}
     noise = {}
+    curve = {}
     for index, code in enumerate(distinct):
         # a positive v3 - v4 sources current into the filter
         gm[code] = rows[index][1]
@@ -730,10 +750,11 @@ def measure_gm_and_filter(deck, directory, codes, vctrl):
             raise BenchError(f"Gm at code {code} has the wrong sign ({gm[code]:.3g} A/V)")
         scale, values = read_table(directory / f"gm_noise_{index}.txt", 1)
         noise[code] = (scale, values[:, 0] ** 2)
+        curve[code] = centred_curve(*read_table(directory / f"gm_curve_{index}.txt", 1))
     run_deck(directory, "filter", filter_deck(deck, vctrl))
     scale, values = read_table(directory / "filter.txt", 2)
     r, cz, cp = fit_filter(scale, values[:, 0] + 1j * values[:, 1])
-    return {"gm": gm, "noise": noise, "r": r, "cz": cz, "cp": cp}
+    return {"gm": gm, "noise": noise, "curve": curve, "r": r, "cz": cz, "cp": cp}
 
 
 # the bench
@@ -875,15 +896,16 @@ def noise_of(blocks, loop):
                        temperature=kt / model.BOLTZMANN)
 
 
-def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd, gm=None):
+def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd, gm=None, curve=None):
     """agree_pct of a transistor run at /8 against the model built from this corner's figures.
 
-    gm (A/V) replaces the figures' Gm at /8 when the transistor run holds another code.
+    gm (A/V) replaces the figures' Gm at /8 when the transistor run holds another code, and
+    curve is that code's large-signal transfer.
     The held samples are clipped at half the supply, the swing of vx about its crossing.
     Returns the figure and the model's own phase error per cycle.
     """
     loop = model.loop_from(figures, 8) if gm is None else model.loop_from(figures, 8, gm=gm)
-    return model.agree_pct(errors, vctrl, vz, vctrl_lock, loop, limit=vdd / 2)
+    return model.agree_pct(errors, vctrl, vz, vctrl_lock, loop, limit=vdd / 2, curve=curve)
 
 
 PRINTED = ["kpd_v_rad", "rise_slope_mv_ps", "balance_ps", "share", "transfer_ns", "r_kohm", "cz_pf", "cp_pf", "edge_jitter_fs",
@@ -964,7 +986,7 @@ def loop_main(place):
         figures = figures_of(blocks)
         gm = blocks["gm"]["gm"][presets["gtrim"]]
         figure, _ = agreement(run["errors"], run["vctrl_start"], run["vz_start"], run["vctrl_settled"], figures,
-                              place["vdd"], gm=gm)
+                              place["vdd"], gm=gm, curve=blocks["gm"]["curve"][presets["gtrim"]])
     except (BenchError, loopbench.BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError,
             ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)

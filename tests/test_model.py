@@ -514,3 +514,54 @@ def test_bench_needs_one_known_mode(argv):
 def test_bench_needs_the_sign_off_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert modelbench.main(["loop"]) == 2
+
+
+def test_a_linear_curve_settles_as_the_linear_stage():
+    loop = Loop(**PLAN, share=0.7)
+    # the held difference reaches 1.4 V from 400 ps, so the curve spans more
+    inputs = np.linspace(-2, 2, 161)
+    linear = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=60)
+    curved = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=60, curve=(inputs, loop.gm * inputs))
+    assert np.allclose(curved, linear, atol=1e-15)
+
+
+def test_a_saturating_stage_pulls_in_more_slowly():
+    loop = Loop(**PLAN, share=0.7)
+    inputs = np.linspace(-1, 1, 81)
+    # cut off at a tenth of a volt of held difference
+    saturating = (inputs, 0.1 * loop.gm * np.tanh(inputs / 0.1))
+    free = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=60)
+    slow = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=60, curve=saturating)
+    assert slow[8] > free[8] + 50e-12
+    assert slow[-1] < slow[0] - 100e-12
+
+
+def test_the_curve_sets_the_current_and_holds_its_ends():
+    loop = Loop(**PLAN)
+    curve = (np.array([-0.5, 0.0, 0.5]), np.array([-1e-7, 0.0, 3e-7]))
+    assert model.gm_current(loop, 0.25, curve) == pytest.approx(1.5e-7)
+    assert model.gm_current(loop, -0.25, curve) == pytest.approx(-0.5e-7)
+    assert model.gm_current(loop, 0.9, curve) == pytest.approx(3e-7)
+    assert model.gm_current(loop, 0.1) == pytest.approx(0.1 * loop.gm)
+
+
+@pytest.mark.parametrize("curve", [
+    (np.array([0.1, 0.2, 0.3]), np.array([1e-7, 2e-7, 3e-7])),
+    (np.array([-0.1, 0.2, 0.1]), np.array([1e-7, 2e-7, 3e-7])),
+    (np.array([-0.1, 0.0, 0.1]), np.array([1e-7, 2e-7])),
+    (np.array([-0.1, 0.0, 0.1]), np.array([1e-7, float("nan"), 3e-7])),
+])
+def test_a_bad_curve_fails(curve):
+    loop = Loop(**PLAN)
+    with pytest.raises(ModelError):
+        model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=2, curve=curve)
+
+
+def test_the_gm_curve_loses_its_offset():
+    inputs = np.array([-1.0, -0.5, 0.0, 0.5, 1.0])
+    currents = np.array([[-0.9e-6], [-0.4e-6], [0.1e-6], [0.6e-6], [1.1e-6]])
+    centred_inputs, centred = modelbench.centred_curve(inputs, currents)
+    assert centred_inputs.tolist() == inputs.tolist()
+    assert centred.tolist() == pytest.approx([-1e-6, -0.5e-6, 0.0, 0.5e-6, 1e-6])
+    with pytest.raises(BenchError):
+        modelbench.centred_curve(np.array([0.0, 0.5, 1.0]), currents[:3])
