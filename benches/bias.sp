@@ -1,7 +1,8 @@
 bias and refbuf start-up from a supply ramp
 
 * supply ramp and enable
-vramp vsrc 0 pwl(0 0 1u {vdd})
+* the dc value holds the supply for the code sweeps' operating points, and the ramp drives the transient
+vramp vsrc 0 dc {vdd} pwl(0 0 1u {vdd})
 rsrc vsrc vdd 0.5
 ren vdd en 1k
 
@@ -9,11 +10,28 @@ ren vdd en 1k
 bxtal xtal 0 v = max(min(0.8*sin(6.283185307e8*time), 0.4), -0.4)
 rxtal xtal xin 50
 
-* codes: ptrim 1000, dtrim 100000
-rp3 vdd ptrim3 1k
-rp2 ptrim2 0 1k
-rp1 ptrim1 0 1k
-rp0 ptrim0 0 1k
+* codes: ptrim 10000, itrim 10000, dtrim 100000
+* the ptrim and itrim bits follow vdd with a gain of 1 or 0, so the sweeps can alter them
+ep4 ptrim4_s 0 vdd 0 1
+rp4 ptrim4_s ptrim4 1k
+ep3 ptrim3_s 0 vdd 0 0
+rp3 ptrim3_s ptrim3 1k
+ep2 ptrim2_s 0 vdd 0 0
+rp2 ptrim2_s ptrim2 1k
+ep1 ptrim1_s 0 vdd 0 0
+rp1 ptrim1_s ptrim1 1k
+ep0 ptrim0_s 0 vdd 0 0
+rp0 ptrim0_s ptrim0 1k
+ei4 itrim4_s 0 vdd 0 1
+ri4 itrim4_s itrim4 1k
+ei3 itrim3_s 0 vdd 0 0
+ri3 itrim3_s itrim3 1k
+ei2 itrim2_s 0 vdd 0 0
+ri2 itrim2_s itrim2 1k
+ei1 itrim1_s 0 vdd 0 0
+ri1 itrim1_s itrim1 1k
+ei0 itrim0_s 0 vdd 0 0
+ri0 itrim0_s itrim0 1k
 rd5 vdd dtrim5 1k
 rd4 dtrim4 0 1k
 rd3 dtrim3 0 1k
@@ -21,7 +39,7 @@ rd2 dtrim2 0 1k
 rd1 dtrim1 0 1k
 rd0 dtrim0 0 1k
 
-xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref_b ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref_b ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
 
 * current sense resistors
@@ -53,7 +71,7 @@ cl_refclk refclk 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vx) v(refclk) v(ib_ring) v(ib_ring_d) v(ib_ref_b) v(ib_ref) v(vmid) v(vpark) i(vramp)
+save v(vdd) v(vx) v(refclk) v(ib_ring) v(ib_ring_d) v(ib_ref_b) v(ib_ref) v(vmid) v(vpark) i(vramp) v(vlo) v(vhi)
 tran 20p 4u 0 20p
 
 * final values over the last 20 reference cycles
@@ -115,5 +133,90 @@ let vx_duty_pct = 100*(tx_f1 - tx_r1)/(tx_r2 - tx_r1)
 
 print start_us ib_ring_ua ib_ref_ua vmid_v power_mw
 print vx_rise_mvps vx_fall_mvps vx_duty_pct
+
+* code sweeps at the steady supply, one operating point a code, each code back at 10000 after its sweep
+destroy all
+setplot const
+let park = vector(32)
+let ring = vector(32)
+* vpark over ptrim
+let code = 0
+while code < 32
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter ep4 gain = $&b4
+  alter ep3 gain = $&b3
+  alter ep2 gain = $&b2
+  alter ep1 gain = $&b1
+  alter ep0 gain = $&b0
+  op
+  let value = v(vpark)
+  set point = "$&value"
+  let value = v(vlo)
+  set low = "$&value"
+  let value = v(vhi)
+  set high = "$&value"
+  destroy all
+  setplot const
+  let park[code] = $point
+  let code = code + 1
+end
+alter ep4 gain = 1
+alter ep3 gain = 0
+alter ep2 gain = 0
+alter ep1 gain = 0
+alter ep0 gain = 0
+
+* ib_ring over itrim
+let code = 0
+while code < 32
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter ei4 gain = $&b4
+  alter ei3 gain = $&b3
+  alter ei2 gain = $&b2
+  alter ei1 gain = $&b1
+  alter ei0 gain = $&b0
+  op
+  let value = (v(ib_ring) - v(ib_ring_d))/1k
+  set point = "$&value"
+  destroy all
+  setplot const
+  let ring[code] = $point
+  let code = code + 1
+end
+alter ei4 gain = 1
+alter ei3 gain = 0
+alter ei2 gain = 0
+alter ei1 gain = 0
+alter ei0 gain = 0
+
+* vpark ladder
+let vpark0_v = park[0]
+let vpark31_v = park[31]
+let vpark0_offset_mv = (park[0] - $low)*1e3
+let vpark31_offset_mv = (park[31] - $high)*1e3
+let park_steps = park[1,31] - park[0,30]
+let vpark_step_max_mv = vecmax(park_steps)*1e3
+let vpark_step_min_mv = vecmin(park_steps)*1e3
+
+* itrim of ib_ring
+let itrim0_ua = ring[0]*1e6
+let itrim16_ua = ring[16]*1e6
+let itrim31_ua = ring[31]*1e6
+let ring_steps = ring[1,31] - ring[0,30]
+let itrim_step_max_ua = vecmax(ring_steps)*1e6
+let itrim_step_min_ua = vecmin(ring_steps)*1e6
+let itrim_low_pct = 100*ring[0]/ring[16]
+let itrim_high_pct = 100*ring[31]/ring[16]
+
+print vpark0_v vpark31_v vpark0_offset_mv vpark31_offset_mv vpark_step_max_mv vpark_step_min_mv
+print itrim0_ua itrim16_ua itrim31_ua itrim_step_max_ua itrim_step_min_ua itrim_low_pct itrim_high_pct
 .endc
 .end

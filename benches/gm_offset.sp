@@ -2,7 +2,7 @@ gm_stage offset at zero differential input, one sample
 
 vsup vdd 0 {vdd}
 .subckt gmbias ib_gm vdd
-xb vdd vdd 0 0 0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+xb vdd vdd 0 0 0 0 vdd 0 0 0 0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xlr ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlg ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,9 +9,10 @@ ehalf half 0 vdd 0 0.5
 * bias
 vbias_en bias_en_s 0 {vdd}
 rbias_en bias_en_s bias_en 100
-vptrim3 pt3 0 {vdd}
+vptrim4 pt4 0 {vdd}
 vptrim0 pt0 0 0
-xbias bias_en pt3 pt0 pt0 pt0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss bias
+vitrim4 it4 0 {vdd}
+xbias bias_en pt4 pt0 pt0 pt0 pt0 it4 pt0 pt0 pt0 pt0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss bias
 xlref ib_ref ib_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlgm ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlcmp ib_cmp ib_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,9 +1,9 @@
 .subckt schram_core xin en ring_en park ratio1 ratio0 band4 band3 band2 band1 band0
-+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim3 ptrim2 ptrim1 ptrim0
-+ clk0 clk90 refclk divclk dcmp whi wlo vdd vss
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
++ itrim4 itrim3 itrim2 itrim1 itrim0 clk0 clk90 refclk divclk dcmp whi wlo vdd vss
 
 * references and bias
-xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss bias
+xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss bias
 xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss refbuf
 
 * oscillator and feedback

@@ -32,6 +32,8 @@ RUN = 1.2e-6
 MAX_STEP = 40e-12
 POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
+PTRIM_MID = 0b10000
+ITRIM_RESET = 0b10000
 # looser than the defaults, which cut the loop run's time points by a fifth; the presets
 # are measured under the same options, so the ring frequency they give is the one simulated
 EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
@@ -65,7 +67,9 @@ def deck(header, netlist, vdd, presets, vctrl, reference_delay, stop, raw):
     codes = {f"band{4 - i}": b for i, b in enumerate(band)}
     codes.update({f"gtrim{4 - i}": b for i, b in enumerate(gtrim)})
     codes.update({f"dtrim{5 - i}": b for i, b in enumerate(dtrim)})
-    codes.update({"ptrim3": 1, "ptrim2": 0, "ptrim1": 0, "ptrim0": 0, "ratio1": 1, "ratio0": 0, "park": 0, "en": 1})
+    codes.update({f"ptrim{4 - i}": b for i, b in enumerate(bits(PTRIM_MID, 5))})
+    codes.update({f"itrim{4 - i}": b for i, b in enumerate(bits(ITRIM_RESET, 5))})
+    codes.update({"ratio1": 1, "ratio0": 0, "park": 0, "en": 1})
     code_lines = "\n".join(f"r{name} {name} {'vcode' if level else '0'} 1k" for name, level in codes.items())
     parents = "\n".join(f".include {path}" for path in PARENTS)
     probes = " ".join(PROBES)
@@ -89,8 +93,8 @@ vringen ring_en_src 0 pulse(0 {vdd} {RING_RELEASE:.3e} 100p 100p 1 2)
 rringen ring_en_src ring_en 1k
 
 xcore xin en ring_en park ratio1 ratio0 band4 band3 band2 band1 band0
-+ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim3 ptrim2 ptrim1 ptrim0
-+ clk0 clk90 refclk divclk dcmp whi wlo vdd 0 schram_core
++ gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
++ itrim4 itrim3 itrim2 itrim1 itrim0 clk0 clk90 refclk divclk dcmp whi wlo vdd 0 schram_core
 
 * clock-tree loads and logic inputs
 cload0 clk0 0 150f

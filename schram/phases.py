@@ -3,6 +3,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,9 +25,11 @@ WINDOW = 30e-9
 TAIL = 3e-9
 MAX_STEP = 10e-12
 FREQUENCY_TOLERANCE = 0.02
-TUNE_RUNS = 3
+TUNE_RUNS = 6
 SETTLED_PERIOD_DRIFT = 0.002
-PROBES = ["v(clk0)", "v(clk90)"]
+PROBES = ["v(clk0)", "v(clk90)", "v(vlo)", "v(vhi)"]
+BIAS_NETS = {"en": "bias_en", "vss": "0"}
+BIAS_OUTPUTS = {"ib_ref", "ib_gm", "ib_ring", "ib_cmp", "vmid", "vhi", "vlo", "vpark", "vdd"}
 
 
 class BenchError(RuntimeError):
@@ -117,6 +120,70 @@ def phase_figures(time, clk0, clk90, level, start, stop):
     }
 
 
+# bias codes
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.lower() for port in ports if "=" not in port]
+    raise BenchError(f"the netlist holds no subcircuit {name}")
+
+
+def code_bits(ports, stem):
+    """Bits of a code among the ports, most significant first; none if the cell has no such code."""
+    found = sorted((int(port[len(stem):]), port) for port in ports if re.fullmatch(stem + r"\d+", port))
+    if [index for index, _ in found] != list(range(len(found))):
+        raise BenchError(f"code {stem} has a gap in its bits: {ports}")
+    return [port for _, port in reversed(found)]
+
+
+def bias_lines(ports, itrim):
+    """The bias instance with ptrim at mid-window and itrim at the given code, as the logic drives them."""
+    ptrim = code_bits(ports, "ptrim")
+    itrim_bits = code_bits(ports, "itrim")
+    if not ptrim:
+        raise BenchError(f"the bias cell has no ptrim code: {ports}")
+    if not 0 <= itrim < 2 ** len(itrim_bits):
+        raise BenchError(f"itrim {itrim} does not fit the bias cell's {len(itrim_bits)} itrim bits")
+    levels = {bit: (2 ** (len(ptrim) - 1) >> (len(ptrim) - 1 - index)) & 1 for index, bit in enumerate(ptrim)}
+    levels.update({bit: (itrim >> (len(itrim_bits) - 1 - index)) & 1 for index, bit in enumerate(itrim_bits)})
+    lines, nets = [], []
+    for port in ports:
+        if port in levels:
+            lines.append(f"r{port} {port} {'vcode' if levels[port] else '0'} 1k")
+            nets.append(port)
+        elif port in BIAS_NETS or port in BIAS_OUTPUTS:
+            nets.append(BIAS_NETS.get(port, port))
+        else:
+            raise BenchError(f"the bench does not know the bias port {port}")
+    return lines + [f"xbias {' '.join(nets)} bias"]
+
+
+def itrim_codes(ports):
+    return 2 ** len(code_bits(ports, "itrim"))
+
+
+def next_itrim(code, codes, faster):
+    """One itrim step towards a faster or slower ring, as the logic takes it in lock.
+
+    The logic counts a step onto either end of the range as a loss of lock, so that fails.
+    """
+    if codes < 2:
+        raise BenchError("the ring needs vctrl outside the window, and the bias cell has no itrim to step")
+    step = code + (1 if faster else -1)
+    if not 0 < step < codes - 1:
+        raise BenchError(f"itrim would step from {code} onto {step}, the end of its range")
+    return step
+
+
 # bench
 
 def load_presets(corner, path=PRESETS):
@@ -143,12 +210,13 @@ def load_presets(corner, path=PRESETS):
     raise BenchError(f"no preset for corner {corner} in {path}")
 
 
-def deck(header, netlist, vdd, frequency, band, vctrl, stop, raw):
+def deck(header, netlist, vdd, frequency, band, vctrl, stop, raw, bias):
     target = TARGETS[frequency]
     codes = {f"band{bit}": (band >> bit) & 1 for bit in reversed(range(5))}
     codes.update({"ratio1": target["ratio1"], "ratio0": target["ratio0"]})
     code_lines = "\n".join(f"r{name} {name} {'vcode' if level else '0'} 1k" for name, level in codes.items())
     parents = "\n".join(f".include {path}" for path in PARENTS)
+    bias_text = "\n".join(bias)
     probes = " ".join(PROBES)
     return f"""schram output phases, free-running ring at {frequency / 1e6:.0f} MHz
 .include {header}
@@ -160,7 +228,7 @@ vcodes vcode 0 {vdd}
 
 * bias, with its other outputs ended in their own mirrors
 rbiasen vcode bias_en 100
-xbias bias_en vcode 0 0 0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+{bias_text}
 xlref ib_ref ib_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlgm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -216,6 +284,21 @@ def next_vctrl(history, slope, frequency):
     return vctrl + (frequency - measured) / slope
 
 
+def window_levels(run):
+    """vlo and vhi of the bias, the window that the logic holds vctrl in."""
+    levels = []
+    for name in ("v(vlo)", "v(vhi)"):
+        if name not in run:
+            raise BenchError(f"the run holds no {name}")
+        value = float(np.mean(run[name]))
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        levels.append(value)
+    if not 0 < levels[0] < levels[1]:
+        raise BenchError(f"vlo {levels[0]:.3f} V and vhi {levels[1]:.3f} V do not make a window")
+    return tuple(levels)
+
+
 def measure_run(run, vdd, frequency):
     missing = [name for name in ["time"] + PROBES if name not in run]
     if missing:
@@ -228,28 +311,41 @@ def measure_run(run, vdd, frequency):
     return figures
 
 
-def tuned_run(directory, header, netlist, vdd, frequency, preset):
-    """A run whose ring is within FREQUENCY_TOLERANCE of the target.
+def tuned_run(directory, header, netlist, vdd, frequency, preset, ports):
+    """A run whose ring is within FREQUENCY_TOLERANCE of the target, with vctrl and the target inside the window.
 
     Mismatch moves the free-running ring by a few percent (up to 9% at ff_cold near the
     bottom of the window), which the loop would take up in vctrl, so vctrl is stepped here
-    as well. Most samples need the one run.
+    as well. Where vctrl would leave the bias's window, itrim is stepped by a code instead,
+    as the logic does in lock, and vctrl starts again from the window's edge. Most samples
+    need the one run.
     """
     stop = RELEASE + SETTLE + WINDOW + TAIL
+    codes = itrim_codes(ports)
+    itrim = codes // 2
     vctrl = preset["vctrl"]
     history = []
     for attempt in range(TUNE_RUNS):
         name = f"phases{frequency / 1e6:.0f}_{attempt}"
-        text = deck(header, netlist, vdd, frequency, preset["band"], vctrl, stop, f"{name}.raw")
+        bias = bias_lines(ports, itrim)
+        text = deck(header, netlist, vdd, frequency, preset["band"], vctrl, stop, f"{name}.raw", bias)
         run = simulate(directory, name, text)
         measured = run_frequency(run, vdd)
-        print(f"{frequency / 1e6:.0f} MHz: band {preset['band']}, vctrl {vctrl:.4f} V, ring at {measured / 1e6:.2f} MHz")
-        if abs(measured / frequency - 1) <= FREQUENCY_TOLERANCE:
-            return measure_run(run, vdd, frequency)
+        low, high = window_levels(run)
+        print(f"{frequency / 1e6:.0f} MHz: band {preset['band']}, itrim {itrim}, vctrl {vctrl:.4f} V, "
+              f"ring at {measured / 1e6:.2f} MHz")
         history.append((vctrl, measured))
-        vctrl = next_vctrl(history, preset["slope"], frequency)
-        if not 0 < vctrl < vdd:
-            raise BenchError(f"{frequency / 1e6:.0f} MHz would need vctrl at {vctrl:.3f} V, outside the rails")
+        wanted = next_vctrl(history, preset["slope"], frequency)
+        inside = low <= wanted <= high
+        # the loop would settle where the ring meets the target, so that point must lie in the window as well
+        if abs(measured / frequency - 1) <= FREQUENCY_TOLERANCE and low <= vctrl <= high and inside:
+            return dict(measure_run(run, vdd, frequency), itrim=itrim, vctrl=vctrl)
+        if inside:
+            vctrl = wanted
+            continue
+        itrim = next_itrim(itrim, codes, faster=wanted > high)
+        vctrl = min(max(wanted, low), high)
+        history = []
     raise BenchError(f"the ring stayed {measured / frequency - 1:+.2%} off {frequency / 1e6:.0f} MHz after {TUNE_RUNS} runs")
 
 
@@ -269,7 +365,8 @@ def main(argv=None):
 
     try:
         presets = load_presets(corner, args.presets)
-        results = {frequency: tuned_run(directory, header, netlist, vdd, frequency, preset)
+        ports = subckt_ports(Path(netlist).read_text(), "bias")
+        results = {frequency: tuned_run(directory, header, netlist, vdd, frequency, preset, ports)
                    for frequency, preset in sorted(presets.items())}
     except (BenchError, SpiceError, MeasureError, OSError) as failure:
         print(f"phases bench failed: {failure}", file=sys.stderr)
@@ -278,6 +375,8 @@ def main(argv=None):
     for frequency, found in results.items():
         print(f"{frequency / 1e6:.0f} MHz: clk0 and clk90")
         print(f"freq_mhz = {1e-6 / found['period']:.3f}")
+        print(f"itrim_code = {found['itrim']}")
+        print(f"vctrl_v = {found['vctrl']:.4f}")
         print(f"skew_ps = {found['skew_rise'] * 1e12:.3f}")
         print(f"fall_skew_ps = {found['skew_fall'] * 1e12:.3f}")
         print(f"duty_pct = {found['duty0'] * 100:.3f}")

@@ -278,7 +278,7 @@ xckp ckpin ckb vdd 0 bench_inverter
 xckn cknin ck vdd 0 bench_inverter
 
 * blocks
-xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en {dtrim} vx refclk ib_ref vdd 0 refbuf
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
 {INSTANCE} vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd 0 {DETECTOR}
@@ -324,12 +324,12 @@ write {raw}
 
 
 def trim_codes(text):
-    """Codes the logic holds on the trims: the bias at its deck value, duty and gain trims at mid-code.
+    """Codes the logic holds on the trims, each at mid-code (the reset code of dtrim and itrim).
 
-    The trim widths are read from the refbuf and gm_stage ports in the netlist.
+    The trim widths are read from the bias, refbuf and gm_stage ports in the netlist.
     """
-    codes = {"ptrim3": 1, "ptrim2": 0, "ptrim1": 0, "ptrim0": 0}
-    for cell, prefix in (("refbuf", "dtrim"), ("gm_stage", "gtrim")):
+    codes = {}
+    for cell, prefix in (("bias", "ptrim"), ("bias", "itrim"), ("refbuf", "dtrim"), ("gm_stage", "gtrim")):
         ports, _ = subcircuit_lines(text, cell)
         bits = sorted((int(port[len(prefix):]) for port in ports if re.fullmatch(prefix + r"\d+", port)), reverse=True)
         if not bits or bits != list(range(bits[0], -1, -1)):

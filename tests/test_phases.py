@@ -6,6 +6,9 @@ from schram.measure import MeasureError
 
 PERIOD = 1.25e-9
 CASES = phases.ROOT / "tests" / "cases"
+PORTS = ("en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 "
+         "ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss").split()
+FOUR_BIT_PORTS = "en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss".split()
 
 
 def clock(delay, high=PERIOD / 2, period=PERIOD, stop=40e-9, step=2e-12, edge=60e-12):
@@ -167,21 +170,27 @@ def test_presets_of_a_missing_corner_or_a_garbled_value_fail(tmp_path):
 
 
 def test_deck_sets_band_ratio_and_vctrl():
-    text = phases.deck("h.spice", "n.spice", 1.8, 600e6, 21, 0.7925, 54e-9, "x.raw")
+    bias = phases.bias_lines(PORTS, 16)
+    text = phases.deck("h.spice", "n.spice", 1.8, 600e6, 21, 0.7925, 54e-9, "x.raw", bias)
     assert "rband4 band4 vcode 1k" in text and "rband3 band3 0 1k" in text
     assert "rband2 band2 vcode 1k" in text and "rband0 band0 vcode 1k" in text
     assert "rratio1 ratio1 0 1k" in text and "rratio0 ratio0 0 1k" in text
     assert "vtune tune 0 0.79250" in text
-    text = phases.deck("h.spice", "n.spice", 1.8, 800e6, 9, 0.8059, 54e-9, "x.raw")
+    assert bias[-1] in text and "v(vlo) v(vhi)" in text
+    text = phases.deck("h.spice", "n.spice", 1.8, 800e6, 9, 0.8059, 54e-9, "x.raw", bias)
     assert "rband3 band3 vcode 1k" in text and "rband0 band0 vcode 1k" in text and "rband1 band1 0 1k" in text
     assert "rratio1 ratio1 vcode 1k" in text
     assert "cload0 clk0 0 150f" in text and "cload90 clk90 0 150f" in text
 
 
+def window(time, low=0.5, high=1.3):
+    return {"v(vlo)": np.full_like(time, low), "v(vhi)": np.full_like(time, high)}
+
+
 def test_run_at_the_wrong_frequency_fails():
     time, clk0 = clock(0.3e-9, stop=60e-9)
     _, clk90 = clock(0.3e-9 + PERIOD / 4, stop=60e-9)
-    run = {"time": time, "v(clk0)": clk0, "v(clk90)": clk90}
+    run = dict(window(time), time=time, **{"v(clk0)": clk0, "v(clk90)": clk90})
     assert phases.measure_run(run, 1.8, 800e6)["skew_rise"] == pytest.approx(0, abs=0.05e-12)
     with pytest.raises(phases.BenchError):
         phases.measure_run(run, 1.8, 600e6)
@@ -190,7 +199,81 @@ def test_run_at_the_wrong_frequency_fails():
 def test_run_missing_an_output_fails():
     time, clk0 = clock(0.3e-9, stop=60e-9)
     with pytest.raises(phases.BenchError):
-        phases.measure_run({"time": time, "v(clk0)": clk0}, 1.8, 800e6)
+        phases.measure_run(dict(window(time), time=time, **{"v(clk0)": clk0}), 1.8, 800e6)
+
+
+# bias codes
+
+def test_bias_ports_across_continuation_lines():
+    text = ".subckt ring a b\n.ends\n.subckt bias en ptrim1\n+ ptrim0 vdd vss w=1\nx1 a b c\n.ends\n"
+    assert phases.subckt_ports(text, "bias") == ["en", "ptrim1", "ptrim0", "vdd", "vss"]
+    with pytest.raises(phases.BenchError):
+        phases.subckt_ports(text, "clock_driver")
+
+
+def test_bias_codes_at_mid_window_and_the_given_itrim():
+    lines = phases.bias_lines(PORTS, 13)
+    assert "rptrim4 ptrim4 vcode 1k" in lines
+    assert all(f"rptrim{bit} ptrim{bit} 0 1k" in lines for bit in range(4))
+    # 13 is 01101
+    assert "ritrim4 itrim4 0 1k" in lines and "ritrim3 itrim3 vcode 1k" in lines
+    assert "ritrim2 itrim2 vcode 1k" in lines and "ritrim1 itrim1 0 1k" in lines and "ritrim0 itrim0 vcode 1k" in lines
+    assert lines[-1] == ("xbias bias_en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 "
+                         "ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias")
+
+
+def test_four_bit_bias_without_itrim():
+    lines = phases.bias_lines(FOUR_BIT_PORTS, 0)
+    assert "rptrim3 ptrim3 vcode 1k" in lines and "rptrim0 ptrim0 0 1k" in lines
+    assert not any("itrim" in line for line in lines)
+    assert phases.itrim_codes(FOUR_BIT_PORTS) == 1 and phases.itrim_codes(PORTS) == 32
+    with pytest.raises(phases.BenchError):
+        phases.bias_lines(FOUR_BIT_PORTS, 16)
+
+
+def test_bias_codes_that_cannot_be_driven_fail():
+    with pytest.raises(phases.BenchError):
+        phases.bias_lines(PORTS, 32)
+    with pytest.raises(phases.BenchError):
+        phases.bias_lines(PORTS, -1)
+    with pytest.raises(phases.BenchError, match="gap"):
+        phases.bias_lines([port for port in PORTS if port != "itrim2"], 3)
+    with pytest.raises(phases.BenchError, match="port"):
+        phases.bias_lines(PORTS + ["vref"], 16)
+    with pytest.raises(phases.BenchError, match="ptrim"):
+        phases.bias_lines([port for port in PORTS if not port.startswith("ptrim")], 16)
+
+
+def test_itrim_steps_one_code_each_way():
+    assert phases.next_itrim(16, 32, faster=True) == 17
+    assert phases.next_itrim(16, 32, faster=False) == 15
+    assert phases.next_itrim(2, 32, faster=False) == 1
+
+
+def test_itrim_onto_an_end_or_without_bits_fails():
+    with pytest.raises(phases.BenchError, match="end"):
+        phases.next_itrim(1, 32, faster=False)
+    with pytest.raises(phases.BenchError, match="end"):
+        phases.next_itrim(30, 32, faster=True)
+    with pytest.raises(phases.BenchError, match="no itrim"):
+        phases.next_itrim(0, 1, faster=False)
+
+
+def test_window_from_the_bias_outputs():
+    time = np.arange(0, 10e-9, 1e-12)
+    assert phases.window_levels(window(time, 0.527, 1.366)) == pytest.approx((0.527, 1.366))
+
+
+def test_missing_swapped_or_garbled_window_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(phases.BenchError):
+        phases.window_levels({"v(vlo)": np.full_like(time, 0.5)})
+    with pytest.raises(phases.BenchError):
+        phases.window_levels(window(time, 1.3, 0.5))
+    garbled = window(time)
+    garbled["v(vhi)"][5] = np.nan
+    with pytest.raises(phases.BenchError):
+        phases.window_levels(garbled)
 
 
 # vctrl steps
@@ -209,17 +292,22 @@ def test_a_ring_that_slows_with_vctrl_fails():
         phases.next_vctrl([(0.8, 780e6), (0.9, 770e6)], 200e6, 800e6)
 
 
-def fake_ring(gain, offset):
-    """A stand-in for simulate whose ring runs at offset + gain * vctrl."""
+def fake_ring(gain, offset, floor=0.0, itrim_step=0.0):
+    """A stand-in for simulate whose ring runs at offset + gain * vctrl, never below floor.
+
+    Each itrim code above 16 moves the whole curve up by itrim_step of its value.
+    """
     calls = []
 
     def simulate(directory, name, text):
         vctrl = float(text.split("vtune tune 0 ")[1].split()[0])
-        calls.append(vctrl)
-        period = 1 / (offset + gain * vctrl)
+        itrim = sum(2 ** bit for bit in range(5) if f"ritrim{bit} itrim{bit} vcode 1k" in text)
+        calls.append((itrim, vctrl))
+        frequency = max(offset + gain * vctrl, floor) * (1 + itrim_step * (itrim - 16))
+        period = 1 / frequency
         time, clk0 = clock(0.3e-9, high=period / 2, period=period, stop=60e-9)
         _, clk90 = clock(0.3e-9 + period / 4 + 3e-12, high=period / 2, period=period, stop=60e-9)
-        return {"time": time, "v(clk0)": clk0, "v(clk90)": clk90}
+        return dict(window(time), time=time, **{"v(clk0)": clk0, "v(clk90)": clk90})
     return simulate, calls
 
 
@@ -228,8 +316,9 @@ def test_tuned_run_steps_vctrl_onto_the_target(monkeypatch):
     simulate, calls = fake_ring(gain=400e6, offset=600e6 * 0.91 - 400e6 * 0.57)
     monkeypatch.setattr(phases, "simulate", simulate)
     preset = {"band": 31, "vctrl": 0.57, "slope": 300e6}
-    found = phases.tuned_run(None, "h", "n", 1.8, 600e6, preset)
-    assert len(calls) == 3 and calls[0] == 0.57 and calls[1] > calls[0]
+    found = phases.tuned_run(None, "h", "n", 1.8, 600e6, preset, PORTS)
+    assert len(calls) == 3 and calls[0] == (16, 0.57) and calls[1][1] > 0.57
+    assert all(code == 16 for code, _ in calls) and found["itrim"] == 16
     assert 1 / found["period"] == pytest.approx(600e6, rel=phases.FREQUENCY_TOLERANCE)
     assert found["skew_rise"] == pytest.approx(3e-12, abs=0.05e-12)
 
@@ -237,23 +326,53 @@ def test_tuned_run_steps_vctrl_onto_the_target(monkeypatch):
 def test_tuned_run_on_target_needs_one_run(monkeypatch):
     simulate, calls = fake_ring(gain=256e6, offset=800e6 * 1.015 - 256e6 * 0.8)
     monkeypatch.setattr(phases, "simulate", simulate)
-    phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.8, "slope": 256e6})
-    assert calls == [0.8]
+    found = phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.8, "slope": 256e6}, PORTS)
+    assert calls == [(16, 0.8)] and found["vctrl"] == 0.8
 
 
-def test_tuned_run_beyond_the_rails_fails(monkeypatch):
-    simulate, calls = fake_ring(gain=10e6, offset=700e6)
+def test_ring_too_fast_at_the_window_floor_steps_itrim_down(monkeypatch):
+    # flat at 612.7 MHz below 0.55 V, and 3% slower a code down
+    simulate, calls = fake_ring(gain=345e6, offset=638.4e6 - 345e6 * 0.5927, floor=612.7e6, itrim_step=0.03)
     monkeypatch.setattr(phases, "simulate", simulate)
-    with pytest.raises(phases.BenchError, match="rails"):
-        phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.8, "slope": 256e6})
-    assert max(calls) < 1.8
+    preset = {"band": 31, "vctrl": 0.5927, "slope": 345e6}
+    found = phases.tuned_run(None, "h", "n", 1.89, 600e6, preset, PORTS)
+    assert calls[0] == (16, 0.5927) and calls[1] == (15, 0.5)
+    assert found["itrim"] == 15 and found["vctrl"] >= 0.5
+    assert 1 / found["period"] == pytest.approx(600e6, rel=phases.FREQUENCY_TOLERANCE)
+
+
+def test_target_just_below_the_window_floor_takes_another_itrim_step(monkeypatch):
+    # within the tolerance at vlo, but the loop would settle below vlo and the logic would step again
+    simulate, calls = fake_ring(gain=345e6, offset=609.5e6 - 345e6 * 0.5, itrim_step=0.008)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    found = phases.tuned_run(None, "h", "n", 1.89, 600e6, {"band": 31, "vctrl": 0.5927, "slope": 345e6}, PORTS)
+    assert [code for code, _ in calls] == [16, 15, 14]
+    assert found["itrim"] == 14 and found["vctrl"] == 0.5
+
+
+def test_ring_too_slow_at_the_window_top_steps_itrim_up(monkeypatch):
+    # 12% slow at the top of the window, 2% a code, so one code a run falls short in six runs
+    simulate, calls = fake_ring(gain=10e6, offset=700e6, itrim_step=0.02)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    with pytest.raises(phases.BenchError, match="after 6 runs"):
+        phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.8, "slope": 256e6}, PORTS)
+    assert [code for code, _ in calls] == [16, 16, 17, 18, 19, 20]
+    assert all(vctrl == 1.3 for _, vctrl in calls[2:])
+
+
+def test_ring_outside_the_window_without_itrim_fails(monkeypatch):
+    simulate, calls = fake_ring(gain=345e6, offset=638.4e6 - 345e6 * 0.5927, floor=612.7e6)
+    monkeypatch.setattr(phases, "simulate", simulate)
+    with pytest.raises(phases.BenchError, match="no itrim"):
+        phases.tuned_run(None, "h", "n", 1.89, 600e6, {"band": 31, "vctrl": 0.5927, "slope": 345e6}, FOUR_BIT_PORTS)
+    assert len(calls) == 1
 
 
 def test_tuned_run_gives_up_after_its_runs(monkeypatch):
     # a preset gain ten times too high steps vctrl by a tenth of what is needed
-    simulate, calls = fake_ring(gain=100e6, offset=700e6 - 100e6 * 0.4)
+    simulate, calls = fake_ring(gain=100e6, offset=700e6 - 100e6 * 0.6)
     monkeypatch.setattr(phases, "simulate", simulate)
     monkeypatch.setattr(phases, "TUNE_RUNS", 2)
     with pytest.raises(phases.BenchError, match="after 2 runs"):
-        phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.4, "slope": 1000e6})
+        phases.tuned_run(None, "h", "n", 1.8, 800e6, {"band": 9, "vctrl": 0.6, "slope": 1000e6}, PORTS)
     assert len(calls) == 2

@@ -169,6 +169,8 @@ def test_trims_follow_the_ports_at_mid_code():
     codes = trims()
     assert [codes[f"dtrim{bit}"] for bit in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
     assert [codes[f"gtrim{bit}"] for bit in range(2, -1, -1)] == [1, 0, 0]
+    assert [codes[f"ptrim{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 0, 0]
+    assert [codes[f"itrim{bit}"] for bit in range(4, -1, -1)] == [1, 0, 0, 0, 0]
 
 
 def test_trim_bus_with_a_gap_fails():

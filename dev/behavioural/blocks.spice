@@ -1,6 +1,6 @@
 * behavioural stand-ins with the ports of the transistor blocks, for the development deck only
 
-.subckt bias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss
+.subckt bias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd vss
 iref vdd ib_ref 20u
 igm vdd ib_gm 5u
 iring vdd ib_ring 50u
@@ -9,7 +9,7 @@ rcmp ib_cmp vss 10k
 bmid vmid vss v = v(vdd)/2
 bhi vhi vss v = 1.3
 blo vlo vss v = 0.5
-bpark vpark vss v = 0.5 + 0.8/15*(8*u(v(ptrim3)-0.9) + 4*u(v(ptrim2)-0.9) + 2*u(v(ptrim1)-0.9) + u(v(ptrim0)-0.9))
+bpark vpark vss v = 0.5 + 0.8/31*(16*u(v(ptrim4)-0.9) + 8*u(v(ptrim3)-0.9) + 4*u(v(ptrim2)-0.9) + 2*u(v(ptrim1)-0.9) + u(v(ptrim0)-0.9))
 .ends bias
 
 .subckt refbuf xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd vss
