@@ -28,14 +28,20 @@ rckn ckn cknin 50
 xckp ckpin ckb vdd 0 bench_inverter
 xckn cknin ck vdd 0 bench_inverter
 
-* logic outputs through their output resistance: enable, /7, ptrim 1000
+* logic outputs through their output resistance: enable, /7, ptrim 10000, itrim 10000
 ren vcode en 1k
 rratio1 ratio1 0 1k
 rratio0 vcode ratio0 1k
-rp3 vcode ptrim3 1k
+rp4 vcode ptrim4 1k
+rp3 ptrim3 0 1k
 rp2 ptrim2 0 1k
 rp1 ptrim1 0 1k
 rp0 ptrim0 0 1k
+ri4 vcode itrim4 1k
+ri3 itrim3 0 1k
+ri2 itrim2 0 1k
+ri1 itrim1 0 1k
+ri0 itrim0 0 1k
 
 * dtrim from the search, reset code 100000
 vd5 d5 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
@@ -52,7 +58,7 @@ rd1 d1 dtrim1 1k
 rd0 d0 dtrim0 1k
 
 * blocks as connected in the core
-xbias en ptrim3 ptrim2 ptrim1 ptrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
+xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
 xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd 0 detector

@@ -105,7 +105,19 @@ Duty comparator read the spread of v3 and v4
    Cause: at ff_cold, sample 1, with the held samples 55 mV apart, the comparator decided high with their mean 3.8 mV below vmid, and the search ended a code low. Fix: the bench re-places the crystal after every step. In the loop v3 - v4 sits at the Gm offset over Gm, so part of that offset reaches the duty trim. This is not yet quantified.
 
 Trim search settling
-   Cause: the logic waits 0.5 µs between search steps, about one time constant of the duty comparator's input RC (0.46 µs), after about 150 ns of settling of the buffer's input bias. A behavioural model of the search (not a schematic run) ends up to 6.4 codes (0.64%) off with 0.5 µs, 1.9 codes with 1 µs. The refbuf bench starts each step settled and does not cover this. Fix: not made (a smaller RC with a faster input bias, or longer settling).
+   Cause: the logic waits 0.5 µs between search steps. In a schematic run at tt a step from code 32 to 48 left the duty sensor's RC 72 mV (9 codes) short after 0.5 µs, 31 mV after 1 µs and 13 mV after 1.5 µs. The RC's time constant is about 0.56 µs, after about 0.15 µs of the buffer's input bias. The refbuf bench starts each step settled. Fix: not made. The wait must be about 2.1 µs, or the RC about 0.1 µs for 0.5 µs to be enough.
+
+Trim search decided on samples held at the rails
+   Cause: at ff_cold the refbuf bench lost its hold placement. The first placement run took a gate1 edge from the retimer's operating point, 9.34 ns into sample 10, before the ring clocks start. Each search step restarts from its code's operating point, where the divider can start in another state (sample 3 held 0.04 and 1.82 V at code 48). Where ngspice finds that point only by its transient fallback, the ``.ic`` preset of the duty sensor's RC is dropped (0.43 V against 1.06 V). Five of ten searches ended at 46.50 to 53.41% (CI run of 2026-12-20). Fix, not yet in CI: a bench that takes the hold after 20 ns, places the holds until the samples agree within 2 mV, reruns a step with the crystal moved when its samples are more than 30 mV apart or at a rail, presets the RC with a source that acts only in the first nanosecond, and measures the duty from runs of its own at the final code. It gave 50.08 to 50.58% at ff_cold, one sample past its 15 minutes, and 49.95 to 51.13% at ss_hot (development runs of 2026-12-20 with the static-flop detector), but takes 4 to 15 minutes a sample because the divider can still restart in another state after a crystal move.
+
+Duty null above vx's mid-supply crossing
+   Cause: the boosted samplers leave both held samples about 36 mV low when they open. The 4 µm dummies take back only part of the 8 µm switch's charge, and gate1's fall kicks vx while the switch conducts. v3 - v4 cancels this pedestal but the duty sensor's mean does not, so the holds settle 56 ps and 16 ps after vx's rising and falling crossings, which lengthens vx's high time by about 40 ps (tt, sample 10, code 43, schematic). Fix: not made. 8 µm dummies moved that sample from 50.54 to 50.43% (development run). The duty sensor's reference has to carry the same pedestal.
+
+Untrimmed duty uses most of the trim range
+   Cause: with mismatch the search ends at codes 17 to 63 at ff_cold and 13 to 51 at ss_hot, and ff_cold sample 1 needs code 63. The buffer alone at ff_cold gives 48.35 to 50.14% at code 100000 over six seeds, with vx's slope at the crossing from 1.32 to 1.99 mV/ps (development runs). Fix: not made.
+
+Detector gain over temperature
+   Cause: the slope stage's current follows the beta multiplier, so at tt the detector gain is 3.38, 4.57 and 5.45 V/rad at -40, 27 and 105 °C (the model bench's detector runs with the temperature changed, schematic, 2026-12-20), -26% and +19% against the ±15% budgeted. Fix: not made (the slope current's temperature coefficient cancelled, or the slope calibration).
 
 Ring
 ----
@@ -186,16 +198,19 @@ Gm rose 8% at 0.5 V common mode
    Cause: the tails left saturation and shunted the degeneration. Fix: a wider input pair and tails in weak inversion.
 
 Gm offset
-   Cause: small tails and mirror units gave 88 nA (σ) of output offset in a 20-sample mismatch run at tt. Tails of w 20, l 4 µm and 4/4 µm mirror units halved it to 42 nA. The 5-bit trim's 148 small lvt units a mirror side raised it again to 62.5 mV σ input-referred (40 samples, about 18 ps of static phase error), and the gm_offset bench reaches 152 mV in one of ten samples against ±100 mV. Units of w 1 µm give 42 mV σ but lag 3.5 to 8° at the crossover. Fix: not made; the row is listed as open.
+   Cause: small tails and mirror units gave 88 nA (σ) of output offset in a 20-sample mismatch run at tt. Tails of w 20, l 4 µm and 4/4 µm mirror units halved it to 42 nA. The 5-bit trim's 148 small lvt units a mirror side raised it again to 62.5 mV σ input-referred, because mirror mismatch reaches the input as the side's current over its transconductance, and the gm_offset bench reached 152 mV in one of ten samples against ±100 mV (CI run of 2026-12-20). Fix: the degeneration is halved (res_high_po of 380 µm, 0.35 V at 1 µA), with the diode at 60 units at the top code and 4 µm² side-2 NMOS devices. gm_offset gives -95.0 to 48.7 mV (σ 39.4 mV over 40 values, tt, schematic, 2026-12-20). The full degeneration with the same trim gives -170.7 to 81.0 mV.
 
 Grouped units drew one unit's mismatch
    Cause: the kit draws one mismatch per instance, scaled by the instance's area including ``mult``, and the cells give multiples with ``m`` alone, so a group of 36 units got the spread of one unit (136 mV against 41.6 mV σ in the old Gm stage). Fix: ``mult=m`` in gm_stage. The other cells still give multiples with ``m`` alone, so their mismatch rows are pessimistic.
 
-Gain trim over five to one
-   Cause: K_VCO over the ratio spans 16 to 79 MHz/V over corners and ratios, and a linear trim DAC has 10% steps at its bottom. Fix: the trim sits in the mirrors as a product of two parts. Three bits add 1, 2 and 4 units to an output leg of 15, and two bits switch the diode between 33, 51, 80 and 126 units. The gm bench gives 5.27:1 in steps of 4.6 to 6.6% at every corner.
+Gain trim short of the lock points
+   Cause: a 5.27:1 trim (0.28 to 1.48 µA/V at tt) and a target product of 23 put the model's bandwidth at 2.96 to 3.85 MHz (CI run of 2026-12-20). The product that centres it, 30, needs 0.43 to 1.60 µA/V at the band search's lock points (K_VCO/N of 18.7 to 70.4 MHz/V over corners and ratios, from the tuning table) and up to 2.3 µA/V where a relock lands near 1.2 V at tt. A linear fine trim cannot pass about 5.3:1 with every step under 7%. Fix: two bits add 2 and 4 units to an output leg of 28, and three bits scale the diode by 1.297 a code through a tree of switched groups (60 to 369 units). The ratio is set above the 1.267 of even steps because drain-induced shift compresses the mirror ratio by about 0.89 in log. The gm bench gives 5.89 to 6.07:1 in steps of 4.56 to 6.74% at every corner, 0.40 to 2.42 µA/V at tt, and the model bench 3.97 to 5.41 MHz with 61° or more of phase margin (schematic runs of 2026-12-20).
+
+Gm saturates in pull-in
+   Cause: the halved degeneration makes the stage linear to only about ±0.35 V of v3 - v4, so from a 660 ps start the phase error ramps at a steady 35 to 40 ps a cycle, the loop overshoots by about 100 ps and then settles along the zero's slow tail. With the linear model the agreement was 35.1% at tt and 39.2% at ff_cold against 13.7% and 15.4% with the former stage, and the wander at tt rose from 2.1 to 9.0 ps (loop bench runs of 2026-12-20). Fix: the model's time response carries the stage's large-signal transfer, measured at the corner (11.8% at tt and 15.4% at ff_cold). The loop's slower settling stays, and row lock_corners misses at ff_cold.
 
 Degeneration trim lifted Gm at the crossover
-   Cause: switching part of the res_high_po degeneration put its body capacitance inside the degeneration, which raised Gm by 8 to 30% at 2.7 MHz in AC runs. Fix: a fixed resistor, with the whole trim in the mirrors, and 3.9 fF across the resistor to cancel the lag of the larger diode nodes (2.8°, 1.1° and 4.8° at 2.7 MHz at tt, ss_hot and ff_cold).
+   Cause: switching part of the res_high_po degeneration put its body capacitance inside the degeneration, which raised Gm by 8 to 30% at 2.7 MHz in AC runs. Fix: a fixed resistor, with the whole trim in the mirrors, and 50 fF across it for the pole of the 403 diode-node units, which leaves 4.5°, 6.4° and 4.7° of lag at 2.7 MHz at tt, ss_hot and ff_cold, with Gm 5.5%, 10% and 2.6% over its DC value there.
 
 Booster over-voltage
    Cause: the boosted top plate and sampler gate reach vx + vdd, and with thin-oxide devices the bottom plate and control node fell 0.5 V below vss as the boost started, 2.3 V between terminals. Fix: every booster device except the sampler itself is thick oxide (L 0.5 µm), with a 200 fF boost capacitor so that the boost still clears the thick bottom-plate switch's threshold at ss_hot.

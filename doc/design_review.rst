@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), and one found by the phases bench (R18). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), and three found while the bias's trims and the wider gain trim were built (R19 to R21). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -28,12 +28,12 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Bandwidth centred too high. A held sample waits a whole period, so the loop delay is T_ref/2, not T_ref/4, and the plan's values gave 5.0 to 7.3 MHz.
      - serious
      - Delay taken as T_ref/2 plus the transfer. Crossover 2.7 MHz, Cz 16 pF, Cp 0.3 pF, for 4.2 MHz and 63°.
-     - The model bench carries the delay of half a period, the transfer and its charge share (rows bandwidth and phase_margin). Row model_agreement compares it with the transistor loop and is listed as open until the loop bench prints it.
+     - The model bench carries the delay of half a period, the transfer and its charge share (rows bandwidth and phase_margin). Row model_agreement compares its time response with the transistor loop at every corner.
    * - R4
      - Detector gain follows the constant-gm current over temperature (0.67 to 1.39 of nominal from -40 to 105 °C at tt). The sign-off corners pair heat with high RC, which hides it.
      - serious
      - Slope-stage current with its temperature coefficient cancelled, gain budgeted at ±15%, slope calibration with the ring's 45° phase as fallback.
-     - Crossing runs of the refbuf slope at tt, -40 and 105 °C (pending, ``crossings``).
+     - The model bench's detector runs at tt with the temperature changed: 3.38, 4.57 and 5.45 V/rad at -40, 27 and 105 °C, -26% and +19% against ±15%. The fix is not built, listed as ``detector_gain_temperature``.
    * - R5
      - Band plan. Binary 1 µm MIM units move -25%/+31% with the cap corner while the fixed capacitance does not, so the bottom band reaches only 624 MHz at ff_cold and overlap near 800 MHz at ss_hot is 2.5%.
      - serious
@@ -43,7 +43,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Acquisition overruns the lock budget: the binary search lands within a coarse step and pull-in takes 5 to 12 µs, so lock takes 22 µs. Band 0 was never counted.
      - serious
      - The two window counts confirm the band or take its neighbour, the vpark ladder presets vctrl within 1%, and the duty trim waits for an exact-count window.
-     - Logic bench cases ``band_edge``, ``band_edge_overlapping``, ``band_0`` and ``band_31``. Row lock_time is listed as open until the model bench runs the logic.
+     - Logic bench cases ``band_edge``, ``band_edge_narrow_overlap``, ``band_edge_overlapping``, ``band_0`` and ``band_31``, and row lock_time of the model bench, which runs the RTL around each corner's own block runs from reset at /6, /7 and /8.
    * - R7
      - Drift after calibration. Heating from 27 to 85 °C moves ib_ring by 29%, vctrl rails, and re-acquisition on the stored band loops for ever with cal_error clear. A ratio write while locked does the same.
      - serious
@@ -78,7 +78,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Stepping the band while locked throws the loop out of lock. Near 800 MHz a band step moves the ring by about 24 MHz. The Gm stage gives at most 1.26 µA, which corrects 4 MHz at once through 20 kΩ, and needs at least 1.9 µs to move vctrl the 150 mV into 16 pF, so the detector slips cycles and the 1.28 µs count window clears lock.
      - serious
      - The band is held while locked. Drift is absorbed by a slow coarse control that the loop can follow, a ramp of the ring's fixed tail current over tens of microseconds, with a transistor run of one such correction.
-     - Logic bench case ``drift_after_lock`` (itrim steps, band held, lock kept). The ring's filter on its fixed current turns an itrim step into a ramp of 2 to 3.5 µs. The bias's itrim and the transistor run of one step are listed as open (``logic_band_hold``).
+     - Logic bench case ``drift_after_lock`` (itrim steps, band held), which misses because one itrim code moves the ring by 2% at vlo but 0.22% at vhi, so a drift of -12% at tt is not tracked. The bias's itrim (2.5 µA a code, bench bias, rows itrim_step to itrim_range_high) reaches the ring through its 0.5 MΩ, 5 pF filter. A linear estimate with the model's loop gives at most about 180 ps of phase error for one step at tt and ss_hot, but 240 to 270 ps for a step at vlo at ff_cold. The transistor run of one step and a trim of the ring's whole tail current are listed as open (``logic_band_hold``, ``itrim_coverage``).
    * - S2
      - The ring can latch instead of oscillating. With both outputs of each stage equal (stage 1 both high, stage 2 both low, and so on), four inversions keep the state and only the keepers oppose it. No bench started the ring from its enable.
      - serious
@@ -87,13 +87,13 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L1
      - The detector's boosted sampler gates reach about 3.3 V, and booster devices saw more than 1.8 V between terminals.
      - serious
-     - Every booster device on a boosted or dipping node is thick oxide, the delay inverters are starved on the rail side, and dynamic nodes carry 5 to 25 fF. The samplers stay thin-oxide NMOS switches held by the matched retimer outputs.
-     - Bench ``stress``, row detector_stress (1.95 V) at every corner. Met at tt and ss_hot, missed at ff_cold (flop b's first stage), listed as open.
+     - Booster devices on boosted or dipping nodes are thick oxide. The retiming flops are transmission-gate master-slave flops with dummies and 8 fF on their held nodes. The hld inputs sit on the rail side of the NOR stacks, with clamps. The late pull-downs are thick oxide, and div carries 6 fF.
+     - Bench ``stress``, row detector_stress (1.95 V) at every corner. The margin at ff_cold is about 6 mV.
    * - L2
      - K_VCO at 800 MHz spans 157 to 445 MHz/V over the corners, past the 3-bit gain trim.
      - serious
-     - A 5-bit gain trim in the Gm stage's mirrors, 5.27:1 in steps of 4.6 to 6.6%, and a code picked from the slope at the operating point.
-     - Bench ``gm`` (rows gm_trim_range, gm_trim_step and gm_trim_monotonic at every corner) and row lock_corners of the loop bench, with the preset code that the gain rule picks from the tuning bench's slope at 800 MHz.
+     - A 5-bit trim of 6.06:1 (0.40 to 2.42 µA/V at tt), a 2-bit output leg times a 3-bit geometric diode, steps of 4.6 to 6.7% at every corner, target product 30.
+     - Bench ``gm`` (rows gm_trim_range, gm_trim_step and gm_trim_monotonic at every corner), rows bandwidth and phase_margin of the model bench with the code that the gain rule picks, and row lock_corners of the loop bench with the preset code that the rule picks from the tuning bench's slope at 800 MHz.
    * - L3
      - The loop deck preset a node that does not exist (``xcore.xlf.z``).
      - minor
@@ -102,50 +102,65 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L4
      - The loop values were set for gains the first loop did not measure, and its bandwidth sat in the row by chance.
      - moderate
-     - The model, fed by block runs at the corner, puts the ring's noise above the reference path's up to 25 to 45 MHz, so the highest bandwidth that the spreads allow is best. Cz went to 20 pF and Cp to 0.25 pF. The target product for about 4.6 MHz needs about 1.35 times today's Gm, which the trim's range does not reach at ss_hot.
+     - The model, fed by block runs at the corner, puts the ring's noise above the reference path's up to 25 to 45 MHz, so the highest bandwidth that the spreads allow is best. Cz went to 20 pF and Cp to 0.25 pF, and the target product to 30.
      - Rows bandwidth and phase_margin of the model bench, listed as open where missed.
    * - L5
      - The loop runs at reltol 2e-3 and about 35 points a ring cycle, and single edges scatter by 3 to 8 ps.
      - moderate
-     - A run of the locked loop at reltol 1e-4 with 50 or more points a cycle.
-     - Not run yet (``crossings``).
+     - A run of the locked loop at reltol 1e-4 with 50 or more points a cycle (``make tight-loop``).
+     - At tt the tight run settles along the bench's tail to 1.01 ps of wander against the bench's 2.27 ps (see the loop's notes). The run at ff_cold is listed as open (``loop_wander_numerics``).
    * - L6
      - The Gm stage's offset was measured on an earlier version only.
      - minor
-     - Bench ``gm_offset``, ten mismatch samples at four codes.
-     - Row gm_offset (±100 mV, 29 ps of static phase error), missed at 152 mV in one sample and listed as open.
+     - Bench ``gm_offset``, ten mismatch samples at four codes, with the Gm stage's degeneration halved.
+     - Row gm_offset (±100 mV, 29 ps of static phase error). The stage's narrower input range makes it saturate in pull-in, which the model's time response now carries from the stage's measured transfer (row model_agreement).
    * - L7
      - In lock the held difference scatters by 65 mV from cycle to cycle in a noiseless run.
      - serious
-     - Open-loop runs at both tolerances show no scatter, and in the loop the falling sample follows the ring's own edge error, so the cause is taken to be numerical.
-     - Bench ``stress``, row held_scatter (3.5 mV, 1 ps of detected phase), listed as open because the open-loop placement does not yet reach the null.
+     - The stress bench places the holds at the null of the held difference by secant steps. At the null the open-loop held difference repeats within 0.36 mV at every corner, so the loop's scatter is not a detector error at a fixed phase and stays with L5.
+     - Bench ``stress``, row held_scatter (3.5 mV, 1 ps of detected phase), at every corner.
    * - R13
      - The search set cal_error at 600 MHz at ff_cold, where the slowest band runs near 690 MHz at mid-window.
      - serious
-     - The search's exit test is the window-end counts of the final band or a neighbour.
-     - Logic bench case ``ff_cold_div6_below_slowest_mid``.
+     - The search's exit test is the window-end counts of the final band or a neighbour, and the search runs at ptrim 10, so the final band holds the target low in its window. Where band 31 at vlo (or band 0 at vhi) still misses the target, the search steps itrim.
+     - Logic bench cases ``ff_cold_div6_below_slowest_mid``, ``band_31``, ``ff_cold_div8_kvco445``, ``ff_cold_div6_band_31_above_target`` (locks at itrim 14, but after 21.89 µs, listed with row logic_bench) and ``band_31_past_itrim_range``.
    * - R14
      - The gain trim could not hold K_VCO·Gm to the bandwidth's budget.
      - serious
-     - Window-end counts with a least-squares slope over each window, a 5-bit trim of about 5% a step, and the code from the slope at the park code.
-     - Logic bench cases at 157 and 445 MHz/V, rows gm_trim_step and bandwidth. The ss_hot /8 case still ends in cal_error (gain), listed with row logic_bench.
+     - Window-end counts with a least-squares slope over each window, a 5-bit trim of about 5 to 7% a step over 6:1, and the code from the slope at the park code, with the chord taken as 32 codes, the same rule in the RTL and ``schram/gain.py``.
+     - Logic bench cases ``ss_hot_div8_kvco157`` (gtrim 24) and ``ff_cold_div8_kvco445`` (gtrim 4), rows gm_trim_step and bandwidth. No calibration case ends in cal_error (gain).
    * - R15
      - The reference duty budget did not close with a 5-bit trim and a search that can stop a step from the null.
      - serious
      - A 6-bit trim of about 0.1% a step with a last decision that rounds, and ε budgeted at 15 ps.
-     - Bench ``refbuf`` (row ref_duty) and bench ``divider`` (row phase_spacing). The settling between search steps is not covered (see the reference buffer's notes).
+     - Bench ``refbuf`` (row ref_duty) and bench ``divider`` (row phase_spacing). The duty null sits high by the samplers' common-mode pedestal, the bench loses its placement at ff_cold, and the 0.5 µs between steps is short (see the reference buffer's notes). All three are listed as open.
    * - R16
      - A relock on the stored band failed once itrim had moved.
      - moderate
      - A relock redoes the window counts and ptrim at the present itrim.
-     - Logic bench case ``relock_after_drift``, which now ends in cal_error (gain) because the relock point lies high in the window, listed with row logic_bench.
+     - Logic bench case ``relock_after_drift``, listed with row logic_bench because one itrim code moves the ring by only 0.22% at vhi, so the drift it applies is lost before the kick (see S1). Bench bias, rows park_ladder_low and park_ladder_high (ladder ends within 2.73 mV of vlo and vhi at every corner), so a relock's window counts at ptrim 0 and 31 sit on the comparators' thresholds whatever itrim holds.
    * - R17
      - The 4-bit vpark ladder stepped 1.5% at ff_cold.
      - minor
-     - A 5-bit ladder. The logic drives ptrim[4:0]; the bias cell still has four bits.
-     - Logic bench (vpark within 1% in every locked case). The bias cell's fifth bit is listed as open (``bias_trims``).
+     - A 5-bit ladder, a fifth R-2R section with legs shortened by the code inverters' on-resistance.
+     - Bench bias, rows park_ladder_step and park_ladder_monotonic (largest step 25.9, 24.7 and 27.4 mV at tt, ss_hot and ff_cold), and the logic bench (vpark within 1% in every locked case).
    * - R18
      - The 0 to 90 degree skew reached -15.09 ps in one of ten samples at ss_hot, from the mismatch of the p0 and p90 taps on slow ring edges.
      - serious
      - The stage 1 and 3 taps at twice the width.
      - Bench ``phases``, row skew, ten samples at every corner.
+   * - R19
+     - The drift trim of the ring's fixed current moves the ring by about 2% a code at vlo but 0.22% at vhi, so the drift at a fixed band and vctrl (-17.5 to +19.1% at 1.3 V over temperature and supply) is covered at the bottom of the window only.
+     - serious
+     - Not made in the bias. It needs a trim of the ring's whole tail current.
+     - Tuning bench runs at the temperature and supply ends (tt models), and logic bench cases ``drift_after_lock`` and ``relock_after_drift``, listed with row logic_bench and as ``itrim_coverage``.
+   * - R20
+     - One itrim step at vlo at ff_cold moves the ring by 3.2 to 3.8%, and through the 2.08 µs filter the locked loop's phase error reaches an estimated 240 to 270 ps, at the detector's linear range.
+     - moderate
+     - A longer filter time constant with a longer hold after each step, or a smaller step, once the trim of R19 is chosen.
+     - Listed as open with the transistor run of one step (``logic_band_hold``).
+   * - R21
+     - With the Gm stage's degeneration halved for its offset, the stage is linear to only about ±0.35 V of held difference, so the loop's pull-in ramps at a steady 35 to 40 ps a cycle and a linear model misses the transistor settling by 35 to 39%.
+     - moderate
+     - The model's time response carries the stage's large-signal transfer, measured at the corner.
+     - Row model_agreement of the loop bench.
