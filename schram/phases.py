@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from schram.measure import MeasureError, crossings
+from schram.modelbench import BenchError, bit_names, subckt_ports
 from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,10 +31,6 @@ SETTLED_PERIOD_DRIFT = 0.002
 PROBES = ["v(clk0)", "v(clk90)", "v(vlo)", "v(vhi)"]
 BIAS_NETS = {"en": "bias_en", "vss": "0"}
 BIAS_OUTPUTS = {"ib_ref", "ib_gm", "ib_ring", "ib_cmp", "vmid", "vhi", "vlo", "vpark", "vdd"}
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # measurement
@@ -122,27 +119,11 @@ def phase_figures(time, clk0, clk90, level, start, stop):
 
 # bias codes
 
-def subckt_ports(text, name):
-    """Port names of a subcircuit, continuation lines included."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port.lower() for port in ports if "=" not in port]
-    raise BenchError(f"the netlist holds no subcircuit {name}")
-
-
 def code_bits(ports, stem):
     """Bits of a code among the ports, most significant first; none if the cell has no such code."""
-    found = sorted((int(port[len(stem):]), port) for port in ports if re.fullmatch(stem + r"\d+", port))
-    if [index for index, _ in found] != list(range(len(found))):
-        raise BenchError(f"code {stem} has a gap in its bits: {ports}")
-    return [port for _, port in reversed(found)]
+    if not any(re.fullmatch(stem + r"\d+", port) for port in ports):
+        return []
+    return bit_names(ports, stem)
 
 
 def bias_lines(ports, itrim):
