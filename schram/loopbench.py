@@ -39,7 +39,7 @@ ITRIM_RESET = 0b10000
 EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
 # the wander and the settled vctrl are read over the last 20 reference cycles
 SETTLED_CYCLES = 20
-PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
+PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.xlf.vz)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
 
 
 class BenchError(RuntimeError):
@@ -224,6 +224,15 @@ def settled_vctrl(run):
     return float(np.trapezoid(run["v(xcore.vctrl)"][late], time[late]) / (time[late][-1] - time[late][0]))
 
 
+def cycle_states(run, starts):
+    """vctrl, vz, v3 and v4 at the start of each reference cycle, as rows."""
+    names = ["v(xcore.vctrl)", "v(xcore.xlf.vz)", "v(xcore.v3)", "v(xcore.v4)"]
+    missing = [name for name in names if name not in run]
+    if missing:
+        raise BenchError(f"the run holds no {', '.join(missing)}")
+    return np.column_stack([np.interp(starts, run["time"], run[name]) for name in names])
+
+
 def run_loop(directory, header, netlist, corner, vdd, log=print):
     """The closed loop from its presets: phase errors, power and the start and settled states."""
     presets = load_presets(corner)
@@ -233,7 +242,7 @@ def run_loop(directory, header, netlist, corner, vdd, log=print):
     log(f"vctrl preset {vctrl:.4f} V, crystal delayed by {delay * 1e9:.3f} ns")
     stop = RUN + delay
     run = simulate(directory, "loop", deck(header, netlist, vdd, presets, vctrl, delay, stop, "loop.raw"))
-    _, errors = output_errors(run, vdd)
+    starts, errors = output_errors(run, vdd)
     power = measure.mean_power(run["time"], run["i(vsupply)"], vdd, run["time"][-1] - POWER_WINDOW, run["time"][-1])
-    return {"presets": presets, "errors": errors, "power": power, "vctrl_start": vctrl, "vz_start": vctrl,
+    return {"presets": presets, "errors": errors, "power": power, "states": cycle_states(run, starts),
             "vctrl_settled": settled_vctrl(run)}

@@ -347,7 +347,8 @@ def check_curve(curve):
     return inputs, currents
 
 
-def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=None, curve=None):
+def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=None, curve=None, held=(0.0, 0.0),
+           states=False):
     """Phase error of each reference cycle (s, positive: reference late) from a start state.
 
     A discrete-time run of the same loop: the rising and falling reference edges are
@@ -355,7 +356,9 @@ def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=Non
     hold capacitor `transfer` later with the fraction `share`, and Gm drives the filter
     from v3 - v4 between moves. The ring runs K_VCO (vctrl - vctrl_lock) off N f_ref.
     limit (V) clips each held sample to the swing of vx about its crossing, and curve is the
-    Gm stage's large-signal transfer (see gm_current).
+    Gm stage's large-signal transfer (see gm_current). held gives v3 and v4 at the start, from
+    their values in lock. With states the run also returns vctrl, vz, v3 and v4 at the start of
+    each cycle, as rows of an array.
     """
     if cycles < 1 or steps < 4 or steps % 2:
         raise ModelError("settle needs one cycle or more and an even step count of 4 or more")
@@ -380,11 +383,13 @@ def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=Non
 
     state = np.array([vctrl - vctrl_lock, vz - vctrl_lock, start_error, 0.0])
     held_rise = held_fall = 0.0
-    v3 = v4 = 0.0
+    v3, v4 = held
     pending = []
     transfer_steps = int(round(loop.transfer / dt))
     errors = []
+    starts = []
     for cycle in range(cycles):
+        starts.append((state[0] + vctrl_lock, state[1] + vctrl_lock, v3, v4))
         total = 0.0
         for step in range(steps):
             if step == 0:
@@ -404,44 +409,56 @@ def settle(loop, start_error, vctrl, vz, vctrl_lock, cycles, steps=40, limit=Non
             total += state[2]
             state = step_matrix @ state
         errors.append(total / steps)
+    if states:
+        return np.array(errors), np.array(starts)
     return np.array(errors)
 
 
-def agree_pct(errors, vctrl, vz, vctrl_lock, loop, linear_range=250e-12, settled_cycles=20, limit=None, curve=None):
-    """Agreement of the model with a transistor run on the same start.
+def agree_pct(errors, states, vctrl_lock, loop, linear_range=250e-12, settled_cycles=20, limit=None, curve=None):
+    """Agreement of the model with a transistor run on a reference phase step.
 
-    errors are the transistor run's phase errors, one a reference cycle (s); vctrl and vz
-    its start, vctrl_lock its settled vctrl. Both curves are taken from the phase they
-    settle to (the transistor's mean over its last settled_cycles). The figure is the
-    largest difference between them over the small-signal part, the cycles from the
-    first at which the transistor's error lies within linear_range, as a percentage of
-    the starting error.
+    errors are the transistor run's phase errors, one a reference cycle (s), and states its
+    vctrl, vz, v3 and v4 at the start of each cycle, as rows; vctrl_lock is its settled vctrl.
+    The errors and held samples are taken from what the run settles to (their means over the
+    last settled_cycles). The small-signal part starts at the first cycle whose error lies
+    within linear_range; the model is started there from the run's own phase error, filter
+    voltages and held samples, and the figure is the largest difference between the two curves
+    from then on, as a percentage of the run's step (its first cycle's error). Returns the
+    figure and the model's curve (NaN before its start).
     """
     errors = np.asarray(errors, dtype=float)
+    states = np.asarray(states, dtype=float)
     if errors.ndim != 1 or errors.size <= settled_cycles + 1 or not np.all(np.isfinite(errors)):
         raise ModelError(f"agreement needs more than {settled_cycles + 1} finite cycles of phase error")
-    for name, value in (("vctrl", vctrl), ("vz", vz), ("vctrl_lock", vctrl_lock)):
-        if not np.isfinite(value):
-            raise ModelError(f"{name} is not finite")
+    if states.shape != (errors.size, 4):
+        raise ModelError("the run's states need vctrl, vz, v3 and v4 once a cycle, as its phase errors have")
+    if not (np.all(np.isfinite(states)) and np.isfinite(vctrl_lock)):
+        raise ModelError("the run's states and vctrl_lock must be finite")
     offset = errors - errors[-settled_cycles:].mean()
-    start = offset[0]
-    if abs(start) < 1e-15:
+    held = states[:, 2:] - states[-settled_cycles:, 2:].mean(axis=0)
+    step = offset[0]
+    if abs(step) < 1e-15:
         raise ModelError("the run starts at its settled phase, so there is no step to compare")
     inside = np.nonzero(np.abs(offset) <= linear_range)[0]
-    if inside.size == 0:
-        raise ModelError("the transistor run never enters the linear range")
-    # the first cycle's error is a mean over that cycle, so the model's start is moved
-    # until its own first cycle matches (the map is affine without clipping, so two
-    # secant steps are enough)
-    guesses = [start, 1.1 * start]
-    firsts = [settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit, curve=curve)[0] for guess in guesses]
+    if inside.size == 0 or inside[0] >= errors.size - settled_cycles:
+        raise ModelError("the transistor run does not enter the linear range before it settles")
+    first = int(inside[0])
+    start = offset[first]
+    vctrl, vz = states[first, 0], states[first, 1]
+    options = dict(limit=limit, curve=curve, held=tuple(held[first]))
+
+    # each figure is a mean over its cycle, so the model's start is moved until its own first
+    # cycle matches (the map is affine without clipping, so a few secant steps are enough)
+    guesses = [start, start + 0.1 * linear_range]
+    firsts = [settle(loop, guess, vctrl, vz, vctrl_lock, 1, **options)[0] for guess in guesses]
     for _ in range(3):
         if firsts[1] == firsts[0]:
             break
         guess = guesses[1] + (start - firsts[1]) * (guesses[1] - guesses[0]) / (firsts[1] - firsts[0])
         guesses = [guesses[1], guess]
-        firsts = [firsts[1], settle(loop, guess, vctrl, vz, vctrl_lock, 1, limit=limit, curve=curve)[0]]
-    model = settle(loop, guesses[1], vctrl, vz, vctrl_lock, errors.size, limit=limit, curve=curve)
-    first = inside[0]
-    difference = np.abs(offset[first:] - model[first:]).max()
-    return float(100 * difference / abs(start)), model
+        firsts = [firsts[1], settle(loop, guess, vctrl, vz, vctrl_lock, 1, **options)[0]]
+    run = settle(loop, guesses[1], vctrl, vz, vctrl_lock, errors.size - first, **options)
+    model_curve = np.full(errors.size, np.nan)
+    model_curve[first:] = run
+    difference = np.abs(offset[first:] - run).max()
+    return float(100 * difference / abs(step)), model_curve

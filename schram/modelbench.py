@@ -896,7 +896,7 @@ def noise_of(blocks, loop):
                        temperature=kt / model.BOLTZMANN)
 
 
-def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd, gm=None, curve=None):
+def agreement(errors, states, vctrl_lock, figures, vdd, gm=None, curve=None):
     """agree_pct of a transistor run at /8 against the model built from this corner's figures.
 
     gm (A/V) replaces the figures' Gm at /8 when the transistor run holds another code, and
@@ -905,7 +905,7 @@ def agreement(errors, vctrl, vz, vctrl_lock, figures, vdd, gm=None, curve=None):
     Returns the figure and the model's own phase error per cycle.
     """
     loop = model.loop_from(figures, 8) if gm is None else model.loop_from(figures, 8, gm=gm)
-    return model.agree_pct(errors, vctrl, vz, vctrl_lock, loop, limit=vdd / 2, curve=curve)
+    return model.agree_pct(errors, states, vctrl_lock, loop, limit=vdd / 2, curve=curve)
 
 
 PRINTED = ["kpd_v_rad", "rise_slope_mv_ps", "balance_ps", "share", "transfer_ns", "r_kohm", "cz_pf", "cp_pf", "edge_jitter_fs",
@@ -985,8 +985,8 @@ def loop_main(place):
             blocks = blocks_job.result()
         figures = figures_of(blocks)
         gm = blocks["gm"]["gm"][presets["gtrim"]]
-        figure, _ = agreement(run["errors"], run["vctrl_start"], run["vz_start"], run["vctrl_settled"], figures,
-                              place["vdd"], gm=gm, curve=blocks["gm"]["curve"][presets["gtrim"]])
+        figure, _ = agreement(run["errors"], run["states"], run["vctrl_settled"], figures, place["vdd"], gm=gm,
+                              curve=blocks["gm"]["curve"][presets["gtrim"]])
     except (BenchError, loopbench.BenchError, SpiceError, model.ModelError, measure.MeasureError, OSError,
             ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
@@ -995,7 +995,7 @@ def loop_main(place):
     errors = run["errors"]
     print(f"cycles measured: {errors.size}")
     print(f"model at gtrim {presets['gtrim']}: Gm {gm * 1e6:.4g} uA/V, K_VCO {figures['kvco8_mhz_v']:.4g} MHz/V, "
-          f"vctrl from {run['vctrl_start']:.4f} to {run['vctrl_settled']:.4f} V")
+          f"vctrl from {run['states'][0, 0]:.4f} to {run['vctrl_settled']:.4f} V")
     print(f"wander_ps = {measure.wander(errors) * 1e12:.3f}")
     print(f"start_error_ps = {measure.start_error(errors) * 1e12:.3f}")
     print(f"power_mw = {run['power'] * 1e3:.4f}")

@@ -80,3 +80,16 @@ def test_settled_vctrl_needs_points():
     run = {"time": np.array([0.0, 1e-6]), "v(xcore.vctrl)": np.array([0.8, 0.8])}
     with pytest.raises(loopbench.BenchError):
         loopbench.settled_vctrl(run)
+
+
+def test_cycle_states_are_read_at_each_cycle_start():
+    time = np.linspace(0, 100e-9, 101)
+    run = {"time": time, "v(xcore.vctrl)": 0.8 + time * 1e6, "v(xcore.xlf.vz)": np.full(101, 0.79),
+           "v(xcore.v3)": np.full(101, 0.9), "v(xcore.v4)": 0.9 - time * 1e6}
+    states = loopbench.cycle_states(run, np.array([10e-9, 20.5e-9]))
+    assert states.shape == (2, 4)
+    assert states[:, 0] == pytest.approx([0.81, 0.8205])
+    assert states[:, 3] == pytest.approx([0.89, 0.8795])
+    del run["v(xcore.xlf.vz)"]
+    with pytest.raises(loopbench.BenchError, match="vz"):
+        loopbench.cycle_states(run, np.array([10e-9]))

@@ -177,54 +177,87 @@ def test_settling_clips_large_errors():
     assert clipped[10] > free[10]
 
 
+def model_run(loop, start=400e-12, cycles=200, **options):
+    return model.settle(loop, start, 0.8, 0.8, 0.8, cycles=cycles, states=True, **options)
+
+
 def test_agreement_with_itself_and_a_static_offset():
     loop = Loop(**PLAN, share=0.7)
-    curve = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=200)
-    figure, _ = model.agree_pct(curve, 0.8, 0.8, 0.8, loop)
+    curve, states = model_run(loop)
+    figure, _ = model.agree_pct(curve, states, 0.8, loop)
     assert figure < 0.5
-    figure, _ = model.agree_pct(curve + 40e-12, 0.8, 0.8, 0.8, loop)
+    figure, _ = model.agree_pct(curve + 40e-12, states, 0.8, loop)
     assert figure < 0.5
+
+
+def test_agreement_starts_the_model_inside_the_linear_range():
+    loop = Loop(**PLAN, share=0.7)
+    curve, states = model_run(loop, start=600e-12)
+    _, run = model.agree_pct(curve, states, 0.8, loop)
+    first = int(np.nonzero(np.abs(curve - curve[-20:].mean()) <= 250e-12)[0][0])
+    assert first > 0
+    assert np.all(np.isnan(run[:first])) and np.all(np.isfinite(run[first:]))
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_agreement_finds_a_known_difference(sign):
     loop = Loop(**PLAN, share=0.7)
-    curve = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=200)
+    curve, states = model_run(loop)
     moved = curve.copy()
     moved[40:45] += sign * 40e-12
-    figure, _ = model.agree_pct(moved, 0.8, 0.8, 0.8, loop)
+    figure, _ = model.agree_pct(moved, states, 0.8, loop)
+    # 40 ps over the 400 ps step
     assert figure == pytest.approx(10.0, abs=0.5)
 
 
 def test_agreement_ignores_the_large_signal_start():
     loop = Loop(**PLAN, share=0.7)
-    curve = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=200)
+    curve, states = model_run(loop)
     moved = curve.copy()
     moved[1] += 100e-12
     assert moved[1] > 250e-12
-    figure, _ = model.agree_pct(moved, 0.8, 0.8, 0.8, loop)
+    figure, _ = model.agree_pct(moved, states, 0.8, loop)
     assert figure < 0.5
 
 
 def test_agreement_sees_a_slower_loop():
     loop = Loop(**PLAN, share=0.7)
-    slow = model.settle(model.scaled(loop, 0.5), 400e-12, 0.8, 0.8, 0.8, cycles=200)
-    figure, _ = model.agree_pct(slow, 0.8, 0.8, 0.8, loop)
+    slow, states = model_run(model.scaled(loop, 0.5))
+    figure, _ = model.agree_pct(slow, states, 0.8, loop)
     assert figure > 10
+
+
+def test_agreement_sees_a_late_start():
+    # the same settling three cycles later, as a run whose buffer is slow to start gives
+    loop = Loop(**PLAN, share=0.7)
+    curve, states = model_run(loop)
+    late = np.concatenate([np.full(3, curve[0]), curve[:-3]])
+    late_states = np.concatenate([np.repeat(states[:1], 3, axis=0), states[:-3]])
+    figure, _ = model.agree_pct(late, late_states, 0.8, loop)
+    assert figure < 0.5
 
 
 @pytest.mark.parametrize("errors", [[], [1e-10] * 10, [float("nan")] * 40, [0.0] * 40])
 def test_agreement_on_bad_input_fails(errors):
     loop = Loop(**PLAN)
+    states = np.tile([0.8, 0.8, 0.0, 0.0], (len(errors), 1))
     with pytest.raises(ModelError):
-        model.agree_pct(errors, 0.8, 0.8, 0.8, loop)
+        model.agree_pct(errors, states, 0.8, loop)
 
 
 def test_agreement_on_bad_state_fails():
     loop = Loop(**PLAN)
-    curve = model.settle(loop, 400e-12, 0.8, 0.8, 0.8, cycles=100)
+    curve, states = model_run(loop, cycles=100)
+    bad = states.copy()
+    bad[5, 1] = float("nan")
     with pytest.raises(ModelError):
-        model.agree_pct(curve, float("nan"), 0.8, 0.8, loop)
+        model.agree_pct(curve, bad, 0.8, loop)
+    with pytest.raises(ModelError):
+        model.agree_pct(curve, states[:-1], 0.8, loop)
+    with pytest.raises(ModelError):
+        model.agree_pct(curve, states[:, :2], 0.8, loop)
+    with pytest.raises(ModelError):
+        model.agree_pct(curve, states, float("nan"), loop)
 
 
 # block measurements of the model bench
@@ -463,10 +496,10 @@ def test_agreement_from_bench_figures():
     figures = {"kpd_v_rad": 4.65, "gm8_ua_v": 0.72, "r_kohm": 20, "cz_pf": 16, "cp_pf": 0.34, "kvco8_mhz_v": 258,
                "transfer_ns": 0.4, "share": 0.57}
     loop = model.loop_from(figures, 8)
-    curve = model.settle(loop, 300e-12, 0.82, 0.82, 0.82, cycles=150, limit=0.9)
-    figure, _ = modelbench.agreement(curve, 0.82, 0.82, 0.82, figures, 1.8)
+    curve, states = model.settle(loop, 300e-12, 0.82, 0.82, 0.82, cycles=150, limit=0.9, states=True)
+    figure, _ = modelbench.agreement(curve, states, 0.82, figures, 1.8)
     assert figure < 0.5
-    figure, _ = modelbench.agreement(curve, 0.82, 0.82, 0.82, dict(figures, gm8_ua_v=0.36), 1.8)
+    figure, _ = modelbench.agreement(curve, states, 0.82, dict(figures, gm8_ua_v=0.36), 1.8)
     assert figure > 10
 
 
