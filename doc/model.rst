@@ -43,8 +43,10 @@ Random jitter and phase noise from the model are estimates built from these simu
 Agreement with the transistor loop
 ----------------------------------
 
-The loop bench runs the transistor loop at /8 and, beside it, the block runs that the model needs (without the noise runs), at the same corner. The model is then started from the transistor run's own starting state: the phase error of its first reference cycle, the preset vctrl and the zero's voltage (both preset to the same value), with vctrl relative to the settled value of the transistor run (its mean over the last 20 reference cycles). The model uses the Gm of the gain trim code that the transistor run holds, and the Gm stage's large-signal transfer at that code, measured at the corner out to ±1 V of held difference and taken less its current at zero input (the loop settles where the offset is nulled, and both runs are compared from their settled phases).
+The loop bench runs the transistor loop at /8 and, beside it, the block runs that the model needs (without the noise runs), at the same corner. The transistor run starts several hundred picoseconds from its settled phase, a reference phase step, and it records its phase error, vctrl, the zero's voltage vz and the held samples v3 and v4 at the start of every reference cycle. Errors and held samples are taken relative to what the run settles to (their means over the last 20 reference cycles).
 
-The model's time response is a discrete-time run of the same loop (``model.settle``): the rising and falling reference edges are sampled half a period apart, each held sample moves onto its capacitor with its share after the transfer time, and Gm drives the filter between moves. The held samples are clipped at half the supply, the swing of vx about its crossing.
+The model's time response is a discrete-time run of the same loop (``model.settle``): the rising and falling reference edges are sampled half a period apart, each held sample moves onto its capacitor with its share after the transfer time, and the Gm stage drives the filter between moves. The stage follows its large-signal transfer at the transistor run's gain trim code, measured at the corner out to ±1 V of held difference and taken less its current at zero input. The held samples are clipped at half the supply, the swing of vx about its crossing.
 
-``agree_pct`` is the largest difference between the two phase-error curves, one value a reference cycle, over the small-signal part of the settling, as a percentage of the starting error. Both curves are taken relative to the phase the transistor run settles to. The small-signal part starts at the first cycle in which the transistor run's error lies within 250 ps of that phase, so the large-signal start, where the held samples clip, is left out. The model's starting error is adjusted, by a few secant steps, until its first cycle's mean error equals the transistor run's, because each figure is a mean over a reference cycle. The cases in ``tests/test_model.py`` give the known answers: the model's own curve, and the same curve moved by a constant 40 ps, agree to under 0.5%; a 40 ps bump in five cycles of a 400 ps step gives 10% in either sign; a bump in the large-signal start is left out; a loop of half the gain gives more than 10%; and input that is too short, not finite or never leaves its settled phase fails.
+The comparison covers the small-signal part of the settling, from the first cycle in which the transistor run's error lies within 250 ps of its settled phase. The model is started at that cycle from the transistor run's own state there: its phase error, vctrl and vz, and v3 and v4. The model's starting error is adjusted, by a few secant steps, until its first cycle's mean error equals the transistor run's, because each figure is a mean over a reference cycle. The large-signal start, where the held samples clip and the reference buffer is still starting, is left out.
+
+``agree_pct`` is the largest difference between the two phase-error curves over that part, one value a reference cycle, as a percentage of the step (the transistor run's first cycle's error from its settled phase). The cases in ``tests/test_model.py`` give the known answers: the model's own curve, and the same curve moved by a constant 40 ps, agree to under 0.5%; a 40 ps bump in five cycles of a 400 ps step gives 10% in either sign; a bump in the large-signal start is left out; the same settling three cycles late agrees to under 0.5%; a loop of half the gain gives more than 10%; and input that is too short, not finite, without one state a cycle or never leaving its settled phase fails.
