@@ -16,47 +16,52 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from the last run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run signoff/schram.toml`, verdict OPEN, on the code of this change), unless a row says otherwise. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads; rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone on 2026-12-20 (`signoff run signoff/schram.toml`, verdict OPEN, exit 0), on the circuits, logic and model of this change. Its code differs from this change only in how the loop bench takes agree_pct, so that row comes from `signoff sim` loop bench runs of the same day on this change's code, which gave the same wander, start error and power to the last digit. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| range_low (MHz) | ≤ 600 | 434.5 | 321.1 | 553.9 | schematic, tuning |
-| range_high (MHz) | ≥ 800 | 1122.6 | 840.1 | 1482.8 | schematic, tuning |
-| band_overlap (%) | ≥ 5 | 18.6 | 9.1 | 36.4 | schematic, tuning |
-| ref_duty (%, 10 samples) | 49.5 to 50.5 | 50.32 to 50.54 (open) | 50.00 to 50.55 (open) | 46.50 to 53.41 (open) | schematic, refbuf |
-| skew (ps, 10 samples) | ±15 | -6.43 to +2.22 | -7.62 to +3.31 | -8.90 to +1.64 in 9 samples, one gives no figure (open) | schematic, phases |
-| out_duty (%, 10 samples) | 48 to 52 | 49.20 to 50.16 | 49.31 to 50.38 | 48.40 to 49.74 in 9 samples, one gives no figure (open) | schematic, phases |
-| phase_spacing (ps) | ±25 | 4.97 | -11.15 | 2.17 | schematic, divider |
-| nonoverlap_gap (ps) | ≥ 100 | 379.6 | 498.9 | 289.3 | schematic, nonoverlap |
+| range_low (MHz) | ≤ 600 | 434.3 | 320.9 | 553.5 | schematic, tuning |
+| range_high (MHz) | ≥ 800 | 1122.6 | 840.1 | 1482.6 | schematic, tuning |
+| band_overlap (%) | ≥ 5 | 18.7 | 9.1 | 36.5 | schematic, tuning |
+| ref_duty (%, 10 samples) | 49.5 to 50.5 | 50.14 to 50.76 (open) | 50.07 to 51.00 (open) | 46.83 to 50.55 (open) | schematic, refbuf |
+| skew (ps, 10 samples) | ±15 | -3.07 to +4.11 | -2.72 to +5.70 | -6.60 to +2.57 | schematic, phases |
+| out_duty (%, 10 samples) | 48 to 52 | 48.99 to 50.08 | 49.12 to 50.27 | 48.37 to 49.58 | schematic, phases |
+| phase_spacing (ps) | ±25 | 3.10 | 8.05 | 0.73 | schematic, divider |
+| nonoverlap_gap (ps) | ≥ 100 | 389.6 | 509.6 | 297.3 | schematic, nonoverlap |
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
-| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 2.97 to 3.20 (open) | 3.26 to 3.56 | 2.96 to 3.85 (open) | model, model |
-| phase_margin (°) | ≥ 55 | 65.6 | 65.8 | 63.6 | model, model |
-| jitter (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12 (stretch 8) | 3.22 | | | model, model |
-| spur_stretch (dBc) | ≤ -40 | -94.3 | -102.0 | -88.3 | model, model |
-| power (mW) | ≤ 10 | 6.86 | | | schematic, loop |
-| lock_typical, lock_corners: wander (ps) | ≤ 10 | 2.27 | 2.04 | 17.22 (open) | schematic, loop |
-| lock_start (ps) | ≥ 300 | 665.6 | 703.8 | 604.9 | schematic, loop |
-| lock_time (µs) | ≤ 20 | not printed yet (open) | | | model |
-| model_agreement (%) | ≤ 20 | not printed yet (open) | | | model against schematic |
-| logic_bench (failed checks) | 0 | 9 (open) | | | RTL, logic |
-| logic_cases | ≥ 6 | 22 | | | RTL, logic |
+| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 4.00 to 4.36 | 4.11 to 4.50 | 3.99 to 5.45 | model, model |
+| phase_margin (°) | ≥ 55 | 63.4 | 62.9 | 61.0 | model, model |
+| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.52 | 17.01 | 17.66 | RTL around the model, model |
+| jitter (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12 (stretch 8) | 2.68 | | | model, model |
+| spur_stretch (dBc) | ≤ -40 | -81.1 | -87.1 | -85.0 | model, model |
+| power (mW) | ≤ 10 | 6.98 | | | schematic, loop |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 7.11 | 4.15 | 16.48 (open) | schematic, loop |
+| lock_start (ps) | ≥ 300 | 677.8 | 512.8 | 619.7 | schematic, loop |
+| model_agreement (%) | ≤ 20 | 8.63 | 14.45 | 13.33 | model against schematic, loop |
+| logic_bench (failed checks) | 0 | 7 (open) | | | RTL, logic |
+| logic_cases | ≥ 6 | 27 | | | RTL, logic |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 | flow_violations, flow_slack | | not built (open) | | | |
-| detector_stress (V) | ≤ 1.95 | 1.893 | 1.787 | 2.000 (open) | schematic, stress |
-| held_scatter (mV) | ≤ 3.5 | 4.48 (open) | 4.33 (open) | 3.22 | schematic, stress |
-| gm_offset (mV, 10 samples) | ±100 | -104.8 to 151.9 (open) | | | schematic, gm_offset |
-| gm_trim_range, gm_trim_step, gm_trim_monotonic | ≥ 4, ≤ 7%, ≥ 2% | 5.27, 6.6, 4.6 | 5.30, 6.7, 4.6 | 5.26, 6.5, 4.6 | schematic, gm |
+| detector_stress (V) | ≤ 1.95 | 1.855 | 1.764 | 1.944 | schematic, stress |
+| held_scatter (mV) | ≤ 3.5 | 0.243 | 0.358 | 0.226 | schematic, stress |
+| gm_offset (mV, 10 samples) | ±100 | -56.9 to 42.7 | | | schematic, gm_offset |
+| gm_trim_range, gm_trim_step (%), gm_trim_monotonic (%) | ≥ 4, ≤ 7, ≥ 2 | 6.06, 6.65, 5.19 | 6.07, 6.74, 4.56 | 5.89, 6.56, 4.96 | schematic, gm |
+| park_ladder_low, park_ladder_high (mV) | ±5, ±5 | -0.31, -1.08 | -0.10, -2.73 | -0.54, -0.06 | schematic, bias |
+| park_ladder_step, park_ladder_monotonic (mV) | ≤ 30, ≥ 20 | 25.90, 25.65 | 24.66, 23.74 | 27.36, 26.96 | schematic, bias |
+| itrim_step, itrim_monotonic (µA) | ≤ 3, ≥ 2 | 2.49, 2.45 | 2.46, 2.36 | 2.62, 2.51 | schematic, bias |
+| itrim_range_low, itrim_range_high (%) | ≤ 25, ≥ 170 | 20.1, 174.2 | 20.1, 173.9 | 20.1, 174.4 | schematic, bias |
 | ring_start, ring_start_time (ns) | 0, ≤ 30 | 0, 7.1 | 0, 10.6 | 0, 4.8 | schematic, ringstart |
-| gm_sign, gm_common_mode (%) | 0, ≤ 10 | 0, 3.8 | 0, 2.7 | 0, 2.5 | schematic, gm |
+| gm_sign, gm_common_mode (%) | 0, ≤ 10 | 0, 2.5 | 0, 2.2 | 0, 2.9 | schematic, gm |
 | divider_count | 1 | 1 | 1 | 1 | schematic, divider |
-| comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.37 to 0.49 fC, 0 wrong decisions and 0.32 to 0.57 ns over the three corners | | | schematic, comparator |
+| comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.42, 0, 0.42 | 0.37, 0, 0.57 | 0.49, 0, 0.32 | schematic, comparator |
 
+Both planted faults ran in that CI run: the filter slip (one zero-capacitor unit on vctrl) was caught by row phase_margin, and the logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree.
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of that CI run (1.2 µs), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of the CI run of 2026-12-20) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of that CI run (1.2 µs), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that CI run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times: that CI run took 2420 s (40 minutes) for the tests and the whole sign-off on 8 cores. The loop bench took 9.1 minutes at tt, 9.0 at ss_hot and 13.8 at ff_cold, inside its 15-minute target. An earlier CI run the same day, with the loop at 1.5 µs, took 51 minutes, and its loop 17.5 minutes at tt. The refbuf bench's 30 samples take 4 to 6 minutes each.
+Run times: that CI run took 4622 s (77 minutes) for the tests and the whole sign-off on 8 cores, while three more loop bench runs and a block run of the development work shared the machine (load near 12). The loop bench, which now runs the model's block measurements beside the transistor loop, took 23.5 minutes at tt, 19.2 at ss_hot and 27.6 at ff_cold there, over its 15-minute target at tt. The previous CI run without that load took 40 minutes, and its loop bench 9.1 minutes at tt. The refbuf bench's 30 samples take 4 to 6 minutes each.
 
 The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
