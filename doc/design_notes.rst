@@ -63,7 +63,7 @@ Drift trim of the ring's fixed current
    Design: ib_ring is 10 µA plus 2.5 µA a code of itrim, so the reset code 16 gives the former 50 µA and the range is 20 to 174% of it at every corner. Each unit is steered to ib_ring or to ground, so a code step puts no kick on the bias line that the refbuf and Gm currents share. The steered-off units cost 63 to 73 µW at code 16.
 
 Drift trim reaches the bottom of the window only
-   Cause: the fixed current is a small share of the ring's tail current once the vctrl converter conducts, so one itrim code moves the ring by about 2% at vctrl 0.5 V, 0.57% at 0.9 V and 0.22% at 1.3 V at tt (3.0 to 3.8% at vlo at ff_cold). At a fixed band and vctrl the ring drifts by -17.5 to +19.1% at 1.3 V between 105 °C at 1.71 V and -40 °C at 1.89 V (tuning bench on tt models at those temperatures and supplies, 2026-12-20), which itrim covers at the bottom of the window only. The logic bench's plant carries this dependence on vctrl, and its cases ``drift_after_lock`` and ``relock_after_drift`` (drifts of -12% and -14% at tt) miss. Fix: not made. It needs a trim of the ring's whole tail current.
+   Cause: the fixed current is a small share of the ring's tail current once the vctrl converter conducts, so one itrim code moves the ring by about 2% at vctrl 0.5 V, 0.57% at 0.9 V and 0.22% at 1.3 V at tt (3.0 to 3.8% at vlo at ff_cold). At a fixed band and vctrl the ring drifts by -17.5 to +19.1% at 1.3 V between 105 °C at 1.71 V and -40 °C at 1.89 V (tuning bench on tt models at those temperatures and supplies, 2026-12-20), which itrim covers at the bottom of the window only. The logic bench's plant carries this dependence on vctrl. With steps up every window while whi persists, ``drift_after_lock`` (-12% at tt) keeps lock, with itrim from 16 to 28 and vctrl back at 1.19 V. ``relock_after_drift`` (-14%) still loses lock, because itrim 30 leaves vctrl at 1.43 V (logic bench, model, 2026-12-21). A trim of the ring's whole tail current would not cover the top of the window either. With every tail mirror scaled by 0.8 and 1.2, band 16 at tt moved by +9.5% at vctrl 0.5 V (for the 1.2 scale), +5.5% at 0.9 V and -5.7% and +4.0% at 1.3 V (development runs of the ring with its bias and drivers, schematic, 2026-12-21), because near vhi the stages' delay is no longer set by the tail current. Covering ±19% there would need the tail current to move by about ±75%. Fix: not made. The drift has to be taken where the ring still follows its current (a tracking window below vhi) or by a trim that acts on the stages' delay itself.
 
 Bias start-up stuck at 9 µA at -40 °C
    Cause: the start-up device injected into the NMOS diode and found a false equilibrium with the core half on. Fix: the start-up device pulls the PMOS gate line down directly, sensed by an lvt device.
@@ -273,7 +273,10 @@ Refine count in the slow beat
    Cause: the first park code aimed at the target itself, where the count beats too slowly against the reference to be resolved (a ring 0.22% fast read 1.1% fast). At ss_hot /6 the final code then landed 1% low, acquisition failed and the full relock put lock at 28.5 µs. Fix: the first code aims 3% under the target, and the final code comes from the nominal curve scaled through the low window end and that count. The case now locks at 15.4 µs.
 
 Band search steps itrim
-   Cause: at ff_cold a mismatch sample's band 31 runs at 622 MHz at vlo at itrim 16, so 600 MHz lay outside every band and the search ended in cal_error (band). Fix: the search steps itrim one code at a time while band 31 counts above the target at vlo (or band 0 below it at vhi), waiting 255 reference cycles for the filter's ramp before each recount. In the logic bench (model, 2026-12-20) a die 3% above the target locks at itrim 14, but after 21.89 µs, over the 20 µs limit, because each code costs 3.86 µs and the count taken during the ramp asks for a second code. A die 8% past itrim 1 sets cal_error (band) after 61.9 µs.
+   Cause: at ff_cold a mismatch sample's band 31 runs at 622 MHz at vlo at itrim 16, so 600 MHz lay outside every band and the search ended in cal_error (band). Stepping one code at a time, with 255 cycles before each recount, locked a die 3% above the target at itrim 14 but after 21.89 µs, because each code cost 3.86 µs and the count taken during the ramp asked for a second code (logic bench, model, 2026-12-20). Fix: the search steps down by one code for every 2% of the low end's excess at once, waits 255 cycles, counts the high end during the ramp and then the low end again. The same die locks at itrim 14 after 18.03 µs, and a die 8% past itrim 1 sets cal_error (band) after 9.25 µs instead of 61.9 µs (logic bench, model, 2026-12-21). The rest of the ramp still reaches the park code. In a development sweep of ff_cold dies, a die 4.5% above the target parks 1.56% low and one 6.5% above misses acquisition and relocks at 29.1 µs.
+
+itrim tracking too slow above vhi
+   Cause: every itrim step in lock was held for four more windows, one code every 6.4 µs, against drifts of 0.2%/µs in the bench, so ``drift_after_lock`` ended with vctrl above vhi (logic bench, 2026-12-20). Fix: the hold follows only a step down for wlo. Steps up for whi may come every window. A linear estimate with the model's loop gives 42 to 44 ps of phase error for a 0.22% step every window over the three filter time constants, and 126 to 131 ps at a third of the loop gain, against 268 ps for one 3.4% step at vlo.
 
 Park code off the straight line
    Cause: a straight line through the two window ends missed the park voltage by up to 2.8%, because the curve's mid-window point sits 14% of the span above the chord at tt. Fix: the logic holds a 32-entry copy of the tt curve, counts once at the first park code and re-aims through that count (worst miss 0.82% in the model).

@@ -78,7 +78,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - Stepping the band while locked throws the loop out of lock. Near 800 MHz a band step moves the ring by about 24 MHz. The Gm stage gives at most 1.26 µA, which corrects 4 MHz at once through 20 kΩ, and needs at least 1.9 µs to move vctrl the 150 mV into 16 pF, so the detector slips cycles and the 1.28 µs count window clears lock.
      - serious
      - The band is held while locked. Drift is absorbed by a slow coarse control that the loop can follow, a ramp of the ring's fixed tail current over tens of microseconds, with a transistor run of one such correction.
-     - Logic bench case ``drift_after_lock`` (itrim steps, band held), which misses because one itrim code moves the ring by 2% at vlo but 0.22% at vhi, so a drift of -12% at tt is not tracked. The bias's itrim (2.5 µA a code, bench bias, rows itrim_step to itrim_range_high) reaches the ring through its 0.5 MΩ, 5 pF filter. A linear estimate with the model's loop gives at most about 180 ps of phase error for one step at tt and ss_hot, but 240 to 270 ps for a step at vlo at ff_cold. The transistor run of one step and a trim of the ring's whole tail current are listed as open (``logic_band_hold``, ``itrim_coverage``).
+     - Logic bench case ``drift_after_lock`` (itrim steps, band held), which keeps lock through a drift of -12% at tt since steps up follow every window while whi persists. ``relock_after_drift`` (-14%) still misses, because one itrim code moves the ring by 2% at vlo but 0.22% at vhi. The bias's itrim (2.5 µA a code, bench bias, rows itrim_step to itrim_range_high) reaches the ring through its 0.5 MΩ, 5 pF filter. A linear estimate with the model's loop gives at most about 180 ps of phase error for one step at tt and ss_hot, but 240 to 270 ps for a step at vlo at ff_cold. The transistor run of one step and the drift's coverage at vhi are listed as open (``logic_band_hold``, ``itrim_coverage``).
    * - S2
      - The ring can latch instead of oscillating. With both outputs of each stage equal (stage 1 both high, stage 2 both low, and so on), four inversions keep the state and only the keepers oppose it. No bench started the ring from its enable.
      - serious
@@ -152,7 +152,7 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - R19
      - The drift trim of the ring's fixed current moves the ring by about 2% a code at vlo but 0.22% at vhi, so the drift at a fixed band and vctrl (-17.5 to +19.1% at 1.3 V over temperature and supply) is covered at the bottom of the window only.
      - serious
-     - Not made in the bias. It needs a trim of the ring's whole tail current.
+     - Not made. Near vhi the stages' delay no longer follows the tail current (the whole tail scaled by ±20% moves band 16 at tt by -5.7% and +4.0% at 1.3 V, against +9.5% at 0.5 V for +20%), so a trim of the whole tail current would not cover it either. The logic steps itrim up every window while whi persists, which tracks -12% at tt.
      - Tuning bench runs at the temperature and supply ends (tt models), and logic bench cases ``drift_after_lock`` and ``relock_after_drift``, listed with row logic_bench and as ``itrim_coverage``.
    * - R20
      - One itrim step at vlo at ff_cold moves the ring by 3.2 to 3.8%, and through the 2.08 µs filter the locked loop's phase error reaches an estimated 240 to 270 ps, at the detector's linear range.

@@ -35,7 +35,9 @@ After reset the logic waits for bias_ready, enables the ring with vctrl parked l
 
 The window ends are counted next, 128 reference cycles with vctrl parked at vlo (ptrim 0) and then at vhi (ptrim 31). Each count is also accumulated with the weight j(128 - j) on the step seen in cycle j, which is the least-squares slope of the count over the window. The result is kept in units of 1/16 divider cycle (3/512 of the weighted sum), so the target sits at 2048. The first band must hold the target 20 units (1%) inside both ends, because an end that beats slowly against the reference is not resolved closer than that. Otherwise its neighbour is counted, once, and must enclose the target. On a relock, when the target lies more than 5/8 of the way up the span between the window ends, the faster neighbour is counted once instead, so that the loop again locks low in a window. A band whose ends and whose neighbour's ends miss the target sets cal_error (band), which is also the outcome when the search ends on band 0 or 31 and the target lies beyond it.
 
-When the search ends on band 31 and its vlo count still lies above the target, itrim steps down one code. The logic then waits 255 reference cycles, about 1.2 time constants of the ring's fixed-current filter at ff_cold, and counts both window ends again. This repeats until the target lies inside the window, and the sequence then goes on at that itrim. In the same way, band 0 whose vhi count lies below the target steps itrim up. A count taken while the ramp is still under way can only ask for one code more, never place the target outside the window. The search stops at itrim 1 and 30, the last codes that lock can hold, and a target still outside sets cal_error (band). Each code costs 3.86 µs downwards and about 5.2 µs upwards, where both ends are counted again. The itrim found is kept through lock, where drift tracking starts from it, and through a relock. Under band override no step is taken.
+When the search ends on band 31 and its vlo count still lies above the target, itrim steps down at once by one code for every 41 units (2%) of the excess, rounded up, but not below code 1. The logic then waits 255 reference cycles, counts the high end and counts the low end again, so that the low end's count is centred 4.6 µs after the step, 2.2 time constants of the ring's fixed-current filter at ff_cold. A code moves the high end about a tenth as far as the low end, so the high end can be counted while the ramp is still under way. If the low end still lies above the target, the step is repeated from the new excess. Otherwise the sequence goes on from the two counts at that itrim. A count taken during the ramp lies between the old and the settled frequency, so it can only ask for more codes and never places the target outside the window. Band 31 lies 28% and 46% under 600 MHz at vlo at tt and ss_hot, so only a fast, cold die reaches this step, and there a code moves the ring by 3.0 to 3.8% at vlo. The 2% that the logic assumes is the tt figure, so such a die is covered in one round, and a die on which a code does less takes a second round. A round costs 3.9 µs more than a die that needs no step.
+
+Band 0 whose vhi count lies below the target steps itrim up one code at a time, with a wait of 255 cycles before both ends are counted again, about 5.2 µs a code. A code up moves the low end about ten times as far as the high end, so several codes at once could lift the low end past the target. The search stops at itrim 1 and 30, the last codes that lock can hold, and a target still outside sets cal_error (band). The itrim found is kept through lock, where drift tracking starts from it, and through a relock. Under band override no step is taken.
 
 The park code comes from a 32-entry copy of the ring's nominal tuning curve (the fraction of the end-to-end span at each ptrim, from the tuning bench at tt). The first code aims 64 units (3%) under the target and is counted once more for 128 cycles, because a count closer to the target beats too slowly against the reference to be resolved (a ring 0.22% fast read 1.1% fast). The final code lies on the nominal curve scaled through the low window end and that count, since over the lower part of the window each corner's curve is the tt curve scaled (about 1.07 times at ff_cold, 0.98 to 0.99 times at ss_hot). When the first code is 0, the low end's count serves and no extra count is taken.
 
@@ -76,16 +78,16 @@ Park is then released. After 136 reference cycles for acquisition, a 128-cycle w
    * - one window after the trim
      - 130
      - 1.30
-   * - itrim step, only on a die whose end band misses the target
-     - 386 a code down, about 520 up
-     - 3.86, about 5.2
+   * - itrim steps, only on a die whose end band misses the target
+     - 391 a round down, about 520 a code up
+     - 3.91, about 5.2
 
-In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model and the tuning table), lock came 15.4 to 19.3 µs after reset in the calibration cases that need no itrim step (17.27 µs at tt /8), with bias_ready at 2 µs, against the limit of 20 µs. An ff_cold die whose band 31 runs 3% above 600 MHz at vlo steps itrim to 14 and locks after 21.89 µs. The model bench prints the same figure at each corner from the RTL closed around its own block runs (row lock_time).
+In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model and the tuning table), lock came 15.4 to 19.3 µs after reset in the calibration cases that need no itrim step (17.27 µs at tt /8), with bias_ready at 2 µs, against the limit of 20 µs. An ff_cold die whose band 31 runs 3% above 600 MHz at vlo steps itrim to 14 in one round and locks after 18.03 µs (``signoff sim``, 2026-12-21). The model bench prints the same figure at each corner from the RTL closed around its own block runs (row lock_time).
 
 Tracking and relock
 -------------------
 
-The band is held while lock is set. Each 128-cycle window in lock must count exactly 128. When whi or wlo has reported during a window and the other has not, itrim steps by one code towards bringing vctrl back (up for whi), and then stays put for four more windows, so that at most one code is taken every 6.4 µs while the slow ramp of the tail current settles. The hold must be longer than that ramp, and is to be revisited when the bias lands its itrim. An itrim step onto 0 or 31 is a loss of lock, and itrim returns to 16.
+The band is held while lock is set. Each 128-cycle window in lock must count exactly 128. When whi or wlo has reported during a window and the other has not, itrim steps by one code towards bringing vctrl back (up for whi). A step down for wlo is followed by four windows without a step, because at vlo a code moves the ring by up to 3.8% and one step already takes the loop's phase error to an estimated 240 to 270 ps at ff_cold. A step up for whi may follow in the next window while whi persists, because above vhi a code moves the ring by about 0.22%. With a step every window and every earlier ramp still running, the linear model estimates 42 to 44 ps of phase error at the lock point's loop gain and 126 to 131 ps at a third of it, against the detector's 250 ps linear range. An itrim step onto 0 or 31 is a loss of lock, and itrim returns to 16.
 
 A window with a wrong count clears lock, counts a loss-of-lock event and sets the sticky flag. The first failure relocks on the stored band and itrim: the window ends, gain code, park code, acquisition and duty trim are all redone, and the neighbour may be taken. A second failure, or a relock whose band and neighbour both miss the target, reruns the search, and a third sets cal_error (relock). An acquisition that finds no exact window counts as a failure in the same way. Reaching lock clears the failure count. A write to ratio, or of restart, starts the sequence again from the bias wait with itrim at 16, without counting a loss.
 
@@ -123,6 +125,6 @@ Verification
 
 Icarus 13 reads no array parameter, so the bench gives Icarus the values of ``GTRIM_EDGE`` as an array set at time 0. Verilator and Yosys read the file as written.
 
-The bench counts 7 failed checks in 3 of its 27 cases (``signoff sim`` on 2026-12-20). ``ff_cold_div6_band_31_above_target`` locks with itrim 14 but 21.89 µs after reset, because each code waits for the filter's ramp and the count taken during the ramp asks for a second code. ``drift_after_lock`` and ``relock_after_drift`` lose the drift of -12% and -14% at tt, because one itrim code moves the ring by only 0.22% at vhi (see the design notes on the drift trim). The misses are listed in ``signoff/pending``.
+The bench counts 3 failed checks in 1 of its 27 cases (``signoff sim`` on 2026-12-21). ``relock_after_drift`` loses lock during its drift of -14% at tt, before the kick, because itrim 30 still leaves vctrl above vhi and the step onto 31 is a loss of lock. The miss is listed in ``signoff/pending``.
 
 A higher dtrim gives a longer high time of vx: 46.9% at code 0, 50.06% at 100000 and 52.88% at 111111 (schematic at tt, from a development run of the buffer with its bias and the loop bench's crystal, not one of the benches).

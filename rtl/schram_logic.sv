@@ -33,10 +33,12 @@ module schram_logic (
   localparam logic [7:0] StartCycles = 8'd16;
   localparam logic [7:0] SearchSettleCycles = 8'd4;
   localparam logic [7:0] EndSettleCycles = 8'd8;
-  // an itrim step reaches the ring as a ramp of 2.1 to 3.5 us (the bias filter), so the ends are
-  // counted again after the longest wait the timer holds; a count still on the ramp errs
-  // towards one code more, never towards a target outside the window
-  localparam logic [7:0] ItrimSettleCycles = 8'd255;
+  // an itrim step reaches the ring as a ramp of 2.1 to 3.5 us (the bias filter). A count taken on the
+  // ramp lies between the old and the settled frequency, so it can ask for more codes but never
+  // puts the target outside the window. After codes down the high end, which the ramp barely moves,
+  // is counted first, and the low end's count is centred 4.6 us after the step.
+  localparam logic [7:0] ItrimDownCycles = 8'd255;
+  localparam logic [7:0] ItrimUpCycles = 8'd255;
   localparam logic [7:0] ParkSettleCycles = 8'd16;
   localparam logic [7:0] AcquireCycles = 8'd136;
   localparam logic [7:0] DutySettleCycles = 8'd50;
@@ -63,6 +65,10 @@ module schram_logic (
   // the corner's by 1.5%
   localparam logic signed [15:0] RefineOffset = 16'sd64;
   localparam logic [9:0] ExactLong = 10'd128;
+  // itrim codes down are taken at 2% of the target each, the effect of one code at vlo at tt. Only a
+  // fast, cold die has band 31 above the target at vlo, and there a code moves the ring 3 to 3.8%, so
+  // one round covers the excess; a die on which a code does less takes another round
+  localparam logic signed [15:0] ItrimCodeUnits = 16'sd41;
 
   typedef enum logic [4:0] {
     Idle, BiasWait, RingStart, SearchSettle, SearchCount, LowSettle, LowCount,
@@ -282,6 +288,7 @@ module schram_logic (
   logic confirm_second;
   logic [2:0] itrim_hold;
   logic seen_high, seen_low;
+  logic itrim_recount;
 
   logic write_ctrl, write_status, write_band, write_dtrim, write_lolcnt;
   logic restart;
@@ -303,8 +310,24 @@ module schram_logic (
 
   // the target over 5/8 of the way up the span between the window ends, which a search at SearchCode
   // leaves only after drift: the faster neighbour holds it lower
-  logic upper_part;
-  assign upper_part = 17'(Target - freq_low) * 17'sd8 > 17'(measured - freq_low) * 17'sd5;
+  function automatic logic upper_part(input logic signed [15:0] high, input logic signed [15:0] low);
+    upper_part = 17'(Target - low) * 17'sd8 > 17'(high - low) * 17'sd5;
+  endfunction
+
+  // itrim codes down for a low end above the target, one for each ItrimCodeUnits of excess, down to 1
+  logic signed [15:0] excess;
+  logic [4:0] itrim_codes;
+  logic [4:0] itrim_down;
+  assign excess = measured - Target;
+
+  always_comb begin
+    itrim_codes = '0;
+    for (int k = 0; k < 15; k++) begin
+      if (excess > 16'(k) * ItrimCodeUnits) itrim_codes = itrim_codes + 5'd1;
+    end
+  end
+
+  assign itrim_down = itrim > itrim_codes ? itrim - itrim_codes : 5'd1;
 
   always_ff @(posedge refclk or negedge reset_n) begin
     if (!reset_n) begin
@@ -356,6 +379,7 @@ module schram_logic (
       itrim_hold <= '0;
       seen_high <= 1'b0;
       seen_low <= 1'b0;
+      itrim_recount <= 1'b0;
       window_start <= 1'b0;
       window_long <= 1'b0;
     end else begin
@@ -382,6 +406,7 @@ module schram_logic (
         end
 
         RingStart: begin
+          itrim_recount <= 1'b0;
           if (timer == 0) begin
             if (ctrl_band_override) begin
               ptrim <= 5'd0;
@@ -424,9 +449,10 @@ module schram_logic (
         end
 
         // window ends, low end first because the search leaves the target below mid-window; when
-        // the slowest band is too fast at vlo, or the fastest too slow at vhi, itrim steps one code
-        // and both ends are counted again, until the target lies inside or itrim reaches 1 or 30,
-        // the last codes that lock can hold
+        // the slowest band is too fast at vlo, itrim steps down by the codes that cover the excess, and
+        // the high end and then the low end are counted again, until the target lies inside or itrim
+        // reaches 1. The fastest band too slow at vhi steps itrim up one code at a time, up to 30,
+        // because a code up moves the low end about ten times as far as the high end.
         LowSettle: begin
           if (timer == 0) begin
             window_start <= 1'b1;
@@ -445,11 +471,15 @@ module schram_logic (
               state <= LowSettle;
             end else if (measured > Target && band == TopCode && itrim > 5'd1
                          && !ctrl_band_override) begin
-              itrim <= itrim - 5'd1;
-              timer <= ItrimSettleCycles;
-              state <= LowSettle;
+              itrim <= itrim_down;
+              itrim_recount <= 1'b1;
+              ptrim <= TopCode;
+              timer <= ItrimDownCycles;
+              state <= HighSettle;
             end else if (measured > Target && !ctrl_band_override) begin
               band_missed();
+            end else if (itrim_recount) begin
+              high_end_done(freq_high, measured);
             end else begin
               ptrim <= TopCode;
               timer <= EndSettleCycles;
@@ -469,35 +499,12 @@ module schram_logic (
         HighCount: begin
           if (window_done) begin
             freq_high <= measured;
-            if ((measured < Target + EndMargin || upper_part) && !neighbour_tried && band != 0) begin
-              band <= band - 5'd1;
-              neighbour_tried <= 1'b1;
+            if (itrim_recount) begin
               ptrim <= 5'd0;
               timer <= EndSettleCycles;
               state <= LowSettle;
-            end else if (measured < Target && band == 0 && itrim < TopCode - 5'd1
-                         && !ctrl_band_override) begin
-              itrim <= itrim + 5'd1;
-              ptrim <= 5'd0;
-              timer <= ItrimSettleCycles;
-              state <= LowSettle;
-            end else if (measured < Target && !ctrl_band_override) begin
-              band_missed();
-            end else if (measured <= freq_low) begin
-              error_gain <= 1'b1;
-              state <= Failed;
-            end else if (ctrl_band_override) begin
-              ptrim <= ptrim_written;
-              state <= GainTrim;
             end else begin
-              point_a <= 5'd0;
-              point_b <= TopCode;
-              freq_a <= freq_low;
-              freq_b <= measured;
-              park_code <= '0;
-              park_bit <= 3'd4;
-              refine_pass <= 1'b0;
-              state <= ParkTrim;
+              high_end_done(measured, freq_low);
             end
           end
         end
@@ -679,7 +686,10 @@ module schram_logic (
           end
         end
 
-        // band held; vctrl outside the window moves itrim by one code at most once a window
+        // band held; vctrl outside the window moves itrim by one code at most once a window. A step
+        // down for wlo moves the ring by up to 3.8%, so further steps wait ItrimHoldWindows while its
+        // ramp runs. Above vhi a code moves it about 0.22%, so steps up may follow every window while
+        // whi persists, to keep up with drift.
         Locked: begin
           if (whi_sync) seen_high <= 1'b1;
           if (wlo_sync) seen_low <= 1'b1;
@@ -690,7 +700,7 @@ module schram_logic (
             if (window_count != ExactLong) begin
               lose_lock();
             end else if (ctrl_track && itrim_hold == 0 && seen_high != seen_low) begin
-              itrim_hold <= ItrimHoldWindows;
+              itrim_hold <= seen_high ? 3'd0 : ItrimHoldWindows;
               if (seen_high) itrim <= itrim + 5'd1;
               else itrim <= itrim - 5'd1;
               if ((seen_high && itrim == TopCode - 5'd1) || (seen_low && itrim == 5'd1)) begin
@@ -770,6 +780,7 @@ module schram_logic (
     locked <= 1'b0;
     park <= 1'b1;
     duty_round <= 1'b0;
+    itrim_recount <= 1'b0;
     case (failures)
       2'd0: begin
         ptrim <= 5'd0;
@@ -789,6 +800,40 @@ module schram_logic (
         state <= Failed;
       end
     endcase
+  endtask
+
+  // both window ends counted: the faster neighbour, an itrim step up, an error, or the park code
+  task automatic high_end_done(input logic signed [15:0] high, input logic signed [15:0] low);
+    itrim_recount <= 1'b0;
+    if ((high < Target + EndMargin || upper_part(high, low)) && !neighbour_tried && band != 0) begin
+      band <= band - 5'd1;
+      neighbour_tried <= 1'b1;
+      ptrim <= 5'd0;
+      timer <= EndSettleCycles;
+      state <= LowSettle;
+    end else if (high < Target && band == 0 && itrim < TopCode - 5'd1 && !ctrl_band_override) begin
+      itrim <= itrim + 5'd1;
+      ptrim <= 5'd0;
+      timer <= ItrimUpCycles;
+      state <= LowSettle;
+    end else if (high < Target && !ctrl_band_override) begin
+      band_missed();
+    end else if (high <= low) begin
+      error_gain <= 1'b1;
+      state <= Failed;
+    end else if (ctrl_band_override) begin
+      ptrim <= ptrim_written;
+      state <= GainTrim;
+    end else begin
+      point_a <= 5'd0;
+      point_b <= TopCode;
+      freq_a <= low;
+      freq_b <= high;
+      park_code <= '0;
+      park_bit <= 3'd4;
+      refine_pass <= 1'b0;
+      state <= ParkTrim;
+    end
   endtask
 
   // the stored band no longer holds the target: a relock goes on to a search
