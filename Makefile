@@ -1,10 +1,11 @@
 CONFIG := signoff/schram.toml
 CORNER ?= tt
+ITRIM_CODE ?= 15
 BENCH ?= loop
 PYTHON ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: test loop tight-loop bench signoff presets plots dev crossings clean
+.PHONY: test loop tight-loop itrim-step bench signoff presets plots dev crossings clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -15,6 +16,9 @@ loop:
 # the loop once more at reltol 1e-4 and 50 points a ring cycle, from the same start as the last make loop
 tight-loop:
 	$(PYTHON) dev/tight_loop.py $(LOOP_RUN) --folder build/dev/tight_$(CORNER)
+
+itrim-step:
+	$(PYTHON) dev/itrim_step.py $(LOOP_RUN) --folder build/dev/itrim_$(CORNER) --code $(ITRIM_CODE)
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

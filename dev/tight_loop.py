@@ -7,7 +7,6 @@ It reads the corner's header, netlist, vctrl preset and crystal delay from a loo
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -18,9 +17,6 @@ sys.path.insert(0, str(ROOT))
 
 from schram import loopbench, measure  # noqa: E402
 
-START = re.compile(r"presets at (\w+):.*\n(?:.*\n)*?vctrl preset ([0-9.]+) V, crystal delayed by ([0-9.]+) ns")
-SUPPLY = re.compile(r"^vsupply vdd 0 ([0-9.]+)$", re.MULTILINE)
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -30,13 +26,11 @@ def main():
     parser.add_argument("--max-step", type=float, default=25e-12, help="s; 25 ps is 50 points of an 800 MHz cycle")
     arguments = parser.parse_args()
 
-    start = START.search((arguments.bench / "command.log").read_text())
-    supply = SUPPLY.search((arguments.bench / "loop.sp").read_text())
-    if not start or not supply:
-        print(f"no preset, crystal delay or supply in {arguments.bench}", file=sys.stderr)
+    try:
+        corner, vctrl, delay, vdd = loopbench.bench_start(arguments.bench)
+    except loopbench.BenchError as error:
+        print(error, file=sys.stderr)
         return 1
-    corner, vctrl, delay = start.group(1), float(start.group(2)), float(start.group(3)) * 1e-9
-    vdd = float(supply.group(1))
 
     loopbench.EXTRA_OPTIONS = f"reltol={arguments.reltol:g}"
     loopbench.MAX_STEP = arguments.max_step

@@ -5,6 +5,7 @@ reference cycle is the phase of clk0 against the crystal.
 """
 
 import csv
+import re
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +43,22 @@ SETTLED_CYCLES = 20
 PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.xlf.vz)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
 
 
+START = re.compile(r"presets at (\w+):.*\n(?:.*\n)*?vctrl preset ([0-9.]+) V, crystal delayed by ([0-9.]+) ns")
+SUPPLY = re.compile(r"^vsupply vdd 0 ([0-9.]+)$", re.MULTILINE)
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def bench_start(folder):
+    """Corner, vctrl preset, crystal delay and supply of a finished loop bench run."""
+    folder = Path(folder)
+    start = START.search((folder / "command.log").read_text())
+    supply = SUPPLY.search((folder / "loop.sp").read_text())
+    if not start or not supply:
+        raise BenchError(f"no preset, crystal delay or supply in {folder}")
+    return start.group(1), float(start.group(2)), float(start.group(3)) * 1e-9, float(supply.group(1))
 
 
 def load_presets(corner, path=PRESETS):

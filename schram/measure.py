@@ -52,6 +52,25 @@ def start_error(errors, cycles=20):
     return float(abs(errors[0] - errors[-cycles:].mean()))
 
 
+def step_excursion(starts, errors, step_at, cycles=20):
+    """Largest phase error after a step at step_at, from the phase of the cycles just before it.
+
+    Returns the signed error of largest magnitude, so the direction of the excursion is kept.
+    """
+    starts = np.asarray(starts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if starts.size != errors.size:
+        raise MeasureError(f"{starts.size} cycle starts against {errors.size} phase errors")
+    before = errors[starts < step_at]
+    after = errors[starts >= step_at]
+    if before.size < cycles:
+        raise MeasureError(f"{before.size} cycles before the step, {cycles} needed")
+    if after.size < cycles:
+        raise MeasureError(f"{after.size} cycles after the step, {cycles} needed")
+    moved = after - before[-cycles:].mean()
+    return float(moved[np.argmax(np.abs(moved))])
+
+
 def mean_power(time, current, vdd, start, stop):
     """Average power drawn from a supply whose source current (ngspice sign) is current."""
     time = np.asarray(time, dtype=float)

@@ -74,6 +74,34 @@ def test_start_error_needs_a_settled_tail():
         measure.start_error([400e-12] * 20)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_excursion_keeps_its_sign_from_the_phase_before(sign):
+    starts = np.arange(60) * 10e-9
+    errors = np.full(60, 30e-12)
+    errors[35] = 30e-12 + sign * 120e-12
+    errors[40] = 30e-12 - sign * 50e-12
+    assert measure.step_excursion(starts, errors, 300e-9) == pytest.approx(sign * 120e-12)
+
+
+def test_step_excursion_ignores_the_cycles_before_the_step():
+    starts = np.arange(60) * 10e-9
+    errors = np.zeros(60)
+    errors[5] = 500e-12
+    errors[45] = 40e-12
+    assert measure.step_excursion(starts, errors, 300e-9) == pytest.approx(40e-12)
+
+
+@pytest.mark.parametrize("step_at", [100e-9, 500e-9])
+def test_step_excursion_needs_cycles_on_both_sides(step_at):
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(np.arange(60) * 10e-9, np.zeros(60), step_at)
+
+
+def test_step_excursion_rejects_unequal_inputs():
+    with pytest.raises(measure.MeasureError):
+        measure.step_excursion(np.arange(60) * 10e-9, np.zeros(59), 300e-9)
+
+
 def test_power_of_a_steady_supply_current():
     time = np.linspace(0, 100e-9, 1001)
     current = np.full_like(time, -2e-3)
