@@ -5,17 +5,45 @@ xm_enp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xm_enn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * current references
-* series switches are one finger of the slope stage's, so the 1:19 ratio holds
 xm_dn ib_ref ib_ref dns vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_dns dns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_mn vbp ib_ref mns vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_offn ib_ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_bn ib_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* slope current, ib_ref share
+* two copies of the diode in series take 0.45 to 0.49 of ib_ref at every corner and temperature,
+* where a single narrow device moved from 0.35 at ss_hot to 0.55 at ff_cold
+xm_mna vbp ib_ref mn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_mnb mn1 ib_ref mns vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_mns mns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slope current, vgs over resistor share
+* falls with temperature against the rise of ib_ref
+* short lvt sense device at about 1 uA: its low vgs keeps the follower's source below vbp, and a
+* short device's threshold moves with the process against the resistor's corner
+xm_vg vgd vgs vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* near -40 c the follower's drain sits only about 0.1 v above its source, and vgd rises to hold the current
+xm_vf vbp vgd vgs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_vg vgs vss vss sky130_fd_pr__res_high_po w=1 l=112
+xm_vb vgd vbp vbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_vbs vbs enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_offv vgd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* halves the slope stage's kick on vgd, which reaches it through vbp
+xc_vg vgd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* slope-stage mirrors
+* series switches are one finger of the slope stage's, so the 1:19 ratio holds
 xm_dp vbp vbp dps vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_dps dps enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_offn ib_ref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_offp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10% wider than its diode, trimmed for the falling slope of vx at tt
+xm_pn vbn vbp pns vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.25 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm_pns pns enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xm_dnn vbn vbn nns vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_nns nns en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_offb vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mirror gates held against the slope stage's kick
-xc_bn ib_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc_bnn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc_bp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input coupling and bias
@@ -74,10 +102,10 @@ xm_3p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=1
 xm_3n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 cw_n3 n3 vss 3f
 
-* slope stage, 19 units of ib_ref each way
+* slope stage, 19 units of the slope current each way
 xm_swp sp n3 vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02
 xm_sp vx vbp sp vdd sky130_fd_pr__pfet_01v8 w=38 l=0.25 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02
-xm_sn vx ib_ref sn vss sky130_fd_pr__nfet_01v8 w=19 l=0.25 nf=19 ad=5.51 as=5.51 pd=49.02 ps=49.02
+xm_sn vx vbn sn vss sky130_fd_pr__nfet_01v8 w=19 l=0.25 nf=19 ad=5.51 as=5.51 pd=49.02 ps=49.02
 xm_swn sn n3 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 nf=19 ad=5.51 as=5.51 pd=49.02 ps=49.02
 xm_xoff vx enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cw_vx vx vss 20f

@@ -117,7 +117,7 @@ Untrimmed duty uses most of the trim range
    Cause: with mismatch the search ends at codes 17 to 63 at ff_cold and 13 to 51 at ss_hot, and ff_cold sample 1 needs code 63. The buffer alone at ff_cold gives 48.35 to 50.14% at code 100000 over six seeds, with vx's slope at the crossing from 1.32 to 1.99 mV/ps (development runs). Fix: not made.
 
 Detector gain over temperature
-   Cause: the slope stage's current follows the beta multiplier, so at tt the detector gain is 3.38, 4.57 and 5.45 V/rad at -40, 27 and 105 °C (the model bench's detector runs with the temperature changed, schematic, 2026-12-20), -26% and +19% against the ±15% budgeted. Fix: not made (the slope current's temperature coefficient cancelled, or the slope calibration).
+   Cause: the slope stage took its current from ib_ref, which follows the beta multiplier (16.2, 19.9 and 23.6 µA at -40, 27 and 105 °C at tt), so at tt the detector gain was 3.30, 4.59 and 5.56 V/rad at -40, 27 and 105 °C, -28% and +21% against the ±15% budgeted. Fix: the slope current is the sum of 0.47 of ib_ref, taken by two copies of the reference diode in series, and the gate-source voltage of a short lvt device held across about 37 kΩ of res_high_po by a follower, which falls with temperature. A single narrow mirror device was rejected because its ratio moved from 0.35 at ss_hot to 0.55 at ff_cold. A PMOS copy of the sum feeds a diode of its own for the NMOS half of the slope stage, because ib_ref still sets the duty trim. The gain is now 3.98, 4.56 and 4.50 V/rad at -40, 27 and 105 °C at tt (-12.7% and -1.3%), 3.93 at ss_hot and 4.98 at ff_cold (the model bench's detector measurement with the temperature changed in the corner's header, schematic, development runs of 2026-12-21). The resistor's corner is no longer offset by temperature, so ss_hot and ff_cold moved from -5.0% and +2.6% of the 27 °C figure to -13.8% and +9.2%. The gain at -40 °C also depends on the balance of the two slopes: 2% more current on the NMOS side gave -15.7%. vx's slopes at 27 °C stay within 2.3% (bias bench), and the refbuf's supply current rose from 125 to 146 µA.
 
 Ring
 ----

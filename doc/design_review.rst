@@ -32,8 +32,8 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - R4
      - Detector gain follows the constant-gm current over temperature (0.67 to 1.39 of nominal from -40 to 105 °C at tt). The sign-off corners pair heat with high RC, which hides it.
      - serious
-     - Slope-stage current with its temperature coefficient cancelled, gain budgeted at ±15%, slope calibration with the ring's 45° phase as fallback.
-     - The model bench's detector runs at tt with the temperature changed: 3.38, 4.57 and 5.45 V/rad at -40, 27 and 105 °C, -26% and +19% against ±15%. The fix is not built, listed as ``detector_gain_temperature``.
+     - Slope-stage current with its temperature coefficient cancelled: 0.47 of ib_ref plus the gate-source voltage of an lvt device over res_high_po. Gain budgeted at ±15%. Slope calibration with the ring's 45° phase stays the fallback.
+     - The model bench's detector measurement at tt with the temperature changed, and at ss_hot and ff_cold (schematic, development runs of 2026-12-21): 3.98, 4.56 and 4.50 V/rad at -40, 27 and 105 °C, -12.7% and -1.3% against ±15% (before the fix -28% and +21%). ss_hot 3.93 and ff_cold 4.98, -13.8% and +9.2%. Rows bandwidth and phase_margin of the model bench at every corner.
    * - R5
      - Band plan. Binary 1 µm MIM units move -25%/+31% with the cap corner while the fixed capacitance does not, so the bottom band reaches only 624 MHz at ff_cold and overlap near 800 MHz at ss_hot is 2.5%.
      - serious
