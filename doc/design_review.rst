@@ -105,10 +105,10 @@ The last column names the bench, row or run that covers the finding. Where that 
      - The model, fed by block runs at the corner, puts the ring's noise above the reference path's up to 25 to 45 MHz, so the highest bandwidth that the spreads allow is best. Cz went to 20 pF and Cp to 0.25 pF, and the target product to 30.
      - Rows bandwidth and phase_margin of the model bench, listed as open where missed.
    * - L5
-     - The loop runs at reltol 2e-3 and about 35 points a ring cycle, and single edges scatter by 3 to 8 ps.
+     - The loop ran at reltol 2e-3 with trtol 10 and about 35 points a ring cycle, and single edges scattered by 3 to 8 ps.
      - moderate
      - A run of the locked loop at reltol 1e-4 with 50 or more points a cycle (``make tight-loop``).
-     - At tt the tight run settles along the bench's tail to 1.01 ps of wander against the bench's 2.27 ps (see the loop's notes). The run at ff_cold is listed as open (``loop_wander_numerics``).
+     - At tt the tight run settles along the bench's tail to 1.01 ps of wander against the bench's 2.27 ps. At ff_cold it gives 5.28 ps against the bench's 16.48 ps, and the bench now runs at the kit's default tolerances, which give 5.38 ps from the same start (see the loop's notes).
    * - L6
      - The Gm stage's offset was measured on an earlier version only.
      - minor
@@ -158,7 +158,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - One itrim step at vlo at ff_cold moves the ring by 3.2 to 3.8%, and through the 2.08 µs filter the locked loop's phase error reaches an estimated 240 to 270 ps, at the detector's linear range.
      - moderate
      - A longer filter time constant with a longer hold after each step, or a smaller step, once the trim of R19 is chosen.
-     - Listed as open with the transistor run of one step (``logic_band_hold``).
+     - ``make itrim-step`` runs the loop bench's closed loop with one itrim step once it has settled. At ff_cold, 16 to 15 at the bench's lock point (vctrl 0.79 V) moved the phase by -80 ps, and vctrl from 0.790 to 0.805 V over the 4 µs after the step (schematic, 2026-12-21). The step at vlo is not run (``logic_band_hold``).
    * - R21
      - With the Gm stage's degeneration halved for its offset, the stage is linear to only about ±0.35 V of held difference, so the loop's pull-in ramps at a steady 35 to 40 ps a cycle and a linear model misses the transistor settling by 35 to 39%.
      - moderate

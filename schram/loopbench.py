@@ -35,9 +35,9 @@ POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
 PTRIM_MID = 0b10000
 ITRIM_RESET = 0b10000
-# looser than the defaults, which cut the loop run's time points by a fifth; the presets
-# are measured under the same options, so the ring frequency they give is the one simulated
-EXTRA_OPTIONS = "reltol=2e-3 trtol=10"
+# the kit's defaults: reltol 2e-3 with trtol 10 saved a fifth of the time points, but left
+# 16 ps of time-step wander at ff_cold against 5.4 ps at the defaults
+EXTRA_OPTIONS = ""
 # the wander and the settled vctrl are read over the last 20 reference cycles
 SETTLED_CYCLES = 20
 PROBES = ["v(sine)", "v(xcore.vx)", "v(xcore.xdet.gate1)", "v(xcore.ck)", "v(xcore.vctrl)", "v(xcore.xlf.vz)", "v(xcore.v3)", "v(xcore.v4)", "v(clk0)", "i(vsupply)"]
