@@ -43,6 +43,7 @@ ri2 itrim2 0 1k
 ri1 itrim1 0 1k
 ri0 itrim0 0 1k
 
+
 * dtrim from the search, reset code 100000
 vd5 d5 0 pulse({vdd} {vdd} 0 100p 100p 1 2)
 vd4 d4 0 pulse(0 0 0 100p 100p 1 2)
@@ -96,11 +97,52 @@ cw_v4 v4 0 5f
 cw_refclk refclk 0 20f
 cw_vpark vpark 0 20f
 
-.ic v(v3s)={v3_start} v(v4s)={v4_start}
+* duty sensor rc preset for the first nanosecond, in place of .ic, because where ngspice finds
+* the operating point only by its transient op (ff_cold, sample 3) it drops the .ic values
+bpreset3 v3s 0 i = (v(v3s) - {v3_start})*1m*u(1n - time)
+bpreset4 v4s 0 i = (v(v4s) - {v4_start})*1m*u(1n - time)
+
+* divider state held for the first nanosecond, before the ring clocks start, at the operating
+* point of the first run. A code's own operating point can start the divider in another state,
+* which moves the holds off vx's edges, and .ic is lost where ngspice finds that point only by
+* its transient fallback.
+.param hold_state=0
+.param s_c1_a=0
+.param s_c1_outb=0
+.param s_c1_e1b=0
+.param s_c1_s=0
+.param s_c2_a=0
+.param s_c2_outb=0
+.param s_c2_e1b=0
+.param s_c2_s=0
+.param s_c3_a=0
+.param s_c3_outb=0
+.param s_c3_e1b=0
+.param s_c3_s=0
+.param s_w1=0
+.param s_w2=0
+.param s_w3=0
+.param s_late8b=0
+bstate_c1_a xdiv.xcell1.a 0 i = hold_state*(v(xdiv.xcell1.a) - s_c1_a)*1m*u(1n - time)
+bstate_c1_outb xdiv.xcell1.outb 0 i = hold_state*(v(xdiv.xcell1.outb) - s_c1_outb)*1m*u(1n - time)
+bstate_c1_e1b xdiv.xcell1.e1b 0 i = hold_state*(v(xdiv.xcell1.e1b) - s_c1_e1b)*1m*u(1n - time)
+bstate_c1_s xdiv.xcell1.s 0 i = hold_state*(v(xdiv.xcell1.s) - s_c1_s)*1m*u(1n - time)
+bstate_c2_a xdiv.xcell2.a 0 i = hold_state*(v(xdiv.xcell2.a) - s_c2_a)*1m*u(1n - time)
+bstate_c2_outb xdiv.xcell2.outb 0 i = hold_state*(v(xdiv.xcell2.outb) - s_c2_outb)*1m*u(1n - time)
+bstate_c2_e1b xdiv.xcell2.e1b 0 i = hold_state*(v(xdiv.xcell2.e1b) - s_c2_e1b)*1m*u(1n - time)
+bstate_c2_s xdiv.xcell2.s 0 i = hold_state*(v(xdiv.xcell2.s) - s_c2_s)*1m*u(1n - time)
+bstate_c3_a xdiv.xcell3.a 0 i = hold_state*(v(xdiv.xcell3.a) - s_c3_a)*1m*u(1n - time)
+bstate_c3_outb xdiv.xcell3.outb 0 i = hold_state*(v(xdiv.xcell3.outb) - s_c3_outb)*1m*u(1n - time)
+bstate_c3_e1b xdiv.xcell3.e1b 0 i = hold_state*(v(xdiv.xcell3.e1b) - s_c3_e1b)*1m*u(1n - time)
+bstate_c3_s xdiv.xcell3.s 0 i = hold_state*(v(xdiv.xcell3.s) - s_c3_s)*1m*u(1n - time)
+bstate_w1 xdiv.w1 0 i = hold_state*(v(xdiv.w1) - s_w1)*1m*u(1n - time)
+bstate_w2 xdiv.w2 0 i = hold_state*(v(xdiv.w2) - s_w2)*1m*u(1n - time)
+bstate_w3 xdiv.w3 0 i = hold_state*(v(xdiv.w3) - s_w3)*1m*u(1n - time)
+bstate_late8b xdiv.late8b 0 i = hold_state*(v(xdiv.late8b) - s_late8b)*1m*u(1n - time)
 
 .control
 set num_threads=1
-save v(vx) v(xdet.gate1) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vmid)
+save v(vx) v(xdet.gate1) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vmid) v(xdiv.xcell1.a) v(xdiv.xcell1.outb) v(xdiv.xcell1.e1b) v(xdiv.xcell1.s) v(xdiv.xcell2.a) v(xdiv.xcell2.outb) v(xdiv.xcell2.e1b) v(xdiv.xcell2.s) v(xdiv.xcell3.a) v(xdiv.xcell3.outb) v(xdiv.xcell3.e1b) v(xdiv.xcell3.s) v(xdiv.w1) v(xdiv.w2) v(xdiv.w3) v(xdiv.late8b)
 
 * every vector that lives across runs is made here, before the first analysis
 let vd = @vsup[dc]
@@ -133,6 +175,21 @@ let error = 0
 let margin = 0
 let near = 32
 let pass = 0
+let placed = 0
+let lost = 0
+let hold_offset = 0
+let moves = 0
+let rail = 0.2
+let spread_limit = 30m
+let action = 0
+let failed = 0
+let known = 0
+let diff = 0
+let diff_before = 0
+let xtal_before = 0
+let dx = 0
+let gain = 0
+let gain_try = 0
 let first = 0
 let at = 0
 let stop_at = 0
@@ -143,16 +200,77 @@ let j = 0
 let c = 0
 let s = 0
 let value = 0
-let final_run = 0
 let bit_level = 0
+let level = 0
+let other = 32
+let half = 0
+let count_first = 0
+let level_now = 0
+let level_other = 0
+let dither_at = 0
+let dither_width = period - 100p
+let dither_period = 2*period
 
-* placement in lock, where the loop makes the two held samples equal: first the rising-edge
-* hold on vx's rising mid-supply crossing, then twice the crystal moved by the samples'
-* difference over twice the slope, and again after every step of the search
-while pass < 3
-  tran 10p 24n 0 20p
+* placement in lock, where the loop makes the two held samples equal: the rising-edge hold
+* first moved onto vx's rising mid-supply crossing, then the crystal moved by the samples'
+* difference over its measured slope until they agree within 2 mV
+* the hold is taken after 20 ns, because the retimer can give a gate1 edge from its operating
+* point before the ring clocks start
+while (pass < 8) & (placed = 0)
+  tran 10p 36n 0 20p
   let runs = runs + 1
-  meas tran hold_at when v(xdet.gate1)=vh fall=1
+  if pass = 0
+    let level = v(xdiv.xcell1.a)[0]
+    set level = "$&level"
+    alterparam s_c1_a = $level
+    let level = v(xdiv.xcell1.outb)[0]
+    set level = "$&level"
+    alterparam s_c1_outb = $level
+    let level = v(xdiv.xcell1.e1b)[0]
+    set level = "$&level"
+    alterparam s_c1_e1b = $level
+    let level = v(xdiv.xcell1.s)[0]
+    set level = "$&level"
+    alterparam s_c1_s = $level
+    let level = v(xdiv.xcell2.a)[0]
+    set level = "$&level"
+    alterparam s_c2_a = $level
+    let level = v(xdiv.xcell2.outb)[0]
+    set level = "$&level"
+    alterparam s_c2_outb = $level
+    let level = v(xdiv.xcell2.e1b)[0]
+    set level = "$&level"
+    alterparam s_c2_e1b = $level
+    let level = v(xdiv.xcell2.s)[0]
+    set level = "$&level"
+    alterparam s_c2_s = $level
+    let level = v(xdiv.xcell3.a)[0]
+    set level = "$&level"
+    alterparam s_c3_a = $level
+    let level = v(xdiv.xcell3.outb)[0]
+    set level = "$&level"
+    alterparam s_c3_outb = $level
+    let level = v(xdiv.xcell3.e1b)[0]
+    set level = "$&level"
+    alterparam s_c3_e1b = $level
+    let level = v(xdiv.xcell3.s)[0]
+    set level = "$&level"
+    alterparam s_c3_s = $level
+    let level = v(xdiv.w1)[0]
+    set level = "$&level"
+    alterparam s_w1 = $level
+    let level = v(xdiv.w2)[0]
+    set level = "$&level"
+    alterparam s_w2 = $level
+    let level = v(xdiv.w3)[0]
+    set level = "$&level"
+    alterparam s_w3 = $level
+    let level = v(xdiv.late8b)[0]
+    set level = "$&level"
+    alterparam s_late8b = $level
+    alterparam hold_state = 1
+  end
+  meas tran hold_at when v(xdet.gate1)=vh fall=1 td=20n
   meas tran clock_at when v(phi2)=vh rise=1 td=hold_at
   meas tran clock_b when v(phi2b)=vh rise=1 td=hold_at
   let before_a = clock_at - 100p
@@ -162,13 +280,36 @@ while pass < 3
   let clock = clock_at - period*floor(clock_at/period)
   let preset3 = (sample_a + sample_b)/2
   let preset4 = preset3
-  if pass = 0
+  let lost = (sample_a lt rail) | (sample_b lt rail) | (sample_a gt vd - rail) | (sample_b gt vd - rail)
+  if (pass = 0) | (lost > 0)
     let from = hold_at - 5n
-    meas tran cross_at when v(vx)=vh rise=1 td=from
+    meas tran cross_at when v(vx)=vh rise=1 td=$&from
     let xtal = xtal + hold_at - cross_at
+    let known = 0
   else
-    let xtal = xtal + (sample_a - sample_b)/(2*slope_ramp)
+    let diff = sample_a - sample_b
+    if abs(diff) < 2m
+      let placed = 1
+    else
+      let gain = -2*slope_ramp
+      if known = 1
+        let dx = xtal - xtal_before
+        let dx = dx - period*floor(dx/period + 0.5)
+        if abs(dx) > 0.1p
+          let gain_try = (diff - diff_before)/dx
+          if (gain_try < -slope_ramp/2) & (gain_try > -8*slope_ramp)
+            let gain = gain_try
+          end
+        end
+      end
+      let diff_before = diff
+      let xtal_before = xtal
+      let known = 1
+      let xtal = xtal - diff/gain
+    end
   end
+  let spread_mv = (sample_a - sample_b)*1e3
+  echo "placement run $&pass spread $&spread_mv mV"
   let xtal = xtal - period*floor(xtal/period)
   set xtal = "$&xtal"
   alterparam xtal_delay = $xtal
@@ -176,40 +317,51 @@ while pass < 3
   let pass = pass + 1
 end
 let spread_mv = (sample_a - sample_b)*1e3
-echo "placement spread $&spread_mv mV"
+echo "placement spread $&spread_mv mV after $&pass runs"
+let from = hold_at - 5n
+meas tran cross_at when v(vx)=vh rise=1 td=$&from
+let hold_offset = hold_at - cross_at
+let dither_at = clock + 3n
 
 * the search: every step runs from the operating point of its code, with the duty sensor's
-* rc started at the held samples' level, until the majority of its 16 decisions is settled;
-* the rounding step runs at the lower code with the rc started between the two codes' levels,
-* where the logic's code, alternating every cycle, leaves it
+* rc started at the held samples' level, until the majority of its 16 decisions is settled
+* the rounding step alternates the two codes every reference cycle, as the logic does, with the
+* rc started between their levels. The buffer's input bias takes about 0.15 us to follow a code,
+* so the step runs twice, from the lower and from the upper code's operating point, and its 16
+* decisions are the first 8 of each run.
+* a step whose held samples sit more than 30 mV apart, or within 0.2 V of a rail, is run again
+* with the crystal moved (from the hold's offset to vx's crossing at the null when the samples
+* are at a rail), at most four times a step
 while step < 7
   let now = test
+  let other = test
   if step = 6
-    let now = code
+    let now = code + half
+    let other = code + 1 - half
   end
   set preset3 = "$&preset3"
   set preset4 = "$&preset4"
   alterparam v3_start = $preset3
   alterparam v4_start = $preset4
   reset
-  let bit_level = vd*(floor(now/32) - 2*floor(now/64))
-  set level5 = "$&bit_level"
-  let bit_level = vd*(floor(now/16) - 2*floor(now/32))
-  set level4 = "$&bit_level"
-  let bit_level = vd*(floor(now/8) - 2*floor(now/16))
-  set level3 = "$&bit_level"
-  let bit_level = vd*(floor(now/4) - 2*floor(now/8))
-  set level2 = "$&bit_level"
-  let bit_level = vd*(floor(now/2) - 2*floor(now/4))
-  set level1 = "$&bit_level"
-  let bit_level = vd*(floor(now/1) - 2*floor(now/2))
-  set level0 = "$&bit_level"
-  alter @vd5[pulse] = [ $level5 $level5 0 100p 100p 1 2 ]
-  alter @vd4[pulse] = [ $level4 $level4 0 100p 100p 1 2 ]
-  alter @vd3[pulse] = [ $level3 $level3 0 100p 100p 1 2 ]
-  alter @vd2[pulse] = [ $level2 $level2 0 100p 100p 1 2 ]
-  alter @vd1[pulse] = [ $level1 $level1 0 100p 100p 1 2 ]
-  alter @vd0[pulse] = [ $level0 $level0 0 100p 100p 1 2 ]
+  let level_now = vd*(floor(now/32) - 2*floor(now/64))
+  let level_other = vd*(floor(other/32) - 2*floor(other/64))
+  alter @vd5[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
+  let level_now = vd*(floor(now/16) - 2*floor(now/32))
+  let level_other = vd*(floor(other/16) - 2*floor(other/32))
+  alter @vd4[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
+  let level_now = vd*(floor(now/8) - 2*floor(now/16))
+  let level_other = vd*(floor(other/8) - 2*floor(other/16))
+  alter @vd3[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
+  let level_now = vd*(floor(now/4) - 2*floor(now/8))
+  let level_other = vd*(floor(other/4) - 2*floor(other/8))
+  alter @vd2[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
+  let level_now = vd*(floor(now/2) - 2*floor(now/4))
+  let level_other = vd*(floor(other/2) - 2*floor(other/4))
+  alter @vd1[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
+  let level_now = vd*(floor(now/1) - 2*floor(now/2))
+  let level_other = vd*(floor(other/1) - 2*floor(other/2))
+  alter @vd0[pulse] = [ $&level_now $&level_other $&dither_at 100p 100p $&dither_width $&dither_period ]
 
   let first = clock + period + 5n
   let stop_at = first + 7*period + 1n
@@ -230,9 +382,16 @@ while step < 7
       let count = count + 1
     end
     let k = k + 1
-    if (count >= 8) | (k - count >= 9)
-      let decided = 1
+    if step = 6
+      if k >= 8
+        let decided = 1
+      end
     else
+      if (count >= 8) | (k - count >= 9)
+        let decided = 1
+      end
+    end
+    if decided = 0
       if k >= 8
         let stop_at = first + k*period + 1n
         set stop_at = "$&stop_at"
@@ -271,17 +430,56 @@ while step < 7
   echo "run $&runs step $&step code $&now highs $&count of $&k held $&held_a $&held_b preset $&preset3 $&preset4 vmid $&vmid_at"
 
 * the loop keeps the held samples equal as the duty moves, so the crystal follows too
-  let xtal = xtal + (held_a - held_b)/(2*slope_ramp)
+  let lost = (held_a lt rail) | (held_b lt rail) | (held_a gt vd - rail) | (held_b gt vd - rail)
+  if lost > 0
+    let at = first + (k - 2)*period - 7n
+    meas tran hold_at when v(xdet.gate1)=vh fall=1 td=$&at
+    let from = hold_at - 5n
+    meas tran cross_at when v(vx)=vh rise=1 td=$&from
+    let xtal = xtal + hold_at - cross_at - hold_offset
+  else
+    let xtal = xtal + (held_a - held_b)/(2*slope_ramp)
+  end
   let xtal = xtal - period*floor(xtal/period)
   set xtal = "$&xtal"
   alterparam xtal_delay = $xtal
+  let action = 0
+  if ((lost > 0) | (abs(held_a - held_b) > spread_limit)) & (moves < 4)
+    let action = 1
+  else
+    if (error > margin) & (redo = 0)
+      let action = 2
+    end
+  end
 
-  if (error > margin) & (redo = 0)
+  if action = 1
+    let moves = moves + 1
+    if lost = 0
+      let preset3 = (held_a + held_b)/2
+      let preset4 = preset3
+    end
+  end
+  if action = 2
     let redo = 1
     let preset3 = (held_a + held_b)/2
     let preset4 = preset3
-  else
+  end
+  if (action = 0) & (step = 6) & (half = 0)
+    let count_first = count
+    let half = 1
+    let moves = 0
+    let action = 3
+  end
+  if action = 0
+    if lost > 0
+      let failed = 1
+    end
+    if step = 6
+      let count = count + count_first
+      let k = 16
+    end
     let redo = 0
+    let moves = 0
     let tested[step] = now
     let highs[step] = count
     let taken[step] = k
@@ -343,9 +541,15 @@ while s < 7
   let s = s + 1
 end
 
-* duty of vx from the run at the chosen code, or from a run of its own if the search never tried it
-let final_run = run_of[code]
-if final_run = 0
+* duty of vx at the chosen code, from runs of its own with the holds placed again, because
+* vx's duty moves by about 0.01% for each picosecond that the holds sit off the null
+* a placed run goes on to 300 ns and the duty is read from 200 ns, because the buffer's input
+* bias settles after the crystal starts and vx's duty rose by 0.24% over the first 0.5 us
+* (ff_cold, sample 4, code 50)
+let placed = 0
+let pass = 0
+let known = 0
+while (pass < 6) & (placed = 0)
   reset
   let bit_level = vd*(floor(code/32) - 2*floor(code/64))
   set level5 = "$&bit_level"
@@ -365,12 +569,61 @@ if final_run = 0
   alter @vd2[pulse] = [ $level2 $level2 0 100p 100p 1 2 ]
   alter @vd1[pulse] = [ $level1 $level1 0 100p 100p 1 2 ]
   alter @vd0[pulse] = [ $level0 $level0 0 100p 100p 1 2 ]
-  tran 10p 100n 0 20p
+  delete all
+  stop when time > 80n
+  tran 10p 300n 0 20p
   let runs = runs + 1
-  let final_run = runs
+  meas tran hold_at when v(xdet.gate1)=vh fall=1 td=50n
+  meas tran clock_at when v(phi2)=vh rise=1 td=hold_at
+  meas tran clock_b when v(phi2b)=vh rise=1 td=hold_at
+  let before_a = clock_at - 100p
+  let before_b = clock_b - 100p
+  meas tran sample_a find v(xdet.c1) at=$&before_a
+  meas tran sample_b find v(xdet.c2) at=$&before_b
+  let lost = (sample_a lt rail) | (sample_b lt rail) | (sample_a gt vd - rail) | (sample_b gt vd - rail)
+  if lost > 0
+    let from = hold_at - 5n
+    meas tran cross_at when v(vx)=vh rise=1 td=$&from
+    let xtal = xtal + hold_at - cross_at - hold_offset
+    let known = 0
+  else
+    let diff = sample_a - sample_b
+    if abs(diff) < 2m
+      let placed = 1
+      delete all
+      resume
+    else
+      let gain = -2*slope_ramp
+      if known = 1
+        let dx = xtal - xtal_before
+        let dx = dx - period*floor(dx/period + 0.5)
+        if abs(dx) > 0.1p
+          let gain_try = (diff - diff_before)/dx
+          if (gain_try < -slope_ramp/2) & (gain_try > -8*slope_ramp)
+            let gain = gain_try
+          end
+        end
+      end
+      let diff_before = diff
+      let xtal_before = xtal
+      let known = 1
+      let xtal = xtal - diff/gain
+    end
+  end
+  let xtal = xtal - period*floor(xtal/period)
+  set xtal = "$&xtal"
+  alterparam xtal_delay = $xtal
+  let pass = pass + 1
 end
-set final_plot = tran$&final_run
-setplot $final_plot
-write refbuf_vx.raw v(vx)
+let spread_mv = (sample_a - sample_b)*1e3
+echo "final spread $&spread_mv mV after $&pass runs"
+
+* a search step or a final run whose holds never reached vx's edges writes no waveform, so
+* the duty script fails
+if (placed = 1) & (failed = 0)
+  write refbuf_vx.raw v(vx)
+else
+  echo "the holds did not reach the null at code $&code"
+end
 .endc
 .end

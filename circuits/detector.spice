@@ -193,6 +193,36 @@ xcb2 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmns2 vx gate2 c2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnx2 c2 hld2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* late dummies, on hld delayed by a starved inverter and an inverter, so that they turn on after
+* the switch has opened (30 to 70 ps after hld). The dummies on hld act while the switch still
+* conducts, so vx takes their charge back and both held samples stayed about 36 mV low, which
+* the duty sensor's mean does not cancel. 4 um leaves -0.5 mV at tt and +4.6 mV at ss_hot.
+* stack node loads as in the sampler delays, and a doubled, loaded output inverter, because
+* hld's edge lifted pe2 to 1.906 V and the dummy's overlap kicked hldd past vss (1.954 V across
+* xmpk2 at ff_cold) as c1 tracked vx
+xmpe1 hldn1 hld1 pe1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqe1 pe1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmne1d hldn1 hld1 ne1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmme1 ne1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpk1 hldd1 hldn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnk1 hldd1 hldn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcl_hldd1 hldd1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl_hldn1 hldn1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcpe1 pe1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcne1 ne1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmnz1 c1 hldd1 c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpe2 hldn2 hld2 pe2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmqe2 pe2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmne2d hldn2 hld2 ne2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmme2 ne2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpk2 hldd2 hldn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmnk2 hldd2 hldn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcl_hldd2 hldd2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl_hldn2 hldn2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcpe2 pe2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xcne2 ne2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmnz2 c2 hldd2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * held samples
 xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -222,4 +252,6 @@ cw_clkan clkan vss 2f
 cw_clkbn clkbn vss 2f
 cw_c1 c1 vss 2f
 cw_c2 c2 vss 2f
+cw_hldd1 hldd1 vss 1f
+cw_hldd2 hldd2 vss 1f
 .ends detector

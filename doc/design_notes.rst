@@ -111,13 +111,19 @@ Duty comparator read the spread of v3 and v4
    Cause: at ff_cold, sample 1, with the held samples 55 mV apart, the comparator decided high with their mean 3.8 mV below vmid, and the search ended a code low. Fix: the bench re-places the crystal after every step. In the loop v3 - v4 sits at the Gm offset over Gm, so part of that offset reaches the duty trim. This is not yet quantified.
 
 Trim search settling
-   Cause: the logic waits 0.5 µs between search steps. In a schematic run at tt a step from code 32 to 48 left the duty sensor's RC 72 mV (9 codes) short after 0.5 µs, 31 mV after 1 µs and 13 mV after 1.5 µs. The RC's time constant is about 0.56 µs, after about 0.15 µs of the buffer's input bias. The refbuf bench starts each step settled. Fix: not made. The wait must be about 2.1 µs, or the RC about 0.1 µs for 0.5 µs to be enough.
+   Cause: the logic waits 0.5 µs between search steps. In a schematic run at tt a step from code 32 to 48 left the duty sensor's RC 72 mV (9 codes) short after 0.5 µs, 31 mV after 1 µs and 13 mV after 1.5 µs. The RC's time constant is about 0.56 µs, after about 0.15 µs of the buffer's input bias. The refbuf bench starts each step settled. Fix: not made. The wait must be about 2.1 µs, or the RC about 0.1 µs for 0.5 µs to be enough. A sensor RC of 0.1 µs (385 squares) moved the comparator's threshold from +1.2 to +3.4 mV of held mean above vmid to +5 to +9.5 mV, because the kick and reset no longer average out at the held samples, and the search at tt without mismatch ended at dtrim 37 (50.19%) against 36 (50.14%) (development runs of 2026-12-21). The RC stays at 0.56 µs.
 
 Trim search decided on samples held at the rails
-   Cause: at ff_cold the refbuf bench lost its hold placement. The first placement run took a gate1 edge from the retimer's operating point, 9.34 ns into sample 10, before the ring clocks start. Each search step restarts from its code's operating point, where the divider can start in another state (sample 3 held 0.04 and 1.82 V at code 48). Where ngspice finds that point only by its transient fallback, the ``.ic`` preset of the duty sensor's RC is dropped (0.43 V against 1.06 V). Five of ten searches ended at 46.50 to 53.41% (CI run of 2026-12-20). Fix, not yet in CI: a bench that takes the hold after 20 ns, places the holds until the samples agree within 2 mV, reruns a step with the crystal moved when its samples are more than 30 mV apart or at a rail, presets the RC with a source that acts only in the first nanosecond, and measures the duty from runs of its own at the final code. It gave 50.08 to 50.58% at ff_cold, one sample past its 15 minutes, and 49.95 to 51.13% at ss_hot (development runs of 2026-12-20 with the static-flop detector), but takes 4 to 15 minutes a sample because the divider can still restart in another state after a crystal move.
+   Cause: at ff_cold the refbuf bench lost its hold placement. The first placement run took a gate1 edge from the retimer's operating point, 9.34 ns into sample 10, before the ring clocks start. Each search step restarts from its code's operating point, where the divider can start in another state (sample 3 held 0.04 and 1.82 V at code 48). Where ngspice finds that point only by its transient fallback, the ``.ic`` preset of the duty sensor's RC is dropped (0.43 V against 1.06 V). Five of ten searches ended at 46.50 to 53.41% (CI run of 2026-12-20). Fix: the refbuf bench holds 16 latch nodes of the divider at its first run's operating point for the first nanosecond, before the ring clocks start, so every step starts the divider in the same state and the placement made at code 32 holds at every code. The rounding step alternates the two codes every cycle, as the logic does, once from each code's operating point, 8 decisions each. Ten ff_cold samples gave 49.41 to 50.02% at 5.4 to 9.0 minutes a sample (signoff sim, private configuration, 2026-12-21).
 
 Duty null above vx's mid-supply crossing
-   Cause: the boosted samplers leave both held samples about 36 mV low when they open. The 4 µm dummies take back only part of the 8 µm switch's charge, and gate1's fall kicks vx while the switch conducts. v3 - v4 cancels this pedestal but the duty sensor's mean does not, so the holds settle 56 ps and 16 ps after vx's rising and falling crossings, which lengthens vx's high time by about 40 ps (tt, sample 10, code 43, schematic). Fix: not made. 8 µm dummies moved that sample from 50.54 to 50.43% (development run). The duty sensor's reference has to carry the same pedestal.
+   Cause: the boosted samplers leave both held samples about 36 mV low when they open. The 4 µm dummies take back only part of the 8 µm switch's charge, and gate1's fall kicks vx while the switch conducts. v3 - v4 cancels this pedestal but the duty sensor's mean does not, so the holds settle 56 ps and 16 ps after vx's rising and falling crossings, which lengthens vx's high time by about 40 ps (tt, sample 10, code 43, schematic). Fix: a second 4 µm dummy on c1 and c2 whose gate is hld delayed by a starved inverter and an inverter, so that it turns on after the switch has opened and before the transfer (0.35 ns after hld, against 0.69 ns for the transfer at ss_hot). The dummies on hld turn on while the switch still conducts, so vx takes their charge back, which is why 8 µm dummies moved the duty by only 0.1%. A 2 µm switch on gate1 and gate2 holding vmid on a quarter of c1 gave -35 mV at tt and -26 mV at ff_cold before, and -0.5 mV at tt and +4.6 mV at ss_hot after (development runs of 2026-12-21, no mismatch, schematic). Replica samplers for the comparator's reference were rejected: a thin replica on gate2 saw 2.25 V from gate to vmid, boosted replicas drew about 9 µA from vmid (0.90 to 0.73 V), and thick-oxide replicas did not follow the thin switch.
+
+Duty read while the buffer settled
+   Cause: each bench run starts with the crystal at rest, and vx's duty rose from 49.82% at 23 ns to 50.05% at 583 ns (ff_cold, sample 4, code 50, development run of 2026-12-21). Fix: the placed final run goes on to 300 ns and the duty is read from 200 ns. The search's decisions, 15 to 160 ns into each run, still see the early duty.
+
+Duty null off vx's crossing at the corners
+   Cause: not found. The search ends where the held mean equals vmid, yet vx was 0.47% low at ff_cold (sample 4) and 0.54% high at ss_hot (sample 2) (development runs of 2026-12-21). Fix: not made.
 
 Untrimmed duty uses most of the trim range
    Cause: with mismatch the search ends at codes 17 to 63 at ff_cold and 13 to 51 at ss_hot, and ff_cold sample 1 needs code 63. The buffer alone at ff_cold gives 48.35 to 50.14% at code 100000 over six seeds, with vx's slope at the crossing from 1.32 to 1.99 mV/ps (development runs). Fix: not made.

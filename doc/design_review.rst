@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), and three found while the bias's trims and the wider gain trim were built (R19 to R21). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), and one found by the refbuf bench (R22). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -164,3 +164,8 @@ The last column names the bench, row or run that covers the finding. Where that 
      - moderate
      - The model's time response carries the stage's large-signal transfer, measured at the corner.
      - Row model_agreement of the loop bench.
+   * - R22
+     - Both held samples sat about 36 mV low from the samplers' charge, because the dummies on hld act while the switch still conducts. The duty sensor's mean compared with vmid does not cancel this, so the trim ended 0.2 to 1% high.
+     - serious
+     - Late dummies on a delayed hld, which act after the switch has opened. Replica samplers for the comparator's reference were rejected (gate oxide stress on a thin replica, load on vmid, thick oxide does not track the thin switch).
+     - Bench ``refbuf`` (row ref_duty, open) and bench ``stress`` (detector_stress, held_scatter), runs of 2026-12-21.
