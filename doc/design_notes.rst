@@ -50,8 +50,11 @@ Closed loop over 15 minutes at tt
 Preset of the zero lost
    Cause: the loop deck set ``.ic`` on ``xcore.xlf.z``, a node that does not exist (the zero capacitor's node is ``vz``). ngspice only warns, so the zero started from the operating point. Fix: the node that exists, and the loop bench fails on the warning.
 
+Preset of vctrl dropped by the transient op
+   Cause: with the late dummies and the refbuf's new slope current, ngspice found the loop deck's operating point at ss_hot only by its transient op, which drops ``.ic``. vctrl then started from the operating point, the free-running ring ran at 734.2 MHz with vctrl preset to 0.86 V and 733.2 MHz at 1.32 V, and the loop bench stopped because the ring did not speed up with vctrl (CI rehearsal of 2026-12-21). Fix: vctrl and the zero's node are held at the preset by a source that acts only in the first nanosecond, before the ring's release. The same pre-run then gave 799.76 MHz at 0.86 V.
+
 Wander wanders with the window
-   Cause: after the loop has settled, the clk0 phase at tt still moves by about ±6 ps over a few hundred nanoseconds, so the peak-to-peak over the last 20 cycles is 3 to 10 ps depending on where the run ends (3.0 ps at 2 µs, 9.7 ps at 1.5 µs, loop bench at tt with the first detector and filter). With the new blocks the tt run settles to 0.57 ps at 1.5 µs, while at ff_cold the phase still moves by about 10 ps over 0.3 µs (21.3 ps of wander, CI run of 2026-12-20). Open-loop runs of the detector at a fixed phase show no cycle-to-cycle scatter of the held samples at either tolerance (see the detector's notes), and in the loop the falling sample follows the ring's own edge error of about 3.5 ps a period, so the time-step control of the free ring is the likely cause. At tt the loop deck was run again at reltol 1e-4 with a 25 ps step limit (168,000 time points, about 165 a ring cycle, 30 minutes), from the same preset and crystal delay as the loop bench run at tt of 2026-12-20 (wander 2.27 ps). It settles along the same smooth tail, to a phase 6.3 ps away, with 1.01 ps of wander over the last 20 cycles, so at tt the bench's figure is the end of the settling plus about 1 ps of time-step error, and no meander is seen. ``make tight-loop`` (``dev/tight_loop.py``) makes the same run from any loop bench folder. At ff_cold the loop bench gave 16.48 ps (2026-12-21, 39,512 time points). From its preset and crystal delay the tight run (reltol 1e-4, 25 ps step limit, 143,634 points, 35 minutes) gives 5.28 ps, and a run at the defaults (reltol 1e-3, trtol 7, 40 ps step limit, 44,118 points, 13 minutes on a shared machine) gives 5.38 ps, each settling smoothly. Fix: the loop bench runs at the defaults. The same bench then gave 7.38 ps at tt and 10.01 ps at ss_hot (2026-12-21, 13.2 and 11.4 minutes on a shared machine), where the looser options had given 7.1 and 4.1 ps. At ss_hot the phase is still settling at the end of the run (see the next entry).
+   Cause: after the loop has settled, the clk0 phase at tt still moves by about ±6 ps over a few hundred nanoseconds, so the peak-to-peak over the last 20 cycles is 3 to 10 ps depending on where the run ends (3.0 ps at 2 µs, 9.7 ps at 1.5 µs, loop bench at tt with the first detector and filter). With the new blocks the tt run settles to 0.57 ps at 1.5 µs, while at ff_cold the phase still moves by about 10 ps over 0.3 µs (21.3 ps of wander, CI run of 2026-12-20). Open-loop runs of the detector at a fixed phase show no cycle-to-cycle scatter of the held samples at either tolerance (see the detector's notes), and in the loop the falling sample follows the ring's own edge error of about 3.5 ps a period, so the time-step control of the free ring is the likely cause. At tt the loop deck was run again at reltol 1e-4 with a 25 ps step limit (168,000 time points, about 165 a ring cycle, 30 minutes), from the same preset and crystal delay as the loop bench run at tt of 2026-12-20 (wander 2.27 ps). It settles along the same smooth tail, to a phase 6.3 ps away, with 1.01 ps of wander over the last 20 cycles, so at tt the bench's figure is the end of the settling plus about 1 ps of time-step error, and no meander is seen. ``make tight-loop`` (``dev/tight_loop.py``) makes the same run from any loop bench folder. At ff_cold the loop bench gave 16.48 ps (2026-12-21, 39,512 time points). From its preset and crystal delay the tight run (reltol 1e-4, 25 ps step limit, 143,634 points, 35 minutes) gives 5.28 ps, and a run at the defaults (reltol 1e-3, trtol 7, 40 ps step limit, 44,118 points, 13 minutes on a shared machine) gives 5.38 ps, each settling smoothly. Fix: the loop bench runs at ngspice's defaults. The same bench then gave 7.38 ps at tt, 10.01 ps at ss_hot and, with the refbuf's new slope current, 7.61 ps at ff_cold (2026-12-21, 13.2, 11.4 and 14 minutes on a shared machine), where the looser options had given 7.1, 4.1 and 16.48 ps. At ss_hot the phase is still settling at the end of the run (see the next entry).
 
 Ring frequency drifts after its start
    Cause: with the crystal off and vctrl held, the ring at ss_hot (band 8) runs 798.96 MHz 0.15 µs after its release and 799.51 MHz at 1.15 µs, a drift of 0.07% that slows over the run. The plates of the bank's unselected units float behind their off switches, and the stage's swing couples them 0.3 to 0.42 V below ground, where the switch's drain junction clamps them. Their mean rises from 0.03 to 0.12 V (unit 0) and from 0.47 to 0.58 V (units 1 to 4) over the run as the clamp pumps them, which changes the load the ring sees (development run of the loop deck at ss_hot without the crystal, schematic, 2026-12-21). The loop follows the drift with a phase error that shrinks as it slows, so the last 20 cycles at ss_hot still settle by about 10 ps. Fix: not made. The unselected plates need a DC bias that keeps them off the junction's clamp (a weak, gated pull to a mid-supply level), which also stops the forward-biased junction injecting into the substrate every cycle. In the chip the bank has run for several microseconds at its band before lock, so the drift is a start-up effect of the bench and of every band step in the search.

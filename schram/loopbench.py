@@ -21,6 +21,7 @@ REFERENCE_PERIOD = 10e-9
 RATIO = 8
 TARGET_START_ERROR = 330e-12
 RING_RELEASE = 2e-9
+PRESET_HOLD = 1e-9
 PRE_RUN = 110e-9
 SETTLE_EDGES = 2
 PRE_REFERENCE = 80e-9
@@ -35,7 +36,7 @@ POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
 PTRIM_MID = 0b10000
 ITRIM_RESET = 0b10000
-# the kit's defaults: reltol 2e-3 with trtol 10 saved a fifth of the time points, but left
+# ngspice's defaults: reltol 2e-3 with trtol 10 saved a fifth of the time points, but left
 # 16 ps of time-step wander at ff_cold against 5.4 ps at the defaults
 EXTRA_OPTIONS = ""
 # the wander and the settled vctrl are read over the last 20 reference cycles
@@ -117,7 +118,10 @@ cload90 clk90 0 150f
 crefclk refclk 0 20f
 cdivclk divclk 0 10f
 
-.ic v(xcore.vctrl)={vctrl:.5f} v(xcore.xlf.vz)={vctrl:.5f}
+* vctrl and the zero held at the preset through the first nanosecond, before the ring's release,
+* in place of .ic, which ngspice drops where it finds the operating point only by its transient op
+bpreset_vctrl xcore.vctrl 0 i = (v(xcore.vctrl) - {vctrl:.5f})*0.1*u({PRESET_HOLD:.1e} - time)
+bpreset_vz xcore.xlf.vz 0 i = (v(xcore.xlf.vz) - {vctrl:.5f})*0.1*u({PRESET_HOLD:.1e} - time)
 
 .control
 set num_threads=1

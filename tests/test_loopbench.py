@@ -22,7 +22,7 @@ def test_deck_carries_the_presets_and_the_crystal_delay():
     assert "rband4 band4 0 1k" in text and "rband1 band1 vcode 1k" in text and "rband0 band0 vcode 1k" in text
     assert "rgtrim2 gtrim2 vcode 1k" in text and "rgtrim1 gtrim1 0 1k" in text and "rgtrim4 gtrim4 0 1k" in text
     assert "rdtrim5 dtrim5 vcode 1k" in text and "rdtrim4 dtrim4 0 1k" in text
-    assert "v(xcore.vctrl)=0.87000" in text
+    assert "(v(xcore.vctrl) - 0.87000)" in text and "(v(xcore.xlf.vz) - 0.87000)" in text
     assert "sin(0 0.6 100meg 1.250000e-08 0)" in text
 
 

@@ -75,7 +75,7 @@ The tests of the measurement code, the model and the logic's acquisition model (
 
     make test
 
-Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make tight-loop` runs the last loop bench run again at reltol 1e-4 with 50 or more time points a ring cycle, about 30 minutes at tt. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
+Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make tight-loop` runs the last loop bench run again at reltol 1e-4 with 50 or more time points a ring cycle, about 30 minutes at tt. `make itrim-step ITRIM_CODE=15` runs it again with one itrim step once the loop has settled and prints the step's phase excursion, about 50 minutes at ff_cold. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
 
 ## Sign-off
 
