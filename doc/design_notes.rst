@@ -128,6 +128,9 @@ Duty read while the buffer settled
 Duty null off vx's crossing at the corners
    Cause: not found. The search ends where the held mean equals vmid, yet vx was 0.47% low at ff_cold (sample 4) and 0.54% high at ss_hot (sample 2) (development runs of 2026-12-21). Fix: not made.
 
+Refbuf sample without a figure
+   Cause: in the CI rehearsal of 2026-12-21, tt sample 4's last placement run at code 45 stopped with too many iterations without convergence, the holds ended 10.6 mV apart after six runs, and the bench wrote no waveform, so the sample failed. The other 29 samples ran. Fix: not made.
+
 Untrimmed duty uses most of the trim range
    Cause: with mismatch the search ends at codes 17 to 63 at ff_cold and 13 to 51 at ss_hot, and ff_cold sample 1 needs code 63. The buffer alone at ff_cold gives 48.35 to 50.14% at code 100000 over six seeds, with vx's slope at the crossing from 1.32 to 1.99 mV/ps (development runs). Fix: not made.
 
