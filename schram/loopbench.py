@@ -36,8 +36,8 @@ POWER_WINDOW = 200e-9
 DTRIM_RESET = 0b100000
 PTRIM_MID = 0b10000
 ITRIM_RESET = 0b10000
-# ngspice's defaults: reltol 2e-3 with trtol 10 saved a fifth of the time points, but left
-# 16 ps of time-step wander at ff_cold against 5.4 ps at the defaults
+# ngspice's default tolerances; reltol 2e-3 with trtol 10 saved a fifth of the time points
+# but left 16 ps of time-step wander at ff_cold, against 5.4 ps at the defaults
 EXTRA_OPTIONS = ""
 # the wander and the settled vctrl are read over the last 20 reference cycles
 SETTLED_CYCLES = 20
