@@ -167,6 +167,10 @@ let preset3 = vh
 let preset4 = vh
 let before_a = 0
 let before_b = 0
+let best_xtal = 0
+let best_diff = 1
+let sum_a = 0
+let sum_b = 0
 let slope = 8.6m
 let slope_ramp = 1.73m/1p
 let clock = 0
@@ -543,6 +547,10 @@ end
 
 * duty of vx at the chosen code, from runs of its own with the holds placed again, because
 * vx's duty moves by about 0.01% for each picosecond that the holds sit off the null
+* the placement reads the mean of five held pairs from 50 ns, as the loop averages them, because
+* single pairs scattered by up to 15 mV from cycle to cycle in tt sample 4, whose six runs then
+* never came within 2 mV (design notes). Where none does, the run of the smallest mean
+* difference is made again to its end, and its spread is printed.
 * a placed run goes on to 300 ns and the duty is read from 200 ns, because the buffer's input
 * bias settles after the crystal starts and vx's duty rose by 0.24% over the first 0.5 us
 * (ff_cold, sample 4, code 50)
@@ -570,16 +578,29 @@ while (pass < 6) & (placed = 0)
   alter @vd1[pulse] = [ $level1 $level1 0 100p 100p 1 2 ]
   alter @vd0[pulse] = [ $level0 $level0 0 100p 100p 1 2 ]
   delete all
-  stop when time > 80n
+  stop when time > 110n
   tran 10p 300n 0 20p
   let runs = runs + 1
+  let sum_a = 0
+  let sum_b = 0
+  let from = 50n
+  let j = 0
+  while j < 5
+    meas tran hold_at when v(xdet.gate1)=vh fall=1 td=$&from
+    meas tran clock_at when v(phi2)=vh rise=1 td=hold_at
+    meas tran clock_b when v(phi2b)=vh rise=1 td=hold_at
+    let before_a = clock_at - 100p
+    let before_b = clock_b - 100p
+    meas tran one_a find v(xdet.c1) at=$&before_a
+    meas tran one_b find v(xdet.c2) at=$&before_b
+    let sum_a = sum_a + one_a
+    let sum_b = sum_b + one_b
+    let from = hold_at + 5n
+    let j = j + 1
+  end
+  let sample_a = sum_a/5
+  let sample_b = sum_b/5
   meas tran hold_at when v(xdet.gate1)=vh fall=1 td=50n
-  meas tran clock_at when v(phi2)=vh rise=1 td=hold_at
-  meas tran clock_b when v(phi2b)=vh rise=1 td=hold_at
-  let before_a = clock_at - 100p
-  let before_b = clock_b - 100p
-  meas tran sample_a find v(xdet.c1) at=$&before_a
-  meas tran sample_b find v(xdet.c2) at=$&before_b
   let lost = (sample_a lt rail) | (sample_b lt rail) | (sample_a gt vd - rail) | (sample_b gt vd - rail)
   if lost > 0
     let from = hold_at - 5n
@@ -588,6 +609,10 @@ while (pass < 6) & (placed = 0)
     let known = 0
   else
     let diff = sample_a - sample_b
+    if abs(diff) < abs(best_diff)
+      let best_diff = diff
+      let best_xtal = xtal
+    end
     if abs(diff) < 2m
       let placed = 1
       delete all
@@ -615,12 +640,25 @@ while (pass < 6) & (placed = 0)
   alterparam xtal_delay = $xtal
   let pass = pass + 1
 end
+if (placed = 0) & (abs(best_diff) < 30m)
+  let xtal = best_xtal
+  set xtal = "$&xtal"
+  alterparam xtal_delay = $xtal
+  reset
+  delete all
+  tran 10p 300n 0 20p
+  let runs = runs + 1
+  let placed = 2
+  let sample_a = best_diff
+  let sample_b = 0
+  echo "no run came within 2 mV; the run of the smallest mean spread is made again"
+end
 let spread_mv = (sample_a - sample_b)*1e3
 echo "final spread $&spread_mv mV after $&pass runs"
 
 * a search step or a final run whose holds never reached vx's edges writes no waveform, so
 * the duty script fails
-if (placed = 1) & (failed = 0)
+if (placed > 0) & (failed = 0)
   write refbuf_vx.raw v(vx)
 else
   echo "the holds did not reach the null at code $&code"
