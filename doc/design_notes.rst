@@ -45,7 +45,7 @@ The kit's models need its spinit
    Cause: sign-off runs ngspice with the kit's ``spinit`` (``ngbehavior=hsa``), which changes how multi-finger devices are read, and scratch decks without it gave a different vx fall slope (2.08 against 1.73 mV/ps). Fix: every scratch run and the loop bench copy the kit's ``spinit`` into the run folder as ``.spiceinit``.
 
 Closed loop over 15 minutes at tt
-   Cause: the 2 µs transient of about 60,000 time points took 894 s of ngspice time in a CI run with the default sparse solver, and the whole bench 17 minutes. Fix, first attempt: every deck solves with KLU, which gives the same time points 1.6 to 1.8 times faster (a 110 ns pre-run of the loop at tt took 53 s against 33 s with the same 3214 time points, and the ring frequency agreed to 5 parts in 10⁹), and the run stopped at 1.5 µs. The bench then took 12.5 minutes at tt alone, but 17.5 minutes in the CI run of 2026-12-20, where the refbuf, phases and model benches kept all eight cores busy (899 s of ngspice time, 20 ms a time point against 13.5 ms on a lighter machine). Second attempt: the run stops at 1.2 µs. With the re-centred filter the loop settles within about 1 µs at tt and ss_hot (wander 3.4 and 11.7 ps read at 1.0 µs, 2.4 and 1.8 ps at 1.2 µs, from the same CI runs), In the next CI run (2026-12-20, 40 minutes in all) the loop bench took 9.1 minutes at tt, 9.0 at ss_hot and 13.8 at ff_cold.
+   Cause: the 2 µs transient of about 60,000 time points took 894 s of ngspice time in a CI run with the default sparse solver, and the whole bench 17 minutes. Fix, first attempt: every deck solves with KLU, which gives the same time points 1.6 to 1.8 times faster (a 110 ns pre-run of the loop at tt took 53 s against 33 s with the same 3214 time points, and the ring frequency agreed to 5 parts in 10⁹), and the run stopped at 1.5 µs. The bench then took 12.5 minutes at tt alone, but 17.5 minutes in the CI run of 2026-12-20, where the refbuf, phases and model benches kept all eight cores busy (899 s of ngspice time, 20 ms a time point against 13.5 ms on a lighter machine). Second attempt: the run stops at 1.2 µs. With the re-centred filter the loop settles within about 1 µs at tt and ss_hot (wander 3.4 and 11.7 ps read at 1.0 µs, 2.4 and 1.8 ps at 1.2 µs, from the same CI runs), In the next CI run (2026-12-20, 40 minutes in all) the loop bench took 9.1 minutes at tt, 9.0 at ss_hot and 13.8 at ff_cold. At ngspice's default tolerances (see "Wander wanders with the window") it took 26.3, 20.8 and 27.1 minutes in the CI rehearsal of 2026-12-21 (commit dbf0c54), with every other bench sharing the eight cores: the 15-minute target at tt is not met, and the row stays listed.
 
 Preset of the zero lost
    Cause: the loop deck set ``.ic`` on ``xcore.xlf.z``, a node that does not exist (the zero capacitor's node is ``vz``). ngspice only warns, so the zero started from the operating point. Fix: the node that exists, and the loop bench fails on the warning.

@@ -16,35 +16,35 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21, on the circuits, logic and model of this change. That run had not finished when this table was written: rows of the tuning, refbuf, phases, divider, nonoverlap, bias, ringstart, gm, comparator and logic benches and the loop at ss_hot are from it. Rows marked (2026-12-20) are from the CI run of 2026-12-20, before the refbuf's slope current, the detector's late dummies and the loop bench's default tolerances, so the model rows do not yet carry the new detector gain (development runs of the model bench on 2026-12-21 gave 3.64 to 3.98 MHz at ss_hot and up to 5.80 MHz at ff_cold). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the plots and the text of `signoff/pending`. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
 | range_low (MHz) | ≤ 600 | 434.3 | 320.9 | 553.5 | schematic, tuning |
 | range_high (MHz) | ≥ 800 | 1122.6 | 840.1 | 1482.6 | schematic, tuning |
 | band_overlap (%) | ≥ 5 | 18.7 | 9.1 | 36.5 | schematic, tuning |
-| ref_duty (%, 10 samples) | 49.5 to 50.5 | 49.99 to 50.34, sample 4 no figure (open) | 49.50 to 50.54 (open) | 49.52 to 50.21 | schematic, refbuf |
+| ref_duty (%, 10 samples) | 49.5 to 50.5 | 49.72 to 50.34 | 49.50 to 50.55 (open) | 49.52 to 50.21 | schematic, refbuf |
 | skew (ps, 10 samples) | ±15 | -3.07 to +4.11 | -2.72 to +5.70 | -6.60 to +2.57 | schematic, phases |
 | out_duty (%, 10 samples) | 48 to 52 | 48.99 to 50.08 | 49.12 to 50.27 | 48.37 to 49.58 | schematic, phases |
 | phase_spacing (ps) | ±25 | 3.14 | 8.10 | 0.77 | schematic, divider |
 | nonoverlap_gap (ps) | ≥ 100 | 389.6 | 509.6 | 297.3 | schematic, nonoverlap |
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
-| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 4.00 to 4.36 | 4.11 to 4.50 | 3.99 to 5.45 | model, model (2026-12-20) |
-| phase_margin (°) | ≥ 55 | 63.4 | 62.9 | 61.0 | model, model (2026-12-20) |
-| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.52 | 17.01 | 17.66 | RTL around the model, model (2026-12-20) |
-| jitter (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12 (stretch 8) | 2.68 | | | model, model (2026-12-20) |
-| spur_stretch (dBc) | ≤ -40 | -81.1 | -87.1 | -85.0 | model, model (2026-12-20) |
+| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.74 to 4.07 | 3.46 to 3.79 | 4.01 to 5.49 | model, model |
+| phase_margin (°) | ≥ 55 | 64.2 | 64.7 | 61.4 | model, model |
+| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.52 | 17.01 | 17.66 | RTL around the model, model |
+| jitter, jitter_stretch (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12, stretch ≤ 8 | 2.76 | | | model, model |
+| spur_stretch (dBc) | ≤ -40 | -86.6 | -84.7 | -79.5 | model, model |
 | power (mW) | ≤ 10 | 7.03 | | | schematic, loop |
-| lock_typical, lock_corners: wander (ps) | ≤ 10 | 9.64 | 9.15 | 7.61 (development run) | schematic, loop |
-| lock_start (ps) | ≥ 300 | 746.4 | 561.2 | 647.8 (development run) | schematic, loop |
-| model_agreement (%) | ≤ 20 | 9.74 | 10.30 | 11.63 (development run) | model against schematic, loop |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 9.64 | 9.15 | 5.84 | schematic, loop |
+| lock_start (ps) | ≥ 300 | 746.4 | 561.2 | 619.5 | schematic, loop |
+| model_agreement (%) | ≤ 20 | 9.74 | 10.30 | 12.83 | model against schematic, loop |
 | logic_bench (failed checks) | 0 | 3 (open) | | | RTL, logic |
 | logic_cases | ≥ 6 | 27 | | | RTL, logic |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 | flow_violations, flow_slack | | not built (open) | | | |
-| detector_stress (V) | ≤ 1.95 | 1.855 | 1.764 | 1.944 | schematic, stress (2026-12-20) |
-| held_scatter (mV) | ≤ 3.5 | 0.243 | 0.358 | 0.226 | schematic, stress (2026-12-20) |
-| gm_offset (mV, 10 samples) | ±100 | -56.9 to 42.7 | | | schematic, gm_offset (2026-12-20) |
+| detector_stress (V) | ≤ 1.95 | 1.853 | 1.760 | 1.946 | schematic, stress |
+| held_scatter (mV) | ≤ 3.5 | 0.066 | 0.388 | 0.104 | schematic, stress |
+| gm_offset (mV, 10 samples) | ±100 | -56.9 to 42.7 | | | schematic, gm_offset |
 | gm_trim_range, gm_trim_step (%), gm_trim_monotonic (%) | ≥ 4, ≤ 7, ≥ 2 | 6.06, 6.65, 5.19 | 6.07, 6.74, 4.56 | 5.89, 6.56, 4.96 | schematic, gm |
 | park_ladder_low, park_ladder_high (mV) | ±5, ±5 | -0.31, -1.08 | -0.10, -2.73 | -0.54, -0.06 | schematic, bias |
 | park_ladder_step, park_ladder_monotonic (mV) | ≤ 30, ≥ 20 | 25.90, 25.65 | 24.66, 23.74 | 27.36, 26.96 | schematic, bias |
@@ -55,13 +55,13 @@ The figures below come from a run of `.ci/run` in a fresh clone beside a copy of
 | divider_count | 1 | 1 | 1 | 1 | schematic, divider |
 | comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.42, 0, 0.42 | 0.37, 0, 0.57 | 0.49, 0, 0.32 | schematic, comparator |
 
-Both planted faults ran in the CI run of 2026-12-20: the filter slip (one zero-capacitor unit on vctrl) was caught by row phase_margin, and the logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree.
+Both planted faults ran in the same run: the filter slip (one zero-capacitor unit on vctrl) was caught by row phase_margin, and the logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree.
 
 The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of that CI run (1.2 µs), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that CI run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times: in the CI rehearsal of 2026-12-21 the loop bench at ngspice's default tolerances took 37.3 minutes at tt and 30.5 at ss_hot while the refbuf bench's 30 samples (5 to 9 minutes each) and the model bench shared the eight cores, and its ff_cold run passed the bench's former 40-minute limit, so the ff_cold loop figures above are from a `signoff sim` run of the same day on the code before the detector's late dummies (14 minutes on a shared machine). The bench's limit is now 60 minutes. The CI run of 2026-12-20 took 59 minutes in all.
+Run times in that run, with the refbuf bench's 30 samples (5 to 9 minutes each), the model bench and the other benches sharing the eight cores: the loop bench took 26.3 minutes at tt, 20.8 at ss_hot and 27.1 at ff_cold (ngspice's default tolerances; its limit is 60 minutes), and the spec check 78 minutes in all. The loop bench at tt stays over its 15-minute target (`signoff/pending`, loop_run_time).
 
 The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
