@@ -645,6 +645,13 @@ if (placed = 0) & (abs(best_diff) < 30m)
   set xtal = "$&xtal"
   alterparam xtal_delay = $xtal
   reset
+* reset restores the netlist's code sources, so the chosen code is set again
+  alter @vd5[pulse] = [ $level5 $level5 0 100p 100p 1 2 ]
+  alter @vd4[pulse] = [ $level4 $level4 0 100p 100p 1 2 ]
+  alter @vd3[pulse] = [ $level3 $level3 0 100p 100p 1 2 ]
+  alter @vd2[pulse] = [ $level2 $level2 0 100p 100p 1 2 ]
+  alter @vd1[pulse] = [ $level1 $level1 0 100p 100p 1 2 ]
+  alter @vd0[pulse] = [ $level0 $level0 0 100p 100p 1 2 ]
   delete all
   tran 10p 300n 0 20p
   let runs = runs + 1

@@ -129,7 +129,7 @@ Duty null off vx's crossing at the corners
    Cause: not found. The search ends where the held mean equals vmid, yet vx was 0.47% low at ff_cold (sample 4) and 0.54% high at ss_hot (sample 2) (development runs of 2026-12-21). Fix: not made.
 
 Refbuf sample without a figure
-   Cause: in the CI rehearsal of 2026-12-21, tt sample 4's last placement run at code 45 stopped with too many iterations without convergence, the holds ended 10.6 mV apart after six runs, and the bench wrote no waveform, so the sample failed. The other 29 samples ran. The convergence message follows every stop condition and is harmless; the cause was that single held pairs at code 45 scattered from cycle to cycle by up to 15 mV in difference and 8 mV in mean (21.5 to -16.4 mV over eight holds in one run), so each secant step chased a different cycle. Fix: the final placement reads the mean of five held pairs from 50 ns, as the loop averages them, and where no run comes within 2 mV the run of the smallest mean spread is made again to its end. tt sample 4 then placed within 1.0 mV after five runs and gave 49.72%; tt sample 1, ss_hot sample 2 and ff_cold sample 4 gave 50.15, 50.55 and 49.53%, as before within 0.01% (development runs of 2026-12-21, the CI rehearsal's decks with the new control section). Why the held pairs of that sample scatter while the stress bench's open-loop scatter stays below 0.4 mV is not found.
+   Cause: in the CI rehearsal of 2026-12-21, tt sample 4's last placement run at code 45 stopped with too many iterations without convergence, the holds ended 10.6 mV apart after six runs, and the bench wrote no waveform, so the sample failed. The other 29 samples ran. The convergence message follows every stop condition and is harmless; the cause was that single held pairs at code 45 scattered from cycle to cycle by up to 15 mV in difference and 8 mV in mean (21.5 to -16.4 mV over eight holds in one run), so each secant step chased a different cycle. Fix: the final placement reads the mean of five held pairs from 50 ns, as the loop averages them, and where no run comes within 2 mV the run of the smallest mean spread is made again to its end. tt sample 4 then placed within 1.0 mV after five runs and gave 49.72%; tt sample 1, ss_hot sample 2 and ff_cold sample 4 gave 50.15, 50.55 and 49.53%, as before within 0.01% (development runs of 2026-12-21, the CI rehearsal's decks with the new control section). The fallback was run once, on ff_cold sample 4's deck with the 2 mV acceptance made unreachable in a scratch copy: it made the closest of the six runs again and gave 49.54%, against 49.53% from the placed run. Its first version set the crystal and reset the deck but not the chosen code, which the reset returns to the netlist's 100000, and gave 48.36%; the code is now set again after the reset. Why the held pairs of that sample scatter while the stress bench's open-loop scatter stays below 0.4 mV is not found.
 
 Untrimmed duty uses most of the trim range
    Cause: with mismatch the search ends at codes 17 to 63 at ff_cold and 13 to 51 at ss_hot, and ff_cold sample 1 needs code 63. The buffer alone at ff_cold gives 48.35 to 50.14% at code 100000 over six seeds, with vx's slope at the crossing from 1.32 to 1.99 mV/ps (development runs). Fix: not made.
