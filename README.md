@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots and the text of `signoff/pending`. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots, the text of `signoff/pending` and the refbuf bench's fallback placement, which none of its 30 samples took. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
