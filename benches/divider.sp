@@ -42,7 +42,8 @@ cw_v4 v4 vss 10f
 .control
 set num_threads=1
 * gear: with trap, ff_cold at /6 stopped on a clock edge at 15.8 ns with a time step of 2.5e-24 s
-* while the detector's starved delay node crept (design notes); gear-2 ran it in fewer points
+* while the detector's starved delay node crept (design notes); gear ran it in less time than
+* trap with the time step halved
 option method=gear
 let vd = @vsup[dc]
 let vh = vd/2
