@@ -186,7 +186,7 @@ div high for five cycles at /8 from 1.4 GHz
    Cause: the third cell's modout arrives about 0.8 ring periods after ck falls, on the closing edge of the retiming latch. Fix: it is re-latched on the first cell's output before the ck latches.
 
 Divider bench stopped at ff_cold
-   Cause: after the detector's late dummies, trapezoidal integration stopped the divider bench at ff_cold, /6, at a ring clock's edge at 15.8 ns with a time step of 2.5e-24 s, while the starved delay node crept towards the rail (CI rehearsal and CI of 2026-12-21), so phase_spacing and divider_count had no figure there. With the time step halved or with gear integration it runs (gear in 81 s, trap at half the step in 126 s, for /6 alone). Of the ten nodes probed up to that instant (the clocks, the delay nodes, the holds, vx and div), only the starved delay node was moving. Fix: the divider bench integrates by gear. It gives the same spacing as trap did before at every corner (3.14, 8.10 and 0.77 ps at tt, ss_hot and ff_cold, development runs of 2026-12-21).
+   Cause: after the detector's late dummies, trapezoidal integration stopped the divider bench at ff_cold, /6, at a ring clock's edge at 15.8 ns with a time step of 2.5e-24 s, while the starved delay node crept towards the rail (CI rehearsal and CI of 2026-12-21), so phase_spacing and divider_count had no figure there. With the time step halved or with gear integration it runs (gear in 81 s, trap at half the step in 126 s, for /6 alone). Of the ten nodes probed up to that instant (the clocks, the delay nodes, the holds, vx and div), the starved delay node crept from 1.849 to 1.855 V over the last 50 ps and hld2 by 3 mV, while the clocks, vx and div stood still. Fix: the divider bench integrates by gear. It gives the same spacing as trap did before at every corner (3.14, 8.10 and 0.77 ps at tt, ss_hot and ff_cold, development runs of 2026-12-21).
 
 Booster kicks on vx
    Cause: at /6 and /8, turning one sampler on drew charge from vx at the other sampler's hold instant. Fix: each turn-on is delayed from the retimer through a short chain of long-channel inverters. The first chain, at l 2 µm, was so slow at ss_hot that S2 never tracked at /7, so the chain uses l 0.8 µm.
