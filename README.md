@@ -61,7 +61,7 @@ The loop bench starts the whole transistor loop at 800 MHz (/8) from the band an
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times in that run, with the refbuf bench's 30 samples (5 to 9 minutes each), the model bench and the other benches sharing the eight cores: the loop bench took 26.3 minutes at tt, 20.8 at ss_hot and 27.1 at ff_cold (ngspice's default tolerances; its limit is 60 minutes), and the spec check 78 minutes in all. The loop bench at tt stays over its 15-minute target (`signoff/pending`, loop_run_time).
+Run times in that run, with the refbuf bench's 30 samples (5 to 9 minutes each), the model bench and the other benches sharing the eight cores: the loop bench took 26.3 minutes at tt, 20.8 at ss_hot and 27.1 at ff_cold (ngspice's default tolerances; its limit is 60 minutes), and the spec check 78 minutes in all. A second run of `.ci/run` in the same way on commit f63b959 (2026-12-21) gave the same figures in every row and took 58 minutes in all, the loop bench 19.8, 16.7 and 20.3 minutes. The loop bench at tt stays over its 15-minute target (`signoff/pending`, loop_run_time).
 
 The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
