@@ -114,7 +114,6 @@ xcp16 p16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn14 n14 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn15 n15 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn16 n16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-cw_spare1 spare1 vss 2f
 xmp4 n4 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 trk1 qb n4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn4 trk1 qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -150,7 +149,6 @@ xmp13 spare2 trk1 n12 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xmn12 spare2 trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn13 spare2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn12c n12 hld2 spare2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_spare2 spare2 vss 10f
 * phi1, its copy and their stack nodes, against the hld edges' coupling
 xcn10 n10 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xcn12 n12 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
@@ -223,9 +221,9 @@ xcpe2 pe2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcne2 ne2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xmnz2 c2 hldd2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* held samples
-xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* held samples, four units of c3's size each, drawn about one centroid with c3 and c4
+xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 m=4
+xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 m=4
 
 * transfer onto c3 and c4, transmission gates because v3 and v4 reach 1.3 V
 xmp17 phi2n phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -246,12 +244,4 @@ xmpy2 v4 phi2b v4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xc3 v3 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xc4 v4 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
-cw_clka clka vss 2f
-cw_clkb clkb vss 2f
-cw_clkan clkan vss 2f
-cw_clkbn clkbn vss 2f
-cw_c1 c1 vss 2f
-cw_c2 c2 vss 2f
-cw_hldd1 hldd1 vss 1f
-cw_hldd2 hldd2 vss 1f
 .ends detector
