@@ -289,26 +289,35 @@ class Band:
             if p_net != n_net and p_net != "vdd" and n_net != "vss":
                 raise ValueError(f"{p['name']} and {n['name']} share a column on {p_net} and {n_net}")
 
+    def hold_array_size(self):
+        """The largest unit, the units' pitch and the array's width."""
+        unit = max(self.devices[name]["w"] for name in HOLD_PATTERN)
+        step = unit + 0.4 + CAP_GAP
+        return unit, step, len(HOLD_PATTERN) * step - CAP_GAP
+
     def place_caps(self):
         """Capacitors near the middle of their top plates' devices, packed outwards from the
         hold array; in a mirrored band the right half is the left half's image."""
-        unit = self.devices["xc3"]["w"]
-        array_width = len(HOLD_PATTERN) * (unit + 0.4 + CAP_GAP) - CAP_GAP
+        unit, step, array_width = self.hold_array_size()
         self.cap_slots = []
         if self.mirrored:
             middle = self.middle()
             left = self.caps[:self.caps.index("hold_array")]
+            image = {a: b for a, b in CAP_MIRROR} | {b: a for a, b in CAP_MIRROR}
             edge = middle - array_width / 2
             placed = []
             for name in reversed(left):
-                width = self.devices[name]["w"] + 0.4
+                # a slot wide enough for the capacitor and its image, each centred in it
+                width = max(self.devices[name]["w"], self.devices[image[name]]["w"]) + 0.4
                 x = min(self.want(name, width), edge - CAP_GAP - width)
                 placed.append((name, x, width))
                 edge = x
-            self.cap_slots = placed[::-1] + [("hold_array", middle - array_width / 2, array_width)]
-            image = {a: b for a, b in CAP_MIRROR} | {b: a for a, b in CAP_MIRROR}
+            self.cap_slots = [(name, x + (width - self.devices[name]["w"] - 0.4) / 2, self.devices[name]["w"] + 0.4)
+                              for name, x, width in placed[::-1]]
+            self.cap_slots.append(("hold_array", middle - array_width / 2, array_width))
             for name, x, width in placed:
-                self.cap_slots.append((image[name], 2 * middle - x - width, width))
+                other = self.devices[image[name]]["w"] + 0.4
+                self.cap_slots.append((image[name], 2 * middle - x - width + (width - other) / 2, other))
             low = min(x for _, x, _ in self.cap_slots)
             if low < 1.0:
                 return self.place(self.slots[0]["x"] + 1.0 - low)
@@ -324,7 +333,7 @@ class Band:
         self.strap_xs = []
         for name, x, width in self.cap_slots:
             if name == "hold_array":
-                self.strap_xs += [x + k * (unit + 0.4 + CAP_GAP) + 0.2 + unit / 2 for k in range(len(HOLD_PATTERN))]
+                self.strap_xs += [x + k * step + 0.2 + unit / 2 for k in range(len(HOLD_PATTERN))]
             else:
                 self.strap_xs.append(x + 0.2 + self.devices[name]["w"] / 2)
                 if self.devices[name]["nets"][1] != "vss":
@@ -538,14 +547,12 @@ class Band:
     def draw_hold_array(self, x):
         """c1 and c2 as four units each about c3 and c4, one common centroid, on one vss plate."""
         c = self.view
-        unit = self.devices["xc3"]["w"]
-        step = unit + 0.4 + CAP_GAP
-        width = len(HOLD_PATTERN) * step - CAP_GAP
+        unit, step, width = self.hold_array_size()
         c.box("met3", x, -0.4 - unit - 0.4, x + width, -0.4)
         pins = []
         for k, name in enumerate(HOLD_PATTERN):
-            d = dict(self.devices[name], w=unit, l=unit)
-            pin, _ = draw_cap(c, d, x + k * step, -0.4)
+            d = self.devices[name]
+            pin, _ = draw_cap(c, d, x + k * step + (unit - d["w"]) / 2, -0.4)
             pins.append(pin)
         for sx in (x + 0.35, x + width - 0.35):
             self.vss_stack(sx)
@@ -796,8 +803,8 @@ CORE = [
 ]
 
 CLOCK_CAPS = [
-    "xcs_fixb", "xcs_fixt", "xcs_oddb", "xcs_oddt", "xcdivb", "xcdiv",
-    "xcma", "xcmna", "xcsa", "xcsna", "xcqa", "xcmb", "xcmnb", "xcsb", "xcsnb", "xcqb",
+    "xcs_fixb", "xcs_fixt", "xcs_oddb", "xcs_oddt", "xcdivb", "xcdiv", "xcl_clka", "xcl_clkan",
+    "xcma", "xcmna", "xcsa", "xcsna", "xcqa", "xcl_clkb", "xcl_clkbn", "xcmb", "xcmnb", "xcsb", "xcsnb", "xcqb",
     "xcp16", "xcl_spare1", "xcn16", "xcn4", "xcp14", "xcl_late1", "xcn14", "xcp15", "xcl_late2", "xcn15", "xcn6",
 ]
 
@@ -826,12 +833,11 @@ HOLD_PATTERN = ["xc1", "xc2", "xc1", "xc2", "xc3", "xc4", "xc2", "xc1", "xc2", "
 def main():
     devices, _ = parse_netlist(NETLIST)
 
-    # only the hold array draws a multiple, as units of c3's size
-    unit = devices["xc3"]["w"]
+    # only the hold array draws a multiple, as square units
     for name, device in devices.items():
         count = HOLD_PATTERN.count(name)
-        if count and (count != device["m"] or device["w"] != unit or device["l"] != unit):
-            sys.exit(f"{name}: the hold array draws {count} units of {unit} um, the schematic asks m={device['m']}")
+        if count and (count != device["m"] or device["w"] != device["l"]):
+            sys.exit(f"{name}: the hold array draws {count} square units, the schematic asks m={device['m']}")
         if not count and device["m"] != 1:
             sys.exit(f"{name}: m={device['m']} is drawn only in the hold array")
 

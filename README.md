@@ -12,7 +12,7 @@ xin ─► refbuf ──vx──► detector ──v3,v4──► gm_stage ─�
   bias (beta multiplier with start-up, enabled by the IP's enable pin) ──► every block
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports. The detector is drawn by `layout/detector.py` (`doc/layout.rst`). Its schematic carries no estimated wire loads, because LVS compares it with the drawing, and the loop still simulates that schematic, because the detector at its present sizes does not yet hold its rows on its extracted netlist (`signoff/pending`).
+Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports. The detector is drawn by `layout/detector.py` (`doc/layout.rst`). Its estimated wire loads are drawn as capacitors, so that LVS can compare the schematic with the drawing, and the loop still simulates that schematic, because the detector at its present sizes does not yet hold its rows on its extracted netlist (`signoff/pending`).
 
 ## Results
 
