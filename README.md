@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots, the text of `signoff/pending` and the refbuf bench's fallback placement, which none of its 30 samples took. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots, the text of `signoff/pending` and the refbuf bench's fallback placement, which none of its 30 samples took. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Since that run the detector's estimated wire loads have become drawn capacitors of the same value, and c1 and c2 four 3.44 µm units (`doc/layout.rst`); on that schematic the loop bench gave a wander of 7.10, 7.57 and 8.67 ps at tt, ss_hot and ff_cold (`signoff sim` runs of 2026-12-21). Only row hold_spacing of `signoff/detector.toml` comes from an extracted layout. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -27,6 +27,7 @@ The figures below come from a run of `.ci/run` in a fresh clone beside a copy of
 | skew (ps, 10 samples) | ±15 | -3.07 to +4.11 | -2.72 to +5.70 | -6.60 to +2.57 | schematic, phases |
 | out_duty (%, 10 samples) | 48 to 52 | 48.99 to 50.08 | 49.12 to 50.27 | 48.37 to 49.58 | schematic, phases |
 | phase_spacing (ps) | ±25 | 3.14 | 8.10 | 0.77 | schematic, divider |
+| hold_spacing (ps, detector's own row) | ±25 | -178.8 (open) | no value (open) | -55.4 (open) | extracted detector, divider (`signoff run signoff/detector.toml` in the CI rehearsals of a915e1c and 0026da1) |
 | nonoverlap_gap (ps) | ≥ 100 | 389.6 | 509.6 | 297.3 | schematic, nonoverlap |
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
 | bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.74 to 4.07 | 3.46 to 3.79 | 4.01 to 5.49 | model, model |
