@@ -3,10 +3,9 @@ CORNER ?= tt
 ITRIM_CODE ?= 15
 BENCH ?= loop
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: test loop tight-loop itrim-step bench signoff presets plots dev crossings clean layout layout-plot
+.PHONY: test loop tight-loop itrim-step bench signoff presets plots dev crossings clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -32,12 +31,6 @@ signoff:
 
 presets:
 	$(PYTHON) -m schram.presets
-
-layout:
-	$(PYTHON_EXE) layout/detector.py
-
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/detector.gds doc/plots/detector_layout.png
 
 plots:
 	$(PYTHON) -m schram.plot_lock $(LOOP_RUN)/loop.raw doc/plots/lock_$(CORNER).png --title "closed loop at $(CORNER), /8, 800 MHz (schematic)"

@@ -1,8 +1,5 @@
 divider and detector, hold-instant spacing at 6, 7 and 8
 .include ../circuits/divider.spice
-* the neighbours' schematics, for the detector's own configuration, which lists the detector alone
-.include ../circuits/div23.spice
-.include ../circuits/nonoverlap.spice
 
 .subckt bench_inverter in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -27,11 +27,6 @@ xmnb3c clkbn oddb ckb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xmpb3c clkbn oddt ckb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnb4c clkbn oddt ck vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpb4c clkbn oddb ck vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* the clocks' 2 fF wiring estimates as capacitors, so that LVS can compare the schematic with the drawing
-xcl_clka clka vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcl_clkb clkb vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcl_clkan clkan vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcl_clkbn clkbn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * select loads, 25 fF each: the mux channels kick the selects on every clock edge
 xcs_oddb oddb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcs_oddt oddt vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -112,14 +107,14 @@ xmm16 n16 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 p
 * delay and stack node loads
 xcl_late1 late1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcl_late2 late2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-* spare1's load with its 2 fF wiring estimate
-xcl_spare1 spare1 vss sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xcl_spare1 spare1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcp14 p14 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcp15 p15 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcp16 p16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn14 n14 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn15 n15 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcn16 n16 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+cw_spare1 spare1 vss 2f
 xmp4 n4 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 trk1 qb n4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn4 trk1 qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -155,12 +150,12 @@ xmp13 spare2 trk1 n12 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xmn12 spare2 trk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn13 spare2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn12c n12 hld2 spare2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_spare2 spare2 vss 10f
 * phi1, its copy and their stack nodes, against the hld edges' coupling
 xcn10 n10 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xcn12 n12 vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 xcphi1 phi1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-* spare2's load with its 10 fF wiring estimate, the phi1 load it copies
-xcspare2 spare2 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+xcspare2 spare2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * booster and sampler s1, vx onto c1 while trk1 is high
 * thick oxide on top1, gate1, bot1 and ctl1, all but the sampler: top1 and gate1 reach
@@ -211,8 +206,7 @@ xmne1d hldn1 hld1 ne1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmme1 ne1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpk1 hldd1 hldn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmnk1 hldd1 hldn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* hldd1's load with its 1 fF wiring estimate
-xcl_hldd1 hldd1 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcl_hldd1 hldd1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcl_hldn1 hldn1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcpe1 pe1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcne1 ne1 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
@@ -223,18 +217,15 @@ xmne2d hldn2 hld2 ne2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmme2 ne2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpk2 hldd2 hldn2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmnk2 hldd2 hldn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* hldd2's load with its 1 fF wiring estimate
-xcl_hldd2 hldd2 vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+xcl_hldd2 hldd2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcl_hldn2 hldn2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcpe2 pe2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xcne2 ne2 vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xmnz2 c2 hldd2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* held samples, four units each, drawn about one centroid with c3 and c4; 3.44 um units hold the
-* single 7.07 um capacitor with its 2 fF wiring estimate at the high-capacitance corner, where the
-* units' longer edge counts most, and 3% under it at the nominal one
-xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
-xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
+* held samples
+xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * transfer onto c3 and c4, transmission gates because v3 and v4 reach 1.3 V
 xmp17 phi2n phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -255,4 +246,12 @@ xmpy2 v4 phi2b v4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xc3 v3 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xc4 v4 vss sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
+cw_clka clka vss 2f
+cw_clkb clkb vss 2f
+cw_clkan clkan vss 2f
+cw_clkbn clkbn vss 2f
+cw_c1 c1 vss 2f
+cw_c2 c2 vss 2f
+cw_hldd1 hldd1 vss 1f
+cw_hldd2 hldd2 vss 1f
 .ends detector

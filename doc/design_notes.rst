@@ -307,44 +307,3 @@ Window ends near the target
 
 Icarus reads no array parameter
    Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.
-
-Layout
-------
-
-The detector's drawing (``layout/detector.py``, ``doc/layout.rst``) was checked with signoff's drc, lvs and pex on a scratch analog configuration while it was written. Runs named "scratch" simulate decks copied from a signoff run folder with the extracted netlist swapped in, at tt and /6; they are not sign-off runs.
-
-Thick n devices too close in their tip implant
-   Cause: each thick n device had its own hvntm 0.185 µm past its diffusion, and two of them side by side left 0.33 µm between the rectangles (KLayout hvntm.2). Fix: one hvntm over all thick n devices of a group.
-
-Tap contacts too near the tap's edge
-   Cause: the rail's tap strips were 0.36 µm tall, leaving 0.095 µm of tap round each contact, under the 0.12 µm that Magic asks in one direction (licon.7). Fix: the strips span the rail's height less 0.02 µm on each side.
-
-Thick well too close round its tap
-   Cause: the well of a thick p device with its body on vdd ended 0.32 µm past its n-tap, under Magic's 0.33 µm for a thick tap (diff/tap.19). Fix: wells end 0.45 µm past the rail.
-
-Thin diffusion in a thick well
-   Cause: the thick-oxide marker over the clock band's two thick trk pull-downs spanned the band's height, and the thin p devices' well ran under it, so Magic read it as a thick well holding thin diffusion (diff/tap.21) and KLayout flagged the well's edge (nwell.9). Fix: a group without thick p devices gets hvi over its n row only.
-
-Clock band's vdd not joined
-   Cause: the label and the net vdd were on the core's rail, and the clock band's rail joined nothing but its own devices, so LVS found a vdd net short of 34 p bodies. Fix: a met1 plate joins the two vdd rails across the gap between the bands, and met2 at both ends joins the vss rails, which had met only through the substrate.
-
-Short met3 tracks under the area rule
-   Cause: a net with a single pin in a band got a 0.4 µm square of met3, under the 0.24 µm² minimum (m3.6). Fix: every track is at least 0.9 µm long.
-
-Rail ties and capacitor vss stacks on one spot
-   Cause: a capacitor at the end of the core band placed its via stack to the vss rail 0.07 µm from a tie of a grounded track (via.2, m2.2). Fix: the stack moves along the capacitor's plate until it clears every tie by 0.5 µm.
-
-Loop wander over the limit without the wiring estimates
-   Cause: LVS refuses ideal capacitors, so the detector's estimated wire loads (2 fF on each clock and on c1, c2 and spare1, 1 fF on hldd1 and hldd2, 10 fF on spare2, the copy of phi1's load) were first dropped, and c1 and c2 were drawn as four 3.54 µm units, which have twice the edge of one 7.07 µm capacitor. In the CI rehearsal of that change (commit a915e1c, 2026-12-21, schematic) the wander rose from 9.64 to 11.43 ps at tt and from 9.15 to 15.85 ps at ss_hot, and 3 of 30 ref_duty samples fell outside 49.5 to 50.5%. Fix: the estimates are drawn capacitors of the same value (1 µm units on the clocks, and spare1's, spare2's and hldd's capacitors grown by theirs), and c1 and c2 are four 3.44 µm units, which hold the single capacitor with its estimate at the high-capacitance corner and come 3% under it at the nominal one. With 3.48 µm units, equal to it at the nominal corner, the wander was 10.09 ps at ss_hot; with 3.44 µm units it was 7.10, 7.57 and 8.67 ps at tt, ss_hot and ff_cold (loop bench, signoff sim runs of 2026-12-21, schematic).
-
-Flops, delays and phases slower on the extracted netlist
-   Cause: the first drawing put 15 to 45 fF of wiring on every switching node, where the schematic carried 0 to 10 fF of estimates and 5 to 25 fF of deliberate loads. In a scratch run of the stress bench's placement deck the flops' outputs came 0.65 ns later, the starved delays from 270 to 1080 ps, and phi2b shrank from 1.78 to 0.37 ns, because phi1 rose 1.7 ns late; the stress bench then found no transfer on phi2b. Fix, not yet landed: two bands with the weak delay nodes beside their loads, the deliberate loads that the wiring now exceeds removed, the flops twice their size, the output inverters three times, the starved delays 2.5 times (the starving p devices four times) and the phase drivers twice. In the scratch run this brought phi1, phi2b and the flops back to within 0.1 ns of the schematic.
-
-Boost collapsed on the rising edge of vx
-   Cause: the wiring on top1 and gate1, about 30 fF to ground, lowers the booster's coupling, and the sampler that tracks vx's rising edge has positive feedback between its bottom-plate switch and its boost: in a scratch run gate1 reached 2.44 V instead of 3.27 V, and bot1 trailed vx by 2.4 ns. Removing those wires' capacitance from the netlist restored 3.21 V, removing only their coupling to trk and vx gave 2.73 V. Fix, not yet landed: the booster capacitor at 12.5 µm (310 fF) gave 2.98 V.
-
-hldn above the limit without its load
-   Cause: with the 6 fF loads on hldn1 and hldn2 removed, because the wiring gave 9.5 fF, hldn1 reached 2.04 V on the stress bench at tt (a signoff sim run on the scratch resizing), because 2.5 fF of that wiring couples to hld1. Fix: the loads on hldn and hldd stay.
-
-Hold instants no longer half a period apart
-   Cause: in the resized two-band drawing the clock muxes' outputs were 31.6 ps apart from their ideal spacing, because clka and clkb had different neighbours, flop a took 35 ps longer than flop b to its output, because qa's route was 8 fF heavier, and gate2 fell 20 ps later after hld2 than gate1 after hld1, because it falls from 2.6 V where gate1 falls from 1.8 V, on slower hld edges (divider deck at /6, tt, scratch; the divider bench gave 30.2 ps at tt in a signoff sim run, against 5 ps on the resized schematic). Fix, in part: each mux beside its flop, the two flops' nets on shared tracks, qb drawn as long as qa and trk1 and trk2 between grounded tracks brought the muxes within 6.4 ps, but the spacing stayed at 36 ps; hld's drivers and the gates' pull-down 1.5 times larger gave 24.5 ps, with flop a still 18.5 ps slower than flop b, whose nets lie beside the data lines and qb's balance stub. None of this resizing is landed. On the drawing as landed (the detector's first sizes, with its wiring estimates as capacitors) row hold_spacing gives -178.8 ps at tt and -55.4 ps at ff_cold, and at ss_hot gate1 never falls through mid-supply (``signoff run signoff/detector.toml``, 2026-12-21).

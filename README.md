@@ -12,11 +12,11 @@ xin ─► refbuf ──vx──► detector ──v3,v4──► gm_stage ─�
   bias (beta multiplier with start-up, enabled by the IP's enable pin) ──► every block
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports. The detector is drawn by `layout/detector.py` (`doc/layout.rst`). Its estimated wire loads are drawn as capacitors, so that LVS can compare the schematic with the drawing, and the loop still simulates that schematic, because the detector at its present sizes does not yet hold its rows on its extracted netlist (`signoff/pending`).
+Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports.
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots, the text of `signoff/pending` and the refbuf bench's fallback placement, which none of its 30 samples took. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Since that run the detector's estimated wire loads have become drawn capacitors of the same value, and c1 and c2 four 3.44 µm units (`doc/layout.rst`); on that schematic the loop bench gave a wander of 7.10, 7.57 and 8.67 ps at tt, ss_hot and ff_cold (`signoff sim` runs of 2026-12-21). Only row hold_spacing of `signoff/detector.toml` comes from an extracted layout. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification on 2026-12-21 (commit dbf0c54, exit 0, SIGNOFF OPEN, 84 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the plots, the text of `signoff/pending` and the refbuf bench's fallback placement, which none of its 30 samples took. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -27,7 +27,6 @@ The figures below come from a run of `.ci/run` in a fresh clone beside a copy of
 | skew (ps, 10 samples) | ±15 | -3.07 to +4.11 | -2.72 to +5.70 | -6.60 to +2.57 | schematic, phases |
 | out_duty (%, 10 samples) | 48 to 52 | 48.99 to 50.08 | 49.12 to 50.27 | 48.37 to 49.58 | schematic, phases |
 | phase_spacing (ps) | ±25 | 3.14 | 8.10 | 0.77 | schematic, divider |
-| hold_spacing (ps, detector's own row) | ±25 | -178.8 (open) | no value (open) | -55.4 (open) | extracted detector, divider (`signoff run signoff/detector.toml` in the CI rehearsals of a915e1c and 0026da1) |
 | nonoverlap_gap (ps) | ≥ 100 | 389.6 | 509.6 | 297.3 | schematic, nonoverlap |
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
 | bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.74 to 4.07 | 3.46 to 3.79 | 4.01 to 5.49 | model, model |
@@ -80,22 +79,19 @@ Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make
 
 ## Sign-off
 
-The project needs the `signoff` command (the machine's sign-off tool), ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog, cocotb (from the Python registry; `.ci/run` installs it), and Magic, Netgen and the klayout Python module for the detector's layout (`$PYTHON_EXE`, or `python3` with klayout from the Python registry). `make signoff` runs `signoff run signoff/schram.toml`, which simulates every bench at the three corners (tt, ss_hot at 1.71 V and 105 °C, ff_cold at 1.89 V and -40 °C) and holds each figure to the specification's limits in `signoff/schram.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict can be at best SIGNOFF OPEN. The pending list holds every row not met yet and every part of the specification not built yet, each with its reason.
+The project needs the `signoff` command (the machine's sign-off tool), ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog and cocotb (from the Python registry; `.ci/run` installs it). `make signoff` runs `signoff run signoff/schram.toml`, which simulates every bench at the three corners (tt, ss_hot at 1.71 V and 105 °C, ff_cold at 1.89 V and -40 °C) and holds each figure to the specification's limits in `signoff/schram.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict can be at best SIGNOFF OPEN. The pending list holds every row not met yet and every part of the specification not built yet, each with its reason.
 
-`make layout` draws the detector into `build/layout/detector.gds`, which CI builds before sign-off, and `make layout-plot` redraws `doc/plots/detector_layout.png` from it. `signoff run signoff/detector.toml` checks the drawing: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, capacitance extraction, and row hold_spacing on the extracted detector at the three corners, with the divider and the nonoverlap generator from their schematics.
-
-The measurement code that turns a run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/spice.py`, `schram/loopbench.py`, `schram/modelbench.py`, `schram/stress.py`, `schram/phases.py`, `schram/duty.py`, `schram/jitter.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here. Three planted faults, each a patch that sign-off applies to a copy, must be caught: an inverted rounding of the duty trim's last decision in the logic (logic bench), a zero-capacitor unit wired to vctrl in the filter (model bench, row phase_margin), and in the detector's layout the second booster's well tap on top1 instead of top2 (LVS of `signoff/detector.toml`).
+The measurement code that turns a run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/spice.py`, `schram/loopbench.py`, `schram/modelbench.py`, `schram/stress.py`, `schram/phases.py`, `schram/duty.py`, `schram/jitter.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here. Two planted faults, each a patch that sign-off applies to a copy, must be caught: an inverted rounding of the duty trim's last decision in the logic (logic bench) and a zero-capacitor unit wired to vctrl in the filter (model bench, row phase_margin).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a block, and the parents `divider` and `schram_core` |
-| layout | the detector's klayout.db drawing and the script that pictures it |
 | benches | sign-off decks and the loop presets |
 | schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
 | rtl | the logic in SystemVerilog |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | dev | the behavioural development deck, the block-swap harness and the tight-tolerance loop run |
-| doc | the model, the logic, the detector's layout, design notes, the design-review table and plots |
+| doc | the model, the logic, design notes, the design-review table and plots |
 | tests | pytest cases, the cocotb modules of the logic bench (tests/logic), planted faults (tests/faults) and the tests' own inputs (tests/cases) |
