@@ -5,17 +5,29 @@ BENCH ?= loop
 PYTHON ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: test loop tight-loop itrim-step bench signoff presets plots dev crossings clean
+.PHONY: setup test loop tight-loop long-loop itrim-step bench signoff presets plots dev clean
 
-test:
+# python packages at the versions CI uses, and the simulators the benches call
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; done
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the loop once more at reltol 1e-4 and 50 points a ring cycle, from the same start as the last make loop
 tight-loop:
 	$(PYTHON) dev/tight_loop.py $(LOOP_RUN) --folder build/dev/tight_$(CORNER)
+
+# the same for 3 us, to see whether the phase error keeps falling or holds a pattern
+long-loop:
+	mkdir -p build/dev
+	$(PYTHON) dev/tight_loop.py $(LOOP_RUN) --folder build/dev/long_$(CORNER) --run 3e-6 > build/dev/long_$(CORNER).log; \
+	status=$$?; cat build/dev/long_$(CORNER).log; exit $$status
 
 itrim-step:
 	$(PYTHON) dev/itrim_step.py $(LOOP_RUN) --folder build/dev/itrim_$(CORNER) --code $(ITRIM_CODE)

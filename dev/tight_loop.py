@@ -24,6 +24,7 @@ def main():
     parser.add_argument("--folder", type=Path, required=True)
     parser.add_argument("--reltol", type=float, default=1e-4)
     parser.add_argument("--max-step", type=float, default=25e-12, help="s; 25 ps is 50 points of an 800 MHz cycle")
+    parser.add_argument("--run", type=float, default=loopbench.RUN, help="s of closed loop after the crystal starts")
     arguments = parser.parse_args()
 
     try:
@@ -36,11 +37,14 @@ def main():
     loopbench.MAX_STEP = arguments.max_step
     presets = loopbench.load_presets(corner)
     text = loopbench.deck(str((arguments.bench / "header.spice").resolve()), str((arguments.bench / "cells.spice").resolve()),
-                          vdd, presets, vctrl, delay, loopbench.RUN + delay, "loop.raw")
+                          vdd, presets, vctrl, delay, arguments.run + delay, "loop.raw")
     run = loopbench.simulate(arguments.folder, "loop", text)
     _, errors = loopbench.output_errors(run, vdd)
     np.savetxt(arguments.folder / "errors.txt", errors)
-    print(f"{corner}, reltol {arguments.reltol:g}, max step {arguments.max_step * 1e12:.0f} ps, {run['time'].size} time points")
+    print(f"{corner}, reltol {arguments.reltol:g}, max step {arguments.max_step * 1e12:.0f} ps, "
+          f"{arguments.run * 1e6:g} us, {run['time'].size} time points")
+    for cycle, error in enumerate(errors):
+        print(f"cycle {cycle:3d} error_ps {error * 1e12:9.3f}")
     print(f"wander_ps = {measure.wander(errors) * 1e12:.3f}")
     print(f"start_error_ps = {measure.start_error(errors) * 1e12:.3f}")
     return 0
