@@ -157,19 +157,25 @@ foreach n 6 7 8
   meas tran h2b when v(xdet.gate2)=$vh fall=1 td=h1b
   meas tran ck1 when v(ck)=$vh rise=1 td=$from1
   meas tran ck2 when v(ck)=$vh rise=$count td=$from1
+  meas tran ckb1 when v(ckb)=$vh rise=1 td=ck1
+  meas tran ckb2 when v(ckb)=$vh rise=1 td=ck2
   meas tran edge1 when v(divclk)=$vh rise=1 td=$from1
   meas tran edge2 when v(divclk)=$vh rise=2 td=$from1
   meas tran vx_rise find v(vx) at=h1b
   meas tran vx_fall find v(vx) at=h2b
 
 * spacing against half of N ring periods, measured over the same span
+* ck_offset is half a ring period less ckb's rise after ck's, the part of the spacing at 7 that comes
+* from the ring's own clocks, because flop b is clocked by ckb there
   let ring_period = (ck2 - ck1)/$n
   let spacing = ((h2a - h1a) + (h2b - h1b))/2 - $n*ring_period/2
   let spacing_ps = spacing*1e12
+  let ck_offset_ps = ring_period/2e-12 - ((ckb1 - ck1) + (ckb2 - ck2))/2e-12
   let ring_mhz = 1e-6/ring_period
   let cycles = (edge2 - edge1)/ring_period
   echo spacing{$n}_ps = $&spacing_ps
   echo ring{$n}_mhz = $&ring_mhz
+  echo ck_offset{$n}_ps = $&ck_offset_ps
   echo vx_rise{$n}_v = $&vx_rise
   echo vx_fall{$n}_v = $&vx_fall
   if abs(cycles - $n) > 0.05
