@@ -307,3 +307,277 @@ Window ends near the target
 
 Icarus reads no array parameter
    Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.
+
+Hold spacing on the ring's clocks
+---------------------------------
+
+The divider bench (``benches/divider.sp``) runs the divider, the detector and the nonoverlap generator on the ring's own ck and ckb. The ring is placed with its bias (ptrim and itrim 16), both clock drivers into 150 fF, and the loop filter on vctrl with the park switch open, fed from a source through 1 MΩ of res_high_po in place of the Gm stage. Band and vctrl for 600, 700 and 800 MHz are those that ``benches/tuning_table.csv`` gives at the corner (the tuning bench's quadratic through the band's curve), chosen by the corner's supply. vx is the former 2 V/ns slope through 50 Ω. Each ratio is one transient: the run stops at 25 ns, reads the ring's period and the phase of the first hold, sets vx's period to N ring periods with its rising crossing on gate1's fall, and resumes for two reference periods. The spacing is gate2's fall after gate1's, both read at mid-supply and averaged over two held pairs, less N/2 ring periods measured over the same span. The bench also prints ``ck_offset{N}_ps``, half a ring period less ckb's rise after ck's, which is the share of the ring's own clocks at /7, where flop b is clocked by ckb.
+
+The figures below come from ``signoff sim signoff/schram.toml divider --corner tt,ss_hot,ff_cold`` on 2026-12-21 (schematic, ten fixed-seed mismatch samples a corner). A run takes 2.0 to 2.4 minutes at every corner on a shared machine.
+
+Ideal clocks hid the ring
+   Cause: the bench drove the divider and detector from complementary pulse sources through inverters, so ck and ckb were exact complements and flop b's ckb edge at /7 came exactly half a ring period after ck's. Fix: the bench above. Nominally the ring's ck and ckb add only 1.2 to 1.9 ps at /7 (ck_offset), because the differential ring repeats its state mirrored half a period later: ck's duty at ss_hot /7 is 49.4%, and ckb's rise lags ck's fall by 8.6 ps, which cancels it.
+
+Ring bench stopped on its time step
+   Cause: the first version ran two transients a ratio (a placement run and a measured run) at a 2 ps step limit, 8.5 minutes at tt, and stopped at /7 with "timestep too small" at 21.07 ns, naming ``xbias.enb``. The cause was not found. Fix: one run a ratio (stop, place vx, resume) at a 5 ps step limit, which ran through at every corner and sample. At tt /8 the 5 ps limit moved the spacing by 0.07 ps against 2 ps (3.81 and 3.73 ps, the former three-pair average), and 10 ps by 0.45 ps.
+
+Spacing read against 5 ns
+   Cause: the free ring runs off its target, by 4% at ff_cold /6 (576.6 MHz at the table's vctrl 0.5927 V in band 31) and from 518 to 634 MHz across the ff_cold samples, while 1% of the ring's rate is 50 ps of half a reference period. Fix: the spacing is taken against N/2 of the ring's own periods and vx runs at N of them, which is the locked loop's condition.
+
+Spacing over 3 ps at tt and ss_hot
+   Cause: in the detector. The edges of both holds were traced from their clock edge at ss_hot /8 (development run of the bench's deck, no mismatch):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - Hold 1 (ps)
+        - Hold 2 (ps)
+        - Difference (ps)
+      * - ck to clkb, clka
+        - 48.4
+        - 47.8
+        - -0.6
+      * - clock to sb, sa (slave gate)
+        - 192.9
+        - 196.0
+        - 3.1
+      * - sb to snb, sa to sna
+        - 193.1
+        - 193.7
+        - 0.6
+      * - snb to qb, sna to qa
+        - 218.1
+        - 218.5
+        - 0.4
+      * - qb to trk1, qa to trk2
+        - 131.7
+        - 126.8
+        - -4.9
+      * - trk1 to hld1, trk2 to hld2
+        - 61.4
+        - 63.8
+        - 2.4
+      * - hld1 to gate1, hld2 to gate2
+        - 63.9
+        - 75.2
+        - 11.3
+
+   The largest term is the gates' fall. 80 ps before its hold, gate1 stands 1.19 V above vx at ss_hot /7 and 1.27 V at tt /6, against 1.47 V and 1.48 V for gate2, so gate1 starts lower and crosses mid-supply sooner. A scratch copy of the detector with the bottom-plate switches xmnd1 and xmnd2 at 8 µm left gate1 at 1.27 V at tt, so the switch's lag on vx's slope does not cause it. The NOR stages that make trk1 and trk2 differ by 3.7 to 4.9 ps the other way. The divider adds nothing to either hold, because both flops take div well before their clock edge. Fix: not made, since the detector is being resized in another change.
+
+Spacing spread with mismatch
+   Cause: the retiming flops' slave stages. The spread is the same at 6, 7 and 8 (σ 15.2, 24.3 and 10.0 ps at tt, ss_hot and ff_cold), so it lies in the detector. In tt sample 3 (-29.6 ps) the slave inverter of flop b took 148.2 ps from sb to snb against 117.5 ps for flop a's, and snb to qb 7.1 ps more. These are 0.42/0.15 µm NMOS and 0.84/0.15 µm PMOS devices, which the kit's geometry terms give about 55 mV of threshold σ for the NMOS, switching on the slow edge of a held node carrying 8 fF. In a scratch copy with the slave transmission gates twice and both inverters after them four times as wide, tt /6 went from -29.6 to 0.3 ps in sample 3 and from 18.3 to 11.5 ps in sample 9, and from 3.8 to 4.4 ps nominal. What remains in sample 9 is the slave gate's own edge (5.3 ps) and the clock muxes. Fix: not made (detector).
+
+Ring's clocks at /7
+   Cause: the ring's taps. ck_offset at /7 spreads with σ 5.3, 6.2 and 4.6 ps at tt, ss_hot and ff_cold, and the spacing at /7 less the mean of 6 and 8 with σ 3.3, 4.2 and 2.8 ps, less than ck_offset because the flops' transmission gates also take the complementary clock's fall. In ss_hot sample 5, ckb's rise against ck's gives -8.2 ps at the traced holds. The same sample gives -11.5 ps with the ck buffers three times as wide, because they load the taps more, and -2.6 ps with the a2 and b2 taps three times as wide, which also slows the ring by 1.6% (scratch copies of the ring). The 2/1 µm taps turn their threshold mismatch on stage 2's slow edges into ck's and ckb's duty. Fix: not made. The ck buffers stay as they were, and the taps are outside this change.
+
+Hold spacing by corner, ratio and sample
+   The spacing of every run of the ``signoff sim`` above (schematic, 2026-12-21). Row hold_spacing holds the worst of the three ratios of each sample within ±15 ps, and 13 of the 30 samples miss it. Row phase_spacing (nominal) is met at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sample
+        - /6 (ps)
+        - /7 (ps)
+        - /8 (ps)
+        - ck_offset at /7 (ps)
+      * - tt
+        - nominal
+        - 3.8
+        - 3.8
+        - 4.4
+        - 1.8
+      * - tt
+        - 1
+        - -17.9
+        - -20.6
+        - -17.6
+        - -8.6
+      * - tt
+        - 2
+        - 13.3
+        - 13.9
+        - 13.9
+        - 6.6
+      * - tt
+        - 3
+        - -29.6
+        - -25.0
+        - -29.0
+        - 8.0
+      * - tt
+        - 4
+        - -0.2
+        - -4.3
+        - 0.3
+        - -1.1
+      * - tt
+        - 5
+        - -20.7
+        - -24.6
+        - -20.1
+        - -5.1
+      * - tt
+        - 6
+        - -13.8
+        - -14.6
+        - -13.6
+        - 3.6
+      * - tt
+        - 7
+        - 2.7
+        - -0.8
+        - 3.3
+        - -2.5
+      * - tt
+        - 8
+        - -1.5
+        - -1.7
+        - -0.8
+        - 0.0
+      * - tt
+        - 9
+        - 18.3
+        - 19.6
+        - 18.4
+        - 5.1
+      * - tt
+        - 10
+        - -5.7
+        - -1.0
+        - -5.6
+        - 3.7
+      * - ss_hot
+        - nominal
+        - 8.7
+        - 7.3
+        - 10.2
+        - 1.2
+      * - ss_hot
+        - 1
+        - -24.1
+        - -28.5
+        - -23.8
+        - -11.2
+      * - ss_hot
+        - 2
+        - 25.7
+        - 24.2
+        - 27.2
+        - 6.2
+      * - ss_hot
+        - 3
+        - -49.7
+        - -45.0
+        - -47.0
+        - 8.6
+      * - ss_hot
+        - 4
+        - -0.6
+        - -7.0
+        - 1.0
+        - -2.1
+      * - ss_hot
+        - 5
+        - -29.6
+        - -36.9
+        - -28.9
+        - -6.8
+      * - ss_hot
+        - 6
+        - -20.3
+        - -22.6
+        - -18.5
+        - 3.3
+      * - ss_hot
+        - 7
+        - 3.1
+        - -3.1
+        - 5.2
+        - -3.8
+      * - ss_hot
+        - 8
+        - -1.8
+        - -5.0
+        - 0.2
+        - -1.0
+      * - ss_hot
+        - 9
+        - 29.0
+        - 29.3
+        - 30.1
+        - 4.9
+      * - ss_hot
+        - 10
+        - -7.0
+        - -2.0
+        - -5.2
+        - 3.4
+      * - ff_cold
+        - nominal
+        - 1.3
+        - 1.5
+        - 1.4
+        - 1.9
+      * - ff_cold
+        - 1
+        - -13.7
+        - -16.3
+        - -13.3
+        - -6.9
+      * - ff_cold
+        - 2
+        - 7.1
+        - 8.6
+        - 7.1
+        - 6.5
+      * - ff_cold
+        - 3
+        - -18.8
+        - -15.1
+        - -18.7
+        - 7.2
+      * - ff_cold
+        - 4
+        - -0.2
+        - -3.5
+        - 0.0
+        - -1.3
+      * - ff_cold
+        - 5
+        - -14.4
+        - -17.5
+        - -14.4
+        - -3.9
+      * - ff_cold
+        - 6
+        - -9.9
+        - -9.9
+        - -10.1
+        - 3.4
+      * - ff_cold
+        - 7
+        - 2.0
+        - -0.7
+        - 2.2
+        - -1.7
+      * - ff_cold
+        - 8
+        - -1.4
+        - -1.8
+        - -1.3
+        - 0.2
+      * - ff_cold
+        - 9
+        - 12.3
+        - 13.6
+        - 11.9
+        - 4.8
+      * - ff_cold
+        - 10
+        - -4.8
+        - -0.9
+        - -5.1
+        - 3.2
