@@ -1,15 +1,14 @@
 reference buffer duty after the trim search on the duty comparator, /7 at 700 MHz
 .include ../circuits/divider.spice
+.include ../circuits/schram_core.spice
 
 .subckt bench_inverter in out vdd vss
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends bench_inverter
 
-* crystal delay and comparator rc start, both set by the control section
+* crystal delay, set by the control section
 .param xtal_delay=2n
-.param v3_start=0.9
-.param v4_start=0.9
 
 vsup vdd 0 {vdd}
 vcode vcode 0 {vdd}
@@ -65,12 +64,8 @@ xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
 xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd 0 detector
 xnov phi1 early_out phi2 phi2b vdd 0 nonoverlap
 
-* duty sensor with its rc, as in the core
-xrd3 v3 v3s 0 sky130_fd_pr__res_high_po w=0.35 l=2150
-xrd4 v4 v4s 0 sky130_fd_pr__res_high_po w=0.35 l=2150
-xcd3 v3s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcd4 v4s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcmpd v3s v4s vmid vmid phi2 dcmp vdd 0 comparator
+* duty sensor, as in the core
+xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor
 
 * next stages: gm input pair on v3 and v4, bias consumers, logic and window comparator clocks
 cgm3 v3 0 23f
@@ -96,11 +91,6 @@ cw_v3 v3 0 5f
 cw_v4 v4 0 5f
 cw_refclk refclk 0 20f
 cw_vpark vpark 0 20f
-
-* duty sensor rc preset for the first nanosecond, in place of .ic, because where ngspice finds
-* the operating point only by its transient op (ff_cold, sample 3) it drops the .ic values
-bpreset3 v3s 0 i = (v(v3s) - {v3_start})*1m*u(1n - time)
-bpreset4 v4s 0 i = (v(v4s) - {v4_start})*1m*u(1n - time)
 
 * divider state held for the first nanosecond, before the ring clocks start, at the operating
 * point of the first run. A code's own operating point can start the divider in another state,
@@ -157,27 +147,17 @@ let step = 0
 let count = 0
 let k = 0
 let decided = 0
-let run_of = vector(64)*0
-let held3 = vector(64)*0
-let held4 = vector(64)*0
 let tested = vector(7)*0
 let highs = vector(7)*0
 let taken = vector(7)*0
-let preset3 = vh
-let preset4 = vh
 let before_a = 0
 let before_b = 0
 let best_xtal = 0
 let best_diff = 1
 let sum_a = 0
 let sum_b = 0
-let slope = 8.6m
 let slope_ramp = 1.73m/1p
 let clock = 0
-let redo = 0
-let error = 0
-let margin = 0
-let near = 32
 let pass = 0
 let placed = 0
 let lost = 0
@@ -201,7 +181,6 @@ let limit = 0
 let held_a = 0
 let held_b = 0
 let j = 0
-let c = 0
 let s = 0
 let value = 0
 let bit_level = 0
@@ -282,8 +261,6 @@ while (pass < 8) & (placed = 0)
   meas tran sample_a find v(xdet.c1) at=$&before_a
   meas tran sample_b find v(xdet.c2) at=$&before_b
   let clock = clock_at - period*floor(clock_at/period)
-  let preset3 = (sample_a + sample_b)/2
-  let preset4 = preset3
   let lost = (sample_a lt rail) | (sample_b lt rail) | (sample_a gt vd - rail) | (sample_b gt vd - rail)
   if (pass = 0) | (lost > 0)
     let from = hold_at - 5n
@@ -327,12 +304,13 @@ meas tran cross_at when v(vx)=vh rise=1 td=$&from
 let hold_offset = hold_at - cross_at
 let dither_at = clock + 3n
 
-* the search: every step runs from the operating point of its code, with the duty sensor's
-* rc started at the held samples' level, until the majority of its 16 decisions is settled
-* the rounding step alternates the two codes every reference cycle, as the logic does, with the
-* rc started between their levels. The buffer's input bias takes about 0.15 us to follow a code,
-* so the step runs twice, from the lower and from the upper code's operating point, and its 16
-* decisions are the first 8 of each run.
+* the search: every step runs from the operating point of its code until the majority of its
+* 16 decisions is settled. The restart hides the settling between steps, which bench duty_step
+* measures on its own; the sensor itself holds no state beyond a few nanoseconds.
+* the rounding step alternates the two codes every reference cycle, as the logic does. The
+* buffer's input bias needs tens of nanoseconds to follow a code, so the step runs twice, from
+* the lower and from the upper code's operating point, and its 16 decisions are the first 8 of
+* each run.
 * a step whose held samples sit more than 30 mV apart, or within 0.2 V of a rail, is run again
 * with the crystal moved (from the hold's offset to vx's crossing at the null when the samples
 * are at a rail), at most four times a step
@@ -343,10 +321,6 @@ while step < 7
     let now = code + half
     let other = code + 1 - half
   end
-  set preset3 = "$&preset3"
-  set preset4 = "$&preset4"
-  alterparam v3_start = $preset3
-  alterparam v4_start = $preset4
   reset
   let level_now = vd*(floor(now/32) - 2*floor(now/64))
   let level_other = vd*(floor(other/32) - 2*floor(other/64))
@@ -423,15 +397,7 @@ while step < 7
     let j = j + 1
   end
   meas tran vmid_at find v(vmid) at=$&at
-  let error = abs((held_a + held_b)/2 - (preset3 + preset4)/2)
-  let margin = abs((held_a + held_b)/2 - vmid_at)/3
-  if margin < 1m
-    let margin = 1m
-  end
-  if step = 6
-    let error = 0
-  end
-  echo "run $&runs step $&step code $&now highs $&count of $&k held $&held_a $&held_b preset $&preset3 $&preset4 vmid $&vmid_at"
+  echo "run $&runs step $&step code $&now highs $&count of $&k held $&held_a $&held_b vmid $&vmid_at"
 
 * the loop keeps the held samples equal as the duty moves, so the crystal follows too
   let lost = (held_a lt rail) | (held_b lt rail) | (held_a gt vd - rail) | (held_b gt vd - rail)
@@ -450,23 +416,7 @@ while step < 7
   let action = 0
   if ((lost > 0) | (abs(held_a - held_b) > spread_limit)) & (moves < 4)
     let action = 1
-  else
-    if (error > margin) & (redo = 0)
-      let action = 2
-    end
-  end
-
-  if action = 1
     let moves = moves + 1
-    if lost = 0
-      let preset3 = (held_a + held_b)/2
-      let preset4 = preset3
-    end
-  end
-  if action = 2
-    let redo = 1
-    let preset3 = (held_a + held_b)/2
-    let preset4 = preset3
   end
   if (action = 0) & (step = 6) & (half = 0)
     let count_first = count
@@ -482,18 +432,11 @@ while step < 7
       let count = count + count_first
       let k = 16
     end
-    let redo = 0
     let moves = 0
     let tested[step] = now
     let highs[step] = count
     let taken[step] = k
     if step < 6
-      let run_of[now] = runs
-      let held3[now] = held_a
-      let held4[now] = held_b
-      if step = 1
-        let slope = ((held3[now] + held4[now]) - (held3[32] + held4[32]))/(2*(now - 32))
-      end
       if count < 8
         let code = now
       end
@@ -512,25 +455,6 @@ while step < 7
       end
     end
 
-*   the next preset, from the nearest code already run
-    let near = 32
-    let c = 0
-    while c < 64
-      if run_of[c] > 0
-        if abs(c - test) < abs(near - test)
-          let near = c
-        end
-      end
-      let c = c + 1
-    end
-    let preset3 = (held3[near] + held4[near])/2 + slope*(test - near)
-    if step = 6
-      let preset3 = (held3[code + 1] + held4[code + 1])/2 - slope/2
-      if run_of[code] > 0
-        let preset3 = (held3[code] + held4[code] + held3[code + 1] + held4[code + 1])/4
-      end
-    end
-    let preset4 = preset3
   end
 end
 
@@ -662,6 +586,20 @@ if (placed = 0) & (abs(best_diff) < 30m)
 end
 let spread_mv = (sample_a - sample_b)*1e3
 echo "final spread $&spread_mv mV after $&pass runs"
+
+* hold-instant spacing at the switches, less half a period, over five cycles of the duty read
+let spacing_sum = 0
+let from = 200n
+let j = 0
+while j < 5
+  meas tran rise_hold when v(xdet.gate1)=vh fall=1 td=$&from
+  meas tran fall_hold when v(xdet.gate2)=vh fall=1 td=rise_hold
+  let spacing_sum = spacing_sum + fall_hold - rise_hold - period/2
+  let from = rise_hold + 5n
+  let j = j + 1
+end
+let spacing_ps = spacing_sum/5*1e12
+echo "spacing_ps = $&spacing_ps"
 
 * a search step or a final run whose holds never reached vx's edges writes no waveform, so
 * the duty script fails

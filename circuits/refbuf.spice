@@ -47,8 +47,10 @@ xc_bnn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc_bp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * input coupling and bias
+* the bias follows a dtrim step through this rc, about 80 ns at ss_hot, so that the duty settles
+* within the logic's 0.5 us wait; at l 150 it took 0.22 us and left 1.8 codes after the first step
 xc_in xin nin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xr_bias vrep nin vss sky130_fd_pr__res_high_po w=0.35 l=150
+xr_bias vrep nin vss sky130_fd_pr__res_high_po w=0.35 l=50
 cw_xin xin vss 20f
 
 * replica of the first inverter

@@ -1,3 +1,30 @@
+.subckt duty_sensor v3 v4 vmid clk dcmp vdd vss
+
+* bias, about 3.3 uA into the diode and 13 uA in the tail
+* the loads below are the same material, so the output level holds over the res corners
+xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=324
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* static preamp on the held samples themselves
+* no clock reaches these gates, and the latch's kick lands on sp and sn, whose 74 kohm loads clear
+* it within a few nanoseconds, so the held samples see only a fixed gate load of about 10 fF each
+* and the sensor follows them within a cycle. It replaces an rc of 0.56 us, whose settling the
+* logic's 0.5 us wait could not meet
+xa3 sn v3 tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4 sn v4 tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 sp vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 sp vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 v drop, so sp and sn sit near 1.2 v, inside the comparator's input range
+xla vdd sn vss sky130_fd_pr__res_high_po w=0.35 l=80
+xlb vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=80
+cw_sn sn vss 3f
+cw_sp sp vss 3f
+
+* the preamp inverts, so its v3 side drives the comparator's negative inputs
+xcmp sp sp sn sn clk dcmp vdd vss comparator
+.ends duty_sensor
+
 .subckt schram_core xin en ring_en park ratio1 ratio0 band4 band3 band2 band1 band0
 + gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
 + itrim4 itrim3 itrim2 itrim1 itrim0 clk0 clk90 refclk divclk dcmp whi wlo vdd vss
@@ -17,13 +44,9 @@ xgm v3 v4 gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
 xlf vctrl park vpark vdd vss loop_filter
 
 * duty sensor after each transfer, window sensors once a reference cycle
-* each looks through an rc much slower than a cycle, so a latch's kick and its
-* reset average out before they reach the held samples or vctrl
-xrd3 v3 v3s vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xrd4 v4 v4s vss sky130_fd_pr__res_high_po w=0.35 l=2150
-xcd3 v3s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcd4 v4s vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcmpd v3s v4s vmid vmid phi2 dcmp vdd vss comparator
+* the window sensors look through an rc much slower than a cycle, so a latch's kick and its
+* reset average out before they reach vctrl
+xsense v3 v4 vmid phi2 dcmp vdd vss duty_sensor
 xrw vctrl vctrls vss sky130_fd_pr__res_high_po w=0.35 l=215
 xcw vctrls vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcmph vctrls vctrls vhi vhi refclk whi vdd vss comparator

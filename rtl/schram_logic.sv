@@ -41,7 +41,9 @@ module schram_logic (
   localparam logic [7:0] ItrimUpCycles = 8'd255;
   localparam logic [7:0] ParkSettleCycles = 8'd16;
   localparam logic [7:0] AcquireCycles = 8'd136;
-  localparam logic [7:0] DutySettleCycles = 8'd50;
+  // the duty sensor settles 0.5 us after a dtrim step (50 cycles). Three more cover the dtrim
+  // register and the two-flop synchroniser, so the first decision counted was taken that late.
+  localparam logic [7:0] DutySettleCycles = 8'd53;
   localparam logic [4:0] DutyDecisions = 5'd16;
   localparam logic [1:0] ExactTries = 2'd3;
   localparam logic [2:0] ItrimHoldWindows = 3'd4;
@@ -594,14 +596,15 @@ module schram_logic (
                 confirm_second <= 1'b0;
                 state <= Confirm;
               end else begin
+                // a relock starts the trim from a code left by the last one, so the sensor needs
+                // its settling before the first decision; after reset dtrim already holds the code
                 duty_code <= DutyResetCode;
                 duty_bit <= 3'd5;
                 duty_round <= 1'b0;
-                decisions <= '0;
-                ones <= '0;
+                timer <= (dtrim == DutyResetCode) ? 8'd0 : DutySettleCycles;
                 window_start <= 1'b1;
                 window_long <= 1'b1;
-                state <= DutyDecide;
+                state <= DutySettle;
               end
             end else if (exact_tries != ExactTries - 2'd1) begin
               exact_tries <= exact_tries + 2'd1;

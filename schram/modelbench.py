@@ -18,6 +18,7 @@ from schram.spice import SpiceError, run as run_deck
 ROOT = Path(__file__).resolve().parent.parent
 GTRIM_TABLE = ROOT / "rtl" / "gtrim_table.svh"
 DIVIDER = ROOT / "circuits" / "divider.spice"
+CORE = ROOT / "circuits" / "schram_core.spice"
 
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
@@ -481,7 +482,7 @@ def ring_phase(frequency, spectra, sensitivity, places, bias_line, kvco):
 # detector and reference path
 
 def detector_deck(deck, presets, dtrim, gtrim, delay, stop, steps, raw):
-    lines = deck.start("schram model bench, detector with its neighbours", [DIVIDER])
+    lines = deck.start("schram model bench, detector with its neighbours", [DIVIDER, CORE])
     lines += deck.bias() + sink_lines("ib_ring", "ib_cmp")
     # crystal: 100 MHz sine clipped to 0.8 Vpp through 50 ohm, stepped in phase (positive: late)
     terms = [f"{PHASES[0]:.4e}"] + [f"{later - earlier:.4e}*u(time - {at:.5e})"
@@ -501,11 +502,8 @@ def detector_deck(deck, presets, dtrim, gtrim, delay, stop, steps, raw):
     lines += deck.instance("xnov", "nonoverlap", {"phi1": "phi1", "early": "early_out", "vss": "0"})
     lines += deck.instance("xgm", "gm_stage", {"vss": "0", "iout": "iout"}, gtrim)
     lines += [f"vout iout 0 {presets['vctrl']:.4f}"]
-    # duty comparator behind its rc, as in the core
-    lines += ["xrd3 v3 v3s 0 sky130_fd_pr__res_high_po w=0.35 l=2150", "xrd4 v4 v4s 0 sky130_fd_pr__res_high_po w=0.35 l=2150",
-              "xcd3 v3s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10", "xcd4 v4s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
-    lines += deck.instance("xcmpd", "comparator", {"inp1": "v3s", "inp2": "v4s", "inn1": "vmid", "inn2": "vmid",
-                                                   "clk": "phi2", "out": "dcmp", "vss": "0"})
+    # duty sensor, as in the core
+    lines += ["xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor"]
     lines += ["cw_vx vx 0 15f", "cw_v3 v3 0 5f", "cw_v4 v4 0 5f", "cw_phi1 phi1 0 10f", "cw_early early_out 0 8f",
               "cdcmp dcmp 0 10f", "crefclk refclk 0 20f"]
     probes = "v(sine) v(vx) v(v3) v(v4) v(phi2) v(xdet.gate1) v(xdet.gate2) i(vout)"

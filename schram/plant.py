@@ -28,6 +28,10 @@ VHI = 1.3
 CODES = 32
 MID_CODE = 16
 
+# the duty sensor's decision follows a dtrim step after this time, the buffer's input bias and
+# the sensor together at their slowest corner (bench duty_step); the logic waits as long
+DUTY_SETTLE = 0.5e-6
+
 # one itrim code at vlo, the middle of each corner's spread in the schematic runs of 2026-12-20
 ITRIM_STEPS = {"tt": 0.02, "ss_hot": 0.0115, "ff_cold": 0.034}
 
@@ -40,6 +44,7 @@ DEFAULTS = {
     "duty_high": 53.2,
     "duty_offset": 0.0,
     "duty_null": 50.0,
+    "duty_settle": DUTY_SETTLE,
     "pull_in": 0.01,
     "acquire_time": 1.3e-6,
     "hold_low": 0.3,
@@ -143,7 +148,7 @@ class Plant:
         self.acquire_until = None
         self.acquire_from = None
         self.was_parked = True
-        self.duty_history = [self.duty(32), self.duty(32)]
+        self.duty_history = [(-math.inf, self.duty(32)), (-math.inf, self.duty(32))]
         self.kicks = sorted(self.p["kicks"])
         self.gtrim = None
         self.acquisitions = []
@@ -278,8 +283,11 @@ class Plant:
         return self.p["duty_low"] + (self.p["duty_high"] - self.p["duty_low"]) * code / 63 + self.p["duty_offset"]
 
     def dcmp(self):
-        # the held samples carry the mean of the last two cycles
-        return sum(self.duty_history) / len(self.duty_history) > self.p["duty_null"]
+        # the held samples carry the mean of two cycles, as they were duty_settle ago; a picosecond
+        # of slack keeps a step made exactly duty_settle ago from falling out by rounding
+        seen = self.time - self.p["duty_settle"] + 1e-12
+        held = [duty for at, duty in self.duty_history if at <= seen][-2:]
+        return sum(held) / len(held) > self.p["duty_null"]
 
     # loop
     def target(self):
@@ -342,7 +350,10 @@ class Plant:
         self.itrim = itrim
         self.gtrim = gtrim
         self.itrim_effect += (itrim - self.itrim_effect) * (1 - math.exp(-elapsed / self.p["itrim_ramp"]))
-        self.duty_history = [self.duty_history[-1], self.duty(dtrim)]
+        self.duty_history.append((time, self.duty(dtrim)))
+        seen = time - self.p["duty_settle"] + 1e-12
+        while len(self.duty_history) > 2 and self.duty_history[2][0] <= seen:
+            self.duty_history.pop(0)
         divide = min(6 + ratio, 8)
         changed = band != self.band or divide != self.ratio or park or not ring_en
         self.band, self.ptrim, self.park, self.ring_en = band, ptrim, park, ring_en

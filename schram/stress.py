@@ -19,7 +19,7 @@ from schram import measure
 from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = [ROOT / "circuits" / "divider.spice"]
+PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "schram_core.spice"]
 
 REFERENCE_PERIOD = 10e-9
 RATIOS = (6, 7, 8)
@@ -287,11 +287,7 @@ xgm v3 v4 {gtrim} vctrl ib_gm vdd 0 gm_stage
 xlf vctrl park vpark vdd 0 loop_filter
 
 * duty sensor
-xrd3 v3 v3s 0 sky130_fd_pr__res_high_po w=0.35 l=2150
-xrd4 v4 v4s 0 sky130_fd_pr__res_high_po w=0.35 l=2150
-xcd3 v3s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcd4 v4s 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcmpd v3s v4s vmid vmid phi2 dcmp vdd 0 comparator
+xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor
 
 * ring, window comparators and logic as loads
 rring ib_ring 0 50k
@@ -309,8 +305,8 @@ cw_early early_out 0 8f
 cw_v3 v3 0 5f
 cw_v4 v4 0 5f
 
-* held samples and the duty sensor's rc start where the last placement run held them
-.ic v(v3)={v3:.4f} v(v4)={v4:.4f} v(v3s)={v3:.4f} v(v4s)={v4:.4f}
+* held samples start where the last placement run held them
+.ic v(v3)={v3:.4f} v(v4)={v4:.4f}
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -82,12 +83,48 @@ def test_duty_law_and_comparator():
     assert plant.duty(0) == pytest.approx(47.0)
     assert plant.duty(63) == pytest.approx(53.7)
     assert plant.duty(1) - plant.duty(0) == pytest.approx(6.7 / 63)
-    plant.duty_history = [plant.duty(33), plant.duty(33)]
+    run(plant, 0.0, 1e-6, dtrim=33)
     assert plant.dcmp() == (plant.duty(33) > 50)
-    plant.duty_history = [plant.duty(20), plant.duty(20)]
+    run(plant, 1e-6, 2e-6, dtrim=20)
     assert not plant.dcmp()
-    plant.duty_history = [plant.duty(40), plant.duty(40)]
+    run(plant, 2e-6, 3e-6, dtrim=40)
     assert plant.dcmp()
+
+
+@pytest.mark.parametrize("before, after", [(20, 40), (40, 20)])
+def test_duty_sensor_sees_a_step_after_its_settling(before, after):
+    plant = make()
+    stop = run(plant, 0.0, 1e-6, dtrim=before)
+    assert plant.dcmp() == (before > 32)
+    # the step is seen only once it is duty_settle old, and then as the mean of two cycles
+    later = run(plant, stop, stop + 0.49e-6, dtrim=after)
+    assert plant.dcmp() == (before > 32)
+    run(plant, later, stop + 0.5e-6 + 25e-9, dtrim=after)
+    assert plant.dcmp() == (after > 32)
+
+
+def test_duty_sensor_averages_a_dither():
+    # 29 and 34 alternate every cycle: their mean lies under the null at duty_offset 0 and over it at 0.2
+    for offset, expected in ((0.0, False), (0.2, True)):
+        plant = make(duty_offset=offset)
+        time = 0.0
+        for cycle in range(200):
+            plant.step(time, band=0, ptrim=16, itrim=16, park=False, ring_en=True, ratio=2, dtrim=29 if cycle % 2 else 34)
+            time += 10e-9
+        assert plant.dcmp() == expected
+
+
+def test_duty_settling_is_one_figure():
+    root = Path(__file__).resolve().parent.parent
+    rtl = (root / "rtl" / "schram_logic.sv").read_text()
+    cycles = re.search(r"DutySettleCycles\s*=\s*8'd(\d+)", rtl)
+    assert cycles, "the logic's duty wait is missing"
+    # three cycles of the wait go to the dtrim register and the synchroniser
+    assert (int(cycles.group(1)) - 3) / plant_model.REFERENCE == pytest.approx(plant_model.DUTY_SETTLE)
+    bench = (root / "benches" / "duty_step.sp").read_text()
+    wait = re.search(r"let settle_wait = ([0-9.]+)u", bench)
+    assert wait, "the duty step bench's wait is missing"
+    assert float(wait.group(1)) * 1e-6 == pytest.approx(plant_model.DUTY_SETTLE)
 
 
 def test_window_comparators():
