@@ -132,7 +132,7 @@ bstate_late8b xdiv.late8b 0 i = hold_state*(v(xdiv.late8b) - s_late8b)*1m*u(1n -
 
 .control
 set num_threads=1
-save v(vx) v(xdet.gate1) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vmid) v(xdiv.xcell1.a) v(xdiv.xcell1.outb) v(xdiv.xcell1.e1b) v(xdiv.xcell1.s) v(xdiv.xcell2.a) v(xdiv.xcell2.outb) v(xdiv.xcell2.e1b) v(xdiv.xcell2.s) v(xdiv.xcell3.a) v(xdiv.xcell3.outb) v(xdiv.xcell3.e1b) v(xdiv.xcell3.s) v(xdiv.w1) v(xdiv.w2) v(xdiv.w3) v(xdiv.late8b)
+save v(vx) v(xdet.gate1) v(xdet.gate2) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vmid) v(xdiv.xcell1.a) v(xdiv.xcell1.outb) v(xdiv.xcell1.e1b) v(xdiv.xcell1.s) v(xdiv.xcell2.a) v(xdiv.xcell2.outb) v(xdiv.xcell2.e1b) v(xdiv.xcell2.s) v(xdiv.xcell3.a) v(xdiv.xcell3.outb) v(xdiv.xcell3.e1b) v(xdiv.xcell3.s) v(xdiv.w1) v(xdiv.w2) v(xdiv.w3) v(xdiv.late8b)
 
 * every vector that lives across runs is made here, before the first analysis
 let vd = @vsup[dc]
@@ -587,19 +587,33 @@ end
 let spread_mv = (sample_a - sample_b)*1e3
 echo "final spread $&spread_mv mV after $&pass runs"
 
-* hold-instant spacing at the switches, less half a period, over five cycles of the duty read
+* hold-instant spacing at the switches, less half a period, and each hold's offset from vx's
+* crossing, over five cycles of the duty read; vx's high time is half a period plus the spacing
+* plus the rising hold's offset less the falling hold's
 let spacing_sum = 0
+let rise_sum = 0
+let fall_sum = 0
 let from = 200n
 let j = 0
 while j < 5
   meas tran rise_hold when v(xdet.gate1)=vh fall=1 td=$&from
   meas tran fall_hold when v(xdet.gate2)=vh fall=1 td=rise_hold
   let spacing_sum = spacing_sum + fall_hold - rise_hold - period/2
+  let before_a = rise_hold - 2n
+  let before_b = fall_hold - 2n
+  meas tran rise_cross when v(vx)=vh rise=1 td=$&before_a
+  meas tran fall_cross when v(vx)=vh fall=1 td=$&before_b
+  let rise_sum = rise_sum + rise_hold - rise_cross
+  let fall_sum = fall_sum + fall_hold - fall_cross
   let from = rise_hold + 5n
   let j = j + 1
 end
 let spacing_ps = spacing_sum/5*1e12
+let rise_offset_ps = rise_sum/5*1e12
+let fall_offset_ps = fall_sum/5*1e12
 echo "spacing_ps = $&spacing_ps"
+echo "rise_offset_ps = $&rise_offset_ps"
+echo "fall_offset_ps = $&fall_offset_ps"
 
 * a search step or a final run whose holds never reached vx's edges writes no waveform, so
 * the duty script fails

@@ -8,9 +8,9 @@ xnt tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 
 
 * static preamp on the held samples themselves
 * no clock reaches these gates, and the latch's kick lands on sp and sn, whose 74 kohm loads clear
-* it within a few nanoseconds, so the held samples see only a fixed gate load of about 10 fF each
-* and the sensor follows them within a cycle. It replaces an rc of 0.56 us, whose settling the
-* logic's 0.5 us wait could not meet
+* it within a few nanoseconds, so the held samples see only a fixed gate load and the sensor keeps
+* no state from one cycle to the next. An rc in front, as the window sensors have, could not
+* settle within the logic's 0.5 us wait without loading v3 and v4 or taking the latch's kick.
 xa3 sn v3 tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4 sn v4 tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1 sp vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -307,3 +307,107 @@ Window ends near the target
 
 Icarus reads no array parameter
    Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.
+
+Duty sensor and trim settling
+-----------------------------
+
+The duty sensor is the subcircuit ``duty_sensor`` in ``circuits/schram_core.spice``. A static NMOS preamp compares the mean of v3 and v4 with vmid on the held samples themselves (4 by 1 µm lvt devices, 13 µA of tail, 74 kΩ res_high_po loads) and drives the comparator cell, which is clocked on phi2 as before. No clock reaches the preamp's gates, and the latch's kick lands on the preamp's outputs, which recover within a few nanoseconds, so the sensor holds no state from one reference cycle to the next. The window comparators keep their rc on vctrl.
+
+Sensor rc slower than the logic's wait
+   Cause: the logic waits 0.5 µs after each dtrim step, and the sensor's rc (2 MΩ and 200 fF on each held sample) took 0.56 µs a time constant at ss_hot. It also loaded v3 and v4 (53 fF each) through 2 MΩ, so a faster rc had to be either a smaller resistor, which pulls the held samples towards the rc's capacitor every cycle, or a smaller capacitor, on which the comparator's 0.4 fC of kick is several millivolts. Fix: the rc is replaced by the static preamp above, whose gates load each held sample with a fixed capacitance and no kick.
+
+Buffer's input bias slower than the sensor
+   Cause: a dtrim step moves vrep, and nin follows it through the input coupling (xc_in, about 1 pF, and xr_bias). With xr_bias at 150 µm the held mean settled with a time constant of about 0.17 µs at tt and 0.22 µs at ss_hot, so 0.5 µs after the first step (100000 to 010000) it was still about 4.5 mV short at tt and about 10 mV (1.8 codes) short at ss_hot, even with the new sensor (development runs of the refbuf bench's blocks with one transient through the step, no mismatch, schematic, 2026-12-21). Fix: xr_bias is 50 µm, which gives about 80 ns at ss_hot and leaves 0.21 mV at 0.5 µs in the same run. The coupling's corner is still 2 MHz, a fiftieth of the reference, and the bias resistor sets no DC level, so the trim's codes do not move.
+
+First decision counted earlier than the wait
+   Cause: the logic counted its 50 cycles from the code's change in duty_code, and dtrim follows one cycle later while dcmp passes two flops, so the first decision counted was taken 47 to 48 cycles after dtrim changed. Fix: the wait is 53 cycles, and the plant's comparator now sees the duty as it was 0.5 µs earlier, so that a shorter wait makes the logic bench miss.
+
+Relock trimmed without a wait
+   Cause: the trim went from the exact window straight to its first decisions at code 100000. After reset dtrim already holds that code, but after a relock it holds the last trim's result, so with the plant's 0.5 µs settling the cases relock_keeps_searched_itrim, kick_during_duty_trim and relock_after_drift ended a code from the nearest (logic bench, 2026-12-21). Fix: the trim waits its full settling first whenever dtrim differs from 100000. The logic bench's lock times moved from 17.27 to 17.46 µs at tt /8 and from 18.03 to 18.22 µs in ff_cold_div6_band_31_above_target.
+
+Bench duty_step starts the refbuf bench's blocks at dtrim 100000 with the holds placed at the null, steps dtrim at 0.3 µs to the code that the first decision asks for, and runs to 1.1 µs. It counts the decisions among the 16 after the 0.5 µs wait that differ from the settled decision of the last 8 cycles, and takes the held mean at the sensor's input (the mean of v3 and v4 100 ps before each phi2 edge, less vmid) over those 16 decisions less its settled value.
+
+.. list-table:: Bench duty_step (``signoff sim signoff/schram.toml duty_step --corner C``, 2026-12-21, schematic, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Held mean step (mV)
+     - Residual (mV)
+     - Wrong decisions
+     - Run time (min)
+   * - tt
+     - 100000 to 110000
+     - 102.4
+     - -0.06
+     - 0
+     - 4.2
+   * - ss_hot
+     - 100000 to 110000
+     - 112.9
+     - -0.33
+     - 0
+     - 4.4
+   * - ff_cold
+     - 100000 to 110000
+     - 107.9
+     - -0.02
+     - 0
+     - 4.9
+
+The refbuf bench still runs each search step from its code's operating point. A search run as the logic runs it, with its waits, needs about 4.6 µs of transient, and these blocks simulate at about 4 minutes a microsecond at tt, so a sample would take about 20 minutes against 5 to 9 today. The step bench covers the settling that the restart hides.
+
+The refbuf bench prints the hold-instant spacing of its final run (spacing_ps: the time between the falling edges of gate1 and gate2 at mid-supply, less half a reference period, averaged over five cycles from 200 ns, as the divider bench measures it). The trim drives vx's high time to half a period plus that spacing, so its duty should follow the spacing at 1% for each 100 ps. The ten ss_hot samples with the new sensor (``signoff sim signoff/schram.toml refbuf --corner ss_hot --samples 10 -j 2``, 2026-12-21, schematic with mismatch) give the figures below, 34 minutes of wall time on two cores, or 6.7 minutes a sample.
+
+.. list-table:: Refbuf bench at ss_hot, ten mismatch samples
+   :header-rows: 1
+
+   * - Sample
+     - dtrim
+     - Spacing (ps)
+     - vx duty (%)
+   * - 1
+     - 42
+     - -7.5
+     - 50.23
+   * - 2
+     - 52
+     - 18.4
+     - 50.51
+   * - 3
+     - 30
+     - 8.1
+     - 50.33
+   * - 4
+     - 54
+     - -73.6
+     - 49.53
+   * - 5
+     - 48
+     - 1.6
+     - 50.36
+   * - 6
+     - 30
+     - 1.1
+     - 50.33
+   * - 7
+     - 47
+     - -20.1
+     - 49.99
+   * - 8
+     - 44
+     - -15.6
+     - 50.06
+   * - 9
+     - 38
+     - -8.9
+     - 50.21
+   * - 10
+     - 40
+     - -28.3
+     - 50.08
+
+A straight line through the ten samples gives 50.29% at zero spacing and 1.06% for each 100 ps, with 0.05% rms about it. The spacing therefore explains why sample 2 lies above the others (18.4 ps, 0.19%), and it moves sample 4 by -0.78%. It does not explain the common 0.29% on which all ten sit.
+
+Duty above the spacing at ss_hot
+   Cause: not found. With the held mean at the sensor's threshold, every ss_hot sample's high time is about 29 ps longer than half a period plus its spacing, so the rising hold sits later after vx's crossing than the falling hold does. Both samplers' pedestals, or their mismatch, would do this through the mean of the held samples, and so would a difference between vx's rising and falling slopes. Fix: not made. The refbuf bench now also prints each hold's offset from vx's crossing (rise_offset_ps, fall_offset_ps) over the same cycles, which splits the duty into spacing and offsets. The samples above were run before that was added, and the tt and ff_cold samples were not run again on the new sensor.

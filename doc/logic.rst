@@ -49,7 +49,7 @@ The gain code is set once the final park code p is known. D128, the difference o
 
 At p = 0 and p = 31 the one-sided difference is taken twice. The chord is taken as 32 codes rather than 31: in the lower part of the window the tt curve's slope over its chord lies 1% above ss_hot's and 7% below ff_cold's, which put gtrim two codes high at ff_cold with 31, and 32 centres the three corners within about ±4%. gtrim is the number of entries of ``GTRIM_EDGE`` (``rtl/gtrim_table.svh``) at or above D_eff. The table and the rule are generated and checked by ``schram/gain.py``, which holds the same curve as the logic. A code of 0 or 31 sets cal_error (gain), and so does a vhi count that does not exceed the vlo count. Under gain override the written gtrim is kept.
 
-Park is then released. After 136 reference cycles for acquisition, a 128-cycle window must count exactly 128, with up to three tries. From then on 128-cycle windows run back to back through the duty trim, and any window that does not count exactly 128 fails the attempt. The duty trim follows as a successive approximation on dtrim[5:0] from code 100000. Each step takes 16 comparator decisions, one a reference cycle, and clears the trial bit when 8 or more report a high time that is too long. Steps after the first wait 0.5 µs for the held samples to settle. The last decision dithers dtrim between the result and the next code on alternate reference cycles, so that the held samples carry the half-code point, and rounds up when that point is still short. A final code of 0 or 63 sets cal_error (duty). Lock is declared after one exact window begun after the trim's last code change, so at least three exact windows are counted across the trim.
+Park is then released. After 136 reference cycles for acquisition, a 128-cycle window must count exactly 128, with up to three tries. From then on 128-cycle windows run back to back through the duty trim, and any window that does not count exactly 128 fails the attempt. The duty trim follows as a successive approximation on dtrim[5:0] from code 100000. Each step takes 16 comparator decisions, one a reference cycle, and clears the trial bit when 8 or more report a high time that is too long. Every step after a code change waits 53 reference cycles, so that the first decision counted was taken 0.5 µs after dtrim changed (three of the cycles go to the dtrim register and the synchroniser). The duty sensor and the buffer's input bias settle within 0.5 µs at every corner (bench duty_step), and the plant's comparator uses the same figure (``schram.plant.DUTY_SETTLE``). A relock waits as long before its first decision, because dtrim still holds the code of the last trim. The last decision dithers dtrim between the result and the next code on alternate reference cycles, so that the held samples carry the half-code point, and rounds up when that point is still short. A final code of 0 or 63 sets cal_error (duty). Lock is declared after one exact window begun after the trim's last code change, so at least three exact windows are counted across the trim.
 
 .. list-table:: Sequence timing at the typical corner, /8 (logic bench, model)
    :header-rows: 1
@@ -73,8 +73,8 @@ Park is then released. After 136 reference cycles for acquisition, a 128-cycle w
      - 267
      - 2.67
    * - duty trim, seven decisions and six settlings
-     - 425
-     - 4.25
+     - 445
+     - 4.45
    * - one window after the trim
      - 130
      - 1.30
@@ -82,7 +82,7 @@ Park is then released. After 136 reference cycles for acquisition, a 128-cycle w
      - 391 a round down, about 520 a code up
      - 3.91, about 5.2
 
-In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model and the tuning table), lock came 15.4 to 19.3 µs after reset in the calibration cases that need no itrim step (17.27 µs at tt /8), with bias_ready at 2 µs, against the limit of 20 µs. An ff_cold die whose band 31 runs 3% above 600 MHz at vlo steps itrim to 14 in one round and locks after 18.03 µs (``signoff sim``, 2026-12-21). The model bench prints the same figure at each corner from the RTL closed around its own block runs (row lock_time).
+In the logic bench (``signoff sim`` at tt on 2026-12-20, RTL around the acquisition model and the tuning table), lock came 15.4 to 19.3 µs after reset in the calibration cases that need no itrim step (17.27 µs at tt /8; 17.46 µs with the 53-cycle duty wait, logic bench of 2026-12-21), with bias_ready at 2 µs, against the limit of 20 µs. An ff_cold die whose band 31 runs 3% above 600 MHz at vlo steps itrim to 14 in one round and locks after 18.03 µs (``signoff sim``, 2026-12-21), 18.22 µs with the 53-cycle duty wait. The model bench prints the same figure at each corner from the RTL closed around its own block runs (row lock_time).
 
 Tracking and relock
 -------------------
@@ -121,7 +121,7 @@ Under band override, a write to BAND sets band, ptrim and itrim, the search and 
 Verification
 ------------
 
-``python3 -m schram.logicbench`` builds the RTL in Icarus and runs two cocotb modules in ``tests/logic``. The reset test drives every input to a known level and counts x and z bits on the outputs, first in reset with no clock and again 20 cycles after release. The case module closes the RTL around ``schram.plant``, fed from ``benches/tuning_table.csv``, which ``schram/tuning_table.py`` writes from the tuning bench's logs at tt, ss_hot and ff_cold. The plant takes each band's frequencies at the two window ends and the normalised curve of the band that the tuning bench follows through the window, an itrim step that moves the ring by a fraction of its frequency falling geometrically from 2% at vlo (3.4% at ff_cold, 1.15% at ss_hot) to 0.22% at vhi, reaching the ring with a 2 µs time constant (2.08 µs in the ff_cold itrim cases), a vx duty of 46.5 to 53.2% over dtrim plus an offset a case, a duty comparator on the mean of the last two cycles, and a loop that acquires in 1.3 µs from within 1% and holds vctrl between 0.3 and 1.5 V.
+``python3 -m schram.logicbench`` builds the RTL in Icarus and runs two cocotb modules in ``tests/logic``. The reset test drives every input to a known level and counts x and z bits on the outputs, first in reset with no clock and again 20 cycles after release. The case module closes the RTL around ``schram.plant``, fed from ``benches/tuning_table.csv``, which ``schram/tuning_table.py`` writes from the tuning bench's logs at tt, ss_hot and ff_cold. The plant takes each band's frequencies at the two window ends and the normalised curve of the band that the tuning bench follows through the window, an itrim step that moves the ring by a fraction of its frequency falling geometrically from 2% at vlo (3.4% at ff_cold, 1.15% at ss_hot) to 0.22% at vhi, reaching the ring with a 2 µs time constant (2.08 µs in the ff_cold itrim cases), a vx duty of 46.5 to 53.2% over dtrim plus an offset a case, a duty comparator on the mean of two cycles as they stood 0.5 µs earlier, and a loop that acquires in 1.3 µs from within 1% and holds vctrl between 0.3 and 1.5 V.
 
 Icarus 13 reads no array parameter, so the bench gives Icarus the values of ``GTRIM_EDGE`` as an array set at time 0. Verilator and Yosys read the file as written.
 
