@@ -587,33 +587,19 @@ end
 let spread_mv = (sample_a - sample_b)*1e3
 echo "final spread $&spread_mv mV after $&pass runs"
 
-* hold-instant spacing at the switches, less half a period, and each hold's offset from vx's
-* crossing, over five cycles of the duty read; vx's high time is half a period plus the spacing
-* plus the rising hold's offset less the falling hold's
+* hold-instant spacing at the switches, less half a period, over five cycles of the duty read
 let spacing_sum = 0
-let rise_sum = 0
-let fall_sum = 0
 let from = 200n
 let j = 0
 while j < 5
   meas tran rise_hold when v(xdet.gate1)=vh fall=1 td=$&from
   meas tran fall_hold when v(xdet.gate2)=vh fall=1 td=rise_hold
   let spacing_sum = spacing_sum + fall_hold - rise_hold - period/2
-  let before_a = rise_hold - 2n
-  let before_b = fall_hold - 2n
-  meas tran rise_cross when v(vx)=vh rise=1 td=$&before_a
-  meas tran fall_cross when v(vx)=vh fall=1 td=$&before_b
-  let rise_sum = rise_sum + rise_hold - rise_cross
-  let fall_sum = fall_sum + fall_hold - fall_cross
   let from = rise_hold + 5n
   let j = j + 1
 end
 let spacing_ps = spacing_sum/5*1e12
-let rise_offset_ps = rise_sum/5*1e12
-let fall_offset_ps = fall_sum/5*1e12
 echo "spacing_ps = $&spacing_ps"
-echo "rise_offset_ps = $&rise_offset_ps"
-echo "fall_offset_ps = $&fall_offset_ps"
 
 * a search step or a final run whose holds never reached vx's edges writes no waveform, so
 * the duty script fails

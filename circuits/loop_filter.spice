@@ -2,7 +2,9 @@
 
 * zero
 * same material and width as the gm_stage degeneration, so gm times r holds over corners
-xr vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* l 17.5 rather than 19.1 since the duty sensor no longer loads the held samples, which had
+* hidden 8% of the detector's gain
+xr vctrl vz vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 xcz1 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcz2 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcz3 vz vss sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57

@@ -325,6 +325,9 @@ First decision counted earlier than the wait
 Relock trimmed without a wait
    Cause: the trim went from the exact window straight to its first decisions at code 100000. After reset dtrim already holds that code, but after a relock it holds the last trim's result, so with the plant's 0.5 µs settling the cases relock_keeps_searched_itrim, kick_during_duty_trim and relock_after_drift ended a code from the nearest (logic bench, 2026-12-21). Fix: the trim waits its full settling first whenever dtrim differs from 100000. The logic bench's lock times moved from 17.27 to 17.46 µs at tt /8 and from 18.03 to 18.22 µs in ff_cold_div6_band_31_above_target.
 
+Loop gain rose with the new sensor
+   Cause: the old sensor's rc pulled each held sample towards its own 0.4 µs average every cycle, and the model bench's detector run, whose phase plateaus are shorter than that, read this as less gain. Without it the detector gain is 4.65, 4.02 and 5.16 V/rad at tt, ss_hot and ff_cold, against 4.75 V/rad at ff_cold on the tree before the change, so every bandwidth rose by about 9% and ff_cold /6 reached 6.015 MHz against the 6 MHz limit (model bench at each corner, 2026-12-21, the ff_cold run repeated on the earlier tree). Fix: the filter's R is 17.5 µm long instead of 19.1 (15.8 kΩ at ff_cold), which puts the ff_cold bandwidths at 4.02 to 5.48 MHz with 61.2° of phase margin, as before the change.
+
 Bench duty_step starts the refbuf bench's blocks at dtrim 100000 with the holds placed at the null, steps dtrim at 0.3 µs to the code that the first decision asks for, and runs to 1.1 µs. It counts the decisions among the 16 after the 0.5 µs wait that differ from the settled decision of the last 8 cycles, and takes the held mean at the sensor's input (the mean of v3 and v4 100 ps before each phi2 edge, less vmid) over those 16 decisions less its settled value.
 
 .. list-table:: Bench duty_step (``signoff sim signoff/schram.toml duty_step --corner C``, 2026-12-21, schematic, no mismatch)
@@ -410,4 +413,4 @@ The refbuf bench prints the hold-instant spacing of its final run (spacing_ps: t
 A straight line through the ten samples gives 50.29% at zero spacing and 1.06% for each 100 ps, with 0.05% rms about it. The spacing therefore explains why sample 2 lies above the others (18.4 ps, 0.19%), and it moves sample 4 by -0.78%. It does not explain the common 0.29% on which all ten sit.
 
 Duty above the spacing at ss_hot
-   Cause: not found. With the held mean at the sensor's threshold, every ss_hot sample's high time is about 29 ps longer than half a period plus its spacing, so the rising hold sits later after vx's crossing than the falling hold does. Both samplers' pedestals, or their mismatch, would do this through the mean of the held samples, and so would a difference between vx's rising and falling slopes. Fix: not made. The refbuf bench now also prints each hold's offset from vx's crossing (rise_offset_ps, fall_offset_ps) over the same cycles, which splits the duty into spacing and offsets. The samples above were run before that was added, and the tt and ff_cold samples were not run again on the new sensor.
+   Cause: not found. With the held mean at the sensor's threshold, every ss_hot sample's high time is about 29 ps longer than half a period plus its spacing, so the rising hold sits later after vx's crossing than the falling hold does. Both samplers' pedestals, or their mismatch, would do this through the mean of the held samples, and so would a difference between vx's rising and falling slopes. Fix: not made. Each hold's offset from vx's crossing, printed beside the spacing, would split the duty into spacing and offsets. The tt and ff_cold samples were not run again on the new sensor.
