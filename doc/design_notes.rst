@@ -360,7 +360,7 @@ Bench duty_step starts the refbuf bench's blocks at dtrim 100000 with the holds 
 
 The refbuf bench still runs each search step from its code's operating point. A search run as the logic runs it, with its waits, needs about 4.6 µs of transient, and these blocks simulate at about 4 minutes a microsecond at tt, so a sample would take about 20 minutes against 5 to 9 today. The step bench covers the settling that the restart hides.
 
-The rows around the sensor were run again on the new circuits (``signoff sim signoff/schram.toml BENCH --corner C``, 2026-12-21, schematic; lock times are the RTL closed around the model). With the shorter filter resistor the model bench gave lock_time 17.71, 17.20 and 17.85 µs at tt, ss_hot and ff_cold, bandwidths of 3.64 to 3.96, 3.29 to 3.59 and 4.02 to 5.48 MHz, and phase margins of 64.7°, 66.3° and 61.2°. The logic bench still misses only its three checks in relock_after_drift, and its lock times run from 15.53 to 18.22 µs. The comparator cell is unchanged, and its rows gave 0.42, 0.37 and 0.49 fC of kick, no wrong decisions and 0.42, 0.57 and 0.32 ns at tt, ss_hot and ff_cold. The loop bench at tt, with the shorter filter resistor, gave 6.01 ps of wander, a start error of 714.8 ps, 9.9% of model agreement and 7.06 mW (20.8 minutes on two cores shared with the stress bench). The stress bench gave 1.9468 V and 0.265 mV of held scatter at ff_cold and 1.76 V and 0.912 mV at ss_hot (17.4 and 11.7 minutes, shared). It was not run at tt.
+The rows around the sensor were run again on the new circuits (``signoff sim signoff/schram.toml BENCH --corner C``, 2026-12-21, schematic; lock times are the RTL closed around the model). With the shorter filter resistor the model bench gave lock_time 17.71, 17.20 and 17.85 µs at tt, ss_hot and ff_cold, bandwidths of 3.64 to 3.96, 3.29 to 3.59 and 4.02 to 5.48 MHz, and phase margins of 64.7°, 66.3° and 61.2°. The logic bench still misses only its three checks in relock_after_drift, and its lock times run from 15.53 to 18.22 µs. The comparator cell is unchanged, and its rows gave 0.42, 0.37 and 0.49 fC of kick, no wrong decisions and 0.42, 0.57 and 0.32 ns at tt, ss_hot and ff_cold. The loop bench at tt, with the shorter filter resistor, gave 6.01 ps of wander, a start error of 714.8 ps, 9.9% of model agreement and 7.06 mW (20.8 minutes on two cores shared with the stress bench). The stress bench gave 1.8533 V and 0.171 mV of held scatter at tt, 1.76 V and 0.912 mV at ss_hot and 1.9468 V and 0.265 mV at ff_cold (7.0, 11.7 and 17.4 minutes, the last two sharing the cores).
 
 The refbuf bench prints the hold-instant spacing of its final run (spacing_ps: the time between the falling edges of gate1 and gate2 at mid-supply, less half a reference period, averaged over five cycles from 200 ns, as the divider bench measures it). The trim drives vx's high time to half a period plus that spacing, so its duty should follow the spacing at 1% for each 100 ps. The ten ss_hot samples with the new sensor (``signoff sim signoff/schram.toml refbuf --corner ss_hot --samples 10 -j 2``, 2026-12-21, schematic with mismatch) give the figures below, 34 minutes of wall time on two cores, or 6.7 minutes a sample.
 
