@@ -307,3 +307,79 @@ Window ends near the target
 
 Icarus reads no array parameter
    Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.
+
+Ring bank plates
+----------------
+
+An off unit of the ring's band bank has its bottom plate on a hold line through sky130_fd_pr__res_xhigh_po. The line sits at hmid (half of vdd, from a resistor ladder inside the ring) while its bit is off and en is high, and at vss while its bit is on, so an on unit's hold carries no current. The holds are 1.43 MΩ for units 0 and 1, 0.72 MΩ for unit 2, 0.36 MΩ for unit 3 and 0.18 MΩ for unit 4. In the kit's model that is ωRC of 33 at 600 MHz at ff_cold (res low, cap low and the lowest product), 41 at tt and 47 at ss_hot, and a plate settles with a time constant of 11 to 15 ns. The holds of units 0 to 3 are two equal resistors in series. While en is low each line sits near the level that en leaves on its nodes, so that no plate leaves the rails at the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Nodes
+     - Level while en is low
+   * - hh0 to hh4
+     - b2, a3, b4
+     - hhi, 0.95 vdd
+   * - hl0 to hl4
+     - a2, b3, a4
+     - hlo, 0.03 vdd
+   * - ha0 to ha4
+     - a1
+     - a1, through one switch
+   * - hb0 to hb4
+     - b1
+     - b1, through one switch
+
+The bank bench (``benches/bank.sp``) releases the ring at band 15 with vctrl at 0.9 V, steps it to band 16 at 2.05 µs, which turns units 0 to 3 off and unit 4 on, and compares the ring's mean frequency over 1.8 to 2 µs after each event with 0.1 to 0.3 µs after it. At ss_hot (``signoff sim signoff/schram.toml bank --corner ss_hot,ff_cold -j 2``, schematic, 2026-12-21, 30 minutes, where the run at ff_cold did not finish in the bench's former 30-minute time-out) the off plates stay within -0.053 and 1.733 V, the bank's devices see at most 1.910 V, and the ring drifts by -15 ppm after the step and -104 ppm after the release, against -76 and -148 ppm over 5 µs on the old ring. The plates that the step turns off dip to -0.747 V in the first 0.1 µs (see below). The runs at tt and ff_cold are not made yet (``signoff/pending``).
+
+The tuning bench on the new ring (``signoff sim signoff/schram.toml tuning --corner tt,ss_hot,ff_cold -j 3``, schematic, 2026-12-21, 9.5 minutes for the three corners in parallel) gives the figures below, against those of the old ring in the README. The loop presets and ``benches/tuning_table.csv`` were written from these runs (``python3 -m schram.presets --reuse`` and ``python3 -m schram.tuning_table --logs build/signoff/schram.sim.tuning/spec/tuning``). The presets moved to gtrim 15, 30 and 4 (from 14, 25 and 5), and ss_hot now starts at vctrl 1.039 V with 103 MHz/V (from 0.861 V and 144 MHz/V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - range_low (MHz, at most 600)
+     - 434.0 (434.3)
+     - 320.9 (320.9)
+     - 553.3 (553.5)
+   * - range_high (MHz, at least 800)
+     - 1095.7 (1122.6)
+     - 817.4 (840.1)
+     - 1453.9 (1482.6)
+   * - band_overlap (%, at least 5)
+     - 17.4 (18.7)
+     - 8.6 (9.1)
+     - 34.9 (36.5)
+
+The closed loop on the new ring and presets at tt (``signoff sim signoff/schram.toml loop --corner tt``, schematic, 2026-12-21, 33.4 minutes with two other runs on the machine) gives 5.06 ps of wander against 9.64 ps on the old ring, a start error of 715.5 ps, 7.18 mW and 7.77% of model agreement. The ring start-up bench (``signoff sim signoff/schram.toml ringstart``, schematic, 2026-12-21) starts every case at tt and ff_cold, in at most 7.11 and 4.76 ns (10.7 minutes for the two corners in parallel).
+
+The ladder draws 18 µA (32 µW at tt), and no other part of the hold carries a static current. The holds' thermal noise is an estimate: with every unit off a node sees about 11 µS of hold conductance, whose current noise is about 0.6% of the noise power of 2 mS of switching-pair transconductance, so the ring's phase noise rises by less than 0.03 dB. The kit's res_xhigh_po body is a voltage-dependent expression, which ngspice may treat as noiseless, so no simulation checks that estimate.
+
+Floating plates pumped below ground
+   Cause: the off plates floated behind their switches and were clamped below ground by the switch's drain junction every cycle. The first bank bench run on the old ring at ss_hot (band 15 at vctrl 0.9 V, stepped to band 16 at 5.2 µs, 20 ps steps, schematic, 2026-12-21, 26.7 minutes) showed the plates of unit 4 at a mean of 0.48 to 0.83 V 0.1 µs after the release and 0.58 to 0.74 V at 5 µs, with their lowest point rising from -0.36 to -0.24 V. After the step the plates of units 1 to 3 went from a mean of 0.45 to 0.77 V to 0.48 to 0.61 V, still clamped at -0.21 to -0.33 V every cycle 5 µs later, and the lsb plates sat at 0.14 to 0.24 V with lows of -0.18 to -0.28 V. The ring drifted by -148 ppm over the 5 µs after the release and -76 ppm over the 5 µs after the step. Fix: the hold described above.
+
+Plates left the rails at the release
+   Cause: with every hold line at hmid while en was low, a plate started at hmid while its node sat at a rail, so at the release the plates of the nodes held at vdd dipped to -0.31 V and those of the nodes held at vss rose to 2.70 V within a cycle (development run at ff_cold, band 0 at vctrl 1.3 V). Fix: while en is low each line sits near its nodes' level. hhi is 0.95 vdd rather than vdd, because the nodes overshoot vdd by 60 to 70 mV in their first cycles at ff_cold, and hlo is 0.03 vdd for the same reason at the low rail.
+
+a1 and b1 sit between the rails while en is low
+   Cause: stage 1 works against its force devices while en is low, so a1 sits at 1.10 to 1.28 V and b1 at 0.21 to 0.28 V, moving with vctrl and the corner. A fixed level of 0.685 vdd for a1's lines let its plates reach 2.12 V after the release at ff_cold with vctrl at 1.3 V, where a1 sat at 1.10 V. Fix: the lines of a1 and of b1 take the node's own level through one small switch each while en is low.
+
+Capacitance of the poly hold
+   Cause: the kit's model puts half of a resistor's body capacitance (0.106 fF/µm² over the drawn width) at each end, 2.9 fF on the plate for a 1.43 MΩ hold. Band 0 lost 4.5% at ss_hot (802 MHz at vctrl 1.3 V against 840 MHz), which would have left the loop at ss_hot near vhi. Fix: the holds of units 0 to 3 are two equal halves in series, and band 0 reaches 817.4 MHz at ss_hot. A first piece of 25 µm gave 831 MHz, but let each plate recentre on the inner node within a cycle while that node still lagged its line, which after the release pushed plates to 2.04 V and -0.27 V at ff_cold. Note that a drawn resistor is a distributed line, and a minimum-width res_xhigh_po line cannot present much more than 260 kΩ at 600 MHz whatever its length. The physical holds of units 0 to 2 are therefore nearer ωRC of 6 to 10 than the model's 33, which leaves those units a little lossy (a few µS each) rather than on. This stands in ``signoff/pending``.
+
+Nodes overshoot the rails
+   Cause: at ff_cold the stage outputs swing from -0.01 to 1.96 V, and the means of stages 1 and 3 sit about 30 mV below those of stages 2 and 4, while the plates of the big units follow 0.95 to 0.99 of their node. With the plate's mean at hmid the steady range leaves only about 20 mV to ground at ss_hot and to 1.95 V at ff_cold. Fix: hmid at 0.50 vdd, which balances the two.
+
+A band step dips the plates it turns off
+   Cause: a unit that turns off keeps its plate at vss at that instant, so the plate dips below ground by up to the node's level at the step, times the plate's share of the swing, until its hold has centred it. This follows from a bottom-plate switch and a hold of high impedance, and lasts a few tens of nanoseconds. Fix: none. The bench prints this dip (``step_low_v``) and row bank_plate_low reads from 0.1 µs after the step.
+
+On switches see vdd and their plate's dip
+   Cause: an on plate dips to about -0.16 V at tt through its switch's resistance on every falling edge of its node, so the on switch's gate-drain voltage reaches vdd plus that dip, 1.96 V at tt. This predates the hold. Fix: not made, because a wider switch adds junction capacitance to every off unit that band 0 at ss_hot cannot afford. Row bank_stress stands in ``signoff/pending``.
+
+Run time of res_xhigh_po
+   Cause: the kit's res_xhigh_po body is a voltage-dependent expression. A ring deck with bias, drivers and divider (300 ns at tt, band 15, 40 ps steps) took 183 s with the 76 holds and ladder resistors of res_xhigh_po, 119 s with one resistor a plate, 68 s with the same values in res_high_po and 69 s on the old ring (development runs, 2026-12-21, on a shared machine). res_high_po would carry six times the capacitance for the same resistance. Fix: none. The bank bench times 2 µs after each event rather than 5 µs, and the loop bench's time-out is 90 minutes.
