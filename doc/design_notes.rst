@@ -356,7 +356,7 @@ The tuning bench on the new ring (``signoff sim signoff/schram.toml tuning --cor
      - 8.6 (9.1)
      - 34.9 (36.5)
 
-The closed loop on the new ring and presets at tt (``signoff sim signoff/schram.toml loop --corner tt``, schematic, 2026-12-21, 33.4 minutes with two other runs on the machine) gives 5.06 ps of wander against 9.64 ps on the old ring, a start error of 715.5 ps, 7.18 mW and 7.77% of model agreement. The ring start-up bench (``signoff sim signoff/schram.toml ringstart``, schematic, 2026-12-21) starts every case at tt and ff_cold, in at most 7.11 and 4.76 ns (10.7 minutes for the two corners in parallel).
+The closed loop on the new ring and presets at tt (``signoff sim signoff/schram.toml loop --corner tt``, schematic, 2026-12-21, 33.4 minutes with two other runs on the machine) gives 5.06 ps of wander against 9.64 ps on the old ring, a start error of 715.5 ps, 7.18 mW and 7.77% of model agreement. The ring start-up bench (``signoff sim signoff/schram.toml ringstart``, schematic, 2026-12-21) starts every case at every corner, in at most 7.11 ns at tt, 10.58 ns at ss_hot and 4.76 ns at ff_cold (10.7 minutes for tt and ff_cold in parallel, 11.9 minutes for ss_hot). The phases bench at tt without mismatch samples (``--samples 0``, 1.9 minutes) gives a skew of -0.59 ps and an output duty of 49.52 to 49.75% at 600 and 800 MHz.
 
 The ladder draws 18 µA (32 µW at tt), and no other part of the hold carries a static current. The holds' thermal noise is an estimate: with every unit off a node sees about 11 µS of hold conductance, whose current noise is about 0.6% of the noise power of 2 mS of switching-pair transconductance, so the ring's phase noise rises by less than 0.03 dB. The kit's res_xhigh_po body is a voltage-dependent expression, which ngspice may treat as noiseless, so no simulation checks that estimate.
 
@@ -364,10 +364,10 @@ Floating plates pumped below ground
    Cause: the off plates floated behind their switches and were clamped below ground by the switch's drain junction every cycle. The first bank bench run on the old ring at ss_hot (band 15 at vctrl 0.9 V, stepped to band 16 at 5.2 µs, 20 ps steps, schematic, 2026-12-21, 26.7 minutes) showed the plates of unit 4 at a mean of 0.48 to 0.83 V 0.1 µs after the release and 0.58 to 0.74 V at 5 µs, with their lowest point rising from -0.36 to -0.24 V. After the step the plates of units 1 to 3 went from a mean of 0.45 to 0.77 V to 0.48 to 0.61 V, still clamped at -0.21 to -0.33 V every cycle 5 µs later, and the lsb plates sat at 0.14 to 0.24 V with lows of -0.18 to -0.28 V. The ring drifted by -148 ppm over the 5 µs after the release and -76 ppm over the 5 µs after the step. Fix: the hold described above.
 
 Plates left the rails at the release
-   Cause: with every hold line at hmid while en was low, a plate started at hmid while its node sat at a rail, so at the release the plates of the nodes held at vdd dipped to -0.31 V and those of the nodes held at vss rose to 2.70 V within a cycle (development run at ff_cold, band 0 at vctrl 1.3 V). Fix: while en is low each line sits near its nodes' level. hhi is 0.95 vdd rather than vdd, because the nodes overshoot vdd by 60 to 70 mV in their first cycles at ff_cold, and hlo is 0.03 vdd for the same reason at the low rail.
+   Cause: with every hold line at hmid while en was low, a plate started at hmid while its node sat at a rail, and the node's mean moved by half the supply at the release. 20 to 40 ns after the release the plates still spanned -0.13 to 2.00 V (development run at ss_hot, band 0 at vctrl 1.3 V). Fix: while en is low each line sits near its nodes' level. hhi is 0.95 vdd rather than vdd, because the nodes overshoot vdd by 60 to 70 mV in their first cycles at ff_cold, and with the lines at vdd the plates of b2 reached 1.98 V there. hlo is 0.03 vdd for the same reason at the low rail.
 
 a1 and b1 sit between the rails while en is low
-   Cause: stage 1 works against its force devices while en is low, so a1 sits at 1.10 to 1.28 V and b1 at 0.21 to 0.28 V, moving with vctrl and the corner. A fixed level of 0.685 vdd for a1's lines let its plates reach 2.12 V after the release at ff_cold with vctrl at 1.3 V, where a1 sat at 1.10 V. Fix: the lines of a1 and of b1 take the node's own level through one small switch each while en is low.
+   Cause: stage 1 works against its force devices while en is low, so a1 sits at 1.10 to 1.28 V and b1 at 0.21 to 0.28 V, moving with vctrl and the corner. With a1's lines at vdd and b1's at vss, a1's plates rose to 2.70 V and b1's fell to -0.31 V after the release at ff_cold (band 0, vctrl 1.3 V). A fixed level of 0.685 vdd for a1's lines still let its plates reach 2.12 V, because a1 sat at 1.10 V at that vctrl. Fix: the lines of a1 and of b1 take the node's own level through one small switch each while en is low.
 
 Capacitance of the poly hold
    Cause: the kit's model puts half of a resistor's body capacitance (0.106 fF/µm² over the drawn width) at each end, 2.9 fF on the plate for a 1.43 MΩ hold. Band 0 lost 4.5% at ss_hot (802 MHz at vctrl 1.3 V against 840 MHz), which would have left the loop at ss_hot near vhi. Fix: the holds of units 0 to 3 are two equal halves in series, and band 0 reaches 817.4 MHz at ss_hot. A first piece of 25 µm gave 831 MHz, but let each plate recentre on the inner node within a cycle while that node still lagged its line, which after the release pushed plates to 2.04 V and -0.27 V at ff_cold. Note that a drawn resistor is a distributed line, and a minimum-width res_xhigh_po line cannot present much more than 260 kΩ at 600 MHz whatever its length. The physical holds of units 0 to 2 are therefore nearer ωRC of 6 to 10 than the model's 33, which leaves those units a little lossy (a few µS each) rather than on. This stands in ``signoff/pending``.
