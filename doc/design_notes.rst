@@ -383,3 +383,6 @@ On switches see vdd and their plate's dip
 
 Run time of res_xhigh_po
    Cause: the kit's res_xhigh_po body is a voltage-dependent expression. A ring deck with bias, drivers and divider (300 ns at tt, band 15, 40 ps steps) took 183 s with the 76 holds and ladder resistors of res_xhigh_po, 119 s with one resistor a plate, 68 s with the same values in res_high_po and 69 s on the old ring (development runs, 2026-12-21, on a shared machine). res_high_po would carry six times the capacitance for the same resistance. Fix: none. The bank bench times 2 µs after each event rather than 5 µs, and the loop bench's time-out is 90 minutes.
+
+Loop preset search stopped at ss_hot
+   Cause: band 0 reaches 800 MHz at ss_hot only near vctrl 1.06 V, where the ring gains about 100 MHz/V. The loop bench's pre-runs read 797.00 MHz at 1.0394 V, 800.90 MHz at 1.0685 V and 801.32 MHz at 1.0618 V, so the slope between the last two came out negative and the bench stopped (``signoff sim signoff/schram.toml loop --corner ss_hot``, schematic, 2026-12-21, 7.3 minutes). The pre-run's frequency estimate scatters by about 0.1%, the bench's own tolerance. Fix: not made. The loop at ss_hot and ff_cold is not measured on the new ring (``signoff/pending``).
