@@ -356,7 +356,7 @@ The tuning bench on the new ring (``signoff sim signoff/schram.toml tuning --cor
      - 8.6 (9.1)
      - 34.9 (36.5)
 
-The closed loop on the new ring and presets at tt (``signoff sim signoff/schram.toml loop --corner tt``, schematic, 2026-12-21, 33.4 minutes with two other runs on the machine) gives 5.06 ps of wander against 9.64 ps on the old ring, a start error of 715.5 ps, 7.18 mW and 7.77% of model agreement. The ring start-up bench (``signoff sim signoff/schram.toml ringstart``, schematic, 2026-12-21) starts every case at every corner, in at most 7.11 ns at tt, 10.58 ns at ss_hot and 4.76 ns at ff_cold (10.7 minutes for tt and ff_cold in parallel, 11.9 minutes for ss_hot). The phases bench at tt without mismatch samples (``--samples 0``, 1.9 minutes) gives a skew of -0.59 ps and an output duty of 49.52 to 49.75% at 600 and 800 MHz.
+The closed loop on the new ring and presets at tt (``signoff sim signoff/schram.toml loop --corner tt``, schematic, 2026-12-21, 33.4 minutes with two other runs on the machine) gives 5.06 ps of wander against 9.64 ps on the old ring, a start error of 715.5 ps, 7.18 mW and 7.77% of model agreement. The ring start-up bench (``signoff sim signoff/schram.toml ringstart``, schematic, 2026-12-21) starts every case at every corner, in at most 7.11 ns at tt, 10.58 ns at ss_hot and 4.76 ns at ff_cold (10.7 minutes for tt and ff_cold in parallel, 11.9 minutes for ss_hot). The phases bench at tt gives a skew of -0.59 ps and an output duty of 49.52 to 49.75% at 600 and 800 MHz without mismatch (``--samples 0``, 1.9 minutes), and -7.93 to +3.59 ps and 49.00 to 50.27% over its ten samples (18.5 minutes on one core), against -3.07 to +4.11 ps and 48.99 to 50.08% on the old ring.
 
 The ladder draws 18 µA (32 µW at tt), and no other part of the hold carries a static current. The holds' thermal noise is an estimate: with every unit off a node sees about 11 µS of hold conductance, whose current noise is about 0.6% of the noise power of 2 mS of switching-pair transconductance, so the ring's phase noise rises by less than 0.03 dB. The kit's res_xhigh_po body is a voltage-dependent expression, which ngspice may treat as noiseless, so no simulation checks that estimate.
 
