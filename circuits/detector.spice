@@ -175,9 +175,9 @@ xmns2 vx gate2 c2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd
 xmnx2 c2 hld2 c2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * late dummies, on hld delayed by a starved inverter and an inverter, so that they turn on after
-* the switch has opened (30 to 70 ps after hld). The dummies on hld act while the switch still
-* conducts, so vx takes their charge back and both held samples stayed about 36 mV low, which
-* the duty sensor's mean does not cancel. 4 um leaves -0.5 mV at tt and +4.6 mV at ss_hot.
+* the switch has opened. The dummies on hld act while the switch still conducts, so vx takes their
+* charge back. With the wiring and the bottom-plate switch on hldd, hldd rises about 0.6 ns after
+* the hold at tt, after phi2 has begun (design notes).
 * stack node loads as in the sampler delays, and a doubled, loaded output inverter, because
 * hld's edge lifted pe2 to 1.906 V and the dummy's overlap kicked hldd past vss (1.954 V across
 * xmpk2 at ff_cold) as c1 tracked vx

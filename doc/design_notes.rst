@@ -307,3 +307,125 @@ Window ends near the target
 
 Icarus reads no array parameter
    Cause: Icarus 13 rejects ``localparam int unsigned GTRIM_EDGE [0:30]``. Fix: the logic bench gives Icarus the same values as an array set at time 0; Verilator and Yosys read the file as written.
+
+Detector with its drawn wiring
+------------------------------
+
+The detector's schematic carries the wiring of its first drawing as wire loads: each net's total extracted capacitance (to ground and to every other net) is one capacitor to vss named after the net, ``cw_NET``, grouped at the end of the subcircuit. The figures come from a capacitance-only extraction of the drawing of commit a915e1c, made again in a scratch copy of that commit (``make layout``, then ``signoff run signoff/detector.toml --only pex``, 2026-12-21), and they agree with the table of that commit's ``doc/layout.rst``. Four nodes that the drawing did not have (hlb1, hlb2, x1 and x2) are estimated from their fan-out and span. The estimates are plain capacitors so that they can be dropped when the block is drawn again; every capacitor that belongs to the circuit is a MIM device.
+
+Figures named "development run" come from scratch decks made from the divider bench's deck with the detector's nodes probed, at one ratio. Every other figure is a ``signoff sim signoff/schram.toml BENCH --corner C`` run on the schematic of 2026-12-21.
+
+Flops, delays and phases slowed by the wiring
+   Cause: with the wire loads on the detector as it stood, flop output to hold went from 188 to 385 ps, phi1 rose 2.40 ns after qa instead of 1.14 ns (development runs at tt, /6), the divider bench gave -69.3, -91.5 and -64.0 ps at /6, 7 and 8 at tt, and the nonoverlap bench found no phi2b at 1.15 GHz, /7 at tt, where phi2 ended 441 ps after phi1 rose. The timing rested on starved delays and MIM loads of 5 to 25 fF, which the 10 to 47 fF of wiring outweighs. Fix: the MIM loads on nodes whose wiring now exceeds them are removed (the flops' held nodes and inverter outputs, qa, qb, div, divb, late1, late2, trk1, trk2, phi1 and spare2), each starved delay is one plain inverter (late1 from qa, late2 from late1, spare1 from qb), the flops are larger (gates of 2 and 3 µm, inverters of 4/2 and 3/1.5 µm, q drivers of 8/4 µm) and the trk drivers are 3 and 4 µm. Flop output to hold is now about 180 ps at tt and 230 ps at ss_hot, and phi1 rises 1.0 ns after qa at tt and 1.3 ns at ss_hot (development runs, /6).
+
+Boost collapsed
+   Cause: the gate drew its charge from the top plate while the gate pull-down was still on and after the bottom plate had been let go, so the top plate's charge went into the pull-down and into bot's wiring. ctl fell 120 to 220 ps after hld, because its 1 µm thick pull-down fought the 8 µm pull-up as trk rose slowly, and the 4 µm thick switch from top to gate charged about 55 fF of gate at 1 V/ns. gate1 and gate2 reached only 1.70 and 1.81 V, against 2.21 and 3.16 V without the wiring, and bot1 trailed vx by 0.5 V (development runs at tt, /6). Fix: ctl is pulled down through a series pair gated by trk and by hlb (hld through a plain inverter), so that it falls only once hld has fallen, and a thick p device on hlb pulls it up beside the one on trk. The bottom-plate switch to vss is driven by hldd, the late dummies' delayed hld, so the plate is let go about 1 ns after hld falls, when the gate has its charge. The boost capacitor is 15 µm (450 fF), the top-to-gate switch 8 µm, the ctl pull-downs 6 µm, the top plate's precharge 4 µm and the bottom-plate switch 12 µm. 150 ps before the holds the gates now stand 1.12 V (gate1, rising vx) and 1.36 V (gate2, falling vx) over vx at tt, and 1.17 and 1.38 V at ff_cold (stress bench, /6).
+
+Hold instants apart on the two edges of vx
+   Cause: gate2 holds on vx's falling edge from about 0.4 V higher than gate1 on the rising edge, because bot1 trails a rising vx through its bottom-plate switch while bot2 follows a falling one closely. With 16 µm and 8 µm pull-downs gate2 took 80 and 110 ps from hld to mid-supply at tt and ss_hot, against 61 and 82 ps for gate1, and the spacing moved by 19 and 28 ps (development runs, /6). Fix: gate pull-downs of 48 µm (thick) over 24 µm (thin) and hld pull-ups of 24 µm, which leave 4 to 7 ps.
+
+Flop b slower than flop a
+   Cause: sb, snb and qb carry 1.3, 1.6 and 4.2 fF more wiring than sa, sna and qa, and qa rose 13 ps (tt) and 16 ps (ss_hot) early against qb (development runs, /6). Fix: flop b's master inverter, slave gates, slave inverters and qb's driver are 1.03 to 1.13 times flop a's, the ratio of their nodes' loads, which brings qa and qb within 2 ps at /6 at both corners.
+
+Flop b late at /7
+   Cause: at /7 flop b takes div on ckb, half a ring period after the divider moves it, and div's edge arrives with a slow tail under its wiring (0.1 V still 100 ps before clkb rises at ss_hot). The master closes with mb 70 mV off the rail, mnb's pull-up is weaker, and sb rises 11 ps slower than at /6 (development runs, ss_hot). The divider bench gives -9.08 ps at /7 against +1.8 ps at /6 and 8 at ss_hot. Wider master gates and master inverters gained 2 ps. Weak keepers on ma and mb pulled the tail to the rail, but as latches they powered up in a state that put the first hold a reference cycle late at ss_hot /7, where the divider bench's first pass then found no second hold within 16 ns. Fix: not made. The ±25 ps row holds, and the plan's 3 ps is listed in ``signoff/pending`` (hold_spacing_plan).
+
+Held nodes at the operating point
+   Cause: when ngspice looks for the operating point the ring clocks sit at their start level, so flop a's slave node sa, flop b's slave node sb (/6 and /8) or its master node mb (/7) is cut off by an open transmission gate, with only leakage to set it. Leaks of 0.42 by 10 µm to vss on ma, sa, mb and sb put qa and qb low at the operating point, and at ss_hot /7 the first hold then came a reference cycle late, so the divider bench's first pass failed. Leaks towards the other rail on sa and mb (qa high, qb low, sampler 1 tracking) left flop b 45 ps slower than flop a at tt /7, for a cause not found. Fix: none. The held nodes float by design, each for half a ring period at most in operation, set at the operating point through the gates' leakage. The divider, nonoverlap and refbuf benches at every corner reach their operating points by gmin stepping, without ngspice's transient fallback. Two more kinds of node float by design: the held samples (c1, c2, v3 and v4) and, while a sampler tracks, its booster's top plate and gate, which keep the capacitor's charge.
+
+Stack nodes past the rail at ff_cold
+   Cause: with faster qa and qb edges, qa's rise lifted n6 to 1.954 V, 1.959 V across xmp7, and spare1, lighter than late1, rang to 1.951 V across xmnd31 (stress bench, ff_cold). Fix: 32 fF MIM (4 µm) on n4 and n6 and 10 fF on spare1, as much as late1's gates. The stress bench then gives 1.9457 V at ff_cold, from the sampler xmns2's gate to vx.
+
+Samplers let go of vx unequally
+   Cause: c1 and c2 carry about 30 fF of wiring beside their 100 fF, and the boost leaves the gates 1.1 to 1.4 V over vx. In the stress bench at tt /6, with the held samples placed at their null, c1 equals vx within 5 mV when gate1 crosses mid-supply on vx's rising edge, while c2 stands 0.19 V above vx when gate2 does on the falling edge (0.17 V at ff_cold). The two samples are therefore taken at instants that stand apart from their gates' crossings by different amounts, which the hold spacing measured at the gates does not show. Fix: not made. The duty trim cannot see this skew, so it reaches vx's duty; row ref_duty measures it.
+
+Reference duty trim runs to its top code
+   Cause: not found. In the refbuf bench at tt (nominal) the two held samples, placed equal, stand at 0.59 V at dtrim 32 against vmid at 0.90 V, each code adds about 5 mV, and the search ends at code 63 with the samples at 0.75 V and vx at 47.49%. At ff_cold it ends at code 63 with vx at 49.33%, and at ss_hot the placement leaves the samples at 0.66 and 0.09 V and gives no value. The skew between the samplers' instants (see above) points the same way, but 0.31 V is about 140 ps of vx's slope on each edge, more than that skew explains. Late dummies that take hldd without the bottom-plate switch's load (hldd rose 595 ps after the hold at tt, after phi2 at 481 ps, stress bench) gave the same 47.46% in a development run of the refbuf deck at tt. Fix: not made. The detector as committed fails row ref_duty, and with the trim at a rail the logic would set cal_error.
+
+Wander over the limit at tt
+   Cause: the loop bench at tt gives 10.63 ps. The phase overshoots to -534 ps and creeps back along the filter zero's tail, still moving 0.5 to 2 ps a cycle over the last 20 cycles of the 1.2 µs run (design review L12). ss_hot settles to 4.36 ps. Fix: not made.
+
+The figures below compare the rows before and after. "Before" is the detector without the wiring (README, CI rehearsal of 2026-12-21 on dbf0c54, schematic). "Wired, first sizes" is the same detector with the wire loads added, run at tt only. "After" is the detector as committed, with the wire loads (``signoff sim``, 2026-12-21, schematic, refbuf without mismatch samples). The drawing of a915e1c itself, extracted, gave -178.8 ps at tt and -55.4 ps at ff_cold and no hold at ss_hot on the divider bench (that commit's notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Before (tt, ss_hot, ff_cold)
+     - Wired, first sizes (tt)
+     - After, tt
+     - After, ss_hot
+     - After, ff_cold
+   * - phase_spacing (ps, /6, /7, /8)
+     - ±25 (plan 3)
+     - 3.14, 8.10, 0.77 (worst)
+     - -69.3, -91.5, -64.0
+     - 4.80, -0.25, 4.80
+     - 1.78, -9.08, 1.84
+     - 3.11, 0.54, 3.16
+   * - divider_count
+     - 1
+     - 1, 1, 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - nonoverlap_gap (ps)
+     - ≥ 100
+     - 389.6, 509.6, 297.3
+     - no value (no phi2b at 1.15 GHz, /7)
+     - 394.6
+     - 512.9
+     - 314.7
+   * - detector_stress (V)
+     - ≤ 1.95
+     - 1.853, 1.760, 1.946
+     - not run
+     - 1.8533
+     - 1.7602
+     - 1.9457
+   * - held_scatter (mV)
+     - ≤ 3.5
+     - 0.066, 0.388, 0.104
+     - not run
+     - 0.078
+     - 0.311
+     - 0.095
+   * - lock_typical, lock_corners (ps)
+     - ≤ 10
+     - 9.64, 9.15, 5.84
+     - not run
+     - 10.63
+     - 4.36
+     - LOOPFF_W
+   * - lock_start (ps)
+     - ≥ 300
+     - 746.4, 561.2, 619.5
+     - not run
+     - 753.2
+     - 655.2
+     - LOOPFF_S
+   * - model_agreement (%)
+     - ≤ 20
+     - 9.74, 10.30, 12.83
+     - not run
+     - 7.69
+     - 17.27
+     - LOOPFF_A
+   * - power (mW)
+     - ≤ 10
+     - 7.03 (tt)
+     - not run
+     - 7.66
+     - 6.22
+     - LOOPFF_P
+   * - ref_duty (%, no mismatch), dtrim
+     - 49.5 to 50.5
+     - 49.72 to 50.34, 49.50 to 50.55, 49.52 to 50.21 (10 samples)
+     - not run
+     - 47.49, code 63
+     - no value: the placement left the held samples at 0.66 and 0.09 V
+     - 49.33, code 63
+
+Run times of the benches on the committed detector, each with one other bench or the loop sharing the machine: divider 4.9, 3.7 and 3.0 minutes at tt, ss_hot and ff_cold, nonoverlap 3.1, 4.5 and 3.1, stress 6.7, 10.5 and 6.0 (three workers), loop 15.3, 13.3 and LOOPFF_T, refbuf without samples 5.2, 12.1 and 5.1.
