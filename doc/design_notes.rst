@@ -342,8 +342,8 @@ Samplers let go of vx unequally
 Reference duty trim runs to its top code
    Cause: not found. In the refbuf bench at tt (nominal) the two held samples, placed equal, stand at 0.59 V at dtrim 32 against vmid at 0.90 V, each code adds about 5 mV, and the search ends at code 63 with the samples at 0.75 V and vx at 47.49%. At ff_cold it ends at code 63 with vx at 49.33%, and at ss_hot the placement leaves the samples at 0.66 and 0.09 V and gives no value. The skew between the samplers' instants (see above) points the same way, but 0.31 V is about 140 ps of vx's slope on each edge, more than that skew explains. Late dummies that take hldd without the bottom-plate switch's load (hldd rose 595 ps after the hold at tt, after phi2 at 481 ps, stress bench) gave the same 47.46% in a development run of the refbuf deck at tt. Fix: not made. The detector as committed fails row ref_duty, and with the trim at a rail the logic would set cal_error.
 
-Wander over the limit at tt
-   Cause: the loop bench at tt gives 10.63 ps. The phase overshoots to -534 ps and creeps back along the filter zero's tail, still moving 0.5 to 2 ps a cycle over the last 20 cycles of the 1.2 µs run (design review L12). ss_hot settles to 4.36 ps. Fix: not made.
+Wander over the limit at tt and ff_cold
+   Cause: the loop bench at tt gives 10.63 ps. The phase overshoots to -534 ps and creeps back along the filter zero's tail, still moving 0.5 to 2 ps a cycle over the last 20 cycles of the 1.2 µs run (design review L12). ss_hot settles to 4.36 ps. At ff_cold the bench gives 11.81 ps, the phase holding within 4 ps for twelve cycles and then rising by about 10 ps over the last eight. Fix: not made.
 
 The figures below compare the rows before and after. "Before" is the detector without the wiring (README, CI rehearsal of 2026-12-21 on dbf0c54, schematic). "Wired, first sizes" is the same detector with the wire loads added, run at tt only. "After" is the detector as committed, with the wire loads (``signoff sim``, 2026-12-21, schematic, refbuf without mismatch samples). The drawing of a915e1c itself, extracted, gave -178.8 ps at tt and -55.4 ps at ff_cold and no hold at ss_hot on the divider bench (that commit's notes).
 
@@ -398,28 +398,28 @@ The figures below compare the rows before and after. "Before" is the detector wi
      - not run
      - 10.63
      - 4.36
-     - LOOPFF_W
+     - 11.81
    * - lock_start (ps)
      - ≥ 300
      - 746.4, 561.2, 619.5
      - not run
      - 753.2
      - 655.2
-     - LOOPFF_S
+     - 836.4
    * - model_agreement (%)
      - ≤ 20
      - 9.74, 10.30, 12.83
      - not run
      - 7.69
      - 17.27
-     - LOOPFF_A
+     - 8.17
    * - power (mW)
      - ≤ 10
      - 7.03 (tt)
      - not run
      - 7.66
      - 6.22
-     - LOOPFF_P
+     - 9.56
    * - ref_duty (%, no mismatch), dtrim
      - 49.5 to 50.5
      - 49.72 to 50.34, 49.50 to 50.55, 49.52 to 50.21 (10 samples)
@@ -428,4 +428,4 @@ The figures below compare the rows before and after. "Before" is the detector wi
      - no value: the placement left the held samples at 0.66 and 0.09 V
      - 49.33, code 63
 
-Run times of the benches on the committed detector, each with one other bench or the loop sharing the machine: divider 4.9, 3.7 and 3.0 minutes at tt, ss_hot and ff_cold, nonoverlap 3.1, 4.5 and 3.1, stress 6.7, 10.5 and 6.0 (three workers), loop 15.3, 13.3 and LOOPFF_T, refbuf without samples 5.2, 12.1 and 5.1.
+Run times of the benches on the committed detector, each with one other bench or the loop sharing the machine: divider 4.9, 3.7 and 3.0 minutes at tt, ss_hot and ff_cold, nonoverlap 3.1, 4.5 and 3.1, stress 6.7, 10.5 and 6.0 (three workers), loop 15.3, 13.3 and 13.4, refbuf without samples 5.2, 12.1 and 5.1.
