@@ -689,3 +689,14 @@ A straight line through the ten samples gives 50.29% at zero spacing and 1.06% f
 
 Duty above the spacing at ss_hot
    Cause: not found. With the held mean at the sensor's threshold, every ss_hot sample's high time is about 29 ps longer than half a period plus its spacing, so the rising hold sits later after vx's crossing than the falling hold does. Both samplers' pedestals, or their mismatch, would do this through the mean of the held samples, and so would a difference between vx's rising and falling slopes. Fix: not made. Each hold's offset from vx's crossing, printed beside the spacing, would split the duty into spacing and offsets. The tt and ff_cold samples were not run again on the new sensor.
+
+Changes kept in the history
+---------------------------
+
+Two changes were built and run on 2026-12-21 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them.
+
+Held bank plates (commit e7b3af7)
+   Cause: each off plate of the ring's bank was held at mid-supply from a ladder inside the ring through res_xhigh_po (0.18 to 1.43 MΩ). The plates stayed within -0.053 to 1.733 V at ss_hot and the drift after a band step fell from -76 to -15 ppm, but band 0 at ss_hot now reached 800 MHz only near vctrl 1.06 V, where the ring gains about 100 MHz/V, and the loop bench's vctrl preset stopped on two pre-runs whose frequencies scattered by 0.1%. The kit's res_xhigh_po model also made every ring deck 2.7 times slower to simulate, which the loop and CI cannot carry. Fix: not made yet. A hold whose model adds no nodes, and a band-0 margin at ss_hot, are needed (``band_plate_bias``).
+
+Detector with its drawn wiring (commit e44dcd6)
+   Cause: each net's capacitance from an extraction of the first drawing went into the detector's schematic, and the starved delays became plain inverters. The hold spacing, nonoverlap gap, stress and held scatter held at every corner, but the refbuf bench's search ran the duty trim to its top code (vx 47.49% at tt, held samples 0.59 V against vmid 0.90 V at code 32) and gave no value at ss_hot, and the loop's wander reached 10.63 ps at tt and 11.81 ps at ff_cold. The cause of the held samples' offset was not found. Fix: not made yet (``detector_layout``).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), and one found by the refbuf bench (R22). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), one found by the refbuf bench (R22), the findings from reading the logic, model and corners (L8 to L15), and those from a review of the plan's changes after them (R23 to R27). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -169,3 +169,68 @@ The last column names the bench, row or run that covers the finding. Where that 
      - serious
      - Late dummies on a delayed hld, which act after the switch has opened. Replica samplers for the comparator's reference were rejected (gate oxide stress on a thin replica, load on vmid, thick oxide does not track the thin switch).
      - Bench ``refbuf`` (row ref_duty, open) and bench ``stress`` (detector_stress, held_scatter), runs of 2026-12-21.
+   * - L8
+     - Drift in lock is not followed. One itrim code moves the ring 2 to 3.8% at vlo and 0.22% at vhi, and each step in lock is a phase hit of 80 ps measured at ff_cold and 240 to 270 ps estimated at vlo.
+     - serious
+     - A continuous centring path that integrates vctrl against vpark on Cs and moves a current added to the ring's fixed tail, with band and itrim held in lock. Not built yet.
+     - Listed as ``centring_path``, ``itrim_coverage`` and ``logic_band_hold``, and with row logic_bench (case ``relock_after_drift``).
+   * - L9
+     - The logic waits 0.5 µs between duty-trim steps while the duty sensor's rc needed about 2.1 µs, and the refbuf bench restarts every step from its operating point, so neither saw it.
+     - serious
+     - The sensor is a static preamp on the held samples with no rc, the reference buffer's input bias settles in about 80 ns, the logic counts its first decision a full 0.5 µs after dtrim moves (53 refclk cycles), and the logic's plant sees the duty as it was 0.5 µs earlier.
+     - Bench ``duty_step`` (the first step, 100000 to 110000, at every corner): rows duty_step_decisions (no wrong decision among the 16 after the wait) and duty_step_residual (held mean within 1 mV of its settled value, -0.06, -0.33 and -0.02 mV at tt, ss_hot and ff_cold in ``signoff sim`` runs of 2026-12-21, schematic). Row lock_time (17.71, 17.20 and 17.85 µs, model bench runs of the same day). A test in ``tests/test_plant.py`` holds the RTL's wait, the plant's figure and the step bench's wait to one value.
+   * - L10
+     - One of 30 ref_duty samples sat at 50.55% with its cause not found, and the spacing of the hold instants was measured without mismatch.
+     - serious
+     - The refbuf bench prints the spacing of its final run. At ss_hot the ten samples' duty follows their spacing at 1.06% for each 100 ps about a common 50.29% (0.05% rms), so the spacing explains why sample 2 (now 50.51%) lies above the others, but not the common 0.29%.
+     - Rows ref_duty and hold_spacing, both open; the per-sample table is in the design notes (Duty sensor and trim settling).
+   * - L11
+     - The ring bank's off units float, and the switch junctions pump their plates 0.3 to 0.42 V below ground every cycle, which drifts the ring over microseconds after a start or band step.
+     - moderate
+     - Hold the off plates near mid-supply through a high impedance. A first hold through res_xhigh_po from a mid-supply ladder kept the plates within -0.053 to 1.733 V at ss_hot and cut the loop's wander at tt from 9.64 to 5.06 ps, but stopped the loop bench's preset at ss_hot and made every ring deck 2.7 times slower. It is kept in the history and not in this tree.
+     - Listed as ``band_plate_bias`` with the attempt's figures.
+   * - L12
+     - Lock wander of 9.64 ps at tt against the 10 ps limit is set by the settling tail and L11's drift inside a 1.2 µs run.
+     - serious
+     - L11, a run that ends settled, and one 3 µs run at reltol 1e-4 (``make long-loop``). With the new duty sensor and filter resistor the loop bench at tt gave 6.01 ps (``signoff sim``, 2026-12-21, schematic).
+     - Rows lock_typical and lock_corners. The 3 µs run is listed as ``loop_long_run`` until it is recorded.
+   * - L13
+     - The detector was sized against wire estimates of 0 to 10 fF a node, and its first drawing measured 12 to 47 fF, which parted the hold instants on the extraction.
+     - serious
+     - Put the drawn figures into the schematic's estimates, resize, then draw. A first resizing with each net's extracted capacitance held phase_spacing, nonoverlap_gap, detector_stress and held_scatter but drove the duty trim to its top code and missed lock_typical at tt; it is kept in the history and not in this tree.
+     - Listed as ``detector_layout`` and ``detector_dc_state``, with ``fault_layout``.
+   * - L14
+     - CI took 58 to 84 minutes on eight cores against the 30 aimed at.
+     - moderate
+     - 45 minutes or less on a clean clone. Not reached: the divider bench's ten samples a corner on the ring's own clocks added about 70 minutes of core time.
+     - Listed as ``ci_wall_time`` and ``loop_run_time``, with the wall time of the last rehearsal in the README.
+   * - L15
+     - The logic is one 880-line module, and the model and lock-time scripts import each other.
+     - minor
+     - One module a function, and the import circle broken. Not done yet.
+     - Listed as ``logic_modules``.
+   * - R23
+     - With the duty sensor's real settling the trim took 13.9 µs and lock 26.6 to 27.6 µs, and the lock budget summed to 20.4 µs item by item.
+     - serious
+     - Sensor settling within 0.5 µs at every corner (L9), and the budget taken on the worst measured path, 18.0 µs.
+     - Bench ``duty_step`` and row lock_time, as for L9.
+   * - R24
+     - An itrim write during the search reaches the ring through the fixed-current filter (2.1 to 3.5 µs), so an itrim round costs 3.9 µs.
+     - moderate
+     - Bypass the filter for about 0.3 µs after each itrim write. Not built yet.
+     - Listed as ``itrim_filter_bypass``.
+   * - R25
+     - Holding the off bank plates at vdd either shorts the bank or forward-biases a junction and overstresses the off switch at 1.89 V.
+     - serious
+     - Hold near mid-supply through a high impedance (ωRC of 30 or more at 600 MHz), as tried for L11.
+     - Listed as ``band_plate_bias``.
+   * - R26
+     - With mismatch the hold spacing passes 25 ps only about half the time, and at /7 the ring's own duty error enters the spacing through ckb, which no bench saw.
+     - serious
+     - The divider bench runs on the ring's own ck and ckb with ten mismatch samples. Nominal spacing is 4.41, 10.21 and 1.47 ps worst at tt, ss_hot and ff_cold, and the samples spread from -29.6 to +19.6, -49.7 to +30.1 and -18.8 to +13.6 ps, equally at 6, 7 and 8, from the retiming flops' minimum-size slave gates and the samplers' unequal boost. The ring's share at /7 has a sigma of 4.6 to 6.2 ps.
+     - Rows phase_spacing (met) and hold_spacing (ten samples within 15 ps, open), divider bench runs of 2026-12-21 (schematic).
+   * - R27
+     - A path whose span is 1.2 times the drift in all leaves part of it on vctrl when a part calibrated cold warms to 105 °C.
+     - serious
+     - Each half of the centring range covers 1.2 times the whole drift at the highest vpark, and Cs is preset to mid before a search rerun. Not built yet.
+     - Listed as ``centring_path``.

@@ -8,7 +8,7 @@ The loop is a type-II sampling PLL without a PFD or charge pump. A differential 
 xin ─► refbuf ──vx──► detector ──v3,v4──► gm_stage ──► loop_filter ──vctrl──► ring ──► clock_driver ×2 ──► clk0, clk90
         ▲ dtrim        ▲ phi2,phi2b  │phi1,early   ▲ gtrim        ▲ park, vpark      │ band
         │              └─ nonoverlap ◄┘                                              ├── ck, ckb ──► detector (retimer)
-  comparator ×3: duty (v3, v4 against vmid), vctrl high, vctrl low                   └── divider ÷6,7,8 ──div──► detector
+  comparator ×3: duty (v3, v4 through a preamp against vmid), vctrl high, vctrl low  └── divider ÷6,7,8 ──div──► detector
   bias (beta multiplier with start-up, enabled by the IP's enable pin) ──► every block
 ```
 
@@ -75,7 +75,9 @@ The tests of the measurement code, the model and the logic's acquisition model (
 
     make test
 
-Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make tight-loop` runs the last loop bench run again at reltol 1e-4 with 50 or more time points a ring cycle, about 30 minutes at tt. `make itrim-step ITRIM_CODE=15` runs it again with one itrim step once the loop has settled and prints the step's phase excursion, about 50 minutes at ff_cold. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
+Both first run `make setup`, which installs the Python packages of `requirements.txt` at the versions CI uses (numpy, pytest, cocotb) and Icarus Verilog where it is missing, so they work on a fresh machine that has ngspice, the kit and `signoff`. `.ci/run` calls `make setup` and `make test` before sign-off.
+
+Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make tight-loop` runs the last loop bench run again at reltol 1e-4 with 50 or more time points a ring cycle, about 30 minutes at tt. `make long-loop` does the same for 3 µs and prints the phase error of every reference cycle. `make itrim-step ITRIM_CODE=15` runs it again with one itrim step once the loop has settled and prints the step's phase excursion, about 50 minutes at ff_cold. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
 
 ## Sign-off
 
@@ -92,6 +94,6 @@ The measurement code that turns a run into figures (`schram/measure.py`, `schram
 | schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
 | rtl | the logic in SystemVerilog |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| dev | the behavioural development deck, the block-swap harness and the tight-tolerance loop run |
+| dev | the behavioural development deck, the block-swap harness and the tight-tolerance loop runs |
 | doc | the model, the logic, design notes, the design-review table and plots |
 | tests | pytest cases, the cocotb modules of the logic bench (tests/logic), planted faults (tests/faults) and the tests' own inputs (tests/cases) |
