@@ -700,3 +700,36 @@ Held bank plates (commit e7b3af7)
 
 Detector with its drawn wiring (commit e44dcd6)
    Cause: each net's capacitance from an extraction of the first drawing went into the detector's schematic, and the starved delays became plain inverters. The hold spacing, nonoverlap gap, stress and held scatter held at every corner, but the refbuf bench's search ran the duty trim to its top code (vx 47.49% at tt, held samples 0.59 V against vmid 0.90 V at code 32) and gave no value at ss_hot, and the loop's wander reached 10.63 ps at tt and 11.81 ps at ff_cold. The cause of the held samples' offset was not found. Fix: not made yet (``detector_layout``).
+
+Three microseconds of closed loop at tt
+---------------------------------------
+
+``make long-loop`` runs the loop bench's closed loop again from the same start at reltol 1e-4 with at most 25 ps a time step (50 points of an 800 MHz cycle) for 3 µs. It was run once on 2026-12-21 on the circuits of commit 00de5d7 (schematic), from the loop bench run at tt of the same circuits, and took 81 minutes of one core with 294,364 time points. Peak-to-peak phase error over each block of 20 reference cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - 0 to 19
+     - 20 to 39
+     - 40 to 59
+     - 60 to 79
+     - 80 to 99
+     - 100 to 119
+     - 120 to 139
+     - 140 to 159
+     - 160 to 279
+     - 280 to 298
+   * - Peak to peak (ps)
+     - 301.0
+     - 471.5
+     - 217.7
+     - 20.1
+     - 6.7
+     - 2.6
+     - 1.2
+     - 0.33
+     - 0.21 to 0.41
+     - 0.15
+
+The error keeps falling along the filter zero's tail until about 1.4 µs and then holds within 0.4 ps, with no pattern from cycle to cycle. Its mean moves by 0.7 ps over the last 1.5 µs (from -1542.05 to -1542.78 ps), a slow drift in one direction that fits the bank plates' pumping (``band_plate_bias``). Wander over the last 20 cycles is 0.147 ps. The bench's run ends at 1.2 µs, where the same tight run still moves 2.6 ps over the last 20 cycles, so the bench's 6.01 ps at tt still carries the settling tail (``loop_run_settled``).

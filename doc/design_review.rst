@@ -192,8 +192,8 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L12
      - Lock wander of 9.64 ps at tt against the 10 ps limit is set by the settling tail and L11's drift inside a 1.2 µs run.
      - serious
-     - L11, a run that ends settled, and one 3 µs run at reltol 1e-4 (``make long-loop``). With the new duty sensor and filter resistor the loop bench at tt gave 6.01 ps (``signoff sim``, 2026-12-21, schematic).
-     - Rows lock_typical and lock_corners. The 3 µs run is listed as ``loop_long_run`` until it is recorded.
+     - L11, a run that ends settled, and one 3 µs run at reltol 1e-4 (``make long-loop``). With the new duty sensor and filter resistor the loop bench at tt gave 6.01 ps.
+     - Rows lock_typical and lock_corners (6.01, 6.75 and 6.17 ps in the CI rehearsal of commit 00de5d7). ``make long-loop`` at tt (2026-12-21, schematic): the error falls along the tail until about 1.4 µs and then holds within 0.4 ps with no pattern, 0.147 ps over the last 20 cycles (design notes). The bench's 1.2 µs run still carries 2.6 ps of the tail, listed as ``loop_run_settled``.
    * - L13
      - The detector was sized against wire estimates of 0 to 10 fF a node, and its first drawing measured 12 to 47 fF, which parted the hold instants on the extraction.
      - serious
@@ -202,7 +202,7 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L14
      - CI took 58 to 84 minutes on eight cores against the 30 aimed at.
      - moderate
-     - 45 minutes or less on a clean clone. Not reached: the divider bench's ten samples a corner on the ring's own clocks added about 70 minutes of core time.
+     - 45 minutes or less on a clean clone. Not reached: the rehearsal of commit 00de5d7 took 77 minutes, and the divider bench's ten samples a corner on the ring's own clocks added 103 minutes of core time to the refbuf bench's 229.
      - Listed as ``ci_wall_time`` and ``loop_run_time``, with the wall time of the last rehearsal in the README.
    * - L15
      - The logic is one 880-line module, and the model and lock-time scripts import each other.
