@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-21 (commit 00de5d7, exit 0, SIGNOFF OPEN, 77 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the design-review table and the text of `signoff/pending`. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-21 (commit 00de5d7, exit 0, SIGNOFF OPEN, 77 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the design-review table, the text of `signoff/pending`, and the refbuf and duty_step decks, which now include one shared copy of their netlist (`signoff sim` at tt gave the same figures as that run for duty_step and for refbuf samples 1 and 2). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
