@@ -1,6 +1,6 @@
 duty sensor through the first duty-trim step, /7 at 700 MHz
 .include ../circuits/divider.spice
-.include ../circuits/schram_core.spice
+.include ../circuits/duty_sensor.spice
 .include refbuf_blocks.inc
 
 .control

@@ -80,7 +80,8 @@ def main():
             parts.append(behavioural(name))
     (folder / "cells.spice").write_text("\n".join(parts))
 
-    loopbench.PARENTS[:] = [Path(overrides.get("schram_core", ROOT / "circuits" / "schram_core.spice"))]
+    loopbench.PARENTS[:] = [ROOT / "circuits" / "duty_sensor.spice",
+                            Path(overrides.get("schram_core", ROOT / "circuits" / "schram_core.spice"))]
     if "divider" in chosen:
         loopbench.PARENTS.insert(0, ROOT / "circuits" / "divider.spice")
     if arguments.options:

@@ -584,7 +584,7 @@ Hold spacing by corner, ratio and sample
 Duty sensor and trim settling
 -----------------------------
 
-The duty sensor is the subcircuit ``duty_sensor`` in ``circuits/schram_core.spice``. A static NMOS preamp compares the mean of v3 and v4 with vmid on the held samples themselves (4 by 1 µm lvt devices, 13 µA of tail, 74 kΩ res_high_po loads) and drives the comparator cell, which is clocked on phi2 as before. No clock reaches the preamp's gates, and the latch's kick lands on the preamp's outputs, which recover within a few nanoseconds, so the sensor holds no state from one reference cycle to the next. The window comparators keep their rc on vctrl.
+The duty sensor is the subcircuit ``duty_sensor`` in ``circuits/duty_sensor.spice``. A static NMOS preamp compares the mean of v3 and v4 with vmid on the held samples themselves (4 by 1 µm lvt devices, 13 µA of tail, 74 kΩ res_high_po loads) and drives the comparator cell, which is clocked on phi2 as before. No clock reaches the preamp's gates, and the latch's kick lands on the preamp's outputs, which recover within a few nanoseconds, so the sensor holds no state from one reference cycle to the next. The window comparators keep their rc on vctrl.
 
 Sensor rc slower than the logic's wait
    Cause: the logic waits 0.5 µs after each dtrim step, and the sensor's rc (2 MΩ and 200 fF on each held sample) took 0.56 µs a time constant at ss_hot. It also loaded v3 and v4 (53 fF each) through 2 MΩ, so a faster rc had to be either a smaller resistor, which pulls the held samples towards the rc's capacitor every cycle, or a smaller capacitor, on which the comparator's 0.4 fC of kick is several millivolts. Fix: the rc is replaced by the static preamp above, whose gates load each held sample with a fixed capacitance and no kick.

@@ -15,7 +15,7 @@ from schram.spice import simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "benches" / "loop_presets.csv"
-PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "schram_core.spice"]
+PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "duty_sensor.spice", ROOT / "circuits" / "schram_core.spice"]
 
 REFERENCE_PERIOD = 10e-9
 RATIO = 8

@@ -18,7 +18,7 @@ from schram.spice import SpiceError, run as run_deck
 ROOT = Path(__file__).resolve().parent.parent
 GTRIM_TABLE = ROOT / "rtl" / "gtrim_table.svh"
 DIVIDER = ROOT / "circuits" / "divider.spice"
-CORE = ROOT / "circuits" / "schram_core.spice"
+SENSOR = ROOT / "circuits" / "duty_sensor.spice"
 
 REFERENCE = 100e6
 PERIOD = 1 / REFERENCE
@@ -482,7 +482,7 @@ def ring_phase(frequency, spectra, sensitivity, places, bias_line, kvco):
 # detector and reference path
 
 def detector_deck(deck, presets, dtrim, gtrim, delay, stop, steps, raw):
-    lines = deck.start("schram model bench, detector with its neighbours", [DIVIDER, CORE])
+    lines = deck.start("schram model bench, detector with its neighbours", [DIVIDER, SENSOR])
     lines += deck.bias() + sink_lines("ib_ring", "ib_cmp")
     # crystal: 100 MHz sine clipped to 0.8 Vpp through 50 ohm, stepped in phase (positive: late)
     terms = [f"{PHASES[0]:.4e}"] + [f"{later - earlier:.4e}*u(time - {at:.5e})"

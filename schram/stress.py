@@ -19,7 +19,7 @@ from schram import measure
 from schram.spice import SpiceError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "schram_core.spice"]
+PARENTS = [ROOT / "circuits" / "divider.spice", ROOT / "circuits" / "duty_sensor.spice"]
 
 REFERENCE_PERIOD = 10e-9
 RATIOS = (6, 7, 8)

@@ -111,7 +111,7 @@ The measurement code that turns a run into figures (`schram/measure.py`, `schram
 
 | Folder | Contents |
 |---|---|
-| circuits | one subcircuit a block, and the parents `divider` and `schram_core` |
+| circuits | one subcircuit a block, and the parents `divider`, `duty_sensor` and `schram_core` |
 | benches | sign-off decks, the netlist that the refbuf and duty_step decks share, and the loop presets |
 | schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
 | rtl | the logic in SystemVerilog |
