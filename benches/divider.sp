@@ -123,9 +123,10 @@ foreach n 6 7 8
 
 * run to 25 ns, read the ring's period and the phase of the holds, place vx and go on
 * the stop and resume keep one run a ratio, since the ring's start-up is half of it
+* 7 ps a step moved the spacing by 0.2 ps at most against 5 ps, and 10 ps by up to 0.5 ps (design notes)
   delete all
   stop when time > 25n
-  tran 5p 80n
+  tran 5p 80n 0 7p
   meas tran first when v(ck)=$vh rise=1 td=14n
   meas tran last when v(ck)=$vh rise=$n td=14n
   meas tran hold when v(xdet.gate1)=$vh fall=1 td=14n
