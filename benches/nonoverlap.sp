@@ -87,7 +87,8 @@ foreach case 1 2 3 4
   alter @vratio0[dc] = $r0
   alter @vckp[pulse] = [ 0 $vd 0.8n 40p 40p $width $period ]
   alter @vckn[pulse] = [ $vd 0 0.8n 40p 40p $width $period ]
-  tran 2p $stop
+* at most 4 ps a step: against 2 ps every gap moved by 0.6 ps at most and gap_ps by 0.05 ps (design notes)
+  tran 2p $stop 0 4p
 
 * phi1 edges in the fourth reference cycle, each transfer edge beside them
   meas tran rise1 when v(phi1)=$vh rise=1 td=$settle
