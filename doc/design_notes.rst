@@ -733,3 +733,246 @@ Three microseconds of closed loop at tt
      - 0.15
 
 The error keeps falling along the filter zero's tail until about 1.4 µs and then holds within 0.4 ps, with no pattern from cycle to cycle. Its mean moves by 0.7 ps over the last 1.5 µs (from -1542.05 to -1542.78 ps), a slow drift in one direction that fits the bank plates' pumping (``band_plate_bias``). Wander over the last 20 cycles is 0.147 ps. The bench's run ends at 1.2 µs, where the same tight run still moves 2.6 ps over the last 20 cycles, so the bench's 6.01 ps at tt still carries the settling tail (``loop_run_settled``).
+
+Run time of the sign-off benches
+--------------------------------
+
+The CI rehearsal of commit 00de5d7 took 77 minutes on eight cores, 72.6 of them in the spec check. Its run folders give each run's start and end and the number of ngspice processes running at each moment, counting the command benches' own parallel runs (stress three, model and loop up to four) and the tight loop run that shared the machine. Sharing the eight cores among those processes gives each run's processor time, the time it would take on a core of its own. That model gives 5.97 and 6.12 minutes for refbuf tt samples 1 and 2 and 2.35 minutes for the divider at tt, against 5.5 to 6.4 and 2.17 minutes measured on this machine on 2026-12-22, and 65.2 minutes for the whole spec check against the 72.6 measured, so the estimates below are scaled by 1.11.
+
+.. list-table:: Processor time of the rehearsal's spec check (model of its run folders)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Processor time (min)
+   * - refbuf
+     - 30
+     - 203.6
+   * - divider
+     - 33
+     - 86.0
+   * - stress
+     - 3
+     - 54.8
+   * - loop
+     - 3
+     - 53.7
+   * - model
+     - 3
+     - 23.3
+   * - phases
+     - 30
+     - 21.7
+   * - duty_step
+     - 3
+     - 19.4
+   * - ringstart
+     - 3
+     - 11.6
+   * - nonoverlap
+     - 3
+     - 10.8
+   * - gm, bias, tuning
+     - 9
+     - 23.4
+   * - comparator, logic, gm_offset
+     - 14
+     - 1.9
+   * - all
+     - 135
+     - 510.2
+
+At one process a core the spec check needs 510 processor-minutes, 64 minutes on eight cores however it is packed. The README's table, read from folder times, gives less for stress, model and loop because it counts one process for each.
+
+Runs start in the order of the rows that read them, the locked rows first (the rehearsal's folder times show it, and ``signoff help`` says nothing about the order). The loop's rows follow those of tuning, refbuf, phases, divider, nonoverlap, bias and model, so its runs start at about 35 minutes in the scaled model, and no project row can move them. Putting the project's stress and duty_step rows first among its own moved the modelled end by less than a minute either way, because the cores stay busy to the end, so the rows keep their order.
+
+The figures below were measured on 2026-12-22 on schematics, on a machine running other simulations on its remaining cores, from copies of the rehearsal's decks with ngspice's ``rusage`` after each analysis or from ``signoff sim signoff/schram.toml BENCH --corner C``. Runs of unchanged decks gave the rehearsal's figures to the last printed digit.
+
+Refbuf bench
+   A sample at tt spends its time in 14 runs: five placement runs of 36 ns (8 to 11 s each), eight search runs of 100 to 180 ns (25 to 49 s each) and the final run to 300 ns (84 s), 399 s in all for sample 1. Operating points take 1 to 3 s a run, 4.7 s for the first, about 6% of the sample, so computing them once would save little. The 20 ps step limit sets the number of time points (2,044 for 36 ns). The deck of sample 1 was run at its result, code 38, with the search left out:
+
+   .. list-table:: Refbuf bench at code 38, tt sample 1, placement and final run only
+      :header-rows: 1
+
+      * - Step limit (ps)
+        - Run time (s)
+        - Mean of c1 and c2 less vdd/2 (mV, cycles 15 to 24)
+        - vx duty (%)
+        - Hold spacing (ps)
+      * - 5
+        - 411
+        - 17.41
+        - 50.2186
+        - -5.40
+      * - 10
+        - 204
+        - 17.30
+        - 50.2155
+        - -5.12
+      * - 20
+        - 153
+        - 9.79
+        - 50.1823
+        - -5.20
+      * - 40
+        - 102
+        - not settled (the held difference jumped from +3.6 to -20 mV after the first cycle)
+        - 50.1152
+        - -13.04
+
+   At 80 ps the placement never came within 2 mV (-11.3 mV after eight runs). A whole sample at 40 ps took 397 s against 399 s, because its search took two more runs on other decisions and ended at code 39 (50.1509%). The bench keeps its 20 ps limit.
+
+Held samples under-resolved at 20 ps
+   Cause: at the refbuf bench's 20 ps limit the mean of the held samples c1 and c2, which reach the sensor through v3 and v4, reads 7.6 mV below the runs at 5 and 10 ps, which agree within 0.1 mV (table above), about one dtrim code, while vx's duty at a fixed code moves by 0.036%. The search therefore stops about a code away from where the converged circuit would. The duty_step bench runs the same blocks at the same limit. Fix: not made (``refbuf_step_limit``). At 10 ps the placement and final run took 1.33 times as long, which would add about 70 processor-minutes to CI.
+
+Divider bench
+   Each ratio runs to about 47 ns at the 5 ps limit, which sets the time points (5,045 for the first 25 ns). The operating point takes 0.3 s. The limit was loosened and the nominal runs compared:
+
+   .. list-table:: Divider bench, hold spacing at 6, 7 and 8 (ps) and run time
+      :header-rows: 1
+
+      * - Corner
+        - Step limit (ps)
+        - Spacing 6
+        - Spacing 7
+        - Spacing 8
+        - Run time (s)
+      * - tt
+        - 5
+        - 3.765
+        - 3.790
+        - 4.405
+        - 130
+      * - tt
+        - 7
+        - 3.885
+        - 3.970
+        - 4.500
+        - 96
+      * - tt
+        - 10
+        - 4.085
+        - 4.165
+        - 4.245
+        - 77
+      * - ff_cold
+        - 5
+        - 1.285
+        - 1.465
+        - 1.450
+        - 115
+      * - ff_cold
+        - 7
+        - 1.440
+        - 1.320
+        - 1.555
+        - 91
+      * - ff_cold
+        - 10
+        - 1.660
+        - 1.115
+        - 1.965
+        - 72
+
+   The bench now runs at 7 ps, which moves every spacing by 0.18 ps at most and saves 21 to 26% of a run. 10 ps moved it by up to 0.52 ps. The ring's frequency moves by 0.02% at 7 ps, and the spacing is read against the ring's own periods. At ss_hot (``--samples 2``) the nominal run gave 8.795, 7.310 and 10.225 ps, sample 1 -24.020, -28.465 and -23.845 ps and sample 2 25.730, 24.335 and 27.285 ps, each within 0.14 ps of the rehearsal's, in 83 to 88 s a run.
+
+Nonoverlap bench
+   Four cases of five reference periods ran at the 2 ps limit. At 4 ps the row's figure gap_ps is 389.68, 509.66 and 297.35 ps at tt, ss_hot and ff_cold, against 389.63, 509.61 and 297.30 ps, every printed gap moves by 0.55 ps at most, and a corner takes 89 to 104 s against 164 s at tt at 2 ps. The bench now runs at 4 ps.
+
+Stress bench
+   Each ratio runs a placement run of 30 ns, two null runs of about 37 ns and the stress run of about 223 ns, at 200 points a cycle and reltol 1e-4. In the rehearsal they took 0.6 to 1.0, 0.7 to 1.1 and 3.2 to 3.8 processor-minutes each, and the operating point takes 3.7 s (/8 at tt). In every ratio and corner of the rehearsal the first null run lands at a rail (c1 - c2 of -717 to -1338 mV), because the placement run's estimate of the crystal delay is 0.23 to 0.43 ns off, so that run costs about 8 processor-minutes over the three corners. Mending the estimate would move the stress run's crystal delay and with it the stress figures, and was not done.
+
+Operating points
+   The ringstart bench spends 91 s of its 234 s at tt in its 36 operating points, because dynamic gmin stepping fails in every case and true gmin stepping completes. ``option noopiter`` gave the same start time in every case and 222 s, within the machine's scatter, and was not kept. Elsewhere the operating point is a few percent of a run.
+
+Loop run of 1.6 µs
+   The loop bench was run at tt with its run lengthened to 1.6 µs, so that its last 20 cycles lie past the 1.4 µs at which the tight run holds within 0.4 ps (the loop command with one block worker beside the loop, 12.4 minutes on two cores, the loop's own run 622 s and 70,302 time points). It gave 12.11 ps of wander, a start error of 717.1 ps, 7.063 mW and 9.96% of model agreement. Peak-to-peak phase error over each block of 20 reference cycles, against the tight run's:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cycles
+        - 60 to 79
+        - 80 to 99
+        - 100 to 119
+        - 120 to 139
+        - 140 to 159
+      * - Bench tolerances (ps)
+        - 16.41
+        - 5.51
+        - 6.01
+        - 8.43
+        - 12.11
+      * - Tight run (ps)
+        - 20.1
+        - 6.7
+        - 2.6
+        - 1.2
+        - 0.33
+
+Loop wander grew with a longer run
+   Cause: at ngspice's default tolerances and a 40 ps step limit the phase error meanders by about ±6 ps with a period of about 20 reference cycles, near the loop's bandwidth, where the tight run has settled, so a 1.6 µs run reads 12.11 ps over its last 20 cycles against the row's 10 ps. The 6.01 ps of the 1.2 µs run is the same meander in a quieter window plus the settling tail. Fix: the bench keeps its 1.2 µs (``loop_run_settled``). A settled figure needs the tight tolerances, about 40 minutes a corner for 1.6 µs.
+
+Duty sensor in its own file
+   The subcircuit ``duty_sensor`` moved from ``circuits/schram_core.spice`` to ``circuits/duty_sensor.spice``. It holds a comparator, so it is included as a parent, like the divider, and not listed among the library cells, where it would hide the comparator's layout once that is drawn. The refbuf and duty_step decks include it in place of ``schram_core.spice``, and the stress, model and loop benches add it to their parents. The refbuf bench at tt gave 50.1790% and 50.3666% for samples 1 and 2 (5.5 and 6.4 minutes), and duty_step at tt gave a residual of -0.057 mV and no wrong decision (4.7 minutes), the rehearsal's figures. A deck built by the stress bench's code ran on the new file, and so did the loop bench's block and transistor runs at tt.
+
+CI time after these changes
+   The table gives each bench's processor time for CI after these changes, from runs on this machine where they were made (scaled to the other corners by the rehearsal's ratios between corners) and from the rehearsal's model elsewhere. The loop bench's run of 1.2 µs is taken from the 1.6 µs run above (pre-runs 1.9 minutes, main run 7.9 minutes at its rate, block runs 4.3 minutes).
+
+   .. list-table:: Processor time of the spec check after these changes
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Measured here (min a run)
+        - Processor time (min)
+      * - refbuf
+        - 30
+        - 5.5 and 6.4 (tt samples 1 and 2)
+        - 189
+      * - divider
+        - 33
+        - 1.4 to 1.6 (tt, ss_hot, ff_cold and two ss_hot samples)
+        - 56
+      * - loop
+        - 3
+        - 14.1 (tt)
+        - 41
+      * - stress
+        - 3
+        - 12.2 (tt, 8.0 minutes of wall time on two cores)
+        - 37
+      * - model
+        - 3
+        - not run
+        - 23
+      * - phases
+        - 30
+        - not run
+        - 22
+      * - duty_step
+        - 3
+        - 4.7 (tt)
+        - 14
+      * - ringstart
+        - 3
+        - 3.9 (tt)
+        - 11
+      * - nonoverlap
+        - 3
+        - 1.5 to 1.7 (every corner)
+        - 5
+      * - gm, bias, tuning
+        - 9
+        - not run
+        - 23
+      * - comparator, logic, gm_offset
+        - 14
+        - not run
+        - 2
+      * - all
+        - 135
+        -
+        - 423
+
+   Runs made here took less than the model of the overloaded rehearsal gives (stress 12.2 against 18.2 minutes at tt, duty_step 4.7 against 6.6), so the two estimates bound the CI time. At the rehearsal's ratio of wall time to processor time (72.6 minutes for 510 processor-minutes on eight cores) the 423 processor-minutes give a spec check of about 60 minutes and ``.ci/run`` about 65 with the 4.0 minutes of faults and the setup. The rehearsal's own model with the divider and nonoverlap benches changed gives 62.4 minutes, 69.5 scaled, and about 74 for ``.ci/run``, against 77. Either way the divider and nonoverlap changes save about 20 processor-minutes, 2 to 3 minutes of CI. The loop's runs are the longest single runs, 10 to 14 minutes of transient one after another beside their block runs, and in the scaled model they start at about 35 minutes and end by about 55. The last to end are the stress and duty_step runs. Reaching 45 minutes needs about 330 processor-minutes, and the refbuf bench alone takes about 190 at its 20 ps limit, which is already too coarse for its held samples. ``.ci/run`` was not run.
