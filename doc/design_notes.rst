@@ -874,7 +874,7 @@ Divider bench
         - 1.965
         - 72
 
-   The bench now runs at 7 ps, which moves every spacing by 0.18 ps at most and saves 21 to 26% of a run. 10 ps moved it by up to 0.52 ps. The ring's frequency moves by 0.02% at 7 ps, and the spacing is read against the ring's own periods. At ss_hot (``--samples 2``) the nominal run gave 8.795, 7.310 and 10.225 ps, sample 1 -24.020, -28.465 and -23.845 ps and sample 2 25.730, 24.335 and 27.285 ps, each within 0.14 ps of the rehearsal's, in 83 to 88 s a run.
+   The bench now runs at 7 ps, which moves every spacing by 0.18 ps at most and saves 21 to 26% of a run. 10 ps moved it by up to 0.52 ps. The ring's frequency moves by 0.02% at 7 ps, and the spacing is read against the ring's own periods. At ss_hot (``--samples 2``) the nominal run gave 8.795, 7.310 and 10.225 ps, sample 1 -24.020, -28.465 and -23.845 ps and sample 2 25.730, 24.335 and 27.285 ps, each within 0.14 ps of the rehearsal's, in 83 to 88 s a run. At tt sample 1 gave -17.755, -20.650 and -17.515 ps and sample 2 13.380, 13.925 and 13.960 ps, within 0.10 ps, in 105 and 89 s.
 
 Nonoverlap bench
    Four cases of five reference periods ran at the 2 ps limit. At 4 ps the row's figure gap_ps is 389.68, 509.66 and 297.35 ps at tt, ss_hot and ff_cold, against 389.63, 509.61 and 297.30 ps, every printed gap moves by 0.55 ps at most, and a corner takes 89 to 104 s against 164 s at tt at 2 ps. The bench now runs at 4 ps.
@@ -914,7 +914,7 @@ Loop wander grew with a longer run
    Cause: at ngspice's default tolerances and a 40 ps step limit the phase error meanders by about ±6 ps with a period of about 20 reference cycles, near the loop's bandwidth, where the tight run has settled, so a 1.6 µs run reads 12.11 ps over its last 20 cycles against the row's 10 ps. The 6.01 ps of the 1.2 µs run is the same meander in a quieter window plus the settling tail. Fix: the bench keeps its 1.2 µs (``loop_run_settled``). A settled figure needs the tight tolerances, about 40 minutes a corner for 1.6 µs.
 
 Duty sensor in its own file
-   The subcircuit ``duty_sensor`` moved from ``circuits/schram_core.spice`` to ``circuits/duty_sensor.spice``. It holds a comparator, so it is included as a parent, like the divider, and not listed among the library cells, where it would hide the comparator's layout once that is drawn. The refbuf and duty_step decks include it in place of ``schram_core.spice``, and the stress, model and loop benches add it to their parents. The refbuf bench at tt gave 50.1790% and 50.3666% for samples 1 and 2 (5.5 and 6.4 minutes), and duty_step at tt gave a residual of -0.057 mV and no wrong decision (4.7 minutes), the rehearsal's figures. A deck built by the stress bench's code ran on the new file, and so did the loop bench's block and transistor runs at tt.
+   The subcircuit ``duty_sensor`` moved from ``circuits/schram_core.spice`` to ``circuits/duty_sensor.spice``. It holds a comparator, so it is included as a parent, like the divider, and not listed among the library cells, where it would hide the comparator's layout once that is drawn. The refbuf and duty_step decks include it in place of ``schram_core.spice``, and the stress, model and loop benches add it to their parents. The refbuf bench at tt gave 50.1790% and 50.3666% for samples 1 and 2 (5.5 and 6.4 minutes), and duty_step gave a residual of -0.057 mV at tt and -0.327 mV at ss_hot with no wrong decision (4.7 and 4.4 minutes), the rehearsal's figures. A deck built by the stress bench's code ran on the new file, and so did the loop bench's block and transistor runs at tt.
 
 CI time after these changes
    The table gives each bench's processor time for CI after these changes, from runs on this machine where they were made (scaled to the other corners by the rehearsal's ratios between corners) and from the rehearsal's model elsewhere. The loop bench's run of 1.2 µs is taken from the 1.6 µs run above (pre-runs 1.9 minutes, main run 7.9 minutes at its rate, block runs 4.3 minutes).

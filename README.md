@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-21 (commit 00de5d7, exit 0, SIGNOFF OPEN, 77 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the design-review table, the text of `signoff/pending`, and the refbuf and duty_step decks, which now include one shared copy of their netlist (`signoff sim` at tt gave the same figures as that run for duty_step and for refbuf samples 1 and 2). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
-Later commits also moved the duty sensor into its own file and set the step limit of the divider bench to 7 ps and that of the nonoverlap bench to 4 ps. `signoff sim` on 2026-12-22 gave the rehearsal's refbuf (tt samples 1 and 2) and duty_step (tt) figures, hold spacings within 0.18 ps of the table's (tt, ff_cold, ss_hot with samples 1 and 2) and nonoverlap gaps 0.05 ps wider at every corner (design notes, "Run time of the sign-off benches").
+Later commits also moved the duty sensor into its own file and set the step limit of the divider bench to 7 ps and that of the nonoverlap bench to 4 ps. `signoff sim` on 2026-12-22 gave the rehearsal's refbuf (tt samples 1 and 2) and duty_step (tt, ss_hot) figures, hold spacings within 0.18 ps of that run's (tt and ss_hot with samples 1 and 2, ff_cold) and nonoverlap gaps 0.05 ps wider at every corner (design notes, "Run time of the sign-off benches").
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
