@@ -880,10 +880,10 @@ Nonoverlap bench
    Four cases of five reference periods ran at the 2 ps limit. At 4 ps the row's figure gap_ps is 389.68, 509.66 and 297.35 ps at tt, ss_hot and ff_cold, against 389.63, 509.61 and 297.30 ps, every printed gap moves by 0.55 ps at most, and a corner takes 89 to 104 s against 164 s at tt at 2 ps. The bench now runs at 4 ps.
 
 Stress bench
-   Each ratio runs a placement run of 30 ns, two null runs of about 37 ns and the stress run of about 223 ns, at 200 points a cycle and reltol 1e-4. In the rehearsal they took 0.6 to 1.0, 0.7 to 1.1 and 3.2 to 3.8 processor-minutes each, and the operating point takes 3.7 s (/8 at tt). In every ratio and corner of the rehearsal the first null run lands at a rail (c1 - c2 of -717 to -1338 mV), because the placement run's estimate of the crystal delay is 0.23 to 0.43 ns off, so that run costs about 8 processor-minutes over the three corners. Mending the estimate would move the stress run's crystal delay and with it the stress figures, and was not done.
+   Each ratio runs a placement run of 30 ns, two null runs of about 37 ns and the stress run of about 223 ns, at 200 points a cycle and reltol 1e-4. In the model of the rehearsal they took 0.6 to 1.0, 0.7 to 1.1 and 3.2 to 3.8 processor-minutes each, and the operating point takes 3.7 s (/8 at tt). In every ratio and corner of the rehearsal the first null run lands at a rail (c1 - c2 of -717 to -1338 mV), because the placement run's estimate of the crystal delay is several hundred picoseconds off (0.45 ns at tt /8), so that run costs about 8 processor-minutes over the three corners. Mending the estimate would move the stress run's crystal delay and with it the stress figures, and was not done.
 
 Operating points
-   The ringstart bench spends 91 s of its 234 s at tt in its 36 operating points, because dynamic gmin stepping fails in every case and true gmin stepping completes. ``option noopiter`` gave the same start time in every case and 222 s, within the machine's scatter, and was not kept. Elsewhere the operating point is a few percent of a run.
+   The ringstart bench spends 91 s of its 234 s at tt in its 36 operating points, because dynamic gmin stepping fails in every case and true gmin stepping completes. ``option noopiter`` gave the same start time in every case and 222 s, within the machine's scatter, and was not kept. Elsewhere it takes less than a tenth of a run.
 
 Loop run of 1.6 µs
    The loop bench was run at tt with its run lengthened to 1.6 µs, so that its last 20 cycles lie past the 1.4 µs at which the tight run holds within 0.4 ps (the loop command with one block worker beside the loop, 12.4 minutes on two cores, the loop's own run 622 s and 70,302 time points). It gave 12.11 ps of wander, a start error of 717.1 ps, 7.063 mW and 9.96% of model agreement. Peak-to-peak phase error over each block of 20 reference cycles, against the tight run's:
