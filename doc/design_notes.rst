@@ -823,7 +823,7 @@ Refbuf bench
    At 80 ps the placement never came within 2 mV (-11.3 mV after eight runs). A whole sample at 40 ps took 397 s against 399 s, because its search took two more runs on other decisions and ended at code 39 (50.1509%). The bench keeps its 20 ps limit.
 
 Held samples under-resolved at 20 ps
-   Cause: at the refbuf bench's 20 ps limit the mean of the held samples c1 and c2, which reach the sensor through v3 and v4, reads 7.6 mV below the runs at 5 and 10 ps, which agree within 0.1 mV (table above), about one dtrim code, while vx's duty at a fixed code moves by 0.036%. The search therefore stops about a code away from where the converged circuit would. The duty_step bench runs the same blocks at the same limit. Fix: not made (``refbuf_step_limit``). At 10 ps the placement and final run took 1.33 times as long, which would add about 70 processor-minutes to CI.
+   Cause: at the refbuf bench's 20 ps limit the mean of the held samples c1 and c2, which reach the sensor through v3 and v4, reads 7.6 mV below the runs at 5 and 10 ps, which agree within 0.1 mV (table above), about one dtrim code, while vx's duty at a fixed code moves by 0.036%. That is enough to move the search by a code where a decision is close. Whole samples at 10 ps kept their codes (38 for tt sample 1, 52 for ss_hot sample 2) and read vx's duty 0.036% and 0.025% higher, 50.2149% and 50.5368% against 50.1790% and 50.5118%, in 560 and 663 s, where tt samples at 20 ps took 331 to 399 s. The duty_step bench runs the same blocks at the same limit. Fix: not made (``refbuf_step_limit``), because 10 ps would add about 80 to 130 processor-minutes to CI.
 
 Divider bench
    Each ratio runs to about 47 ns at the 5 ps limit, which sets the time points (5,045 for the first 25 ns). The operating point takes 0.3 s. The limit was loosened and the nominal runs compared:
