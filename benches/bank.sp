@@ -79,19 +79,19 @@ let drift_start_ppm = 1e6*(fwin[1] - fwin[0])/fwin[0]
 let drift_step_ppm = 1e6*(fwin[3] - fwin[2])/fwin[2]
 print f_start_mhz f_step_mhz drift_start_ppm drift_step_ppm
 
-* plates, on and off, from 0.1 us after each event; the first 0.1 us is printed apart, because a
+* plates, on and off, from 0.2 us after each event; the first 0.2 us is printed apart, because a
 * plate that the release or a step leaves away from its node's mean dips until its hold has centred it
 let plate_low_v = 10
 let plate_high_v = -10
 let event_low_v = 10
 foreach n a1 b1 a2 b2 a3 b3 a4 b4
   foreach b 0 1 2 3 4
-    meas tran lo1 min v(xring.{$n}c$b) from=0.1u to=2.05u > /dev/null
-    meas tran hi1 max v(xring.{$n}c$b) from=0.1u to=2.05u > /dev/null
-    meas tran lo2 min v(xring.{$n}c$b) from=2.15u to=4.1u > /dev/null
-    meas tran hi2 max v(xring.{$n}c$b) from=2.15u to=4.1u > /dev/null
-    meas tran dip1 min v(xring.{$n}c$b) from=0 to=0.1u > /dev/null
-    meas tran dip2 min v(xring.{$n}c$b) from=2.05u to=2.15u > /dev/null
+    meas tran lo1 min v(xring.{$n}c$b) from=0.2u to=2.05u > /dev/null
+    meas tran hi1 max v(xring.{$n}c$b) from=0.2u to=2.05u > /dev/null
+    meas tran lo2 min v(xring.{$n}c$b) from=2.25u to=4.1u > /dev/null
+    meas tran hi2 max v(xring.{$n}c$b) from=2.25u to=4.1u > /dev/null
+    meas tran dip1 min v(xring.{$n}c$b) from=0 to=0.2u > /dev/null
+    meas tran dip2 min v(xring.{$n}c$b) from=2.05u to=2.25u > /dev/null
     meas tran late2 min v(xring.{$n}c$b) from=3.9u to=4.1u > /dev/null
     echo "plate $n $b low $&lo1 $&lo2 high $&hi1 $&hi2 dip $&dip1 $&dip2 late $&late2"
     let plate_low_v = min(plate_low_v, min(lo1, lo2))

@@ -22,11 +22,12 @@ xsd ibf enbuf ibf vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xbf pbias ibf vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 
 * bank plate hold bias
-* about 1.3% of ib_ring (0.54 uA at tt) into 16 hold devices in parallel, so that each hold carries
-* about 34 nA at tt while its plate is high; that moves an off plate 0.1 V in 20 ns (unit 1) to
-* 150 ns (unit 4) and costs an off unit less than a hundredth of its reactance at 600 MHz
+* about 2.6% of ib_ring (1.1 uA at tt) into 16 minimum holds in parallel, so that each minimum hold
+* carries about 70 nA at tt while its plate is high; unit 0's hold then costs it about a fiftieth of its
+* reactance at 600 MHz, and the others less; wider holds on units 3 and 4 would re-centre their plates
+* sooner after the release but cost band 0 a percent at ss_hot
 * l of 0.5 um on the holds and their replica keeps their current flat with the plate's voltage
-xhm hmir ibf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhm hmir ibf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 xhp hmir hmir vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhq vhold hmir vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhr vhold vhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
@@ -108,7 +109,7 @@ xfb4 b4 enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29
 
 * band bank
 * unit 0 is a half-size unit, so that its off state leaves no series pair on the node
-* each plate has a hold device in weak inversion on vhold beside its switch; while the unit is off
+* each plate has a minimum hold device in weak inversion on vhold beside its switch; while the unit is off
 * the hold sinks a few tens of nA while the plate is high and conducts harder once the plate dips
 * below vss, so the plate rides from about -0.07 V to its node's swing and never floats
 * the switches are folded in two, with the plate on the shared drain, and are wide enough that an on
