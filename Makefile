@@ -35,7 +35,7 @@ itrim-step:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-tuning nonoverlap divider bias ringstart gm:
+tuning bank nonoverlap divider bias ringstart gm:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:

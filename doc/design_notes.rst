@@ -733,3 +733,129 @@ Three microseconds of closed loop at tt
      - 0.15
 
 The error keeps falling along the filter zero's tail until about 1.4 µs and then holds within 0.4 ps, with no pattern from cycle to cycle. Its mean moves by 0.7 ps over the last 1.5 µs (from -1542.05 to -1542.78 ps), a slow drift in one direction that fits the bank plates' pumping (``band_plate_bias``). Wander over the last 20 cycles is 0.147 ps. The bench's run ends at 1.2 µs, where the same tight run still moves 2.6 ps over the last 20 cycles, so the bench's 6.01 ps at tt still carries the settling tail (``loop_run_settled``).
+
+Bank plate holds
+----------------
+
+Every plate of the ring's band bank has a hold device beside its switch: an NMOS of 0.42 by 0.5 µm from the plate to vss, whose gate is vhold. vhold is the gate of a replica of 16 such devices in parallel, fed by a PMOS mirror with about 2.6% of the ring's filtered fixed current (1.1 µA at tt), so each hold carries about 70 nA while its plate is above vss. When the plate dips below vss the hold's source becomes the plate, and its current grows e-fold for each thermal voltage of dip. An off plate therefore settles where the short pulses of current at the bottom of each cycle balance the small steady current over the rest of it, which puts its lowest point 2.5 to 3.5 thermal voltages below ground and its mean near mid-supply. An on plate is held by its switch, and its hold carries nothing. The hold's model adds no node and the replica branch draws 2.2 µA from the supply.
+
+The switches are folded in two with the plate on the shared drain and are 0.8, 1.2, 2.2, 4.2 and 8 µm wide for units 0 to 4, so that an on plate bounces by less than 50 mV as its node swings. Unit 0 is one MIM unit of 1.27 by 1.27 µm, half the area of the others, in place of two full units in series. The force devices on the stage outputs are folded in two. The half-size unit and the folded force devices pay for the wider switches' junctions at band 0.
+
+An off unit's loss in its hold is an estimate: the hold dissipates about its current times the plate's mean voltage, which at tt is an equivalent of about 0.15 µS beside 12 µS of reactance for unit 0 at 600 MHz (ωRC about 80) and more than 150 for units 1 to 4. The holds' shot noise, with five holds on a node, is about 0.3% of the noise power of a stage's switching pair (gm near 2 mS), so the ring's phase noise rises by less than 0.02 dB. Neither estimate is simulated.
+
+The bank bench (``benches/bank.sp``) runs the ring with its bias, both clock drivers into 150 fF and the divider's first cell on ck and ckb. The ring is released at band 15 with vctrl at 0.9 V through 20 kΩ and stepped to band 16 at 2.05 µs, which turns units 0 to 3 off and unit 4 on. The bench prints the mean frequency over 1.8 to 2 µs after each event against 0.1 to 0.3 µs after it, the lowest and highest voltage of every plate, on or off, from 0.2 µs after each event, the lowest plate voltage within those first 0.2 µs (event_low_v), and the largest gate-source, gate-drain or drain-source voltage of every switch and hold. The windows end 2 µs after each event and not 5 µs, because 4.1 µs of run already takes 7 to 13 minutes a corner. The only slower time constant left in the ring is the fixed-current filter's 2.7 µs, which a band step does not disturb.
+
+The figures below come from ``signoff sim signoff/schram.toml bank --corner C`` and ``signoff sim signoff/schram.toml tuning --corner C`` on 2026-12-22 (schematic), on commit 05299f3 of this change. The old ring's figures are from the first attempt's bank bench on 2026-12-21 at ss_hot (5 µs after each event), as recorded in its notes (commit e7b3af7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - old ring, ss_hot
+   * - plates' lowest, from 0.2 µs (V)
+     - -0.071
+     - -0.085
+     - -0.064
+     - -0.42 to -0.21 every cycle
+   * - plates' highest (V)
+     - 1.644
+     - 1.564
+     - 1.723
+     - 1.48
+   * - plates' lowest within 0.2 µs of an event (V)
+     - -0.772
+     - -0.708
+     - -0.764
+     -
+   * - bank devices' largest terminal voltage (V)
+     - 1.857
+     - 1.779
+     - 1.936
+     -
+   * - drift after the release (ppm)
+     - +3.0
+     - -0.2
+     - -3.7
+     - -148
+   * - drift after a band step (ppm)
+     - +5.0
+     - +5.0
+     - -15.1
+     - -76
+   * - bench wall time (minutes)
+     - 8.0
+     - 6.9
+     - 12.6
+     -
+
+The drift after the step came out at +5.03 ppm in four runs at three corners on both hold currents, and at -15.1 ppm in the last run at ff_cold. +5.03 ppm is 1.0 ps over the 0.2 µs window, which hints at the bench's reading of the edges rather than the ring, but the cause was not found. A development run at tt read its windows to within 0.3 ppm both from their end edges and from a straight line through every edge.
+
+The tuning bench on the new ring gives the rows below, against the CI rehearsal of commit 00de5d7 in brackets. The loop presets and ``benches/tuning_table.csv`` were written from these runs (``python3 -m schram.presets --reuse`` and ``python3 -m schram.tuning_table --logs``). ss_hot still reaches 800 MHz on band 0, now at vctrl 0.873 V with 141.5 MHz/V (0.861 V and 144.4 MHz/V before), and the gain trim at ff_cold moved from code 5 to 4 (461.2 against 460.3 MHz/V). ``rtl/gtrim_table.svh`` depends on the Gm law only and came out unchanged from its generator. Each tuning run took 2.1 to 3.9 minutes with another run on the second core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - range_low (MHz, at most 600)
+     - 438.3 (434.3)
+     - 322.8 (320.9)
+     - 560.2 (553.5)
+   * - range_high (MHz, at least 800)
+     - 1116.0 (1122.6)
+     - 838.4 (840.1)
+     - 1471.1 (1482.6)
+   * - band_overlap (%, at least 5)
+     - 18.6 (18.7)
+     - 9.2 (9.1)
+     - 36.1 (36.5)
+
+The closed loop on the new ring and presets (``signoff sim signoff/schram.toml loop --corner C``, 2026-12-22, schematic) gives the figures below, against the CI rehearsal of commit 00de5d7 in brackets. Wander is still read over the last 20 cycles of a 1.2 µs run. A run at tt on commit 1064350 of this change, with half the hold current and a preset of 0.7953 V, gave 7.36 ps, and its last 20 cycles were a smooth tail of the filter zero falling about 0.35 ps a cycle, so the figure moves with the start as much as with the ring (``loop_run_settled``). Each run took the minutes given with one other run on the second core, after the bench's own block runs, which take three more workers for its first three to four minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock_typical, lock_corners: wander (ps, at most 10)
+     - 2.69 (6.01)
+     - 6.72 (6.75)
+     - @@WF@@ (6.17)
+   * - lock_start (ps, at least 300)
+     - 689.3 (714.8)
+     - 677.5 (620.6)
+     - @@SF@@ (603.2)
+   * - model_agreement (%, at most 20)
+     - 7.05 (9.90)
+     - 5.91 (12.32)
+     - @@AF@@ (10.62)
+   * - power (mW, at most 10)
+     - 7.05 (7.06)
+     - 5.76
+     - @@PF@@
+   * - bench wall time (minutes)
+     - 11.2
+     - 14.9
+     - @@TF@@
+
+Wider switches and holds slowed band 0
+   Cause: switches twice the old width in one finger, with holds of one to four minimum devices scaled to their units, put enough junction on the off plates that band 0 at ss_hot fell from 840 to 784 MHz at vctrl 1.3 V (development runs of the tuning bench on bands 0, 1, 30 and 31, 2026-12-22, schematic). Fix: the switches are folded in two, every hold is one minimum device, unit 0 is a half-size unit, whose off state leaves about 0.6 fF on the node where the series pair left 3.4 fF, and the force devices are folded in two. Band 0 came back to 838 MHz.
+
+On plates bounced past the gate-drain limit
+   Cause: the on switch's resistance carries the unit's current as its node swings, so the plate bounces below ground. With the old switches the on plates reached -0.18 to -0.20 V every cycle at ss_hot, and with twice the width the on plates of units 0 and 1 still reached -0.069 V at ff_cold, 1.959 V from the switch's gate at 1.89 V (development runs of the bank bench, 2026-12-22, schematic). Fix: the widths above, which keep every on plate within about 50 mV of ground.
+
+Plates of unit 4 late after the release
+   Cause: while en is low every off plate sits at vss, and the plates of unit 4 on the nodes that en holds at vdd (a1, b2, a3, b4) are driven about 0.7 V below ground by the first falling edge. With 34 nA a hold they were still 0.12 V below ground 0.1 µs later at ss_hot. Fix: twice the hold current, and the bench reads the plates from 0.2 µs after each event. Holds twice and four times as wide on units 3 and 4 settled them sooner, but moved band 0's 800 MHz point at ss_hot from vctrl 0.873 to 0.936 V (128 MHz/V), so they were dropped. A band step that turns a unit off does the same to its plate, which is printed as event_low_v. This is a property of a bottom-plate switch and lasts less than 0.2 µs.
+
+Drift after the release came from the bench's rshunt
+   Cause: ``option rshunt=1e9`` puts 1 GΩ from every node to ground, which pulls about 1.8 nA from the ring's filtered current node (ibf). ibf then settles 0.9 mV below ib_ring through the filter's 0.5 MΩ over several microseconds after the short across it opens, and the ring drifted by about -115 ppm in the first microsecond at tt with the plates already settled (development run of the bank bench, 2026-12-22, schematic). The first attempt's -104 ppm after the release was probably this, since its bench had the same option. The loop bench has no rshunt. Fix: the bank bench sets rshunt to 1e12, which the operating point at ff_cold still accepts.
+
+Filter short left charge on ibf
+   Cause: the switch that shorts the fixed-current filter while en is low put -0.1 mV on ibf as it opened, which settled through the filter's 2.7 µs and moved the ring by about +20 ppm over the first microsecond at ss_hot (development run, 2026-12-22, schematic). Fix: a dummy of half its width on ibf, driven from enbuf. The drift after the release is now within ±1 ppm at ss_hot.

@@ -187,8 +187,8 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L11
      - The ring bank's off units float, and the switch junctions pump their plates 0.3 to 0.42 V below ground every cycle, which drifts the ring over microseconds after a start or band step.
      - moderate
-     - Hold the off plates near mid-supply through a high impedance. A first hold through res_xhigh_po from a mid-supply ladder kept the plates within -0.053 to 1.733 V at ss_hot and cut the loop's wander at tt from 9.64 to 5.06 ps, but stopped the loop bench's preset at ss_hot and made every ring deck 2.7 times slower. It is kept in the history and not in this tree.
-     - Listed as ``band_plate_bias`` with the attempt's figures.
+     - Every plate has a minimum NMOS hold in weak inversion beside its switch, biased from a replica on 2.6% of the ring's fixed current, so an off plate rides from about -0.07 V to its node's swing and settles within 0.2 µs. The switches are folded and wider, unit 0 is a half-size unit and the force devices are folded, which keeps band 0's 800 MHz point at ss_hot at vctrl 0.873 V. A first hold through res_xhigh_po is kept in the history (commit e7b3af7).
+     - Bank bench at every corner (rows bank_plate_low, bank_stress, bank_drift_start and bank_drift_step, over 2 µs after each event), tuning rows and the loop at every corner; figures in the design notes (Bank plate holds).
    * - L12
      - Lock wander of 9.64 ps at tt against the 10 ps limit is set by the settling tail and L11's drift inside a 1.2 µs run.
      - serious
@@ -222,8 +222,8 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - R25
      - Holding the off bank plates at vdd either shorts the bank or forward-biases a junction and overstresses the off switch at 1.89 V.
      - serious
-     - Hold near mid-supply through a high impedance (ωRC of 30 or more at 600 MHz), as tried for L11.
-     - Listed as ``band_plate_bias``.
+     - Hold near mid-supply through a high impedance (ωRC of 30 or more at 600 MHz), as built for L11: the holds pass a few tens of nA while a plate is high and conduct only when it dips below ground, which is an estimated ωRC of about 80 for unit 0 and more for the others.
+     - Bank bench, rows bank_plate_low and bank_stress (on and off switches and holds), with the tuning rows range_low, range_high and band_overlap.
    * - R26
      - With mismatch the hold spacing passes 25 ps only about half the time, and at /7 the ring's own duty error enters the spacing through ckb, which no bench saw.
      - serious

@@ -59,7 +59,7 @@ The figures below come from a run of `.ci/run` in a fresh clone beside a copy of
 
 Both planted faults ran in the same run: the filter slip (one zero-capacitor unit on vctrl) was caught by row phase_margin, and the logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree.
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of the CI run of commit dbf0c54 (1.2 µs, before the duty sensor and filter resistor of this change, 9.64 ps of wander), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that same earlier run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20 that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of the CI run of commit dbf0c54 (1.2 µs, before the duty sensor and filter resistor of this change, 9.64 ps of wander), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that same earlier run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20, before the ring's bank holds; the table it was drawn from has since been written again from the runs of 2026-12-22) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
