@@ -845,7 +845,7 @@ The closed loop on the new ring and presets (``signoff sim signoff/schram.toml l
      - 14.9
      - 14.5
 
-Wander fell at tt, held at ss_hot and rose at ff_cold, all within the 10 ps limit. The ring start-up bench (``signoff sim signoff/schram.toml ringstart --corner C``, 2026-12-22, schematic) starts every case at every corner, in at most 7.06 ns at tt, 13.36 ns at ss_hot and 4.80 ns at ff_cold (4.6, 4.3 and 3.6 minutes), against 7.1, 10.6 and 4.8 ns in the CI rehearsal. The phases bench at tt without mismatch (``--samples 0``, 0.7 minutes) gives a skew of -0.39 to -0.36 ps and an output duty of 49.44 to 49.73% at 600 and 800 MHz. With its ten mismatch samples (``--samples 10``, 6 minutes on one core) the skew spans -5.27 to +5.17 ps and the duty 48.84 to 50.29%, against -3.07 to +4.11 ps and 48.99 to 50.08% in the CI rehearsal, inside the ±15 ps and 48 to 52% limits.
+Wander fell at tt, held at ss_hot and rose at ff_cold, all within the 10 ps limit. The ring start-up bench (``signoff sim signoff/schram.toml ringstart --corner C``, 2026-12-22, schematic) starts every case at every corner, in at most 7.06 ns at tt, 13.36 ns at ss_hot and 4.80 ns at ff_cold (4.6, 4.3 and 3.6 minutes), against 7.1, 10.6 and 4.8 ns in the CI rehearsal. The phases bench at tt without mismatch (``--samples 0``, 0.7 minutes) gives a skew of -0.39 to -0.36 ps and an output duty of 49.44 to 49.73% at 600 and 800 MHz. With its ten mismatch samples (``--samples 10``, 7 minutes on one core) the skew spans -5.27 to +5.17 ps and the duty 48.84 to 50.29%, against -3.07 to +4.11 ps and 48.99 to 50.08% in the CI rehearsal, inside the ±15 ps and 48 to 52% limits.
 
 Wider switches and holds slowed band 0
    Cause: switches twice the old width in one finger, with holds of one to four minimum devices scaled to their units, put enough junction on the off plates that band 0 at ss_hot fell from 840 to 784 MHz at vctrl 1.3 V (development runs of the tuning bench on bands 0, 1, 30 and 31, 2026-12-22, schematic). Fix: the switches are folded in two, every hold is one minimum device, unit 0 is a half-size unit, whose off state leaves about 0.6 fF on the node where the series pair left 3.4 fF, and the force devices are folded in two. Band 0 came back to 838 MHz.
