@@ -72,6 +72,8 @@ class Canvas:
             db.Box(self.snap(xa), self.snap(ya), self.snap(xb), self.snap(yb)))
 
     def square(self, layer, x, y, size):
+        # centre on the grid first, so that a cut keeps its exact size
+        x, y = self.snap(x) / 1000, self.snap(y) / 1000
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -96,7 +98,7 @@ class View:
         self.canvas.box(layer, self.x + x0, self.map(y0), self.x + x1, self.map(y1))
 
     def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.canvas.square(layer, self.x + x, self.map(y), size)
 
     def label(self, layer, text, x, y):
         self.canvas.label(layer, text, self.x + x, self.map(y))
@@ -112,7 +114,7 @@ class Frame:
         self.canvas.box(layer, self.x + x0, self.y + self.sense * y0, self.x + x1, self.y + self.sense * y1)
 
     def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.canvas.square(layer, *self.point(x, y), size)
 
     def point(self, x, y):
         return self.x + x, self.y + self.sense * y
@@ -206,6 +208,7 @@ def draw_cap(canvas, device, x, y_top):
     """A MIM capacitor hanging below y_top; returns the top plate's pin and the bottom plate's."""
     top_net, bottom_net = device["nets"]
     w, l = device["w"], device["l"]
+    x = round(x / 0.01) * 0.01
     x0, y1 = x + 0.2, y_top - 0.2
     canvas.box("capm", x0, y1 - l, x0 + w, y1)
     canvas.box("met3", x, y1 - l - 0.2, x0 + w + 0.2, y_top)
@@ -396,15 +399,20 @@ class Band:
             tracks[index].append(spans[net])
             self.track_of[net] = index
 
+        alone = []
         for index, nets in enumerate(plan):
             for net in nets:
+                # a net that would overlap its planned neighbour gets a track of its own
                 if net not in spans:
                     continue
-                take(index, net)
                 if net in units:
                     units.remove(net)
-        for net in units:
-            other = image.get(net)
+                if fits(index, net):
+                    take(index, net)
+                else:
+                    alone.append(net)
+        for net in alone + units:
+            other = None if net in alone else image.get(net)
             for index in order(net):
                 if other is None and fits(index, net):
                     take(index, net)
@@ -637,17 +645,29 @@ class Band:
             y = self.track_y(net)
             middle, half = (low + high) / 2, max((high - low) / 2 + 0.2, 0.45)
             c.box("met3", middle - half, y - TRACK_WIDTH / 2, middle + half, y + TRACK_WIDTH / 2)
-        for pin in self.pins:
+        vias = {}
+        for pin in sorted(self.pins, key=lambda pin: pin.x):
             y = self.track_y(pin.net)
             if pin.layer == "feed":
                 c.square("via3", pin.x, y, 0.2)
             elif pin.layer == "met4":
                 c.box("met4", pin.x - STRAP_WIDTH / 2, min(pin.y, y) - 0.2, pin.x + STRAP_WIDTH / 2, max(pin.y, y) + 0.2)
+                last = vias.get((pin.net, "met4"))
+                if last is not None and pin.x - last < 0.6:
+                    c.box("met4", last - STRAP_WIDTH / 2, y - 0.2, pin.x + STRAP_WIDTH / 2, y + 0.2)
+                    continue
                 c.square("via3", pin.x, y, 0.2)
+                vias[(pin.net, "met4")] = pin.x
             else:
                 c.box("met2", pin.x - 0.07, min(pin.y, y), pin.x + 0.07, max(pin.y, y))
+                # two drops of one net closer than a via pitch share the first one's via2
+                last = vias.get(pin.net)
+                if last is not None and pin.x - last < 0.5:
+                    c.box("met2", last - 0.14, y - 0.185, pin.x + 0.14, y + 0.185)
+                    continue
                 c.box("met2", pin.x - 0.14, y - 0.185, pin.x + 0.14, y + 0.185)
                 c.square("via2", pin.x, y, 0.2)
+                vias[pin.net] = pin.x
 
 
 class Block:
@@ -686,7 +706,7 @@ class Block:
         delays = [s for s in self.clock.slots if s["name"] in DELAY_PRESENT] or self.clock.slots
         delay_middle = (delays[0]["x"] + delays[-1]["x"] + delays[-1]["width"]) / 2
         shift = self.core.middle() - delay_middle
-        self.core_dx, self.clock_dx = max(-shift, 0.0), max(shift, 0.0)
+        self.core_dx, self.clock_dx = round(max(-shift, 0.0), 2), round(max(shift, 0.0), 2)
         self.width = max(self.core.width + self.core_dx, self.clock.width + self.clock_dx)
         for band, dx in ((self.core, self.core_dx), (self.clock, self.clock_dx)):
             band.rail_x0, band.rail_x1 = -dx, self.width - dx
@@ -835,9 +855,7 @@ def hold_pattern(devices):
             (left if k % 2 == 0 else right).append(c1[k])
         if k < len(c2):
             (right if k % 2 == 0 else left).append(c2[k])
-    middle = [u for pair in zip(units["xc3"], units["xc4"]) for u in pair]
-    middle += units["xc3"][len(units["xc4"]):] + units["xc4"][len(units["xc3"]):]
-    return left + middle + right[::-1]
+    return left + units["xc3"] + units["xc4"] + right[::-1]
 
 
 def hold_offsets(devices):
@@ -897,8 +915,10 @@ def arrange(devices):
                     other = devices.get(member.lstrip("~"))
                     if other is None:
                         continue
-                    shared = len(nets & set(other["nets"][:3]))
-                    if shared and (best is None or shared > best[0]):
+                    # a thin device beside thick ones would split their marker and wells
+                    alike = ("g5v0" in other["model"]) == ("g5v0" in devices[name]["model"])
+                    shared = (len(nets & set(other["nets"][:3])), alike)
+                    if shared[0] and (best is None or shared > best[0]):
                         best = (shared, sequence, index, member.startswith("~"))
         if best is None:
             clock.insert(len(clock) - 1, name)
