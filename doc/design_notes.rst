@@ -733,3 +733,26 @@ Three microseconds of closed loop at tt
      - 0.15
 
 The error keeps falling along the filter zero's tail until about 1.4 µs and then holds within 0.4 ps, with no pattern from cycle to cycle. Its mean moves by 0.7 ps over the last 1.5 µs (from -1542.05 to -1542.78 ps), a slow drift in one direction that fits the bank plates' pumping (``band_plate_bias``). Wander over the last 20 cycles is 0.147 ps. The bench's run ends at 1.2 µs, where the same tight run still moves 2.6 ps over the last 20 cycles, so the bench's 6.01 ps at tt still carries the settling tail (``loop_run_settled``).
+
+Detector drawing against the netlist
+------------------------------------
+
+The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 devices at twice their width, 11 multiplied by 2 or 3, two lengths doubled, c1 and c2 as four units and one inverter and capacitor added, one with every third transistor twice as wide and the hold and booster capacitors doubled by m, and the detector of the first resizing kept in the history at e44dcd6, which removes 33 devices and adds 12. All four passed DRC in KLayout and Magic and matched in LVS after the fixes below.
+
+LVS refuses the schematic's estimates
+   Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. Neither the lvs check nor the cell's keys can leave them out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``) while the same drawing matches a copy without them (185 devices and 13 ports). The drawing carries no capacitor for an estimate.
+
+Thin device inside a thick group
+   Cause: the resized detector's new thin hld inverters (xmpb1a, xmnb1a) were placed beside the thick booster devices that share their nets, which split the thick group and left a thin well 0.8 µm from a thick one (Magic nwell.8, 2 µm). Fix: a device missing from the order goes beside the device of the same oxide that shares most nets with it.
+
+Two drops of one net on one spot
+   Cause: two terminals of one net 0.14 µm apart each put a via2 on the track, and the overlapping cuts made a 0.34 by 0.2 µm via2 (KLayout via2.1a, Magic via2 width). The same happened to via3 under two capacitor straps. Fix: a drop within 0.5 µm of the last via of its net on that track joins it on met2 (met4 for straps) and puts no via of its own.
+
+Cuts a grid step narrow
+   Cause: capacitors placed at an x off the 5 nm grid gave via3 cuts whose two edges were snapped apart, 0.195 µm wide and 0.195 µm apart (KLayout via3.1_a, via3.2). Fix: every cut's centre is put on the grid before its edges, and capacitors and the bands' offsets on a 10 nm grid.
+
+v3 and v4 shorted
+   Cause: with c3 and c4 multiplied, their units alternated in the hold row, so the spans of v3 and v4 overlapped on the one track that the plan gives them, and LVS found the ports shorted. Fix: the units of c3 lie on the v3 side and those of c4 on the v4 side, and a planned net that would overlap its track's neighbour gets a track of its own.
+
+Hold spacing on the extracted detector
+   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The falling-edge hold comes about 110 ps early at tt (see Detector layout, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.

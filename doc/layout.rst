@@ -18,12 +18,19 @@ Each transistor has an x range of its own, except a p and an n device drawn one 
 
 The placement follows the netlist. The script keeps an order of the devices in each band, and a device that the netlist does not have is left out of it. A device that the order does not name is placed beside the placed device of the same oxide that shares most nets with it, mirrored where that device is. A multiplied transistor is drawn as more fingers of the same width, and a multiplied capacitor as units side by side. An inverter pair whose p and n devices no longer have the same columns is drawn as two devices.
 
-| Item | Value |
-|---|---|
-| Size | 190.3 by 70.7 µm, 13,454 µm² (detector.area_um2) |
-| Wiring capacitance | 936.8 fF in all (detector.wiring_fF, capacitance only) |
-| Devices | 136 transistors and 49 MIM capacitors, none ideal |
-| Tracks | 22 in the core's channel, 15 in the clock band's |
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Size
+     - 190.3 by 70.7 µm, 13,454 µm² (detector.area_um2)
+   * - Wiring capacitance
+     - 936.8 fF in all (detector.wiring_fF, capacitance only)
+   * - Devices
+     - 136 transistors and 49 MIM capacitors, none ideal
+   * - Tracks
+     - 22 in the core's channel, 15 in the clock band's
 
 Matching and shielding
 ----------------------
@@ -39,79 +46,369 @@ Wiring by node
 
 The table gives each node's extracted wiring, the sum of every capacitance that the extraction puts on it (to the supplies and to other nets). It comes from the netlist of ``signoff run signoff/detector.toml --only drc,lvs,pex`` of 2026-12-22 on the detector of this tree (capacitance only). The first drawing's figures are the same sums on its extraction of 2026-12-21, which the resizing kept in the history at e44dcd6 carried as its estimates. The schematic's estimates are the ideal capacitors (cw_*) of ``circuits/detector.spice``. The two drawings differ at c1 and c2, which the first drawing had as four units each. Nodes that are missing from the first drawing's column are the starved delays' stack nodes, which that resizing had removed.
 
-| Node | This drawing (fF) | Of which to vdd and vss (fF) | First drawing (fF) | Schematic estimate (fF) |
-|---|---|---|---|---|
-| trk2 | 46.9 | 31.5 | 46.9 | 0 |
-| trk1 | 46.7 | 31.6 | 46.8 | 0 |
-| hld2 | 33.9 | 9.6 | 34.0 | 0 |
-| hld1 | 33.3 | 9.8 | 33.4 | 0 |
-| oddb | 25.8 | 10.4 | 25.8 | 0 |
-| qb | 25.8 | 6.0 | 25.8 | 0 |
-| bot2 | 25.2 | 8.7 | 25.1 | 0 |
-| bot1 | 24.9 | 8.1 | 24.9 | 0 |
-| ck | 22.8 | 3.5 | 22.8 | 0 |
-| oddt | 22.2 | 5.2 | 22.2 | 0 |
-| qa | 21.6 | 7.9 | 21.6 | 0 |
-| c2 | 21.0 | 13.0 | 31.9 | 2 |
-| top1 | 20.8 | 8.8 | 20.8 | 0 |
-| top2 | 20.7 | 8.4 | 20.7 | 0 |
-| ckb | 19.8 | 3.9 | 19.8 | 0 |
-| div | 19.3 | 7.8 | 19.3 | 0 |
-| hldd2 | 19.1 | 5.4 | 19.1 | 1 |
-| hldd1 | 18.8 | 5.5 | 18.9 | 1 |
-| vx | 18.5 | 11.4 | 18.8 | 0 |
-| clka | 18.4 | 2.9 | 18.4 | 2 |
-| fixb | 18.2 | 8.7 | 18.2 | 0 |
-| clkb | 18.1 | 2.9 | 18.1 | 2 |
-| sb | 17.8 | 4.2 | 17.8 | 0 |
-| c1 | 17.7 | 12.0 | 29.5 | 2 |
-| late1 | 16.6 | 5.1 | 16.6 | 0 |
-| phi2n | 16.5 | 4.8 | 16.7 | 0 |
-| sa | 16.5 | 4.3 | 16.5 | 0 |
-| ma | 16.4 | 5.7 | 16.4 | 0 |
-| phi2bn | 16.3 | 5.0 | 16.5 | 0 |
-| mb | 16.2 | 7.6 | 16.2 | 0 |
-| fixt | 16.1 | 4.7 | 16.1 | 0 |
-| gate2 | 16.0 | 6.9 | 16.2 | 0 |
-| clkan | 16.0 | 3.3 | 16.0 | 2 |
-| divb | 15.9 | 6.4 | 15.9 | 0 |
-| gate1 | 15.8 | 7.0 | 16.0 | 0 |
-| clkbn | 15.8 | 2.9 | 15.8 | 2 |
-| v3 | 14.4 | 6.5 | 14.6 | 0 |
-| v4 | 14.4 | 6.5 | 14.6 | 0 |
-| casc2 | 13.2 | 6.6 | 13.3 | 0 |
-| casc1 | 13.0 | 6.6 | 13.3 | 0 |
-| phi1 | 12.1 | 5.0 | 12.1 | 0 |
-| spare2 | 12.0 | 5.0 | 12.0 | 10 |
-| hldn2 | 11.7 | 4.5 | 11.7 | 0 |
-| hldn1 | 11.7 | 4.5 | 11.7 | 0 |
-| late2 | 11.5 | 4.5 | 11.5 | 0 |
-| snb | 10.9 | 4.6 | 10.9 | 0 |
-| spare1 | 10.4 | 4.8 | 10.4 | 2 |
-| p16 | 10.1 | 5.1 |  | 0 |
-| mnb | 10.1 | 3.6 | 10.1 | 0 |
-| mna | 9.9 | 2.6 | 9.9 | 0 |
-| n12 | 9.8 | 4.6 | 9.8 | 0 |
-| n10 | 9.8 | 4.6 | 9.8 | 0 |
-| n6 | 9.4 | 4.7 | 9.4 | 0 |
-| n4 | 9.4 | 2.6 | 9.4 | 0 |
-| sna | 9.3 | 3.8 | 9.3 | 0 |
-| n16 | 9.1 | 2.7 |  | 0 |
-| phi2b | 8.9 | 3.0 | 9.0 | 0 |
-| phi2 | 8.8 | 3.1 | 8.8 | 0 |
-| p14 | 8.7 | 2.4 |  | 0 |
-| p15 | 8.4 | 3.1 |  | 0 |
-| ne2 | 8.3 | 4.8 | 8.3 | 0 |
-| ne1 | 8.3 | 4.8 | 8.3 | 0 |
-| ctl1 | 8.2 | 3.5 | 8.2 | 0 |
-| ctl2 | 8.1 | 3.5 | 8.1 | 0 |
-| n15 | 7.1 | 2.9 |  | 0 |
-| n14 | 6.4 | 2.8 |  | 0 |
-| pe1 | 5.8 | 4.1 | 5.8 | 0 |
-| pe2 | 5.8 | 4.1 | 5.8 | 0 |
-| early_out | 3.3 | 0.9 | 3.3 | 0 |
-| odd | 2.8 | 0.7 | 2.8 | 0 |
-| 1092.5661399999997 |  |  |  |  |
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - This drawing (fF)
+     - Of which to vdd and vss (fF)
+     - First drawing (fF)
+     - Schematic estimate (fF)
+   * - trk2
+     - 46.9
+     - 31.5
+     - 46.9
+     - 0
+   * - trk1
+     - 46.7
+     - 31.6
+     - 46.8
+     - 0
+   * - hld2
+     - 33.9
+     - 9.6
+     - 34.0
+     - 0
+   * - hld1
+     - 33.3
+     - 9.8
+     - 33.4
+     - 0
+   * - oddb
+     - 25.8
+     - 10.4
+     - 25.8
+     - 0
+   * - qb
+     - 25.8
+     - 6.0
+     - 25.8
+     - 0
+   * - bot2
+     - 25.2
+     - 8.7
+     - 25.1
+     - 0
+   * - bot1
+     - 24.9
+     - 8.1
+     - 24.9
+     - 0
+   * - ck
+     - 22.8
+     - 3.5
+     - 22.8
+     - 0
+   * - oddt
+     - 22.2
+     - 5.2
+     - 22.2
+     - 0
+   * - qa
+     - 21.6
+     - 7.9
+     - 21.6
+     - 0
+   * - c2
+     - 21.0
+     - 13.0
+     - 31.9
+     - 2
+   * - top1
+     - 20.8
+     - 8.8
+     - 20.8
+     - 0
+   * - top2
+     - 20.7
+     - 8.4
+     - 20.7
+     - 0
+   * - ckb
+     - 19.8
+     - 3.9
+     - 19.8
+     - 0
+   * - div
+     - 19.3
+     - 7.8
+     - 19.3
+     - 0
+   * - hldd2
+     - 19.1
+     - 5.4
+     - 19.1
+     - 1
+   * - hldd1
+     - 18.8
+     - 5.5
+     - 18.9
+     - 1
+   * - vx
+     - 18.5
+     - 11.4
+     - 18.8
+     - 0
+   * - clka
+     - 18.4
+     - 2.9
+     - 18.4
+     - 2
+   * - fixb
+     - 18.2
+     - 8.7
+     - 18.2
+     - 0
+   * - clkb
+     - 18.1
+     - 2.9
+     - 18.1
+     - 2
+   * - sb
+     - 17.8
+     - 4.2
+     - 17.8
+     - 0
+   * - c1
+     - 17.7
+     - 12.0
+     - 29.5
+     - 2
+   * - late1
+     - 16.6
+     - 5.1
+     - 16.6
+     - 0
+   * - phi2n
+     - 16.5
+     - 4.8
+     - 16.7
+     - 0
+   * - sa
+     - 16.5
+     - 4.3
+     - 16.5
+     - 0
+   * - ma
+     - 16.4
+     - 5.7
+     - 16.4
+     - 0
+   * - phi2bn
+     - 16.3
+     - 5.0
+     - 16.5
+     - 0
+   * - mb
+     - 16.2
+     - 7.6
+     - 16.2
+     - 0
+   * - fixt
+     - 16.1
+     - 4.7
+     - 16.1
+     - 0
+   * - gate2
+     - 16.0
+     - 6.9
+     - 16.2
+     - 0
+   * - clkan
+     - 16.0
+     - 3.3
+     - 16.0
+     - 2
+   * - divb
+     - 15.9
+     - 6.4
+     - 15.9
+     - 0
+   * - gate1
+     - 15.8
+     - 7.0
+     - 16.0
+     - 0
+   * - clkbn
+     - 15.8
+     - 2.9
+     - 15.8
+     - 2
+   * - v3
+     - 14.4
+     - 6.5
+     - 14.6
+     - 0
+   * - v4
+     - 14.4
+     - 6.5
+     - 14.6
+     - 0
+   * - casc2
+     - 13.2
+     - 6.6
+     - 13.3
+     - 0
+   * - casc1
+     - 13.0
+     - 6.6
+     - 13.3
+     - 0
+   * - phi1
+     - 12.1
+     - 5.0
+     - 12.1
+     - 0
+   * - spare2
+     - 12.0
+     - 5.0
+     - 12.0
+     - 10
+   * - hldn2
+     - 11.7
+     - 4.5
+     - 11.7
+     - 0
+   * - hldn1
+     - 11.7
+     - 4.5
+     - 11.7
+     - 0
+   * - late2
+     - 11.5
+     - 4.5
+     - 11.5
+     - 0
+   * - snb
+     - 10.9
+     - 4.6
+     - 10.9
+     - 0
+   * - spare1
+     - 10.4
+     - 4.8
+     - 10.4
+     - 2
+   * - p16
+     - 10.1
+     - 5.1
+     - 
+     - 0
+   * - mnb
+     - 10.1
+     - 3.6
+     - 10.1
+     - 0
+   * - mna
+     - 9.9
+     - 2.6
+     - 9.9
+     - 0
+   * - n12
+     - 9.8
+     - 4.6
+     - 9.8
+     - 0
+   * - n10
+     - 9.8
+     - 4.6
+     - 9.8
+     - 0
+   * - n6
+     - 9.4
+     - 4.7
+     - 9.4
+     - 0
+   * - n4
+     - 9.4
+     - 2.6
+     - 9.4
+     - 0
+   * - sna
+     - 9.3
+     - 3.8
+     - 9.3
+     - 0
+   * - n16
+     - 9.1
+     - 2.7
+     - 
+     - 0
+   * - phi2b
+     - 8.9
+     - 3.0
+     - 9.0
+     - 0
+   * - phi2
+     - 8.8
+     - 3.1
+     - 8.8
+     - 0
+   * - p14
+     - 8.7
+     - 2.4
+     - 
+     - 0
+   * - p15
+     - 8.4
+     - 3.1
+     - 
+     - 0
+   * - ne2
+     - 8.3
+     - 4.8
+     - 8.3
+     - 0
+   * - ne1
+     - 8.3
+     - 4.8
+     - 8.3
+     - 0
+   * - ctl1
+     - 8.2
+     - 3.5
+     - 8.2
+     - 0
+   * - ctl2
+     - 8.1
+     - 3.5
+     - 8.1
+     - 0
+   * - n15
+     - 7.1
+     - 2.9
+     - 
+     - 0
+   * - n14
+     - 6.4
+     - 2.8
+     - 
+     - 0
+   * - pe1
+     - 5.8
+     - 4.1
+     - 5.8
+     - 0
+   * - pe2
+     - 5.8
+     - 4.1
+     - 5.8
+     - 0
+   * - early_out
+     - 3.3
+     - 0.9
+     - 3.3
+     - 0
+   * - odd
+     - 2.8
+     - 0.7
+     - 2.8
+     - 0
+   * - 1092.5661399999997
+     - 
+     - 
+     - 
+     - 
 
 Extracted against schematic
 ---------------------------

@@ -845,16 +845,17 @@ HOLD_PATTERN = []
 
 
 def hold_pattern(devices):
-    """c1 and c2 alternate from the outside in, c3 and c4 in the middle; the right half is the
-    left half's image with c1 and c2 exchanged."""
-    units = {name: [u for u in devices if u.split("@")[0] == name] for name in ("xc1", "xc2", "xc3", "xc4")}
+    """c1 and c2 alternate from the outside in on both sides of c3 and c4, the right side the
+    left side's image, so that both share one centroid; single c1 and c2 take a side each."""
+    units = {name: units_of(devices, name) for name in ("xc1", "xc2", "xc3", "xc4")}
     c1, c2 = units["xc1"], units["xc2"]
-    left, right = [], []
-    for k in range(max(len(c1), len(c2))):
-        if k < len(c1):
-            (left if k % 2 == 0 else right).append(c1[k])
-        if k < len(c2):
-            (right if k % 2 == 0 else left).append(c2[k])
+    split1, split2 = (len(c1) + 1) // 2, len(c2) // 2
+
+    def alternate(first, second):
+        return [u for k in range(max(len(first), len(second))) for u in (first[k:k + 1] + second[k:k + 1])]
+
+    left = alternate(c1[:split1], c2[:split2])
+    right = alternate(c1[split1:], c2[split2:])
     return left + units["xc3"] + units["xc4"] + right[::-1]
 
 
