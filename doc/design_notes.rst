@@ -737,7 +737,7 @@ The error keeps falling along the filter zero's tail until about 1.4 µs and the
 Detector drawing against the netlist
 ------------------------------------
 
-The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 devices at twice their width, 11 multiplied by 2 or 3, two lengths doubled, c1 and c2 as four units and one inverter and capacitor added, one with every third transistor twice as wide and the hold and booster capacitors doubled by m, and the detector of the first resizing kept in the history at e44dcd6, which removes 33 devices and adds 12. All four passed DRC in KLayout and Magic and matched in LVS after the fixes below.
+The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, and the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14. All four passed DRC in KLayout and Magic and matched in LVS after the fixes below.
 
 LVS refuses the schematic's estimates
    Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. Neither the lvs check nor the cell's keys can leave them out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``) while the same drawing matches a copy without them (185 devices and 13 ports). The drawing carries no capacitor for an estimate.
@@ -755,4 +755,4 @@ v3 and v4 shorted
    Cause: with c3 and c4 multiplied, their units alternated in the hold row, so the spans of v3 and v4 overlapped on the one track that the plan gives them, and LVS found the ports shorted. Fix: the units of c3 lie on the v3 side and those of c4 on the v4 side, and a planned net that would overlap its track's neighbour gets a track of its own.
 
 Hold spacing on the extracted detector
-   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The falling-edge hold comes about 110 ps early at tt (see Detector layout, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.
+   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.

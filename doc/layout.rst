@@ -414,3 +414,49 @@ Extracted against schematic
 ---------------------------
 
 Sign-off of the drawn block is ``signoff/detector.toml``, of kind analog: DRC in the kit's KLayout deck and in Magic, LVS, capacitance extraction, and row hold_spacing on the extracted detector at tt, ss_hot and ff_cold. The row's bench (``benches/detector_hold.sp``) drives the detector with the divider and the nonoverlap generator from their schematics, clocked at 600, 700 and 800 MHz by sources with 60 ps edges through 50 Ω and two inverters, with ckb half a period after ck. vx is the reference slope at 2 V/ns through 50 Ω, placed after a first pass so that it crosses mid-supply at the holds, and v3 and v4 carry 23 fF each for the Gm stage's inputs. The figure is the worst over 6, 7 and 8 of the falling-edge hold instant (gate2 through mid-supply) against half a reference period after the rising-edge one (gate1), averaged over two reference cycles.
+
+``signoff run signoff/detector.toml -j 1`` of 2026-12-22 on this tree passes DRC (KLayout and Magic) and extraction and fails lvs, because ``circuits/detector.spice`` still carries its ten estimated wire loads as ideal capacitors, which signoff's lvs refuses. The same run on a scratch configuration whose schematic is a copy without them matches (185 devices, 13 ports) and catches the planted fault. The estimates stay in the schematic while the loop and the other benches simulate it.
+
+Row hold_spacing (ps, limit ±15), worst of 6, 7 and 8 and each ratio:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_hot
+     - ff_cold
+   * - schematic with estimates
+     - 2.46 (2.36, 2.46, 2.10)
+     - 8.92 (6.10, 5.51, 8.92)
+     - 0.70 (0.15, 0.37, 0.70)
+   * - extracted
+     - -119.57 (-119.57, -109.00, -76.60)
+     - no value, gate2 never falls through mid-supply
+     - -84.46 (-81.28, -66.88, -84.46)
+
+The extracted figures come from that sign-off run (5.5 minutes for three corners on one core), the schematic figures from ``signoff sim signoff/detector.toml hold --corner CORNER --schematic`` of the same date, which took 88, 83 and 139 s at tt, ss_hot and ff_cold. On the extraction the bench took 87 s at tt.
+
+The whole IP's benches were run once on the extracted detector at tt, from a scratch copy of ``signoff/schram.toml`` that gives the detector its layout (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic (CI rehearsal of 2026-12-21)
+     - Extracted detector
+     - Wall time
+   * - phase_spacing (ps)
+     - 4.41
+     - -113.68 (-107.50, -113.68 and -2.36 at 6, 7 and 8)
+     - 2.1 minutes
+   * - detector_stress (V)
+     - 1.8533
+     - no value: no phi2b pulse at 6 and 8
+     - 6.5 minutes on one worker
+   * - held_scatter (mV)
+     - 0.171
+     - no value, as above
+     -
+
+The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and the drawing gives it 6 to 47 fF, as the first drawing did. Its flops and delays are slower, phi1 rises late, and at 6 and 8 the nonoverlap generator no longer makes a phi2b pulse. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
