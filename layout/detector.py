@@ -841,7 +841,10 @@ NET_MIRROR = [
     ("qb", "qa"), ("late1", "late2"),
 ]
 
+# filled from the netlist by main
 HOLD_PATTERN = []
+CAP_PAIRS = {}
+DELAY_PRESENT = []
 
 
 def hold_pattern(devices):
@@ -957,9 +960,8 @@ def main():
     devices = expand(devices)
     core, clock, core_caps, clock_caps, mirror, hold = arrange(devices)
     HOLD_PATTERN[:] = hold
-    global CAP_PAIRS, DELAY_PRESENT
-    CAP_PAIRS = mirror
-    DELAY_PRESENT = [n for n in DELAY_CHAIN if n in devices]
+    CAP_PAIRS.update(mirror)
+    DELAY_PRESENT[:] = [n for n in DELAY_CHAIN if n in devices]
 
     block = Block(devices, core, clock, core_caps, clock_caps)
     block.draw()
