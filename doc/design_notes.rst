@@ -740,7 +740,7 @@ Detector drawing against the netlist
 The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, and the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14. All four passed DRC in KLayout and Magic and matched in LVS after the fixes below.
 
 LVS refuses the schematic's estimates
-   Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. Neither the lvs check nor the cell's keys can leave them out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``) while the same drawing matches a copy without them (185 devices and 13 ports). The drawing carries no capacitor for an estimate.
+   Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. The check has no key that leaves an element out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``), while the same drawing matches a copy without them (185 devices and 13 ports). The only other way is to name such a copy in the cell's schematic key, which would compare the drawing with a netlist that no bench simulates. The drawing carries no capacitor for an estimate, and the estimates leave the schematic when the detector gets its layout in ``signoff/schram.toml``.
 
 Thin device inside a thick group
    Cause: the resized detector's new thin hld inverters (xmpb1a, xmnb1a) were placed beside the thick booster devices that share their nets, which split the thick group and left a thin well 0.8 µm from a thick one (Magic nwell.8, 2 µm). Fix: a device missing from the order goes beside the device of the same oxide that shares most nets with it.

@@ -198,7 +198,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - The detector was sized against wire estimates of 0 to 10 fF a node, and its first drawing measured 12 to 47 fF, which parted the hold instants on the extraction.
      - serious
      - Put the drawn figures into the schematic's estimates, resize, then draw. A first resizing with each net's extracted capacitance held phase_spacing, nonoverlap_gap, detector_stress and held_scatter but drove the duty trim to its top code and missed lock_typical at tt; it is kept in the history and not in this tree.
-     - Listed as ``detector_layout`` and ``detector_dc_state``, with ``fault_layout``.
+     - ``signoff/detector.toml``: DRC, LVS, extraction and row hold_spacing on the extracted detector at every corner (``doc/layout.rst``). Listed as ``detector_layout``, ``detector:lvs``, ``detector:spec:hold_spacing``, ``detector:faults:booster_well_on_other_top`` and ``detector_dc_state``.
    * - L14
      - CI took 58 to 84 minutes on eight cores against the 30 aimed at.
      - moderate
