@@ -737,7 +737,7 @@ The error keeps falling along the filter zero's tail until about 1.4 µs and the
 Detector drawing against the netlist
 ------------------------------------
 
-The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, and the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14. All four passed DRC in KLayout and Magic and matched in LVS after the fixes below.
+The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14, and the resized detector of commit 681d221 (on its own branch, read without merging), which removes 36 devices and adds 18. All five passed DRC in KLayout and Magic and matched in LVS after the fixes below.
 
 LVS refuses the schematic's estimates
    Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. The check has no key that leaves an element out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``), while the same drawing matches a copy without them (185 devices and 13 ports). The only other way is to name such a copy in the cell's schematic key, which would compare the drawing with a netlist that no bench simulates. The drawing carries no capacitor for an estimate, and the estimates leave the schematic when the detector gets its layout in ``signoff/schram.toml``.
@@ -750,6 +750,9 @@ Two drops of one net on one spot
 
 Cuts a grid step narrow
    Cause: capacitors placed at an x off the 5 nm grid gave via3 cuts whose two edges were snapped apart, 0.195 µm wide and 0.195 µm apart (KLayout via3.1_a, via3.2). Fix: every cut's centre is put on the grid before its edges, and capacitors and the bands' offsets on a 10 nm grid.
+
+Booster wells merged with vdd
+   Cause: the resized detector of the branch that sizes it for the drawn wiring (commit 681d221) adds a thick p device on vdd's body beside each bottom-plate switch (xmpx1, xmpx2). Placed beside the booster devices, its well lay 0.5 µm into the well of top1, so the merged well shorted top1 and top2 to vdd in LVS. Fix: a p device on another body or oxide than the last one starts 3.2 µm past it, so that each well keeps 2 µm from the next.
 
 v3 and v4 shorted
    Cause: with c3 and c4 multiplied, their units alternated in the hold row, so the spans of v3 and v4 overlapped on the one track that the plan gives them, and LVS found the ports shorted. Fix: the units of c3 lie on the v3 side and those of c4 on the v4 side, and a planned net that would overlap its track's neighbour gets a track of its own.

@@ -250,6 +250,7 @@ class Band:
         self.slots = []
         x = start
         previous = None
+        last_well = None
         for entry in self.sequence:
             members = entry.split("+")
             names = [m.lstrip("~") for m in members]
@@ -259,6 +260,13 @@ class Band:
                 if previous is not None and thick != previous:
                     x += THICK_MARGIN
                 previous = thick
+            # p devices on another body or oxide than the last ones need a well of their own, 2 um away
+            wells = [("ntap", n[5:], True) if n.startswith("ntap_") else ("p", self.devices[n]["nets"][3], k == "pthick")
+                     for n, k in zip(names, kinds) if n.startswith("ntap_") or k.startswith("p")]
+            if wells:
+                well = wells[0][1:]
+                if last_well is not None and well != last_well[0]:
+                    x = max(x, last_well[1] + 3.2)
             if kinds[0] == "tie":
                 width = 0.6 if names[0].startswith("ntap_") else 0.3
             else:
@@ -274,6 +282,8 @@ class Band:
             for member, name, kind in zip(members, names, kinds):
                 self.slots.append({"name": name, "x": x, "width": width, "flip": member.startswith("~"),
                                    "kind": kind, "thick": thick})
+            if wells:
+                last_well = (well, x + width)
             x += width + GAP
         self.device_width = x + 1.0
         self.n_finger = max(fingers["n"])
