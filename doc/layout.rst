@@ -460,3 +460,152 @@ The whole IP's benches were run once on the extracted detector at tt, from a scr
      -
 
 The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and the drawing gives it 6 to 47 fF, as the first drawing did. Its flops and delays are slower, phi1 rises late, and at 6 and 8 the nonoverlap generator no longer makes a phi2b pulse. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
+
+Resized detector
+----------------
+
+The detector resized for the first drawing's wiring (commit 681d221 of the branch that resizes it) was drawn by this script from a copy of its netlist without the estimates, on 2026-12-22. It passes DRC in KLayout and Magic and matches in LVS (167 devices, 13 ports), in 21,689 µm² with 1,263 fF of wiring. Its larger booster and phase devices widen the core band, so the booster and sampler nodes carry more wiring than the first drawing's figures that it takes as estimates. The nodes whose drawn wiring differs from the estimate by more than 20% and 1 fF are listed below (extraction of ``signoff run ... --only drc,lvs,pex`` on a scratch configuration, capacitance only). The other 29 nodes lie within that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Drawn (fF)
+     - Estimate (fF)
+   * - bot2
+     - 51.5
+     - 25.1
+   * - trk1
+     - 72.3
+     - 46.8
+   * - bot1
+     - 50.0
+     - 24.9
+   * - top2
+     - 45.4
+     - 20.7
+   * - trk2
+     - 71.0
+     - 46.9
+   * - top1
+     - 44.1
+     - 20.8
+   * - gate2
+     - 37.9
+     - 16.2
+   * - casc2
+     - 34.1
+     - 13.3
+   * - hld2
+     - 54.0
+     - 34.0
+   * - hld1
+     - 50.8
+     - 33.4
+   * - ctl1
+     - 23.2
+     - 8.2
+   * - ctl2
+     - 22.3
+     - 8.1
+   * - gate1
+     - 29.9
+     - 16.0
+   * - vx
+     - 31.3
+     - 18.8
+   * - x1
+     - 15.3
+     - 3.0
+   * - hlb1
+     - 21.5
+     - 10.0
+   * - x2
+     - 12.4
+     - 3.0
+   * - hlb2
+     - 18.5
+     - 10.0
+   * - casc1
+     - 20.2
+     - 13.3
+   * - phi2bn
+     - 21.4
+     - 16.5
+   * - hldd2
+     - 23.5
+     - 19.1
+   * - late2
+     - 14.4
+     - 11.5
+   * - mna
+     - 7.9
+     - 9.9
+   * - mnb
+     - 8.0
+     - 10.1
+   * - n6
+     - 6.9
+     - 9.4
+   * - spare2
+     - 9.2
+     - 12.0
+   * - phi1
+     - 9.2
+     - 12.1
+   * - n4
+     - 6.2
+     - 9.4
+   * - sna
+     - 5.7
+     - 9.3
+   * - divb
+     - 12.2
+     - 15.9
+   * - ma
+     - 12.1
+     - 16.4
+   * - mb
+     - 11.5
+     - 16.2
+   * - snb
+     - 5.7
+     - 10.9
+   * - sa
+     - 11.2
+     - 16.5
+   * - spare1
+     - 4.9
+     - 10.4
+   * - qb
+     - 19.8
+     - 25.8
+   * - sb
+     - 10.8
+     - 17.8
+   * - c2
+     - 23.6
+     - 31.9
+   * - c1
+     - 18.3
+     - 29.5
+
+Its hold spacing on that drawing, from the detector's hold bench with the divider of the same commit (``signoff sim`` of scratch configurations, 2026-12-22), worst of 6, 7 and 8 and each ratio, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_hot
+     - ff_cold
+   * - schematic with its estimates
+     - -6.00 (-3.50, -6.00, -2.40)
+     - 13.85 (-0.36, -4.57, 13.85)
+     - -8.46 (-6.35, -8.46, -3.76)
+   * - extracted
+     - 14.85 (14.19, 9.42, 14.85)
+     - 38.44 (12.87, -4.12, 38.44)
+     - 10.49 (5.98, 2.78, 10.49)
+
+The runs took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on the extraction at tt, ss_hot and ff_cold. The extracted spacing lies 15 to 25 ps above the schematic's at every corner, and at ss_hot /8 it misses the row's 15 ps.
