@@ -608,4 +608,4 @@ Its hold spacing on that drawing, from the detector's hold bench with the divide
      - 38.44 (12.87, -4.12, 38.44)
      - 10.49 (5.98, 2.78, 10.49)
 
-The runs took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on the extraction at tt, ss_hot and ff_cold. The extracted spacing lies 15 to 25 ps above the schematic's at every corner, and at ss_hot /8 it misses the row's 15 ps.
+The runs took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on the extraction at tt, ss_hot and ff_cold. The worst extracted spacing lies 19 to 25 ps above the schematic's worst at each corner, and at ss_hot /8 it misses the row's 15 ps.
