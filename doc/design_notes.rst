@@ -737,13 +737,13 @@ The error keeps falling along the filter zero's tail until about 1.4 µs and the
 Detector drawing against the netlist
 ------------------------------------
 
-The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14, and the resized detector of commit 681d221 (on its own branch, read without merging), which removes 36 devices and adds 18. All five passed DRC in KLayout and Magic and matched in LVS after the fixes below.
+The second drawing (``layout/detector.py``, ``doc/layout.rst``) starts from the first one's construction and follows the netlist instead of a fixed device list. It was checked with ``signoff run ... --only drc,lvs,pex`` on scratch configurations of kind analog whose schematic is a copy of ``circuits/detector.spice`` with its ideal estimates removed, on 2026-12-22. The scratch copies were the present detector, one with 14 transistors at twice their width, 13 devices (5 of them capacitors) multiplied by 2 or 3, c1 and c2 as four units and an inverter and a capacitor added, one with every third transistor twice as wide, four lengths doubled and c3, c4, the booster capacitors and six transistors doubled by m, the detector of the first resizing kept in the history at e44dcd6, which removes 36 devices and adds 14, and the resized detector of commit 681d221 on its own branch, which removes 36 devices and adds 18. All five passed DRC in KLayout and Magic and matched in LVS after the fixes below.
 
 LVS refuses the schematic's estimates
    Cause: ``circuits/detector.spice`` keeps its ten estimated wire loads (cw_*) as ideal capacitors, because every other bench still simulates the schematic, and signoff's lvs fails a schematic that holds ideal elements before it compares anything. The check has no key that leaves an element out, so ``signoff/detector.toml`` fails lvs on this tree (``detector:lvs``), while the same drawing matches a copy without them (185 devices and 13 ports). The only other way is to name such a copy in the cell's schematic key, which would compare the drawing with a netlist that no bench simulates. The drawing carries no capacitor for an estimate, and the estimates leave the schematic when the detector gets its layout in ``signoff/schram.toml``.
 
 Thin device inside a thick group
-   Cause: the resized detector's new thin hld inverters (xmpb1a, xmnb1a) were placed beside the thick booster devices that share their nets, which split the thick group and left a thin well 0.8 µm from a thick one (Magic nwell.8, 2 µm). Fix: a device missing from the order goes beside the device of the same oxide that shares most nets with it.
+   Cause: the first resizing's new thin hld inverters (xmpb1a, xmnb1a) were placed beside the thick booster devices that share their nets, which split the thick group and left a thin well 0.8 µm from a thick one (Magic nwell.8, 2 µm). Fix: a device missing from the order goes beside the device of the same oxide that shares most nets with it.
 
 Two drops of one net on one spot
    Cause: two terminals of one net 0.14 µm apart each put a via2 on the track, and the overlapping cuts made a 0.34 by 0.2 µm via2 (KLayout via2.1a, Magic via2 width). The same happened to via3 under two capacitor straps. Fix: a drop within 0.5 µm of the last via of its net on that track joins it on met2 (met4 for straps) and puts no via of its own.
@@ -758,4 +758,4 @@ v3 and v4 shorted
    Cause: with c3 and c4 multiplied, their units alternated in the hold row, so the spans of v3 and v4 overlapped on the one track that the plan gives them, and LVS found the ports shorted. Fix: the units of c3 lie on the v3 side and those of c4 on the v4 side, and a planned net that would overlap its track's neighbour gets a track of its own.
 
 Hold spacing on the extracted detector
-   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.
+   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply. In the whole IP at tt phi1 rises late enough that the nonoverlap generator makes no phi2b pulse at 6 and 8, so the stress bench gives no value (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.
