@@ -758,4 +758,4 @@ v3 and v4 shorted
    Cause: with c3 and c4 multiplied, their units alternated in the hold row, so the spans of v3 and v4 overlapped on the one track that the plan gives them, and LVS found the ports shorted. Fix: the units of c3 lie on the v3 side and those of c4 on the v4 side, and a planned net that would overlap its track's neighbour gets a track of its own.
 
 Hold spacing on the extracted detector
-   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply. In the whole IP at tt phi1 rises late enough that the nonoverlap generator makes no phi2b pulse at 6 and 8, so the stress bench gives no value (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.
+   Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply. In the stress bench at tt the nonoverlap generator makes no phi2b pulse at 6 and 8 on the extraction, so that bench gives no value (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.

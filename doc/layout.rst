@@ -459,7 +459,7 @@ The whole IP's benches were run once on the extracted detector at tt, from a scr
      - no value, as above
      -
 
-The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and the drawing gives it 6 to 47 fF, as the first drawing did. Its flops and delays are slower, phi1 rises late, and at 6 and 8 the nonoverlap generator no longer makes a phi2b pulse. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
+The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and the drawing gives it 6 to 47 fF, as the first drawing did. The holds move apart from half a reference period, and at 6 and 8 the nonoverlap generator no longer makes a phi2b pulse. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
 
 Resized detector
 ----------------
