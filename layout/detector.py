@@ -180,8 +180,11 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
     frame.box("met2", gate_x - 0.13, pad_y - 0.16, gate_x + 0.13, pad_y + 0.16)
     pins.append(Pin(gate, *frame.point(gate_x, pad_y)))
 
-    # source and drain strips
+    # source and drain strips; where the other side is the rail, the signal's columns join on
+    # met2 and drop once, because every drop adds its length to the net
     low, high = 0.12, finger - 0.12
+    signal = [cx for cx, net in zip(contacts, nets) if net != rail_net]
+    joined = rail_net in nets and len(signal) > 1 and len(set(nets) - {rail_net}) == 1
     for cx, net in zip(contacts, nets):
         licons = spread(low, high, 0.17, 0.34)
         for cy in licons:
@@ -200,7 +203,12 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
             vy = m1_high - 0.16
             frame.square("via1", cx, vy, 0.15)
             frame.box("met2", cx - 0.13, vy - 0.16, cx + 0.13, vy + 0.16)
-            pins.append(Pin(net, *frame.point(cx, vy)))
+            if not joined:
+                pins.append(Pin(net, *frame.point(cx, vy)))
+    if joined:
+        frame.box("met2", signal[0] - 0.13, vy - 0.16, signal[-1] + 0.13, vy + 0.16)
+        middle = signal[(len(signal) - 1) // 2]
+        pins.append(Pin(nets[contacts.index(middle)], *frame.point(middle, vy)))
     return pins, width
 
 
@@ -212,7 +220,9 @@ def draw_cap(canvas, device, x, y_top):
     x0, y1 = x + 0.2, y_top - 0.2
     canvas.box("capm", x0, y1 - l, x0 + w, y1)
     canvas.box("met3", x, y1 - l - 0.2, x0 + w + 0.2, y_top)
-    xs = spread(x0 + 0.14, x0 + w - 0.14, 0.2, 0.4)
+    # one column of cuts down the middle: met4 over the whole plate would add its overlap with
+    # the bottom plate to both nets
+    xs = [x0 + w / 2]
     ys = spread(y1 - l + 0.14, y1 - 0.14, 0.2, 0.4)
     for vx in xs:
         for vy in ys:
@@ -323,7 +333,7 @@ class Band:
                 if name in image:
                     self.cap_slots.append((image[name], 2 * middle - x - width, width))
             low = min(x for _, x, _ in self.cap_slots)
-            if low < 1.0:
+            if low < 1.0 - 1e-6:
                 return self.place(self.slots[0]["x"] + 1.0 - low)
             x = max(x + w for _, x, w in self.cap_slots) + CAP_GAP
         else:
@@ -410,7 +420,10 @@ class Band:
             self.track_of[net] = index
 
         alone = []
+        spaces = set()
         for index, nets in enumerate(plan):
+            if nets == [SPACE]:
+                spaces.add(index)
             for net in nets:
                 # a net that would overlap its planned neighbour gets a track of its own
                 if net not in spans:
@@ -437,7 +450,7 @@ class Band:
                         take(index, net)
                         take(index + 2, other)
                         break
-        used = sorted(set(self.track_of.values()))
+        used = sorted(set(self.track_of.values()) | {index for index in spaces if index < max(self.track_of.values())})
         renumber = {old: new for new, old in enumerate(used)}
         self.track_of = {net: renumber[index] for net, index in self.track_of.items()}
         self.spans = spans
@@ -534,6 +547,7 @@ class Band:
 
     def vss_stack(self, x):
         c = self.view
+        x = round(x / 0.01) * 0.01
         c.box("met3", x - 0.25, -0.4, x + 0.25, RAIL_WIDTH)
         c.square("via2", x, RAIL_WIDTH / 2, 0.2)
         c.box("met2", x - 0.14, RAIL_WIDTH / 2 - 0.185, x + 0.14, RAIL_WIDTH / 2 + 0.185)
@@ -770,10 +784,13 @@ class Block:
         return depth + 2.0
 
 
-# the held samples' tracks at the bottom of the core's channel, each between vss tracks,
-# and the phases above them
-QUIET_TRACKS = [["vss#1"], ["c1"], ["vss#2"], ["vx"], ["vss#3"], ["c2"], ["vss#4"], ["v3", "v4"], ["vss#5"],
-                ["trk1"], ["vss#6"], ["trk2"], ["vss#7"]]
+# the held samples' tracks at the bottom of the core's channel, each between vss tracks, then
+# the timing nodes, each mirror pair on one track with an empty one on either side; the phases
+# keep a vss track between them, because each one's edge falls while the other sampler holds
+SPACE = "-"
+QUIET_TRACKS = [["vss#1"], ["c1"], ["vss#2"], [SPACE], ["vx"], [SPACE], ["vss#3"], ["c2"], ["vss#4"], ["v3", "v4"],
+                [SPACE], ["trk1"], [SPACE], ["vss#6"], [SPACE], ["trk2"], [SPACE], ["gate1", "gate2"], [SPACE],
+                ["hld1", "hld2"], [SPACE], ["bot1", "bot2"], [SPACE], ["top1", "top2"], [SPACE], ["vss"], ["vdd"]]
 
 PORTS = ["vx", "div", "ck", "ckb", "odd", "phi2", "phi2b", "phi1", "early_out", "v3", "v4"]
 
@@ -808,24 +825,92 @@ BALANCE = [("qb", "qa")]
 DELAY_CHAIN = ["xmn5", "xmp4", "xmp5", "xmn4", "xmq14", "xmp14", "xmn14", "xmm14", "xmq15", "xmp15", "xmn15",
                "xmm15", "xmn6", "xmp7", "xmp6", "xmn7"]
 
-CORE = [
-    # sampler 1's late dummies' drive, phi1, its phases, booster and sampler, then the transfer
-    "tie_vss", "tie_vdd", "tie_vss#1", "tie_vss#2", "tie_vss#3", "tie_vss#4", "tie_vss#5", "tie_vss#6", "tie_vss#7",
-    "xmqe1", "xmpe1", "xmne1d", "xmme1", "xmpk1+xmnk1",
-    "xmp10", "xmp11", "xmn10", "xmn11", "xmn10c",
-    "xmp8", "xmn8",
-    "xmpg1", "xmng1", "xmnc1", "ntap_top1", "xmpc1", "xmpd1", "xmnd1", "xmne1",
-    "xmns1", "xmnf1", "xmnx1", "xmnz1",
-    "xmp17+xmn17", "xmnt1", "xmpt1", "xmny1", "xmpy1",
-    # sampler 2's side, the mirror image of sampler 1's
-    "~xmpy2", "~xmny2", "~xmpt2", "~xmnt2", "~xmp18+~xmn18",
-    "~xmnz2", "~xmnx2", "~xmnf2", "~xmns2",
-    "~xmne2", "~xmnd2", "~xmpd2", "~xmpc2", "ntap_top2", "~xmnc2", "~xmng2", "~xmpg2",
-    "~xmn9", "~xmp9",
-    "~xmn12c", "~xmn13", "~xmn12", "~xmp13", "~xmp12",
-    "~xmpk2+~xmnk2", "~xmme2", "~xmne2d", "~xmpe2", "~xmqe2",
-    "tie_vss#7", "tie_vss#6", "tie_vss#5", "tie_vss#4", "tie_vss#3", "tie_vss#2", "tie_vss#1", "tie_vdd", "tie_vss",
+# sampler 1's side of the core, outside in, in units that stay together; sampler 2's side is its
+# image, and order_side arranges the units for short timing nets
+CORE_SIDE = [
+    ["xmqe1", "xmpe1", "xmne1d", "xmme1", "xmpk1+xmnk1"],
+    ["xmpb1a", "xmnb1a"],
+    ["xmp10", "xmp11", "xmn10", "xmn11", "xmn10c"],
+    ["xmp8", "xmn8"],
+    ["xmpg1"], ["xmph1"], ["xmnq1"], ["xmng1"], ["xmnh1"], ["xmnc1"],
+    ["ntap_top1", "xmpc1", "xmpd1"],
+    ["xmnd1"], ["xmpx1"], ["xmne1"],
+    ["xmns1"], ["xmnf1"], ["xmnx1"], ["xmnz1"],
+    ["xmp17+xmn17", "xmnt1", "xmpt1", "xmny1", "xmpy1"],
 ]
+
+DEVICE_MIRROR = [
+    ("xmqe1", "xmqe2"), ("xmpe1", "xmpe2"), ("xmne1d", "xmne2d"), ("xmme1", "xmme2"), ("xmpk1", "xmpk2"),
+    ("xmnk1", "xmnk2"), ("xmpb1a", "xmpb2a"), ("xmnb1a", "xmnb2a"), ("xmp10", "xmp12"), ("xmp11", "xmp13"),
+    ("xmn10", "xmn12"), ("xmn11", "xmn13"), ("xmn10c", "xmn12c"), ("xmp8", "xmp9"), ("xmn8", "xmn9"),
+    ("xmpg1", "xmpg2"), ("xmph1", "xmph2"), ("xmnq1", "xmnq2"), ("xmng1", "xmng2"), ("xmnh1", "xmnh2"),
+    ("xmnc1", "xmnc2"), ("ntap_top1", "ntap_top2"), ("xmpc1", "xmpc2"), ("xmpd1", "xmpd2"), ("xmnd1", "xmnd2"),
+    ("xmpx1", "xmpx2"), ("xmne1", "xmne2"), ("xmns1", "xmns2"), ("xmnf1", "xmnf2"), ("xmnx1", "xmnx2"),
+    ("xmnz1", "xmnz2"), ("xmp17", "xmp18"), ("xmn17", "xmn18"), ("xmnt1", "xmnt2"), ("xmpt1", "xmpt2"),
+    ("xmny1", "xmny2"), ("xmpy1", "xmpy2"),
+]
+
+CORE_TIES = ["tie_vss", "tie_vdd", "tie_vss#1", "tie_vss#2", "tie_vss#3", "tie_vss#4", "tie_vss#6"]
+
+# nets whose span counts in full when the core's side is ordered; every other net counts a quarter
+TIMING_NETS = ["bot1", "bot2", "top1", "top2", "gate1", "gate2", "trk1", "trk2", "hld1", "hld2", "vx", "c1", "c2"]
+
+
+def core_sequence(side, devices):
+    image = dict(DEVICE_MIRROR)
+
+    def mirrored(entry):
+        return "+".join(image[m] if m.startswith("ntap_") else "~" + image[m] for m in entry.split("+"))
+
+    entries = [entry for unit in side for entry in unit]
+    sequence = CORE_TIES + entries + [mirrored(entry) for entry in reversed(entries)] + CORE_TIES[::-1]
+    # an entry whose image the netlist lacks is left out, and placed later as an unlisted device
+    return [entry for entry in sequence
+            if all(m.startswith(("tie_", "ntap_")) or m.lstrip("~") in devices for m in entry.split("+"))]
+
+
+def side_cost(devices, side, caps):
+    """Weighted sum of the nets' spans over device and capacitor centres, with the phases' feeds
+    and the hold array on the axis, and a little for the band's width."""
+    band = Band(devices, core_sequence(side, devices), caps, mirrored=True)
+    band.place()
+    points = {}
+    for slot in band.slots:
+        if slot["kind"] != "tie":
+            for net in devices[slot["name"]]["nets"][:3]:
+                points.setdefault(net, []).append(slot["x"] + slot["width"] / 2)
+    middle = band.middle()
+    for net in ("trk1", "trk2", "c1", "c2", "v3", "v4"):
+        points.setdefault(net, []).append(middle)
+    for name, x, _ in band.cap_slots:
+        if name != "hold_array":
+            top, bottom = devices[name]["nets"]
+            points.setdefault(top, []).append(x + 0.2 + devices[name]["w"] / 2)
+            if bottom != "vss":
+                points.setdefault(bottom, []).append(x + 0.45)
+    total = sum((1.0 if net in TIMING_NETS else 0.25) * (max(xs) - min(xs))
+                for net, xs in points.items() if net not in ("vdd", "vss"))
+    return total + 0.05 * band.width
+
+
+def order_side(devices, side, caps):
+    """Moves runs of one to three units to wherever they shorten the nets most, until no move helps."""
+    best = side_cost(devices, side, caps)
+    improved = True
+    while improved:
+        improved = False
+        for size in (1, 2, 3):
+            for start in range(len(side) - size + 1):
+                for target in range(len(side) - size + 1):
+                    if target == start:
+                        continue
+                    trial = side[:start] + side[start + size:]
+                    trial[target:target] = side[start:start + size]
+                    cost = side_cost(devices, trial, caps)
+                    if cost < best - 1e-6:
+                        best, side, improved = cost, trial, True
+    return side
+
 
 CLOCK_CAPS = [
     "xcs_fixb", "xcs_fixt", "xcs_oddb", "xcs_oddt", "xcdivb", "xcdiv",
@@ -918,7 +1003,29 @@ def arrange(devices):
                 kept += members
         return kept
 
-    core, clock = keep(CORE), keep(CLOCK)
+    def cap_units(names):
+        return [u for name in names for u in units_of(devices, name)]
+
+    split = CORE_CAPS.index("hold_array")
+    left, right = cap_units(CORE_CAPS[:split]), cap_units(CORE_CAPS[split + 1:])
+    image = {a: b for a, b in CAP_MIRROR} | {b: a for a, b in CAP_MIRROR}
+    mirror = {}
+    for unit in left:
+        base, _, suffix = unit.partition("@")
+        twin = image.get(base, "") + ("@" + suffix if suffix else "")
+        if twin in right:
+            mirror[unit] = twin
+    core_caps = left + ["hold_array"]
+    clock_caps = cap_units(CLOCK_CAPS) + [u for u in right if u not in mirror.values()]
+    hold = hold_pattern(devices)
+    listed = set(core_caps) | set(clock_caps) | set(mirror.values()) | set(hold)
+    clock_caps += [n for n in devices if n not in transistors and n not in listed]
+    HOLD_PATTERN[:] = hold
+    CAP_PAIRS.update(mirror)
+
+    side = [keep(unit) for unit in CORE_SIDE]
+    side = order_side(devices, [unit for unit in side if unit], core_caps)
+    core, clock = core_sequence(side, transistors), keep(CLOCK)
     placed = {m.lstrip("~") for entry in core + clock for m in entry.split("+")}
     for name in sorted(transistors - placed):
         nets = set(devices[name]["nets"][:3]) - {"vdd", "vss"}
@@ -943,23 +1050,6 @@ def arrange(devices):
         else:
             sequence.insert(index + 1, name)
 
-    def cap_units(names):
-        return [u for name in names for u in units_of(devices, name)]
-
-    split = CORE_CAPS.index("hold_array")
-    left, right = cap_units(CORE_CAPS[:split]), cap_units(CORE_CAPS[split + 1:])
-    image = {a: b for a, b in CAP_MIRROR} | {b: a for a, b in CAP_MIRROR}
-    mirror = {}
-    for unit in left:
-        base, _, suffix = unit.partition("@")
-        twin = image.get(base, "") + ("@" + suffix if suffix else "")
-        if twin in right:
-            mirror[unit] = twin
-    core_caps = left + ["hold_array"]
-    clock_caps = cap_units(CLOCK_CAPS) + [u for u in right if u not in mirror.values()]
-    hold = hold_pattern(devices)
-    listed = set(core_caps) | set(clock_caps) | set(mirror.values()) | set(hold)
-    clock_caps += [n for n in devices if n not in transistors and n not in listed]
     return core, clock, core_caps, clock_caps, mirror, hold
 
 
@@ -969,8 +1059,6 @@ def main():
     devices, _ = parse_netlist(path)
     devices = expand(devices)
     core, clock, core_caps, clock_caps, mirror, hold = arrange(devices)
-    HOLD_PATTERN[:] = hold
-    CAP_PAIRS.update(mirror)
     DELAY_PRESENT[:] = [n for n in DELAY_CHAIN if n in devices]
 
     block = Block(devices, core, clock, core_caps, clock_caps)
