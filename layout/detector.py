@@ -180,11 +180,14 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
     frame.box("met2", gate_x - 0.13, pad_y - 0.16, gate_x + 0.13, pad_y + 0.16)
     pins.append(Pin(gate, *frame.point(gate_x, pad_y)))
 
-    # source and drain strips; where the other side is the rail, the signal's columns join on
-    # met2 and drop once, because every drop adds its length to the net
+    # source and drain strips. Every drop adds its length to its net, and parallel drops of two
+    # nets couple, so each net drops once: a signal's columns join on met2 at their top, and
+    # where neither side is the rail, the outer net's columns join on met1 below the diffusion
     low, high = 0.12, finger - 0.12
-    signal = [cx for cx, net in zip(contacts, nets) if net != rail_net]
-    joined = rail_net in nets and len(signal) > 1 and len(set(nets) - {rail_net}) == 1
+    signals = set(nets) - {rail_net}
+    columns = {net: [cx for cx, n in zip(contacts, nets) if n == net] for net in signals}
+    underneath = nets[0] if len(signals) == 2 and nf >= 2 else None
+    drop_at = {net: cxs[0] if net == underneath else cxs[(len(cxs) - 1) // 2] for net, cxs in columns.items()}
     for cx, net in zip(contacts, nets):
         licons = spread(low, high, 0.17, 0.34)
         for cy in licons:
@@ -194,21 +197,29 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
         mcons = spread(li_low, li_high, 0.17, 0.36)
         for cy in mcons:
             frame.square("mcon", cx, cy, 0.17)
-        m1_low = min(mcons[0] - 0.145, finger / 2 - 0.16)
+        # the strip ends 0.03 past its mcons, which leaves room under it for the outer net's bar
+        # 0.28 from the vdd rail, a wide metal where the rails are joined
+        m1_low = min(mcons[0] - 0.115, finger / 2 - 0.16)
         m1_high = max(mcons[-1] + 0.145, finger / 2 + 0.16)
         frame.box("met1", cx - 0.145, m1_low, cx + 0.145, m1_high)
+        vy = m1_high - 0.16
         if net == rail_net:
             frame.box("met1", cx - 0.145, -drop - 0.3, cx + 0.145, m1_high)
-        else:
-            vy = m1_high - 0.16
-            frame.square("via1", cx, vy, 0.15)
-            frame.box("met2", cx - 0.13, vy - 0.16, cx + 0.13, vy + 0.16)
-            if not joined:
-                pins.append(Pin(net, *frame.point(cx, vy)))
-    if joined:
-        frame.box("met2", signal[0] - 0.13, vy - 0.16, signal[-1] + 0.13, vy + 0.16)
-        middle = signal[(len(signal) - 1) // 2]
-        pins.append(Pin(nets[contacts.index(middle)], *frame.point(middle, vy)))
+            continue
+        if net == underneath:
+            frame.box("met1", cx - 0.145, -0.27, cx + 0.145, m1_high)
+            if cx != drop_at[net]:
+                continue
+        frame.square("via1", cx, vy, 0.15)
+        frame.box("met2", cx - 0.13, vy - 0.16, cx + 0.13, vy + 0.16)
+        if cx == drop_at[net]:
+            pins.append(Pin(net, *frame.point(cx, vy)))
+    for net, cxs in columns.items():
+        if len(cxs) > 1:
+            if net == underneath:
+                frame.box("met1", cxs[0] - 0.145, -0.27, cxs[-1] + 0.145, -0.13)
+            else:
+                frame.box("met2", cxs[0] - 0.13, vy - 0.16, cxs[-1] + 0.13, vy + 0.16)
     return pins, width
 
 
@@ -708,9 +719,15 @@ class Block:
         taken = [x + self.core_dx for x in self.core.strap_xs] + [x + self.clock_dx for x in self.clock.strap_xs]
         chosen = {}
         for net in shared:
-            xs = [s["x"] + s["width"] / 2 + dx for band, dx in ((self.core, self.core_dx), (self.clock, self.clock_dx))
-                  for s in band.slots if s["kind"] != "tie" and net in band.devices[s["name"]]["nets"][:3]]
-            want = sum(xs) / len(xs)
+            ranges = []
+            for band, dx in ((self.core, self.core_dx), (self.clock, self.clock_dx)):
+                xs = [s["x"] + s["width"] / 2 + dx for s in band.slots
+                      if s["kind"] != "tie" and net in band.devices[s["name"]]["nets"][:3]]
+                ranges.append((min(xs), max(xs)) if xs else None)
+            ranges = [r for r in ranges if r]
+            low, high = max(r[0] for r in ranges), min(r[1] for r in ranges)
+            # inside both bands' spans the feed lengthens neither track
+            want = (low + high) / 2 if low <= high else sum(sum(r) for r in ranges) / (2 * len(ranges))
             for step in range(1000):
                 candidates = [c for c in (want + 0.1 * step, want - 0.1 * step)
                               if all(abs(c - t) > 1.0 for t in taken) and 1.0 < c < self.width - 1.0]
