@@ -806,8 +806,8 @@ class Block:
 # keep a vss track between them, because each one's edge falls while the other sampler holds
 SPACE = "-"
 QUIET_TRACKS = [["vss#1"], ["c1"], ["vss#2"], [SPACE], ["vx"], [SPACE], ["vss#3"], ["c2"], ["vss#4"], ["v3", "v4"],
-                [SPACE], ["trk1"], [SPACE], ["vss#6"], [SPACE], ["trk2"], [SPACE], ["gate1", "gate2"], [SPACE],
-                ["hld1", "hld2"], [SPACE], ["bot1", "bot2"], [SPACE], ["top1", "top2"], [SPACE], ["vss"], ["vdd"]]
+                [SPACE], ["gate1", "gate2"], [SPACE], ["bot1", "bot2"], [SPACE], ["hld1", "hld2"], [SPACE],
+                ["trk1"], [SPACE], ["vss#6"], [SPACE], ["trk2"], [SPACE], ["top1", "top2"], [SPACE], ["vss"], ["vdd"]]
 
 PORTS = ["vx", "div", "ck", "ckb", "odd", "phi2", "phi2b", "phi1", "early_out", "v3", "v4"]
 
