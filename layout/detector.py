@@ -801,13 +801,14 @@ class Block:
         return depth + 2.0
 
 
-# the held samples' tracks at the bottom of the core's channel, each between vss tracks, then
-# the timing nodes, each mirror pair on one track with an empty one on either side; the phases
-# keep a vss track between them, because each one's edge falls while the other sampler holds
+# vx at the bottom of the core's channel and the timing nodes over it, each mirror pair on one track,
+# in the order of their pins. The phases keep a vss track between them, because each one's edge
+# falls while the other sampler holds. The held samples lie between vss tracks above them all,
+# where they cost no drop of another net its length.
 SPACE = "-"
-QUIET_TRACKS = [["vss#1"], ["c1"], ["vss#2"], [SPACE], ["vx"], [SPACE], ["vss#3"], ["c2"], ["vss#4"], ["v3", "v4"],
-                [SPACE], ["gate1", "gate2"], [SPACE], ["bot1", "bot2"], [SPACE], ["hld1", "hld2"], [SPACE],
-                ["trk1"], [SPACE], ["vss#6"], [SPACE], ["trk2"], [SPACE], ["top1", "top2"], [SPACE], ["vss"], ["vdd"]]
+QUIET_TRACKS = [["vx"], [SPACE], ["gate1", "gate2"], [SPACE], ["bot1", "bot2"], ["hld1", "hld2"], [SPACE],
+                ["trk1"], [SPACE], ["vss#6"], [SPACE], ["trk2"], [SPACE], ["top1", "top2"], [SPACE], ["vss#1"],
+                ["c1", "c2"], ["vss#4"], ["v3", "v4"], ["vss"], ["vdd"]]
 
 PORTS = ["vx", "div", "ck", "ckb", "odd", "phi2", "phi2b", "phi1", "early_out", "v3", "v4"]
 
@@ -867,7 +868,7 @@ DEVICE_MIRROR = [
     ("xmny1", "xmny2"), ("xmpy1", "xmpy2"),
 ]
 
-CORE_TIES = ["tie_vss", "tie_vdd", "tie_vss#1", "tie_vss#2", "tie_vss#3", "tie_vss#4", "tie_vss#6"]
+CORE_TIES = ["tie_vss", "tie_vdd", "tie_vss#1", "tie_vss#4", "tie_vss#6"]
 
 # nets whose span counts in full when the core's side is ordered; every other net counts a quarter
 TIMING_NETS = ["bot1", "bot2", "top1", "top2", "gate1", "gate2", "trk1", "trk2", "hld1", "hld2", "vx", "c1", "c2"]
