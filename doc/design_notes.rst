@@ -759,3 +759,88 @@ v3 and v4 shorted
 
 Hold spacing on the extracted detector
    Cause: the detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring, and the drawing gives it 6 to 47 fF a node, as the first drawing did. The two holds come 67 to 120 ps closer together than half a reference period at tt and ff_cold, and at ss_hot gate2 never falls through mid-supply. In the stress bench at tt the nonoverlap generator makes no phi2b pulse at 6 and 8 on the extraction, so that bench gives no value (``doc/layout.rst``, Extracted against schematic). Fix: the resizing for the drawn wiring, made apart from the drawing; the row stands as ``detector:spec:hold_spacing``.
+
+Detector wiring cut to its estimates
+------------------------------------
+
+The third drawing cuts the wiring on the detector's timing nodes to the estimates with which the resized detector was sized (``doc/layout.rst``, Wiring by node). Each change was measured by the per-node sums of the extraction of ``signoff run ... --only drc,lvs,pex`` on scratch configurations for the resized detector (commit 681d221 of the branch that resizes it) and for this tree's detector, on 2026-12-22. After the last change the five scratch netlists of the second drawing, this tree's detector among them, were drawn and checked again: DRC clean in KLayout and Magic and LVS matched for every one. The resized detector's nodes after each change, in fF, against estimates of 24.9, 20.8, 16.2, 46.8, 34.0 and 18.8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - bot1
+     - top1
+     - gate2
+     - trk1
+     - hld2
+     - vx
+   * - first pass
+     - 50.0
+     - 44.1
+     - 37.9
+     - 72.3
+     - 54.0
+     - 31.3
+   * - capacitors contacted down one column of via3
+     - 25.0
+     - 17.2
+     - 37.9
+     - 72.3
+     - 53.9
+     - 31.3
+   * - the core's side ordered by the search
+     - 25.1
+     - 16.5
+     - 36.0
+     - 55.8
+     - 47.1
+     - 25.0
+   * - empty tracks beside the timing nodes, one vss track between the phases
+     - 25.7
+     - 19.3
+     - 34.8
+     - 53.4
+     - 46.6
+     - 21.8
+   * - one drop a net of each transistor, feeds inside both bands' spans
+     - 23.7
+     - 17.5
+     - 26.0
+     - 46.6
+     - 44.4
+     - 21.5
+   * - timing tracks in the order of their pins
+     - 22.5
+     - 17.4
+     - 23.9
+     - 47.5
+     - 41.3
+     - 21.6
+   * - vx lowest, held samples above the timing nodes, unused shields removed
+     - 20.8
+     - 17.4
+     - 20.5
+     - 45.1
+     - 34.0
+     - 18.1
+
+The drops through the channel turned out to carry most of each node's wiring: hld's twelve drops of about 11 µm each outweighed its 70 µm track, so the channel's height, and which tracks every drop crosses, mattered more than the tracks' own spacing. Three variants were measured and dropped. The timing tracks without empty tracks beside them left hld and gate where they were. Counting ctl1 and ctl2 among the timing nodes in the search cut ctl by 2 to 3 fF and raised hld by 1.5 fF. The hld track between trk1 and trk2, with no grounded track between the phases, gave each hld the same 6.5 to 6.9 fF to its own phase but 2.5 fF more on hld2 than on hld1, and 36.75 ps of hold spacing at ss_hot against 31.28 ps for the plan kept at that step (``signoff sim`` of the resized detector's extraction).
+
+Capacitor row placed again without end
+   Cause: with the core's side reordered, the leftmost capacitor came to lie a rounding error short of 1.0 µm, so the band was placed again from the same start until Python's recursion limit. Fix: the test allows 1e-6 µm.
+
+vss stack off the grid
+   Cause: the vss stack beside a capacitor took its x from the capacitor's slot before rounding, so its via2 was centred on the grid while the edges of its met2 were snapped apart, with 0.035 µm of enclosure (KLayout via2.4, Magic via2.4a), on this tree's detector once the side was reordered. Fix: the stack's x is put on the 10 nm grid first.
+
+Outer columns' bar beside the joined vdd rails
+   Cause: the met1 bar that joins a transistor's outer columns under its diffusion lay 0.15 µm from the vdd rail, which the plate between the bands makes a wide metal that needs 0.28 µm (KLayout m1.3ab, Magic met1.3b), on the resized detector. Fix: the bar is 0.14 µm high and 0.28 µm from the rail, and the other columns' met1 ends 0.03 µm past their mcons, which keeps 0.14 µm to the bar.
+
+Planted fault lost with the fixed order
+   Cause: the booster's well fault patched the fixed device order of the core, which the order search replaced, so the patch no longer applied and the fault check reported an error. Fix: the patch now gives the first booster's well tap itself as its mirror image, and LVS of a scratch configuration without the estimates catches it.
+
+Hold runs side by side
+   Cause: two ``signoff sim`` runs of one configuration share its run folder, so the second one stops at once. Fix: each corner run beside another takes its own ``--out``.
+
+gate over its estimate and the spacing at ss_hot
+   Cause: on the resized detector gate1 and gate2 stay 0.7 and 4.3 fF over their estimates, gate2 with 4.3 fF to casc2 inside xmne2, which the resizing made twice as wide as xmne1. Every other timing node is at or under its estimate. The hold spacing on the extraction came down to 9.96, 31.00 and 6.52 ps at tt, ss_hot and ff_cold against 14.85, 38.44 and 10.49 ps in the first pass, and ss_hot still misses at /8, 17 ps above the schematic with its estimates. The estimates are capacitors to vss, while the drawing's wiring is largely coupling between nets that switch, such as trk and hld, which the inverter between them multiplies. Fix: not made in the drawing. The detector is to be resized against this drawing's extraction.

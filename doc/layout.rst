@@ -12,31 +12,38 @@ The block is two bands of the same construction, each an n row under a channel o
 
 - The core band, at the bottom, holds the samplers, their boosters, the late dummies and their drive, phi1 and its load copy, the hld inverters and the transfer gates. It is its own mirror image about the axis between the two samplers, where vx enters, and the hold capacitors sit under that axis.
 - The clock band is drawn upside down over the core, so that the two p rows face each other. It holds the select inverters, the data inverters, the two clock muxes each beside its flop, and the sampler phases (trk1, trk2) with their delays. It is shifted so that the delays sit over the core's axis.
-- The vdd rails are joined by a met1 plate across the gap between the bands, and the vss rails by met2 at both ends. Nets of both bands pass between the channels on met4 feeds.
+- The vdd rails are joined by a met1 plate across the gap between the bands, and the vss rails by met2 at both ends. trk1 and trk2 pass between the channels on met4 feeds, each placed where the net's devices in both bands overlap, so that the feed lengthens neither track.
 
-Each transistor has an x range of its own, except a p and an n device drawn one over the other whose columns carry the same nets (inverters). Contact columns and gates are 0.40 µm apart on thin devices and 0.65 µm on thick ones. Every device terminal rises or falls on met2 to its net's track, each capacitor's top plate reaches the channel on a met4 strap, and sources on a supply run on met1 to their rail. Tracks are 0.4 µm wide at a 0.8 µm pitch.
+Each transistor has an x range of its own, except a p and an n device drawn one over the other whose columns carry the same nets (inverters). Contact columns and gates are 0.40 µm apart on thin devices and 0.65 µm on thick ones. Sources on a supply run on met1 to their rail, and every other net of a transistor reaches its track with one met2 drop: its columns are joined on met2 at their channel end, and where neither side is on a rail, the outer columns are joined on met1 under the diffusion. Each capacitor's top plate is contacted by one column of via3 down its middle and reaches the channel on a met4 strap, because met4 over the whole plate adds its overlap with the bottom plate (about 0.09 fF/µm² in the extraction) to both nets. Tracks are 0.4 µm wide at a 0.8 µm pitch.
 
-The placement follows the netlist. The script keeps an order of the devices in each band, and a device that the netlist does not have is left out of it. A device that the order does not name is placed beside the placed device of the same oxide that shares most nets with it, mirrored where that device is. A multiplied transistor is drawn as more fingers of the same width, and a multiplied capacitor as units side by side. An inverter pair whose p and n devices no longer have the same columns is drawn as two devices.
+The placement follows the netlist. The clock band keeps a fixed order of its devices. One side of the core is a list of groups (the late dummies' drive, the hlb inverter, the phi1 gate, the hld inverter, each booster device with the booster's well tap and p devices as one group, each sampler device, the transfer gates), and the other side is its image. The script moves runs of one to three groups wherever they shorten the nets, until no move helps. It measures the spans over the devices' and capacitors' centres, with the phases' feeds and the hold capacitors on the axis, and counts the timing nodes (bot, top, gate, trk, hld, vx, c1, c2) in full and every other net at a quarter. The search takes about 5 s. A device that the netlist does not have is left out of the lists, and a device that the lists do not name is placed beside the placed device of the same oxide that shares most nets with it, mirrored where that device is. A multiplied transistor is drawn as more fingers of the same width, and a multiplied capacitor as units side by side. An inverter pair whose p and n devices no longer have the same columns is drawn as two devices.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Value
+     - This tree's detector
+     - Resized detector (681d221)
    * - Size
-     - 190.3 by 70.7 µm, 13,454 µm² (detector.area_um2)
+     - 186.3 by 75.5 µm, 13,619 µm² (detector.area_um2)
+     - 236.8 by 94.3 µm, 21,765 µm²
    * - Wiring capacitance
-     - 936.8 fF in all (detector.wiring_fF, capacitance only)
+     - 835.4 fF in all (detector.wiring_fF, capacitance only)
+     - 1,046.6 fF
    * - Devices
      - 136 transistors and 49 MIM capacitors, none ideal
+     - 142 transistors and 25 MIM capacitors, none ideal
    * - Tracks
-     - 22 in the core's channel, 15 in the clock band's
+     - 25 in the core's channel, 15 in the clock band's
+     - 26 and 14
+
+The figures come from the extractions of 2026-12-22, of ``signoff run signoff/detector.toml -j 1 -v`` for this tree's detector and of ``signoff run CONFIG --only drc,lvs,pex`` on a scratch configuration for the resized one, whose wiring is the sum of its extracted capacitors. The first pass, at commit 59c16e0, drew this tree's detector in 13,454 µm² with 936.8 fF and the resized one in 21,689 µm² with 1,263 fF.
 
 Matching and shielding
 ----------------------
 
-- The samplers, their boosters, their late dummies and the transfer gates are mirrored about the samplers' axis, device for device. A net and its mirror image share one track where they do not overlap, and otherwise take tracks on either side of a grounded one.
-- c1, vx, c2 and v3 with v4 take the lowest tracks of the core's channel, each between grounded met3 tracks, and trk1 and trk2 lie over them, each between grounded tracks. The grounded tracks are tied to the vss rail at both ends of the band.
+- The samplers, their boosters, their late dummies and the transfer gates are mirrored about the samplers' axis, device for device, because the order search moves each group together with its image.
+- The core's channel is planned from the bottom. vx takes the lowest track, and the timing nodes follow in the order of their pins, each mirror pair on one track: gate, bot with hld, then trk1 and trk2 with a grounded track between them, and top, each with an empty track on either side. The phases overlap at the axis, so they can't share a track, and each one's edge falls while the other sampler holds. c1 with c2, between grounded tracks, and v3 with v4 lie above the timing nodes, where the drops of the n row's other nets don't cross them. The supplies and the other nets are packed above. The grounded tracks are tied to the vss rail at both ends of the band.
 - The hold capacitors form one row on one vss plate: c1, c3, c4, c2 while c1 and c2 are single devices. Where the schematic gives c1 and c2 as m units, they alternate from the outside in (c1 c2 c1 c2 c3 c4 c2 c1 c2 c1 for m = 4), so that both share one centroid on the samplers' axis.
 - The two clock muxes and flops are identical and drawn one after the other, each mux beside its own flop. Each net of flop a's side shares a track with its counterpart on flop b's side (clka with clkb, clkan with clkbn, and the held nodes), so both see the same neighbours. qb is drawn as long as qa, which runs on to the second phase generator.
 - The boosters' thick p devices sit in n-wells tied to top1 and top2 by taps of their own, under hvi, 2 µm from every other well.
@@ -44,371 +51,158 @@ Matching and shielding
 Wiring by node
 --------------
 
-The table gives each node's extracted wiring, the sum of every capacitance that the extraction puts on it (to the supplies and to other nets). It comes from the netlist of ``signoff run signoff/detector.toml --only drc,lvs,pex`` of 2026-12-22 on the detector of this tree (capacitance only). The first drawing's figures are the same sums on its extraction of 2026-12-21, which the resizing kept in the history at e44dcd6 carried as its estimates. The schematic's estimates are the ideal capacitors (cw_*) of ``circuits/detector.spice``. The two drawings differ at c1 and c2, which the first drawing had as four units each. Nodes that are missing from the first drawing's column are the starved delays' stack nodes, which that resizing had removed.
+The table gives each timing node's extracted wiring, the sum of every capacitance that the extraction puts on it (to the supplies and to other nets, so that a coupling counts on both of its nets). It comes from the netlists of ``signoff run CONFIG --only drc,lvs,pex`` of 2026-12-22 (capacitance only), each on a scratch configuration of kind analog whose schematic is the detector's netlist without its estimates: the resized detector of commit 681d221 of the branch that resizes it, and this tree's detector. The first pass is the drawing of commit 59c16e0. The estimates are the resized detector's ideal wire loads (cw_*), each taken to vss, which came from the first pass's drawing of the detector before its resizing.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - This drawing (fF)
-     - Of which to vdd and vss (fF)
-     - First drawing (fF)
-     - Schematic estimate (fF)
-   * - trk2
-     - 46.9
-     - 31.5
-     - 46.9
-     - 0
-   * - trk1
-     - 46.7
-     - 31.6
-     - 46.8
-     - 0
-   * - hld2
-     - 33.9
-     - 9.6
-     - 34.0
-     - 0
-   * - hld1
-     - 33.3
-     - 9.8
-     - 33.4
-     - 0
-   * - oddb
-     - 25.8
-     - 10.4
-     - 25.8
-     - 0
-   * - qb
-     - 25.8
-     - 6.0
-     - 25.8
-     - 0
-   * - bot2
-     - 25.2
-     - 8.7
-     - 25.1
-     - 0
+     - Resized, this drawing (fF)
+     - Resized, first pass (fF)
+     - Resized, estimate (fF)
+     - This tree, this drawing (fF)
+     - This tree, first pass (fF)
    * - bot1
+     - 20.8
+     - 50.0
      - 24.9
-     - 8.1
+     - 11.9
      - 24.9
-     - 0
-   * - ck
-     - 22.8
-     - 3.5
-     - 22.8
-     - 0
-   * - oddt
-     - 22.2
-     - 5.2
-     - 22.2
-     - 0
-   * - qa
-     - 21.6
-     - 7.9
-     - 21.6
-     - 0
-   * - c2
-     - 21.0
-     - 13.0
-     - 31.9
-     - 2
+   * - bot2
+     - 20.3
+     - 51.5
+     - 25.1
+     - 10.5
+     - 25.2
    * - top1
+     - 17.4
+     - 44.1
      - 20.8
-     - 8.8
+     - 13.9
      - 20.8
-     - 0
    * - top2
+     - 19.4
+     - 45.4
      - 20.7
-     - 8.4
+     - 13.9
      - 20.7
-     - 0
-   * - ckb
-     - 19.8
-     - 3.9
-     - 19.8
-     - 0
-   * - div
-     - 19.3
-     - 7.8
-     - 19.3
-     - 0
-   * - hldd2
-     - 19.1
-     - 5.4
-     - 19.1
-     - 1
-   * - hldd1
-     - 18.8
-     - 5.5
-     - 18.9
-     - 1
-   * - vx
-     - 18.5
-     - 11.4
-     - 18.8
-     - 0
-   * - clka
-     - 18.4
-     - 2.9
-     - 18.4
-     - 2
-   * - fixb
-     - 18.2
-     - 8.7
-     - 18.2
-     - 0
-   * - clkb
-     - 18.1
-     - 2.9
-     - 18.1
-     - 2
-   * - sb
-     - 17.8
-     - 4.2
-     - 17.8
-     - 0
-   * - c1
-     - 17.7
-     - 12.0
-     - 29.5
-     - 2
-   * - late1
-     - 16.6
-     - 5.1
-     - 16.6
-     - 0
-   * - phi2n
-     - 16.5
-     - 4.8
-     - 16.7
-     - 0
-   * - sa
-     - 16.5
-     - 4.3
-     - 16.5
-     - 0
-   * - ma
-     - 16.4
-     - 5.7
-     - 16.4
-     - 0
-   * - phi2bn
-     - 16.3
-     - 5.0
-     - 16.5
-     - 0
-   * - mb
-     - 16.2
-     - 7.6
-     - 16.2
-     - 0
-   * - fixt
-     - 16.1
-     - 4.7
-     - 16.1
-     - 0
-   * - gate2
-     - 16.0
-     - 6.9
-     - 16.2
-     - 0
-   * - clkan
-     - 16.0
-     - 3.3
-     - 16.0
-     - 2
-   * - divb
-     - 15.9
-     - 6.4
-     - 15.9
-     - 0
    * - gate1
-     - 15.8
-     - 7.0
+     - 16.7
+     - 29.9
      - 16.0
-     - 0
-   * - clkbn
+     - 13.1
      - 15.8
-     - 2.9
-     - 15.8
-     - 2
-   * - v3
-     - 14.4
-     - 6.5
-     - 14.6
-     - 0
-   * - v4
-     - 14.4
-     - 6.5
-     - 14.6
-     - 0
-   * - casc2
-     - 13.2
-     - 6.6
-     - 13.3
-     - 0
-   * - casc1
-     - 13.0
-     - 6.6
-     - 13.3
-     - 0
-   * - phi1
-     - 12.1
-     - 5.0
-     - 12.1
-     - 0
-   * - spare2
-     - 12.0
-     - 5.0
-     - 12.0
-     - 10
-   * - hldn2
-     - 11.7
-     - 4.5
-     - 11.7
-     - 0
-   * - hldn1
-     - 11.7
-     - 4.5
-     - 11.7
-     - 0
-   * - late2
-     - 11.5
-     - 4.5
-     - 11.5
-     - 0
-   * - snb
-     - 10.9
-     - 4.6
-     - 10.9
-     - 0
-   * - spare1
-     - 10.4
-     - 4.8
-     - 10.4
-     - 2
-   * - p16
-     - 10.1
-     - 5.1
-     - 
-     - 0
-   * - mnb
-     - 10.1
-     - 3.6
-     - 10.1
-     - 0
-   * - mna
-     - 9.9
-     - 2.6
-     - 9.9
-     - 0
-   * - n12
-     - 9.8
-     - 4.6
-     - 9.8
-     - 0
-   * - n10
-     - 9.8
-     - 4.6
-     - 9.8
-     - 0
-   * - n6
-     - 9.4
-     - 4.7
-     - 9.4
-     - 0
-   * - n4
-     - 9.4
-     - 2.6
-     - 9.4
-     - 0
-   * - sna
-     - 9.3
-     - 3.8
-     - 9.3
-     - 0
-   * - n16
-     - 9.1
-     - 2.7
-     - 
-     - 0
-   * - phi2b
+   * - gate2
+     - 20.5
+     - 37.9
+     - 16.2
+     - 12.8
+     - 16.0
+   * - trk1
+     - 45.1
+     - 72.3
+     - 46.8
+     - 36.3
+     - 46.7
+   * - trk2
+     - 45.4
+     - 71.0
+     - 46.9
+     - 35.5
+     - 46.9
+   * - hld1
+     - 33.0
+     - 50.8
+     - 33.4
+     - 24.1
+     - 33.3
+   * - hld2
+     - 34.0
+     - 54.0
+     - 34.0
+     - 23.6
+     - 33.9
+   * - vx
+     - 18.1
+     - 31.3
+     - 18.8
      - 8.9
-     - 3.0
-     - 9.0
-     - 0
-   * - phi2
-     - 8.8
-     - 3.1
-     - 8.8
-     - 0
-   * - p14
-     - 8.7
-     - 2.4
-     - 
-     - 0
-   * - p15
-     - 8.4
-     - 3.1
-     - 
-     - 0
-   * - ne2
-     - 8.3
-     - 4.8
-     - 8.3
-     - 0
-   * - ne1
-     - 8.3
-     - 4.8
-     - 8.3
-     - 0
-   * - ctl1
-     - 8.2
-     - 3.5
-     - 8.2
-     - 0
-   * - ctl2
-     - 8.1
-     - 3.5
-     - 8.1
-     - 0
-   * - n15
-     - 7.1
-     - 2.9
-     - 
-     - 0
-   * - n14
-     - 6.4
-     - 2.8
-     - 
-     - 0
-   * - pe1
-     - 5.8
-     - 4.1
-     - 5.8
-     - 0
-   * - pe2
-     - 5.8
-     - 4.1
-     - 5.8
-     - 0
-   * - early_out
-     - 3.3
-     - 0.9
-     - 3.3
-     - 0
-   * - odd
-     - 2.8
-     - 0.7
-     - 2.8
-     - 0
-   * - 1092.5661399999997
-     - 
-     - 
-     - 
-     - 
+     - 18.5
+   * - c1
+     - 19.1
+     - 18.3
+     - 29.5
+     - 16.9
+     - 17.7
+   * - c2
+     - 19.1
+     - 23.6
+     - 31.9
+     - 17.2
+     - 21.0
+   * - qa
+     - 20.4
+     - 20.5
+     - 21.6
+     - 21.1
+     - 21.6
+   * - qb
+     - 19.7
+     - 19.8
+     - 25.8
+     - 25.2
+     - 25.8
+   * - clka
+     - 17.8
+     - 18.4
+     - 18.4
+     - 17.9
+     - 18.4
+   * - clkb
+     - 17.9
+     - 18.5
+     - 18.1
+     - 17.6
+     - 18.1
+   * - clkan
+     - 15.3
+     - 15.8
+     - 16.0
+     - 15.2
+     - 16.0
+   * - clkbn
+     - 14.1
+     - 14.7
+     - 15.8
+     - 15.0
+     - 15.8
+   * - ma
+     - 10.5
+     - 12.1
+     - 16.4
+     - 14.9
+     - 16.4
+   * - mb
+     - 9.9
+     - 11.5
+     - 16.2
+     - 14.9
+     - 16.2
+   * - sa
+     - 10.3
+     - 11.2
+     - 16.5
+     - 14.5
+     - 16.5
+   * - sb
+     - 9.8
+     - 10.8
+     - 17.8
+     - 15.9
+     - 17.8
+
+
+On the resized detector every one of these nodes but gate1 and gate2 lies at or under its estimate, gate1 by 0.7 fF over and gate2 by 4.3 fF. gate2 has 4.3 fF to casc2 inside xmne2, which the resizing made twice as wide as xmne1, so gate2 carries 3.8 fF more than gate1. The bottom plates of the 18 by 18 µm booster capacitors give bot1 and bot2 11 fF to vss each. hld2 carries 1.0 fF more than hld1, and the two split differently: hld1 has 6.3 fF to trk1, which runs beside the hld track for most of its length, against 2.9 fF from hld2 to trk2, and hld2 has 3.3 fF more to vss.
 
 Extracted against schematic
 ---------------------------
@@ -430,14 +224,18 @@ Row hold_spacing (ps, limit ±15), worst of 6, 7 and 8 and each ratio:
      - 2.46 (2.36, 2.46, 2.10)
      - 8.92 (6.10, 5.51, 8.92)
      - 0.70 (0.15, 0.37, 0.70)
-   * - extracted
+   * - extracted, first pass
      - -119.57 (-119.57, -109.00, -76.60)
      - no value, gate2 never falls through mid-supply
      - -84.46 (-81.28, -66.88, -84.46)
+   * - extracted, this drawing
+     - -127.29 (-127.29, -120.22, -96.63)
+     - no value, gate2 never falls through mid-supply
+     - -92.14 (-79.11, -76.20, -92.14)
 
-The extracted figures come from that sign-off run (5.5 minutes for three corners on one core), the schematic figures from ``signoff sim signoff/detector.toml hold --corner CORNER --schematic`` of the same date, which took 88, 83 and 139 s at tt, ss_hot and ff_cold. On the extraction the bench took 87 s at tt.
+The extracted figures of this drawing come from that sign-off run (5.5 minutes for three corners on one core), those of the first pass from the same run on the drawing of commit 59c16e0, the schematic figures from ``signoff sim signoff/detector.toml hold --corner CORNER --schematic`` of the same date, which took 88, 83 and 139 s at tt, ss_hot and ff_cold. On the extraction the bench took 87 s at tt.
 
-The whole IP's benches were run once on the extracted detector at tt, from a scratch copy of ``signoff/schram.toml`` that gives the detector its layout (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22):
+The whole IP's benches were run once on the first pass's extracted detector at tt, and not again on this drawing, from a scratch copy of ``signoff/schram.toml`` that gives the detector its layout (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22):
 
 .. list-table::
    :header-rows: 1
@@ -459,138 +257,14 @@ The whole IP's benches were run once on the extracted detector at tt, from a scr
      - no value, as above
      -
 
-The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and the drawing gives it 6 to 47 fF, as the first drawing did. The holds move apart from half a reference period, and at 6 and 8 the nonoverlap generator no longer makes a phi2b pulse. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
+The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and this drawing gives it 3 to 36 fF (6 to 47 fF in the first pass). The holds move apart from half a reference period, and in the first pass the nonoverlap generator no longer made a phi2b pulse at 6 and 8. This drawing, with less wiring on every timing node, moves the holds 8 ps further apart at tt and ff_cold. The two samplers' wiring is now within 1.4 fF of each other on every timing node, so the shift comes from the undersized detector's response to the wiring's kind and place, which was not traced further. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
 
 Resized detector
 ----------------
 
-The detector resized for the first drawing's wiring (commit 681d221 of the branch that resizes it) was drawn by this script from a copy of its netlist without the estimates, on 2026-12-22. It passes DRC in KLayout and Magic and matches in LVS (167 devices, 13 ports), in 21,689 µm² with 1,263 fF of wiring. Its larger booster and phase devices widen the core band, so the booster and sampler nodes carry more wiring than the first drawing's figures that it takes as estimates. The nodes whose drawn wiring differs from the estimate by more than 20% and 1 fF are listed below (extraction of ``signoff run ... --only drc,lvs,pex`` on a scratch configuration, capacitance only). The other 29 nodes lie within that.
+The detector resized for the first drawing's wiring (commit 681d221 of the branch that resizes it) was drawn by this script from a copy of its netlist without the estimates. It passes DRC in KLayout and Magic and matches in LVS (167 devices, 13 ports). Its wiring on the timing nodes is in the table above. Of its other 45 nodes, those whose drawn wiring exceeds the estimate by more than 20% and 1 fF are the booster's control and stack nodes (ctl1 22.8 and ctl2 25.3 fF against 8.2 and 8.1, x1 8.8 and x2 10.0 against 3, hlb1 14.6 and hlb2 15.3 against 10, casc2 20.3 against 13.3), the phi1 stack nodes (n10 15.4 and n12 17.3 against 9.8) and late2 (14.5 against 11.5).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Drawn (fF)
-     - Estimate (fF)
-   * - bot2
-     - 51.5
-     - 25.1
-   * - trk1
-     - 72.3
-     - 46.8
-   * - bot1
-     - 50.0
-     - 24.9
-   * - top2
-     - 45.4
-     - 20.7
-   * - trk2
-     - 71.0
-     - 46.9
-   * - top1
-     - 44.1
-     - 20.8
-   * - gate2
-     - 37.9
-     - 16.2
-   * - casc2
-     - 34.1
-     - 13.3
-   * - hld2
-     - 54.0
-     - 34.0
-   * - hld1
-     - 50.8
-     - 33.4
-   * - ctl1
-     - 23.2
-     - 8.2
-   * - ctl2
-     - 22.3
-     - 8.1
-   * - gate1
-     - 29.9
-     - 16.0
-   * - vx
-     - 31.3
-     - 18.8
-   * - x1
-     - 15.3
-     - 3.0
-   * - hlb1
-     - 21.5
-     - 10.0
-   * - x2
-     - 12.4
-     - 3.0
-   * - hlb2
-     - 18.5
-     - 10.0
-   * - casc1
-     - 20.2
-     - 13.3
-   * - phi2bn
-     - 21.4
-     - 16.5
-   * - hldd2
-     - 23.5
-     - 19.1
-   * - late2
-     - 14.4
-     - 11.5
-   * - mna
-     - 7.9
-     - 9.9
-   * - mnb
-     - 8.0
-     - 10.1
-   * - n6
-     - 6.9
-     - 9.4
-   * - spare2
-     - 9.2
-     - 12.0
-   * - phi1
-     - 9.2
-     - 12.1
-   * - n4
-     - 6.2
-     - 9.4
-   * - sna
-     - 5.7
-     - 9.3
-   * - divb
-     - 12.2
-     - 15.9
-   * - ma
-     - 12.1
-     - 16.4
-   * - mb
-     - 11.5
-     - 16.2
-   * - snb
-     - 5.7
-     - 10.9
-   * - sa
-     - 11.2
-     - 16.5
-   * - spare1
-     - 4.9
-     - 10.4
-   * - qb
-     - 19.8
-     - 25.8
-   * - sb
-     - 10.8
-     - 17.8
-   * - c2
-     - 23.6
-     - 31.9
-   * - c1
-     - 18.3
-     - 29.5
-
-Its hold spacing on that drawing, from the detector's hold bench with the divider of the same commit (``signoff sim`` of scratch configurations, 2026-12-22), worst of 6, 7 and 8 and each ratio, in ps:
+Its hold spacing, from the detector's hold bench with the divider of the same commit (``signoff sim CONFIG hold --corner CORNER`` of scratch configurations, 2026-12-22), worst of 6, 7 and 8 and each ratio, in ps:
 
 .. list-table::
    :header-rows: 1
@@ -603,9 +277,15 @@ Its hold spacing on that drawing, from the detector's hold bench with the divide
      - -6.00 (-3.50, -6.00, -2.40)
      - 13.85 (-0.36, -4.57, 13.85)
      - -8.46 (-6.35, -8.46, -3.76)
-   * - extracted
+   * - extracted, first pass
      - 14.85 (14.19, 9.42, 14.85)
      - 38.44 (12.87, -4.12, 38.44)
      - 10.49 (5.98, 2.78, 10.49)
+   * - extracted, this drawing
+     - 9.96 (9.12, 4.63, 9.96)
+     - 31.00 (13.27, 2.21, 31.00)
+     - 6.52 (3.62, 0.17, 6.52)
 
-The runs took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on the extraction at tt, ss_hot and ff_cold. The worst extracted spacing lies 19 to 25 ps above the schematic's worst at each corner, and at ss_hot /8 it misses the row's 15 ps.
+The runs on this drawing took 103, 107 and 188 s at tt, ss_hot and ff_cold, one after the other on one core while other work shared the machine. Those of the first pass took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on its extraction. The worst extracted spacing came down by 3.97 to 7.44 ps at each corner and still lies 15 to 17 ps above the schematic's, and at ss_hot /8 it misses the row's 15 ps.
+
+The divider and stress benches of that branch were run at tt with its detector extracted from this drawing, from a scratch copy of its ``signoff/schram.toml`` that gives the detector this layout and runs the stress bench on one worker (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22). Row phase_spacing gave 16.29 ps (14.53, 7.14 and 16.29 ps at 6, 7 and 8) in 163 s, within that configuration's 25 ps. Row detector_stress gave 2.0305 V against its 1.95 V, and held_scatter 0.685 mV, in 13.7 minutes. The same benches on the drawing of the step before the last one (commit 2a6b221) gave 17.93 ps, 2.0306 V and 0.681 mV.
