@@ -16,7 +16,7 @@ The block is two bands of the same construction, each an n row under a channel o
 
 Each transistor has an x range of its own, except a p and an n device drawn one over the other whose columns carry the same nets (inverters). Contact columns and gates are 0.40 µm apart on thin devices and 0.65 µm on thick ones. Sources on a supply run on met1 to their rail, and every other net of a transistor reaches its track with one met2 drop: its columns are joined on met2 at their channel end, and where neither side is on a rail, the outer columns are joined on met1 under the diffusion. Each capacitor's top plate is contacted by one column of via3 down its middle and reaches the channel on a met4 strap, because met4 over the whole plate adds its overlap with the bottom plate (about 0.09 fF/µm² in the extraction) to both nets. Tracks are 0.4 µm wide at a 0.8 µm pitch.
 
-The placement follows the netlist. The clock band keeps a fixed order of its devices. One side of the core is a list of groups (the late dummies' drive, the hlb inverter, the phi1 gate, the hld inverter, each booster device with the booster's well tap and p devices as one group, each sampler device, the transfer gates), and the other side is its image. The script moves runs of one to three groups wherever they shorten the nets, until no move helps. It measures the spans over the devices' and capacitors' centres, with the phases' feeds and the hold capacitors on the axis, and counts the timing nodes (bot, top, gate, trk, hld, vx, c1, c2) in full and every other net at a quarter. The search takes about 5 s. A device that the netlist does not have is left out of the lists, and a device that the lists do not name is placed beside the placed device of the same oxide that shares most nets with it, mirrored where that device is. A multiplied transistor is drawn as more fingers of the same width, and a multiplied capacitor as units side by side. An inverter pair whose p and n devices no longer have the same columns is drawn as two devices.
+The placement follows the netlist. The clock band keeps a fixed order of its devices. One side of the core is a list of groups (the late dummies' drive, the hlb inverter, the phi1 gate, the hld inverter, each booster device with the booster's well tap and p devices as one group, each sampler device, the transfer gates), and the other side is its image. The script moves runs of one to three groups wherever they shorten the nets, until no move helps. It measures the spans over the devices' and capacitors' centres, with the phases' feeds and the hold capacitors on the axis, and counts the timing nodes (bot, top, gate, trk, hld, vx, c1, c2) in full and every other net at a quarter. The whole script runs in 2 to 3 s. A device that the netlist does not have is left out of the lists, and a device that the lists do not name is placed beside the placed device of the same oxide that shares most nets with it, mirrored where that device is. A multiplied transistor is drawn as more fingers of the same width, and a multiplied capacitor as units side by side. An inverter pair whose p and n devices no longer have the same columns is drawn as two devices.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ Matching and shielding
 ----------------------
 
 - The samplers, their boosters, their late dummies and the transfer gates are mirrored about the samplers' axis, device for device, because the order search moves each group together with its image.
-- The core's channel is planned from the bottom. vx takes the lowest track, and the timing nodes follow in the order of their pins, each mirror pair on one track: gate, bot with hld, then trk1 and trk2 with a grounded track between them, and top, each with an empty track on either side. The phases overlap at the axis, so they can't share a track, and each one's edge falls while the other sampler holds. c1 with c2, between grounded tracks, and v3 with v4 lie above the timing nodes, where the drops of the n row's other nets don't cross them. The supplies and the other nets are packed above. The grounded tracks are tied to the vss rail at both ends of the band.
+- The core's channel is planned from the bottom. vx takes the lowest track, and the timing nodes follow in the order of their pins, each mirror pair on one track: gate, then bot and hld on neighbouring tracks, then trk1 and trk2 with a grounded track between them, and top, with an empty track between groups. The phases overlap at the axis, so they can't share a track, and each one's edge falls while the other sampler holds. c1 with c2, between grounded tracks, and v3 with v4 lie above the timing nodes, where the drops of the n row's other nets don't cross them. The supplies and the other nets are packed above. The grounded tracks are tied to the vss rail at both ends of the band.
 - The hold capacitors form one row on one vss plate: c1, c3, c4, c2 while c1 and c2 are single devices. Where the schematic gives c1 and c2 as m units, they alternate from the outside in (c1 c2 c1 c2 c3 c4 c2 c1 c2 c1 for m = 4), so that both share one centroid on the samplers' axis.
 - The two clock muxes and flops are identical and drawn one after the other, each mux beside its own flop. Each net of flop a's side shares a track with its counterpart on flop b's side (clka with clkb, clkan with clkbn, and the held nodes), so both see the same neighbours. qb is drawn as long as qa, which runs on to the second phase generator.
 - The boosters' thick p devices sit in n-wells tied to top1 and top2 by taps of their own, under hvi, 2 µm from every other well.
@@ -51,7 +51,7 @@ Matching and shielding
 Wiring by node
 --------------
 
-The table gives each timing node's extracted wiring, the sum of every capacitance that the extraction puts on it (to the supplies and to other nets, so that a coupling counts on both of its nets). It comes from the netlists of ``signoff run CONFIG --only drc,lvs,pex`` of 2026-12-22 (capacitance only), each on a scratch configuration of kind analog whose schematic is the detector's netlist without its estimates: the resized detector of commit 681d221 of the branch that resizes it, and this tree's detector. The first pass is the drawing of commit 59c16e0. The estimates are the resized detector's ideal wire loads (cw_*), each taken to vss, which came from the first pass's drawing of the detector before its resizing.
+The table gives each timing node's extracted wiring, the sum of every capacitance that the extraction puts on it (to the supplies and to other nets, so that a coupling counts on both of its nets). It comes from the netlists of ``signoff run CONFIG --only drc,lvs,pex`` of 2026-12-22 (capacitance only), each on a scratch configuration of kind analog whose schematic is the detector's netlist without its estimates: the resized detector of commit 681d221 of the branch that resizes it, and this tree's detector. The first pass is the drawing of commit 59c16e0. The estimates are the resized detector's ideal wire loads (cw_*), each taken to vss, which came from the extraction of the first drawing (a915e1c) of the detector before its resizing.
 
 .. list-table::
    :header-rows: 1
