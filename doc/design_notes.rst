@@ -827,6 +827,8 @@ The third drawing cuts the wiring on the detector's timing nodes to the estimate
 
 The drops through the channel turned out to carry most of each node's wiring: hld's twelve drops of about 11 µm each outweighed its 70 µm track, so the channel's height, and which tracks every drop crosses, mattered more than the tracks' own spacing. Three variants were measured and dropped. The timing tracks without empty tracks beside them left hld and gate where they were. Counting ctl1 and ctl2 among the timing nodes in the search cut ctl by 2 to 3 fF and raised hld by 1.5 fF. The hld track between trk1 and trk2, with no grounded track between the phases, gave each hld the same 6.5 to 6.9 fF to its own phase but 2.5 fF more on hld2 than on hld1, and 36.75 ps of hold spacing at ss_hot against 31.28 ps for the plan kept at that step (``signoff sim`` of the resized detector's extraction).
 
+This tree's detector, still at the sizes chosen against 0 to 10 fF of estimated wiring, carries less wiring on every timing node in this drawing than in the first pass, yet its holds lie further apart: -127.29 and -92.14 ps at tt and ff_cold against -119.57 and -84.46 ps, with no value at ss_hot as before (``signoff run signoff/detector.toml -j 1``, 2026-12-22, extracted). At tt its divider bench gives -124.02 ps and its stress bench finds the phi2b pulses again, at 1.9134 V, but with 9.328 mV of held scatter against 3.5 mV (scratch copy of ``signoff/schram.toml`` with the detector's layout). The cause was not traced, because that detector is being replaced by the resized one.
+
 Capacitor row placed again without end
    Cause: with the core's side reordered, the leftmost capacitor came to lie a rounding error short of 1.0 µm, so the band was placed again from the same start until Python's recursion limit. Fix: the test allows 1e-6 µm.
 

@@ -235,29 +235,31 @@ Row hold_spacing (ps, limit ±15), worst of 6, 7 and 8 and each ratio:
 
 The extracted figures of this drawing come from that sign-off run (5.5 minutes for three corners on one core), those of the first pass from the same run on the drawing of commit 59c16e0, the schematic figures from ``signoff sim signoff/detector.toml hold --corner CORNER --schematic`` of the same date, which took 88, 83 and 139 s at tt, ss_hot and ff_cold. On the extraction the bench took 87 s at tt.
 
-The whole IP's benches were run once on the first pass's extracted detector at tt, and not again on this drawing, from a scratch copy of ``signoff/schram.toml`` that gives the detector its layout (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22):
+The whole IP's benches were run at tt on the extracted detector, from a scratch copy of ``signoff/schram.toml`` that gives the detector its layout and runs the stress bench on one worker (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22):
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Schematic (CI rehearsal of 2026-12-21)
-     - Extracted detector
-     - Wall time
+     - Extracted, first pass
+     - Extracted, this drawing
    * - phase_spacing (ps)
      - 4.41
-     - -113.68 (-107.50, -113.68 and -2.36 at 6, 7 and 8)
-     - 2.1 minutes
+     - -113.68 (-107.50, -113.68, -2.36), 2.1 minutes
+     - -124.02 (-115.59, -124.02, -48.32), 2.2 minutes
    * - detector_stress (V)
      - 1.8533
-     - no value: no phi2b pulse at 6 and 8
-     - 6.5 minutes on one worker
+     - no value: no phi2b pulse at 6 and 8, 6.5 minutes
+     - 1.9134, 12.3 minutes
    * - held_scatter (mV)
      - 0.171
      - no value, as above
-     -
+     - 9.328
 
-The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and this drawing gives it 3 to 36 fF (6 to 47 fF in the first pass). The holds move apart from half a reference period, and in the first pass the nonoverlap generator no longer made a phi2b pulse at 6 and 8. This drawing, with less wiring on every timing node, moves the holds 8 ps further apart at tt and ff_cold. The two samplers' wiring is now within 1.4 fF of each other on every timing node, so the shift comes from the undersized detector's response to the wiring's kind and place, which was not traced further. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
+The spacings are at 6, 7 and 8 in parentheses. On this drawing the stress bench finds its pulses again, and the held samples scatter by 9.3 mV against the row's 3.5 mV.
+
+The detector is still at the sizes that were chosen against 0 to 10 fF of estimated wiring a node, and this drawing gives it 3 to 36 fF (6 to 47 fF in the first pass). The holds move apart from half a reference period. This drawing, with less wiring on every timing node, moves the holds 8 ps further apart at tt and ff_cold. The two samplers' wiring is now within 1.4 fF of each other on every timing node, so the shift comes from the undersized detector's response to the wiring's kind and place, which was not traced further. The layout key goes into ``signoff/schram.toml`` once the detector, resized for this wiring, holds its rows on the extraction.
 
 Resized detector
 ----------------
@@ -288,4 +290,22 @@ Its hold spacing, from the detector's hold bench with the divider of the same co
 
 The runs on this drawing took 103, 107 and 188 s at tt, ss_hot and ff_cold, one after the other on one core while other work shared the machine. Those of the first pass took 66, 72 and 123 s on the schematic and 87, 93 and 171 s on its extraction. The worst extracted spacing came down by 3.97 to 7.44 ps at each corner and still lies 15 to 17 ps above the schematic's, and at ss_hot /8 it misses the row's 15 ps.
 
-The divider and stress benches of that branch were run at tt with its detector extracted from this drawing, from a scratch copy of its ``signoff/schram.toml`` that gives the detector this layout and runs the stress bench on one worker (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22). Row phase_spacing gave 16.29 ps (14.53, 7.14 and 16.29 ps at 6, 7 and 8) in 163 s, within that configuration's 25 ps. Row detector_stress gave 2.0305 V against its 1.95 V, and held_scatter 0.685 mV, in 13.7 minutes. The same benches on the drawing of the step before the last one (commit 2a6b221) gave 17.93 ps, 2.0306 V and 0.681 mV.
+The divider and stress benches of that branch were run at tt with its detector extracted from this drawing, from a scratch copy of its ``signoff/schram.toml`` that gives the detector this layout and runs the stress bench on one worker (``signoff sim CONFIG BENCH --corner tt --samples 0``, 2026-12-22), and on its schematic with its estimates from the same copy without the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit of that branch)
+     - Schematic with its estimates
+     - Extracted detector
+   * - phase_spacing (ps, ±25)
+     - 2.06 (0.74, -1.88, 2.06), 132 s
+     - 16.29 (14.53, 7.14, 16.29), 163 s
+   * - detector_stress (V, at most 1.95)
+     - 1.8492, 12.3 minutes
+     - 2.0305, 13.7 minutes
+   * - held_scatter (mV, at most 3.5)
+     - 0.438
+     - 0.685
+
+The spacings are at 6, 7 and 8 in parentheses. On the extraction detector_stress misses its 1.95 V. The same benches on the drawing of the step before the last one (commit 2a6b221) gave 17.93 ps, 2.0306 V and 0.681 mV.
