@@ -132,17 +132,17 @@ xmpb1a hlb1 hld1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmnb1a hlb1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnc1 bot1 hld1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmpc1 top1 gate1 vdd top1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd1 gate1 ctl1 top1 top1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmpd1 gate1 ctl1 top1 top1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * kick-start from vdd: top1 alone charged gate1 through the thick switch in 2 ns, and
 * c1 did not reach vx before its edge (design notes)
 xmnq1 vdd trk1 gate1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd1 vx gate1 bot1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
+xmnd1 vx gate1 bot1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * p side of the bottom-plate switch, for a high vx, where the n side has its body effect
 xmpx1 vx ctl1 bot1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate1 falls from 0.3 to 0.6 V lower than gate2 (vx moves the other way, and bot lags it), so its
 * pull-down is half as wide, which brings the two crossings of mid-supply together
-xmne1 gate1 vdd casc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=13.74 ps=18.32
-xmnf1 casc1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
+xmne1 gate1 vdd casc1 vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmnf1 casc1 hld1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 * ctl1 to vss rather than to bot1, so that it no longer loads the booster that vx lifts, and
 * a wide pull-up, so that top1 is cut off as the hold starts
 xmpg1 ctl1 trk1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
@@ -164,11 +164,11 @@ xmpb2a hlb2 hld2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmnb2a hlb2 hld2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnc2 bot2 hld2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmpc2 top2 gate2 vdd top2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd2 gate2 ctl2 top2 top2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmpd2 gate2 ctl2 top2 top2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * kick-start from vdd: top2 alone charged gate2 through the thick switch in 2 ns, and
 * c2 did not reach vx before its edge (design notes)
 xmnq2 vdd trk2 gate2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd2 vx gate2 bot2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
+xmnd2 vx gate2 bot2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * p side of the bottom-plate switch, for a high vx, where the n side has its body effect
 xmpx2 vx ctl2 bot2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide pull-down: a fast fall keeps the gates' heights out of the hold spacing
