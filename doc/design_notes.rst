@@ -733,3 +733,335 @@ Three microseconds of closed loop at tt
      - 0.15
 
 The error keeps falling along the filter zero's tail until about 1.4 µs and then holds within 0.4 ps, with no pattern from cycle to cycle. Its mean moves by 0.7 ps over the last 1.5 µs (from -1542.05 to -1542.78 ps), a slow drift in one direction that fits the bank plates' pumping (``band_plate_bias``). Wander over the last 20 cycles is 0.147 ps. The bench's run ends at 1.2 µs, where the same tight run still moves 2.6 ps over the last 20 cycles, so the bench's 6.01 ps at tt still carries the settling tail (``loop_run_settled``).
+
+Detector on the wiring of its first drawing
+-------------------------------------------
+
+The detector's schematic carries each net's total extracted capacitance from the first drawing (commit a915e1c, the table in that commit's ``doc/layout.rst``) as one plain capacitor to vss, ``cw_NET``, grouped at the end of the subcircuit, with the four nets that drawing did not have (hlb1, hlb2, x1, x2) estimated from their fan-out. These are estimates that the next drawing's extraction replaces. The flops, the plain-inverter delays and the wide hld drivers come from the resizing kept at e44dcd6. The sampler boosters differ from it in the ways described below.
+
+Figures named "trace" come from scratch copies of a bench's deck with more nodes written out, on the schematic, 2026-12-22. Every other figure is a ``signoff sim signoff/schram.toml BENCH --corner C`` run on the schematic of 2026-12-22.
+
+Held samples 0.3 V below vmid with the wiring
+   Cause: sampler 2 starts to track about 1.4 ns after hold 1, while vx is high, and its booster could not build its boost in time. A trace of the refbuf deck at tt, /7, code 32, with the e44dcd6 detector (the bench's own placement, then 160 ns at the placed crystal delay) shows ctl2 falling 0.46 ns after hld2, while the bottom plate was released only 0.5 ns later still. Over that half nanosecond gate2 took its charge from top2 through the 8 µm thick switch at about 100 µA, and once bot2 floated the top plate's charge dragged it to -0.30 V, where the bottom-plate switch, gated by the still low gate2, could not lift it to vx. gate2 reached 1.34 V only 2.1 ns after track started, vx sagged to 1.63 V feeding the booster, and c2 climbed from its last sample (0.55 V) to only 1.18 V by the time vx began to fall. vx's falling edge therefore ran unloaded from 1.7 to 1.1 V before it met c2, while on the rising edge c1 tracked vx from ground, since sampler 1 starts on vx's low level where its bottom plate already sits. With the samples placed equal they stood at 0.592 and 0.587 V against vmid 0.900 V, and vx was high for 4525 ps of 10 ns. The same trace on the detector without wiring gave c2 at vx (1.80 V) 1.7 ns before vx fell, samples of 0.894 and 0.882 V and vx high for 5008 ps. Fix: ctl is pulled to vss rather than to bot, so that it no longer rides on the booster that vx lifts, and the bottom-plate ground switch takes hld again. A 4 µm thick device from vdd, gated by trk, starts each gate, and a 4 µm thick p device beside each bottom-plate switch passes a high vx, where the n switch has its body effect. The boost capacitors are 18 µm (650 fF), and the booster's other devices are lighter than at e44dcd6 (bottom-plate switch 6 µm, top precharge 2 µm, top-to-gate 8 µm, gate1 pull-down 24 µm). In the same trace on commit 681d221 c2 now reaches 1.73 V with vx at 1.74 V before vx falls, the samples stand at 0.837 and 0.823 V, and vx is high for 4875 ps at code 32. The remaining 70 mV is c2's last few percent of settling and vx's sag as the booster charges.
+
+Hold instants apart by the gates' heights
+   Cause: with the boost restored, gate2 stands about 0.27 V higher above vx than gate1 as the pull-downs start (1.51 against 1.24 V, trace of the divider bench's deck at tt, /6), because the bottom plate trails vx on both edges, and vx itself stands 0.32 V higher at hold 2 than at hold 1, since it moves the other way. With equal pull-downs of 48 over 24 µm, gate2 reached mid-supply 57 ps after its hld edge against 45 ps for gate1, and the divider bench gave 9.0 to 10.2 ps at /6, tt (development runs). A faster ctl pull-up, a 24 µm bottom-plate ground switch and a 24 µm bottom-plate switch each moved it by 1.2 ps or less. Fix: gate1's pull-down is half as wide as gate2's (24 over 12 µm against 48 over 24 µm), so that the lower gate falls as much more slowly. The compensation is a ratio of two falls, so it is exact at one corner only: ss_hot, where the gates stand further apart and fall more slowly, is still 3 to 11 ps late, and ff_cold 3 to 6 ps early (table below).
+
+Flop b late at /7 at ss_hot
+   Cause: at /7 flop b samples div on ckb, half a ring period after the divider moves it, and div now carries 19.3 fF of the detector's wiring beside the bench's 10 fF. From the divider's 2/1 µm inverter its tail left mb 0.13 V off ground when the master closed, and flop b's slave took 131 ps from clkb to sb against 117 ps for flop a (trace of the divider bench at ss_hot, /7). The divider bench gave -4.2 ps at /7 against 7.6 ps at /6. Fix: the divider's div driver is 4/2 µm, which gives 3.0 ps at /7.
+
+Junction perimeters written for one finger
+   Cause: a sizing script wrote pd and ps of six multi-finger booster devices (xmpd1, xmpd2, xmnd1, xmnd2, xmne1, xmnf1) as for a single finger, about half the true perimeter. Fix: corrected in commit cde12bc, after the divider, nonoverlap and refbuf runs of commit 681d221 below. It adds about 1.6 fF of junction sidewall to gate1 and less to the other nodes, against 16 fF of wiring.
+
+Sampler 2 not settled at ss_hot
+   Cause: at ss_hot the booster is still too slow for the track window. In a trace of the refbuf deck at ss_hot, /7, code 32 (no mismatch, commit cde12bc), hld2 falls 5.5 ns into the cycle and vx falls at 7.85 ns, 2.3 ns later; the kick-start device, a thick NMOS at 1.71 V and 105 °C, lifts gate2 to only 1.0 V by 6.8 ns, c2 starts to follow vx only after that, and it reaches 1.10 V when vx begins to fall. The placement brings the held samples together in its short runs, but 100 ns into the traced run they stand at 0.789 and 0.355 V against vmid 0.854 V, and the refbuf bench's first ss_hot sample runs the duty trim to its top code, 63 (its second sample was heading the same way when it was stopped). That sample's vx still ends at 50.25%, but with the trim at a rail the logic would set cal_error. Fix: not made. The track window of sampler 2 must open earlier after hold 1, or the booster must build its boost within about 1 ns at ss_hot; the kick-start device is thick because gate2 reaches vx + vdd.
+
+Nodes without a DC path
+   Cause: a sample-and-hold and a dynamic flop keep charge on nodes that every switch around them leaves open for part of a cycle. At the operating point, where the ring clocks and the divider sit at their start levels, these nodes are cut off: c1 and c2 with their sampler or transfer gate open, v3 and v4 with their transfer gate open, the flops' held nodes (ma, mb, sa, sb) behind an open transmission gate, and a tracking sampler's top plate and gate behind its booster's switches. Keepers and leaks on the flops' held nodes were tried on the first resized detector and dropped (the design notes of e44dcd6). A DC path on c1, c2, v3 or v4 would be a leak on a held sample, which the detector must not have. Fix: none in the circuit. These nodes float by design and take their operating point from the junction leakage and ngspice's gmin stepping; in operation each is rewritten within a reference cycle (the held nodes within half a ring period). The refbuf, divider and nonoverlap benches reached their operating points through ngspice's transient fallback on the detector before this change. On this detector their runs listed below, and the stress bench's, converge by gmin stepping, and "Transient op started" appears in none of their run logs. The loop bench's decks of the whole core still need the fallback at tt after gmin and source stepping fail, and the node that causes it there, in the detector or in another block, was not found (``detector_dc_state``).
+
+Hold spacing by corner, ratio and sample on the wiring
+   Divider bench (``signoff sim signoff/schram.toml divider --corner C --samples 10 -j 1``, 2026-12-22, schematic of commit 681d221 with the wire loads, ten fixed-seed mismatch samples a corner). Row hold_spacing takes the worst of the three ratios of each sample: tt gives -13.7 to 8.8 ps with every sample within 15 ps, ss_hot -13.6 to 17.2 ps with sample 10 out (17.2 ps at /7), and ff_cold -15.3 to -2.4 ps with sample 7 out (-15.3 ps at /7), so 2 of the 30 samples miss it, against 13 of 30 before. Row phase_spacing (nominal) is met at every corner, but the 3 ps aimed at is met at tt only. The spread is largest at /7, where the ring's ck and ckb taps add theirs (``ck_offset``). Each corner's run took 20 to 28 minutes of wall time on one core on a shared machine (1220, 1432 and 1656 s).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sample
+        - /6 (ps)
+        - /7 (ps)
+        - /8 (ps)
+        - ck_offset at /7 (ps)
+      * - tt
+        - nominal
+        - 0.9
+        - -1.7
+        - 2.2
+        - 7.8
+      * - tt
+        - 1
+        - -2.3
+        - -4.5
+        - -1.5
+        - -4.7
+      * - tt
+        - 2
+        - -2.7
+        - -7.0
+        - -1.4
+        - 10.9
+      * - tt
+        - 3
+        - 0.4
+        - 3.7
+        - 1.4
+        - 14.1
+      * - tt
+        - 4
+        - -2.9
+        - -11.9
+        - -1.8
+        - 5.6
+      * - tt
+        - 5
+        - -4.7
+        - -12.1
+        - -3.1
+        - 0.6
+      * - tt
+        - 6
+        - -5.8
+        - -10.8
+        - -4.8
+        - 8.9
+      * - tt
+        - 7
+        - -5.6
+        - -13.7
+        - -4.1
+        - 2.0
+      * - tt
+        - 8
+        - 0.3
+        - -3.0
+        - 1.4
+        - 6.6
+      * - tt
+        - 9
+        - -7.4
+        - -8.6
+        - -6.2
+        - 10.9
+      * - tt
+        - 10
+        - 2.9
+        - 8.8
+        - 3.5
+        - 11.1
+      * - ss_hot
+        - nominal
+        - 7.4
+        - 3.0
+        - 11.1
+        - 5.5
+      * - ss_hot
+        - 1
+        - 2.6
+        - -1.1
+        - 5.1
+        - -9.3
+      * - ss_hot
+        - 2
+        - 1.9
+        - -6.3
+        - 5.2
+        - 8.3
+      * - ss_hot
+        - 3
+        - 6.0
+        - 10.4
+        - 10.2
+        - 13.7
+      * - ss_hot
+        - 4
+        - 1.7
+        - -11.2
+        - 5.2
+        - 2.2
+      * - ss_hot
+        - 5
+        - -0.3
+        - -12.1
+        - 3.7
+        - -3.3
+      * - ss_hot
+        - 6
+        - -2.8
+        - -10.4
+        - 1.9
+        - 7.0
+      * - ss_hot
+        - 7
+        - -1.1
+        - -13.6
+        - 3.5
+        - -1.6
+      * - ss_hot
+        - 8
+        - 6.7
+        - 0.3
+        - 10.6
+        - 3.8
+      * - ss_hot
+        - 9
+        - -3.7
+        - -6.0
+        - 0.1
+        - 9.5
+      * - ss_hot
+        - 10
+        - 8.7
+        - 17.2
+        - 12.8
+        - 9.9
+      * - ff_cold
+        - nominal
+        - -3.8
+        - -6.3
+        - -3.4
+        - 7.8
+      * - ff_cold
+        - 1
+        - -7.4
+        - -8.6
+        - -5.9
+        - -2.7
+      * - ff_cold
+        - 2
+        - -6.1
+        - -8.8
+        - -5.8
+        - 11.1
+      * - ff_cold
+        - 3
+        - -3.7
+        - -2.1
+        - -3.7
+        - 13.2
+      * - ff_cold
+        - 4
+        - -6.3
+        - -13.6
+        - -5.9
+        - 5.3
+      * - ff_cold
+        - 5
+        - -7.5
+        - -13.5
+        - -7.3
+        - 1.8
+      * - ff_cold
+        - 6
+        - -8.3
+        - -13.3
+        - -8.5
+        - 8.8
+      * - ff_cold
+        - 7
+        - -8.7
+        - -15.3
+        - -8.4
+        - 3.2
+      * - ff_cold
+        - 8
+        - -4.4
+        - -7.1
+        - -4.0
+        - 6.7
+      * - ff_cold
+        - 9
+        - -9.8
+        - -10.9
+        - -9.5
+        - 10.6
+      * - ff_cold
+        - 10
+        - -2.0
+        - 0.4
+        - -2.4
+        - 10.3
+
+Rows on the wiring
+   Every figure below is a ``signoff sim signoff/schram.toml BENCH --corner C`` run of 2026-12-22 on the schematic with the wire loads, on commit 681d221 for the divider, nonoverlap and tt refbuf runs and on commit cde12bc for the others. Runs that were not made are marked so.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - tt
+        - ss_hot
+        - ff_cold
+      * - phase_spacing (ps, worst of /6, /7, /8)
+        - ±25 (3 aimed at)
+        - 2.17
+        - 11.14
+        - -6.29
+      * - hold_spacing (ps, 10 samples)
+        - ±15
+        - -13.7 to 8.8
+        - -13.6 to 17.2 (1 out)
+        - -15.3 to -2.4 (1 out)
+      * - nonoverlap_gap (ps)
+        - 100 or more
+        - 407.5
+        - 528.0
+        - 314.8
+      * - ref_duty (%, dtrim)
+        - 49.5 to 50.5
+        - 50.24 (56), 50.27 (43), 2 samples
+        - 50.25 (63, the top code), 1 sample, commit cde12bc
+        - not run
+      * - detector_stress (V)
+        - 1.95 or less
+        - not run
+        - not run
+        - 1.9435 (xmp7, drain to source, /7)
+      * - held_scatter (mV)
+        - 3.5 or less
+        - not run
+        - not run
+        - 0.205
+      * - lock_typical, lock_corners (ps)
+        - 10 or less
+        - 5.689
+        - not run
+        - 5.808
+      * - lock_start (ps)
+        - 300 or more
+        - 915.3
+        - not run
+        - 839.2
+      * - model_agreement (%)
+        - 20 or less
+        - 6.5
+        - not run
+        - 7.94
+      * - power (mW)
+        - 10 or less
+        - 7.78
+        - not run
+        - 9.68
+
+   Wall times of those runs, each sharing the machine with other work and with one other run of this change (minutes):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_hot
+        - ff_cold
+      * - divider, no samples
+        - 2.1
+        - 2.1
+        - 2.0
+      * - divider, 10 samples on one core
+        - 20.3
+        - 23.9
+        - 27.6
+      * - nonoverlap
+        - 3.1
+        - 3.2
+        - 3.0
+      * - refbuf, 2 samples on one core
+        - 10.1
+        - stopped in its second sample
+        - not run
+      * - stress, on two cores
+        - not run
+        - not run
+        - 8.6
+      * - loop, on two cores
+        - 12.3
+        - not run
+        - 12.1
