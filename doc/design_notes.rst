@@ -751,10 +751,13 @@ Flop b late at /7 at ss_hot
    Cause: at /7 flop b samples div on ckb, half a ring period after the divider moves it, and div now carries 19.3 fF of the detector's wiring beside the bench's 10 fF. From the divider's 2/1 µm inverter its tail left mb 0.13 V off ground when the master closed, and flop b's slave took 131 ps from clkb to sb against 117 ps for flop a (trace of the divider bench at ss_hot, /7). The divider bench gave -4.2 ps at /7 against 7.6 ps at /6. Fix: the divider's div driver is 4/2 µm, which gives 3.0 ps at /7.
 
 Junction perimeters written for one finger
-   Cause: a sizing script wrote pd and ps of six multi-finger booster devices (xmpd1, xmpd2, xmnd1, xmnd2, xmne1, xmnf1) as for a single finger, about half the true perimeter. Fix: corrected in commit cde12bc, after the divider, nonoverlap and refbuf runs of commit 681d221 below. It adds about 1.6 fF of junction sidewall to gate1 and less to the other nodes, against 16 fF of wiring.
+   Cause: a sizing script wrote pd and ps of six multi-finger booster devices (xmpd1, xmpd2, xmnd1, xmnd2, xmne1, xmnf1) as for a single finger, about half the true perimeter. Fix: corrected in commit cde12bc, after the divider, nonoverlap and tt refbuf runs of commit 681d221 below. It adds about 1.6 fF of junction sidewall to gate1 and less to the other nodes, against 16 fF of wiring.
 
 Sampler 2 not settled at ss_hot
    Cause: at ss_hot the booster is still too slow for the track window. In a trace of the refbuf deck at ss_hot, /7, code 32 (no mismatch, commit cde12bc), hld2 falls 5.5 ns into the cycle and vx falls at 7.85 ns, 2.3 ns later; the kick-start device, a thick NMOS at 1.71 V and 105 °C, lifts gate2 to only 1.0 V by 6.8 ns, c2 starts to follow vx only after that, and it reaches 1.10 V when vx begins to fall. The placement brings the held samples together in its short runs, but 100 ns into the traced run they stand at 0.789 and 0.355 V against vmid 0.854 V, and the refbuf bench's first ss_hot sample runs the duty trim to its top code, 63 (its second sample was heading the same way when it was stopped). That sample's vx still ends at 50.25%, but with the trim at a rail the logic would set cal_error. Fix: not made. The track window of sampler 2 must open earlier after hold 1, or the booster must build its boost within about 1 ns at ss_hot; the kick-start device is thick because gate2 reaches vx + vdd.
+
+Loop wander at ss_hot
+   Cause: not traced. The loop bench at ss_hot gives 15.36 ps of wander against 4.36 ps on the e44dcd6 detector, while tt and ff_cold fall to 5.69 and 5.81 ps from 10.63 and 11.81 ps (rows below). It fits the unsettled sampler 2 at ss_hot (above), whose held sample then depends on how far c2 got before vx's edge rather than on vx alone. Fix: not made (row lock_corners).
 
 Nodes without a DC path
    Cause: a sample-and-hold and a dynamic flop keep charge on nodes that every switch around them leaves open for part of a cycle. At the operating point, where the ring clocks and the divider sit at their start levels, these nodes are cut off: c1 and c2 with their sampler or transfer gate open, v3 and v4 with their transfer gate open, the flops' held nodes (ma, mb, sa, sb) behind an open transmission gate, and a tracking sampler's top plate and gate behind its booster's switches. Keepers and leaks on the flops' held nodes were tried on the first resized detector and dropped (the design notes of e44dcd6). A DC path on c1, c2, v3 or v4 would be a leak on a held sample, which the detector must not have. Fix: none in the circuit. These nodes float by design and take their operating point from the junction leakage and ngspice's gmin stepping; in operation each is rewritten within a reference cycle (the held nodes within half a ring period). The refbuf, divider and nonoverlap benches reached their operating points through ngspice's transient fallback on the detector before this change. On this detector their runs listed below, and the stress bench's, converge by gmin stepping, and "Transient op started" appears in none of their run logs. The loop bench's decks of the whole core still need the fallback at tt after gmin and source stepping fail, and the node that causes it there, in the detector or in another block, was not found (``detector_dc_state``).
@@ -1014,22 +1017,22 @@ Rows on the wiring
       * - lock_typical, lock_corners (ps)
         - 10 or less
         - 5.689
-        - not run
+        - 15.362 (lock_corners missed)
         - 5.808
       * - lock_start (ps)
         - 300 or more
         - 915.3
-        - not run
+        - 820.3
         - 839.2
       * - model_agreement (%)
         - 20 or less
         - 6.5
-        - not run
+        - 9.68
         - 7.94
       * - power (mW)
         - 10 or less
         - 7.78
-        - not run
+        - 6.33
         - 9.68
 
    Wall times of those runs, each sharing the machine with other work and with one other run of this change (minutes):
@@ -1063,5 +1066,5 @@ Rows on the wiring
         - 8.6
       * - loop, on two cores
         - 12.3
-        - not run
+        - 9.6
         - 12.1
