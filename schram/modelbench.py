@@ -327,7 +327,7 @@ def kick_times(period):
     return [ISF_START + (k * ISF_SPACING + (k * fraction) % 1) * period for k in range(ISF_KICKS)]
 
 
-def isf_deck(deck, presets, times):
+def isf_deck(deck, presets, times, stop=None, raw="isf.raw"):
     width = 40e-12
     current = ISF_CHARGE / (width + 10e-12)
     lines = deck.start("schram model bench, ring impulse sensitivity")
@@ -341,14 +341,24 @@ def isf_deck(deck, presets, times):
                 continue
             points += [f"{start:.5e} 0", f"{start + 10e-12:.5e} {current:.5e}",
                        f"{start + 10e-12 + width:.5e} {current:.5e}", f"{start + 20e-12 + width:.5e} 0"]
-        lines.append(f"ikick_{node} 0 xring.{node} pwl({' '.join(points)})")
+        if len(points) > 1:
+            lines.append(f"ikick_{node} 0 xring.{node} pwl({' '.join(points)})")
     nodes = [f"v(xring.{side}{stage})" for side in "ab" for stage in range(1, 5)]
-    stop = times[-1] + (ISF_SPACING + ISF_CLEAN) / 800e6
+    stop = stop or times[-1] + (ISF_SPACING + ISF_CLEAN) / 800e6
     step = 1 / 800e6 / ISF_STEPS
     lines += [".control", "set num_threads=1", "option method=trap rshunt=1e9",
               f"save {' '.join(nodes)} v(xring.pbias) v(xring.nbias) v(xring.vp1) v(xring.vn1) v(xring.vp2) v(xring.vn2)",
-              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", "write isf.raw", ".endc", ".end"]
+              f"tran {step:.3e} {stop:.4e} 0 {step:.3e}", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def free_period(run, vdd):
+    """The free-running ring's period from a1's rising edges after its start."""
+    edges = measure.crossings(run["time"], run["v(xring.a1)"], vdd / 2, "rise")
+    edges = edges[edges > 15e-9]
+    if edges.size < 8:
+        raise BenchError(f"the free-running ring gave {edges.size} edges after 15 ns")
+    return float(np.median(np.diff(edges)))
 
 
 def analyse_isf(run, times, vdd, charge=ISF_CHARGE):
@@ -782,7 +792,10 @@ def measure_blocks(header, netlist, directory, corner, vdd, log=print, noise=Tru
 
     def isf_worker():
         folder = directory / "isf"
-        times = kick_times(1 / 800e6)
+        # the kicks are spread over the cycle of the ring's own period, which lies up to about
+        # 1% off 800 MHz at the preset; at 804 MHz a schedule on 800 MHz put them in three bunches
+        run_deck(folder, "isf_free", isf_deck(deck, presets, [], stop=ISF_START, raw="isf_free.raw"))
+        times = kick_times(free_period(read_raw(folder / "isf_free.raw"), vdd))
         run_deck(folder, "isf", isf_deck(deck, presets, times))
         run = read_raw(folder / "isf.raw")
         period, sensitivity = analyse_isf(run, times, vdd)

@@ -388,6 +388,27 @@ def test_isf_sign_follows_the_shift():
     assert np.all(result["a2"][1] < 0)
 
 
+def test_isf_kicks_spread_on_the_ring_own_period():
+    # 804.3 MHz, as the ring ran at ss_hot
+    period = 1.2433e-9
+    shapes = {"a1": lambda x: 1e12 * np.sin(2 * np.pi * x), "a2": lambda x: 0.5e12 + 0 * x}
+    times = modelbench.kick_times(period)
+    _, result = modelbench.analyse_isf(ring_run(times, shapes, period=period), times, 1.8)
+    for node in ("a1", "a2"):
+        places, values = result[node]
+        assert np.diff(np.concatenate((places, [places[0] + 1]))).max() < 0.15
+        assert values == pytest.approx(shapes[node](places), abs=0.03e12)
+
+
+def test_free_period_of_a_ring():
+    period = 1.2433e-9
+    time = np.arange(0, 40e-9, period / 200)
+    run = {"time": time, "v(xring.a1)": 0.9 * (1 - np.cos(2 * np.pi * time / period))}
+    assert modelbench.free_period(run, 1.8) == pytest.approx(period, rel=1e-4)
+    with pytest.raises(BenchError):
+        modelbench.free_period({"time": time[:2000], "v(xring.a1)": run["v(xring.a1)"][:2000]}, 1.8)
+
+
 def test_isf_needs_its_edges():
     times = modelbench.kick_times(1.25e-9)
     shapes = {"a1": lambda x: 0 * x, "a2": lambda x: 0 * x}
