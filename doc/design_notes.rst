@@ -693,13 +693,16 @@ Duty above the spacing at ss_hot
 Changes kept in the history
 ---------------------------
 
-Two changes were built and run on 2026-12-21 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them.
+Three changes were built and run on 2026-12-21 and 2026-12-22 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them. The ring's bank was held again in a later change (Bank plate holds, below), which is in the tree.
 
 Held bank plates (commit e7b3af7)
    Cause: each off plate of the ring's bank was held at mid-supply from a ladder inside the ring through res_xhigh_po (0.18 to 1.43 MΩ). The plates stayed within -0.053 to 1.733 V at ss_hot and the drift after a band step fell from -76 to -15 ppm, but band 0 at ss_hot now reached 800 MHz only near vctrl 1.06 V, where the ring gains about 100 MHz/V, and the loop bench's vctrl preset stopped on two pre-runs whose frequencies scattered by 0.1%. The kit's res_xhigh_po model also made every ring deck 2.7 times slower to simulate, which the loop and CI cannot carry. Fix: not made yet. A hold whose model adds no nodes, and a band-0 margin at ss_hot, are needed (``band_plate_bias``).
 
 Detector with its drawn wiring (commit e44dcd6)
    Cause: each net's capacitance from an extraction of the first drawing went into the detector's schematic, and the starved delays became plain inverters. The hold spacing, nonoverlap gap, stress and held scatter held at every corner, but the refbuf bench's search ran the duty trim to its top code (vx 47.49% at tt, held samples 0.59 V against vmid 0.90 V at code 32) and gave no value at ss_hot, and the loop's wander reached 10.63 ps at tt and 11.81 ps at ff_cold. The cause of the held samples' offset was not found. Fix: not made yet (``detector_layout``).
+
+Detector with its booster settled on vx's high level (commit 58f4912)
+   Cause: the held samples' 0.3 V offset of commit e44dcd6 came from sampler 2, which starts to track while vx is high and whose gate took its charge from the top plate through a weak thick switch, so c2 reached only 1.18 V before vx fell (trace of the refbuf deck at tt, /7, code 32). A kick-start device on each gate, a thick p device beside each bottom-plate switch, 18 µm boost capacitors, ctl pulled to vss and the divider's div driver at 4/2 µm brought c2 to 1.73 V against vx's 1.74 V at tt. With the first drawing's wiring as estimates the divider bench then gave hold_spacing within 15 ps in 28 of 30 samples (ss_hot sample 10 at +17.2 ps and ff_cold sample 7 at -15.3 ps, both at /7) and phase_spacing of 0.9, -1.7 and 2.2 ps at tt, but the loop bench at ss_hot gave 15.36 ps of wander (row lock_corners, limit 10 ps) and the refbuf bench's search at ss_hot ran the trim to its top code, because at 1.71 V and 105 °C the booster still does not settle within sampler 2's 2.3 ns track window (``signoff sim``, 2026-12-22, schematic). Drawn by ``layout/detector.py`` and extracted, the same detector gave a hold spacing of 9.96, 31.00 and 6.52 ps at tt, ss_hot and ff_cold on the detector configuration's hold bench, and 2.03 V on the stress bench at tt (scratch configurations, 2026-12-22, extracted). Fix: not made yet. Sampler 2's track window must open earlier, or its boost must build within about 1 ns at ss_hot (``detector_layout``).
 
 Three microseconds of closed loop at tt
 ---------------------------------------
@@ -1218,3 +1221,9 @@ Hold runs side by side
 
 gate over its estimate and the spacing at ss_hot
    Cause: on the resized detector gate1 and gate2 stay 0.7 and 4.3 fF over their estimates, gate2 with 4.3 fF to casc2 inside xmne2, which the resizing made twice as wide as xmne1. Every other timing node is at or under its estimate. The hold spacing on the extraction came down to 9.96, 31.00 and 6.52 ps at tt, ss_hot and ff_cold against 14.85, 38.44 and 10.49 ps in the first pass, and ss_hot still misses at /8, 17 ps above the schematic with its estimates. The estimates are capacitors to vss, while the drawing's wiring is largely coupling between nets that switch, such as trk and hld, which the inverter between them multiplies. Fix: not made in the drawing. The detector is to be resized against this drawing's extraction.
+
+Model bench on the held bank
+----------------------------
+
+Impulse-sensitivity kicks in three bunches
+   Cause: the model bench times its 32 kicks on the ring's nodes a1 and a2 at golden-ratio places of an 800 MHz period. On the ring with the held bank the preset vctrl at ss_hot gave 804.3 MHz in the kick deck, so each kick on one node moved on by 0.32 of a cycle instead of a golden-ratio step, and the kicks fell in three bunches with gaps of 0.32 cycle. The bench stopped at ss_hot in the CI rehearsal of 2026-12-22 (commit f8cb688), so bandwidth, phase_margin and lock_time had no value there. A run of the same deck with kicks of a quarter of the charge gave the same bunches, so the schedule and not the kicks' size was at fault. Fix: the bench first runs the ring free for 30 ns and times the kicks on the period it measures. ``signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold`` on 2026-12-22 (schematic and model) then gave every row at every corner: bandwidth 3.72 to 3.75, 3.34 to 3.50 and 4.05 to 5.15 MHz, phase margin 64.97, 66.45 and 61.62°, lock time 17.80, 17.21 and 17.87 µs, and a jitter estimate of 2.67 ps at tt (2.59 ps in the rehearsal, with the kicks timed on 800 MHz).

@@ -197,12 +197,12 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - L13
      - The detector was sized against wire estimates of 0 to 10 fF a node, and its first drawing measured 12 to 47 fF, which parted the hold instants on the extraction.
      - serious
-     - Put the drawn figures into the schematic's estimates, resize, then draw. A first resizing with each net's extracted capacitance held phase_spacing, nonoverlap_gap, detector_stress and held_scatter but drove the duty trim to its top code and missed lock_typical at tt; it is kept in the history and not in this tree.
+     - Put the drawn figures into the schematic's estimates, resize, then draw. A first resizing with each net's extracted capacitance held phase_spacing, nonoverlap_gap, detector_stress and held_scatter but drove the duty trim to its top code and missed lock_typical at tt. A second, with sampler 2's booster settled on vx's high level, held hold_spacing in 28 of 30 samples but missed lock_corners at ss_hot with 15.36 ps of wander and ran the trim to its top code there. Both are kept in the history and not in this tree. The drawing follows the netlist, and its third floorplan brings the second resizing's timing nodes to within its estimates but for gate1 and gate2.
      - ``signoff/detector.toml``: DRC, LVS, extraction and row hold_spacing on the extracted detector at every corner (``doc/layout.rst``). Listed as ``detector_layout``, ``detector:lvs``, ``detector:spec:hold_spacing``, ``detector:faults:booster_well_on_other_top`` and ``detector_dc_state``.
    * - L14
      - CI took 58 to 84 minutes on eight cores against the 30 aimed at.
      - moderate
-     - 45 minutes or less on a clean clone. Not reached: the rehearsal of commit 00de5d7 took 77 minutes, and the divider bench's ten samples a corner on the ring's own clocks added 103 minutes of core time to the refbuf bench's 229.
+     - 45 minutes or less on a clean clone. Not reached: the rehearsals of commits 00de5d7 and f8cb688 took 77 and 78 minutes, the second with the bank bench added, and the divider bench's ten samples a corner on the ring's own clocks added 103 minutes of core time to the refbuf bench's 229. The divider and nonoverlap benches now take wider step limits that move their figures by 0.2 ps at most, while the refbuf bench's 20 ps limit already reads the held samples 7.6 mV low and cannot be widened (design notes, Run time of the sign-off benches).
      - Listed as ``ci_wall_time`` and ``loop_run_time``, with the wall time of the last rehearsal in the README.
    * - L15
      - The logic is one 880-line module, and the model and lock-time scripts import each other.
@@ -227,7 +227,7 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - R26
      - With mismatch the hold spacing passes 25 ps only about half the time, and at /7 the ring's own duty error enters the spacing through ckb, which no bench saw.
      - serious
-     - The divider bench runs on the ring's own ck and ckb with ten mismatch samples. Nominal spacing is 4.41, 10.21 and 1.47 ps worst at tt, ss_hot and ff_cold, and the samples spread from -29.6 to +19.6, -49.7 to +30.1 and -18.8 to +13.6 ps, equally at 6, 7 and 8, from the retiming flops' minimum-size slave gates and the samplers' unequal boost. The ring's share at /7 has a sigma of 4.6 to 6.2 ps.
+     - The divider bench runs on the ring's own ck and ckb with ten mismatch samples. Nominal spacing is 4.41, 10.21 and 1.47 ps worst at tt, ss_hot and ff_cold, and the samples spread from -29.6 to +19.6, -49.7 to +30.1 and -18.8 to +13.6 ps, equally at 6, 7 and 8, from the retiming flops' minimum-size slave gates and the samplers' unequal boost. The ring's share at /7 has a sigma of 4.6 to 6.2 ps. The resized detector kept in the history (L13) narrowed the spread to 28 of 30 samples within 15 ps.
      - Rows phase_spacing (met) and hold_spacing (ten samples within 15 ps, open), divider bench runs of 2026-12-21 (schematic).
    * - R27
      - A path whose span is 1.2 times the drift in all leaves part of it on vctrl when a part calibrated cold warms to 105 °C.

@@ -16,32 +16,30 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-21 (commit 00de5d7, exit 0, SIGNOFF OPEN, 77 minutes on eight cores), on the circuits, logic and model of this change; the commits after it change only this file, the design notes, the design-review table, the text of `signoff/pending`, and the refbuf and duty_step decks, which now include one shared copy of their netlist (`signoff sim` at tt gave the same figures as that run for duty_step and for refbuf samples 1 and 2). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. Nothing is from an extracted layout yet. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
-
-Later commits also moved the duty sensor into its own file and set the step limit of the divider bench to 7 ps and that of the nonoverlap bench to 4 ps. `signoff sim` on 2026-12-22 gave the rehearsal's refbuf (tt samples 1 and 2) and duty_step (tt, ss_hot) figures, hold spacings within 0.18 ps of that run's (tt and ss_hot with samples 1 and 2, ff_cold) and nonoverlap gaps 0.05 ps wider at every corner (design notes, "Run time of the sign-off benches").
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-22 (commit f8cb688, 78 minutes on eight cores), on the circuits, logic and model of this change. That run ended SIGNOFF FAIL (exit 1): the model bench at ss_hot stopped because its impulse-sensitivity kicks, timed on an 800 MHz period, fell in three bunches on the ring's 804.3 MHz, so bandwidth, phase_margin and lock_time had no value at ss_hot and the filter fault could catch nothing. The next commit (b1f3684) times the kicks on the ring's own period, and the model rows below come from `signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold` on it (2026-12-22); `.ci/run` was not run again on it. The commits after it change only this file, the design notes, the design-review table, the text of `signoff/pending` and `doc/plots/tuning.png`. Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. No row of the whole IP comes from an extracted layout yet; the drawn detector's own configuration is described below. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
-| range_low (MHz) | ≤ 600 | 434.3 | 320.9 | 553.5 | schematic, tuning |
-| range_high (MHz) | ≥ 800 | 1122.6 | 840.1 | 1482.6 | schematic, tuning |
-| band_overlap (%) | ≥ 5 | 18.7 | 9.1 | 36.5 | schematic, tuning |
+| range_low (MHz) | ≤ 600 | 438.3 | 322.8 | 560.2 | schematic, tuning |
+| range_high (MHz) | ≥ 800 | 1116.1 | 838.4 | 1471.1 | schematic, tuning |
+| band_overlap (%) | ≥ 5 | 18.6 | 9.2 | 36.1 | schematic, tuning |
 | ref_duty (%, 10 samples) | 49.5 to 50.5 | 49.79 to 50.37 | 49.53 to 50.51 (open) | 49.53 to 50.21 | schematic, refbuf |
-| skew (ps, 10 samples) | ±15 | -3.07 to +4.11 | -2.72 to +5.70 | -6.60 to +2.57 | schematic, phases |
-| out_duty (%, 10 samples) | 48 to 52 | 48.99 to 50.08 | 49.12 to 50.27 | 48.37 to 49.58 | schematic, phases |
-| phase_spacing (ps, on the ring's own ck and ckb) | ±25 | 4.41 | 10.21 | 1.47 | schematic, divider |
-| hold_spacing (ps, 10 samples, the project's own) | ±15 | -29.59 to +19.64 (open) | -49.70 to +30.05 (open) | -18.83 to +13.62 (open) | schematic, divider |
-| nonoverlap_gap (ps) | ≥ 100 | 389.6 | 509.6 | 297.3 | schematic, nonoverlap |
+| skew (ps, 10 samples) | ±15 | -5.27 to +5.17 | -6.18 to +6.00 | -6.25 to +7.13 | schematic, phases |
+| out_duty (%, 10 samples) | 48 to 52 | 48.84 to 50.29 | 48.95 to 50.59 | 48.23 to 49.59 | schematic, phases |
+| phase_spacing (ps, on the ring's own ck and ckb) | ±25 | 4.62 | 10.35 | 1.55 | schematic, divider |
+| hold_spacing (ps, 10 samples, the project's own) | ±15 | -18.17 to +46.07 (open) | -29.71 to +77.10 (open) | -11.84 to +29.24 (open) | schematic, divider |
+| nonoverlap_gap (ps) | ≥ 100 | 389.7 | 509.7 | 297.4 | schematic, nonoverlap |
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
-| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.64 to 3.96 | 3.29 to 3.59 | 4.02 to 5.48 | model, model |
-| phase_margin (°) | ≥ 55 | 64.7 | 66.3 | 61.2 | model, model |
-| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.71 | 17.20 | 17.85 | RTL around the model, model |
-| jitter, jitter_stretch (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12, stretch ≤ 8 | 2.71 | | | model, model |
-| spur_stretch (dBc) | ≤ -40 | -82.4 | -90.7 | -83.7 | model, model |
-| power (mW) | ≤ 10 | 7.06 | | | schematic, loop |
-| lock_typical, lock_corners: wander (ps) | ≤ 10 | 6.01 | 6.75 | 6.17 | schematic, loop |
-| lock_start (ps) | ≥ 300 | 714.8 | 620.6 | 603.2 | schematic, loop |
-| model_agreement (%) | ≤ 20 | 9.90 | 12.32 | 10.62 | model against schematic, loop |
-| logic_bench (failed checks) | 0 | 3 (open) | | | RTL, logic |
+| bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.72 to 3.75 | 3.34 to 3.50 | 4.05 to 5.15 | model, model (b1f3684) |
+| phase_margin (°) | ≥ 55 | 64.97 | 66.45 | 61.62 | model, model (b1f3684) |
+| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.80 | 17.21 | 17.87 | RTL around the model, model (b1f3684) |
+| jitter, jitter_stretch (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12, stretch ≤ 8 | 2.67 | | | model, model (b1f3684) |
+| spur_stretch (dBc) | ≤ -40 | -82.6 | -90.9 | -83.6 | model, model (b1f3684) |
+| power (mW) | ≤ 10 | 7.05 | | | schematic, loop |
+| lock_typical, lock_corners: wander (ps) | ≤ 10 | 2.69 | 6.72 | 7.79 | schematic, loop |
+| lock_start (ps) | ≥ 300 | 689.3 | 677.5 | 633.5 | schematic, loop |
+| model_agreement (%) | ≤ 20 | 7.05 | 5.91 | 7.45 | model against schematic, loop |
+| logic_bench (failed checks) | 0 | 4 (open) | | | RTL, logic |
 | logic_cases | ≥ 6 | 27 | | | RTL, logic |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL, logic |
 | flow_violations, flow_slack | | not built (open) | | | |
@@ -53,39 +51,42 @@ Later commits also moved the duty sensor into its own file and set the step limi
 | park_ladder_step, park_ladder_monotonic (mV) | ≤ 30, ≥ 20 | 25.90, 25.65 | 24.66, 23.74 | 27.36, 26.96 | schematic, bias |
 | itrim_step, itrim_monotonic (µA) | ≤ 3, ≥ 2 | 2.49, 2.45 | 2.46, 2.36 | 2.62, 2.51 | schematic, bias |
 | itrim_range_low, itrim_range_high (%) | ≤ 25, ≥ 170 | 20.1, 174.2 | 20.1, 173.9 | 20.1, 174.4 | schematic, bias |
-| ring_start, ring_start_time (ns) | 0, ≤ 30 | 0, 7.1 | 0, 10.6 | 0, 4.8 | schematic, ringstart |
+| ring_start, ring_start_time (ns) | 0, ≤ 30 | 0, 7.1 | 0, 13.4 | 0, 4.8 | schematic, ringstart |
 | gm_sign, gm_common_mode (%) | 0, ≤ 10 | 0, 2.5 | 0, 2.2 | 0, 2.9 | schematic, gm |
 | divider_count | 1 | 1 | 1 | 1 | schematic, divider |
 | comparator_kick (fC), comparator_decisions, comparator_speed (ns) | ≤ 2, 0, ≤ 2 | 0.42, 0, 0.42 | 0.37, 0, 0.57 | 0.49, 0, 0.32 | schematic, comparator |
 | duty_step_decisions, duty_step_residual (mV) | 0, ±1 | 0, -0.06 | 0, -0.33 | 0, -0.02 | schematic, duty_step |
+| bank_plate_low (V), bank_stress (V) | ≥ -0.1, ≤ 1.95 | -0.071, 1.857 | -0.085, 1.779 | -0.064, 1.936 | schematic, bank |
+| bank_drift_start, bank_drift_step (ppm) | ±25, ±25 | +3.0, +5.0 | -0.2, +5.0 | -3.7, -15.1 | schematic, bank |
 
-Both planted faults ran in the same run: the filter slip (one zero-capacitor unit on vctrl) was caught by row phase_margin, and the logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree.
+In that run the filter slip (one zero-capacitor unit on vctrl) could catch nothing, because row phase_margin had no value at ss_hot on the clean tree; in the rehearsal of 2026-12-21 (commit 00de5d7) row phase_margin caught it. The logic's inverted rounding stays listed as open because row logic_bench already fails on the clean tree. The detector's configuration ran first in the same run (2.7 minutes): DRC clean in KLayout and Magic and capacitance extracted, 13,619 µm², while its LVS, its row hold_spacing on the extraction and its layout fault stay open (`signoff/pending`, `doc/layout.rst`).
 
-The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of the CI run of commit dbf0c54 (1.2 µs, before the duty sensor and filter resistor of this change, 9.64 ps of wander), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that same earlier run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-20, before the ring's bank holds; the table it was drawn from has since been written again from the runs of 2026-12-22) are drawn by `schram/plot_model.py`, which needs matplotlib.
+The loop bench starts the whole transistor loop at 800 MHz (/8) from the band and gain trim that the tuning bench and the gain rule give at the corner (`benches/loop_presets.csv`), dtrim at its reset value 100000, and vctrl preset from the free-running ring to within 0.1% of 800 MHz. The crystal, a 100 MHz sine clipped to 0.8 Vpp through 50 Ω, is placed so that the loop starts several hundred picoseconds from the phase it settles to. The phase error of each reference cycle is the phase of clk0 (the circular mean of its eight rising edges in the cycle) against the crystal. Wander is its peak-to-peak value over the last 20 reference cycles, and the start error is the first cycle's distance from the mean of those 20 cycles. The same script (`schram/modelbench.py`) serves the model and loop benches. Beside the transistor loop it runs the model's block measurements at the corner and starts the model from the loop's own state (phase error, vctrl, vz and the held samples) at the first cycle of its small-signal settling, and agree_pct is the largest difference between the two settling curves from there, as a percentage of the phase step (`doc/model.rst`). The lock transient at tt in `doc/plots/lock_tt.png` is from the loop run at tt of the CI run of commit dbf0c54 (1.2 µs, before the duty sensor and filter resistor of this change, 9.64 ps of wander), drawn by `schram/plot_lock.py`. `doc/plots/phase_noise_tt.png` (model on schematic blocks, an estimate, from the model bench at tt of that same earlier run) and `doc/plots/tuning.png` (schematic, from the tuning bench runs of 2026-12-22 on the held bank that wrote `benches/tuning_table.csv`) are drawn by `schram/plot_model.py`, which needs matplotlib.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Run times in that run, read from the run folders' file times, with a 3 µs tight-tolerance loop run sharing the machine as a ninth process. The whole `.ci/run` took 77 minutes, over the 45 aimed at (`signoff/pending`, ci_wall_time), of which the spec check took 72.6 and the faults 4.0.
+Run times in that run, read from the run folders' file times with nothing else running on the machine. The whole `.ci/run` took 78 minutes, over the 45 aimed at (`signoff/pending`, ci_wall_time): the detector's configuration 2.7, the spec check of the whole IP 70.0 and its faults 4.9.
 
 | Bench | Runs | Started (min) | Ended (min) | Core time (min) |
 |---|---|---|---|---|
-| refbuf | 30 samples | 0.0 | 32.9 | 228.9 |
-| tuning | 3 | 0.0 | 2.7 | 7.5 |
-| phases | 30 samples | 25.4 | 33.2 | 24.5 |
-| divider | 3 and 30 samples | 32.0 | 64.2 | 103.4 |
-| nonoverlap | 3 | 32.6 | 38.4 | 15.5 |
-| bias | 3 | 32.9 | 39.7 | 10.9 |
-| model | 3 | 34.9 | 44.0 | 23.1 |
-| loop | 3 | 36.2 | 55.9 | 49.5 |
-| logic | 1 | 38.4 | 39.3 | 0.9 |
-| ringstart | 3 | 39.3 | 47.0 | 16.7 |
-| gm | 3 | 42.8 | 49.3 | 11.1 |
-| comparator | 3 | 58.5 | 59.4 | 1.3 |
-| gm_offset | 10 samples | 59.3 | 59.5 | 0.3 |
-| stress | 3 | 59.5 | 70.8 | 32.0 |
-| duty_step | 3 | 61.9 | 72.6 | 27.8 |
+| tuning | 3 | 0.0 | 3.8 | 8.3 |
+| refbuf | 30 samples | 0.0 | 28.7 | 191.5 |
+| phases | 30 samples | 22.2 | 29.1 | 25.5 |
+| divider | 3 and 30 samples | 27.3 | 53.5 | 69.0 |
+| nonoverlap | 3 | 28.1 | 31.0 | 6.7 |
+| bias | 3 | 28.7 | 34.2 | 13.2 |
+| model | 3 | 29.4 | 39.1 | 24.8 |
+| loop | 3 | 30.7 | 50.4 | 46.8 |
+| logic | 1 | 33.3 | 34.3 | 1.0 |
+| ringstart | 3 | 34.2 | 41.9 | 17.6 |
+| gm | 3 | 37.7 | 43.8 | 9.3 |
+| comparator | 3 | 50.4 | 51.3 | 1.2 |
+| gm_offset | 10 samples | 50.9 | 51.1 | 0.3 |
+| stress | 3 | 51.1 | 60.4 | 27.3 |
+| duty_step | 3 | 51.4 | 61.5 | 26.4 |
+| bank | 3 | 52.8 | 70.0 | 30.8 |
 
-The loop bench took 16.8 minutes at tt, 14.7 at ss_hot and 18.1 at ff_cold (its own time lines). The refbuf bench's samples (7.6 minutes each) and the divider bench's 33 runs on the ring's own clocks hold 60% of the core time.
+Core time counts one process a run folder, so the stress, model and loop benches, which run three or four ngspice processes each, take more than the table gives. The loop bench took 15.3 minutes at tt, 14.0 at ss_hot and 17.5 at ff_cold (its own time lines). The refbuf bench's samples (6.4 minutes each) still hold 38% of the core time, and the bank bench, new in this change, ends last.
 
 The logic (`rtl/`) is described in `doc/logic.rst`, each design failure met so far in `doc/design_notes.rst`, and the review findings with the runs that cover them in `doc/design_review.rst`.
 
