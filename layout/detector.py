@@ -954,7 +954,7 @@ NET_MIRROR = [
     ("qb", "qa"), ("late1", "late2"),
 ]
 
-# filled from the netlist by main
+# filled from the netlist by arrange
 HOLD_PATTERN = []
 CAP_PAIRS = {}
 DELAY_PRESENT = []
@@ -1039,7 +1039,9 @@ def arrange(devices):
     listed = set(core_caps) | set(clock_caps) | set(mirror.values()) | set(hold)
     clock_caps += [n for n in devices if n not in transistors and n not in listed]
     HOLD_PATTERN[:] = hold
+    CAP_PAIRS.clear()
     CAP_PAIRS.update(mirror)
+    DELAY_PRESENT[:] = [n for n in DELAY_CHAIN if n in devices]
 
     side = [keep(unit) for unit in CORE_SIDE]
     side = order_side(devices, [unit for unit in side if unit], core_caps)
@@ -1068,7 +1070,7 @@ def arrange(devices):
         else:
             sequence.insert(index + 1, name)
 
-    return core, clock, core_caps, clock_caps, mirror, hold
+    return core, clock, core_caps, clock_caps
 
 
 def main():
@@ -1076,8 +1078,7 @@ def main():
     output = sys.argv[2] if len(sys.argv) > 2 else OUTPUT
     devices, _ = parse_netlist(path)
     devices = expand(devices)
-    core, clock, core_caps, clock_caps, mirror, hold = arrange(devices)
-    DELAY_PRESENT[:] = [n for n in DELAY_CHAIN if n in devices]
+    core, clock, core_caps, clock_caps = arrange(devices)
 
     block = Block(devices, core, clock, core_caps, clock_caps)
     block.draw()
