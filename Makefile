@@ -3,10 +3,9 @@ CORNER ?= tt
 ITRIM_CODE ?= 15
 BENCH ?= loop
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup test layout layout-plot loop tight-loop long-loop itrim-step bench signoff presets plots dev clean
+.PHONY: setup test loop tight-loop long-loop itrim-step bench signoff presets plots dev clean
 
 # python packages at the versions CI uses, and the simulators the benches call
 setup:
@@ -16,13 +15,6 @@ setup:
 
 test: setup
 	$(PYTHON) -m pytest -q tests
-
-# the detector's drawing, from circuits/detector.spice; PYTHON_EXE must have the klayout module
-layout:
-	$(PYTHON_EXE) layout/detector.py
-
-layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/detector.gds doc/plots/detector_layout.png --width 900
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -27,8 +27,13 @@ vratio0 ratio0_s 0 0
 rratio1 ratio1_s ratio1 1k
 rratio0 ratio0_s ratio0 1k
 
+* vmid as the bias gives it, behind its 1 pF
+vvmid vmid_s 0 {vdd/2}
+rvmid vmid_s vmid 18k
+cvmid vmid vss 1p
+
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
-xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd vss detector
+xdet vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 
 * reference slope at 2 V/ns through the buffer's 50 ohm, placed after a first pass
