@@ -1,9 +1,11 @@
 nonoverlap gap between the detector's top-plate gates and the transfer phases
 .include ../circuits/divider.spice
 
+* the ring's ck buffer; a 6/3 um driver left the divider miscounting at 1.15 GHz at ss_hot under the
+* detector's clock select
 .subckt bench_inverter in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bench_inverter
 
 vsup vdd 0 {vdd}
