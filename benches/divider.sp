@@ -45,7 +45,7 @@ xdrv90 p90 clk90 vdd vss clock_driver
 cload0 clk0 vss 150f
 cload90 clk90 vss 150f
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
-xdet vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 
 * reference slope at 2 V/ns, placed after a first pass so that vx crosses mid-supply at the holds

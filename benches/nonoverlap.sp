@@ -28,13 +28,8 @@ vvx vxs 0 dc {vdd/2}
 rvx vxs vx 1k
 cw_vx vx vss 40f
 
-* vmid as the bias gives it, behind its 1 pF
-vvmid vmid_s 0 {vdd/2}
-rvmid vmid_s vmid 18k
-cvmid vmid vss 1p
-
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
-xdet vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 
 * next stages and wires

@@ -1,4 +1,4 @@
-.subckt detector vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd vss
+.subckt detector vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss
 
 * clock select
 * flops a and c always take ck, through the same transmission gates as b and d, whose select
@@ -197,10 +197,14 @@ xcs2 c2 bot2 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xmns2x c2 phi2b v4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmns2y v4 phi2bn v4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica samplers on vmid, on the same gates and transfer phases, both onto one hold
-* vmid reaches them through about the slope stage's output resistance at the crossing, so the
-* top switches' kicks settle alike; the duty sensor compares the held mean against vrep
-xrrep vmid vmr vss sky130_fd_pr__res_high_po w=0.35 l=0.7
+* replica samplers on mid-supply, on the same gates and transfer phases, both onto one hold
+* the duty sensor compares the held mean against vrep, so what is left of the pedestal drops out of
+* the trim, which nulls vx's duty at mid-supply; the bias's vmid, the centre of the vctrl window,
+* sat 40 mV below mid-supply at tt in the stress bench's deck
+xrmh vdd vhalf vss sky130_fd_pr__res_high_po w=1 l=30
+xrml vhalf vss vss sky130_fd_pr__res_high_po w=1 l=30
+xchalf vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrrep vhalf vmr vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xmnr1b botr1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 xmnr1e botr1 gn1 botr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xmnr1r botr1 r1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

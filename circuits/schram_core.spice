@@ -11,7 +11,7 @@ xring vctrl band4 band3 band2 band1 band0 ring_en ib_ring ck ckb p0 p90 vdd vss 
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
 
 * detector and filter
-xdet vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 xgm v3 v4 gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
 xlf vctrl park vpark vdd vss loop_filter

@@ -49,7 +49,7 @@ SWEEP_OPTIONS = "reltol=1e-3"
 THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 DETECTOR = "detector"
 INSTANCE = "xdet"
-DETECTOR_PORTS = {"vx": "vx", "div": "div", "ck": "ck", "ckb": "ckb", "odd": "odd", "vmid": "vmid", "phi2": "phi2",
+DETECTOR_PORTS = {"vx": "vx", "div": "div", "ck": "ck", "ckb": "ckb", "odd": "odd", "phi2": "phi2",
                   "phi2b": "phi2b", "phi1": "phi1", "early_out": "early_out", "v3": "v3", "v4": "v4", "vrep": "vrep",
                   "vdd": "vdd", "vss": "0"}
 TERMINAL_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
@@ -290,7 +290,7 @@ xckn cknin ck vdd 0 bench_inverter
 xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en {dtrim} vx refclk ib_ref vdd 0 refbuf
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
-{INSTANCE} vx div ck ckb odd vmid phi2 phi2b phi1 early_out v3 v4 vrep vdd 0 {DETECTOR}
+{INSTANCE} vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd 0 {DETECTOR}
 xnov phi1 early_out phi2 phi2b vdd 0 nonoverlap
 xgm v3 v4 {gtrim} vctrl ib_gm vdd 0 gm_stage
 xlf vctrl park vpark vdd 0 loop_filter
