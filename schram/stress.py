@@ -1,8 +1,10 @@
-"""Stress bench: the detector with its real neighbours over locked cycles at 6, 7 and 8.
+"""Stress bench: the detector with its real neighbours over locked cycles at 6, 7 and 8, and
+with the ring 1% off 8 times the reference so that its holds sweep all of vx.
 
 Run by the sign-off tool as a command bench. It prints max_terminal_v, the largest voltage
-between two terminals of any 1.8 V device in the detector, and held_scatter_mv, the
-cycle-to-cycle scatter of the held difference v3 - v4 read just before each transfer.
+between two terminals of any 1.8 V device in the detector over all four runs, and
+held_scatter_mv, the cycle-to-cycle scatter of the held difference v3 - v4 read just before
+each transfer in the locked runs.
 """
 
 import argparse
@@ -180,11 +182,11 @@ def worst_terminal(per_run):
     per_run maps a run (a ratio or a name) to the result of terminal_stress.
     """
     worst = None
-    for ratio, found in per_run.items():
+    for run, found in per_run.items():
         for name, pairs in found.items():
             for pair, volts in pairs.items():
                 if worst is None or volts > worst[0]:
-                    worst = (volts, name, pair, ratio)
+                    worst = (volts, name, pair, run)
     if worst is None:
         raise StressError("no device stress was measured")
     return worst
