@@ -3,8 +3,6 @@ Design notes
 
 Each note is a failure met while the blocks were designed or the loop was closed, with its cause and its fix. Figures name the run that showed them. All runs are schematic simulations in ngspice with the kit's combined models.
 
-The detector was rebuilt around its hold instants (Rebuilt detector, the last section). The sections before it that name the detector's boosters, late dummies, hld and trk nodes or its drawing concern the previous detector, which stays in the history at commit 13b0c78.
-
 Loop closure
 ------------
 
@@ -1229,47 +1227,3 @@ Model bench on the held bank
 
 Impulse-sensitivity kicks in three bunches
    Cause: the model bench times its 32 kicks on the ring's nodes a1 and a2 at golden-ratio places of an 800 MHz period. On the ring with the held bank the preset vctrl at ss_hot gave 804.3 MHz in the kick deck, so each kick on one node moved on by 0.32 of a cycle instead of a golden-ratio step, and the kicks fell in three bunches with gaps of 0.32 cycle. The bench stopped at ss_hot in the CI rehearsal of 2026-12-22 (commit f8cb688), so bandwidth, phase_margin and lock_time had no value there. A run of the same deck with kicks of a quarter of the charge gave the same bunches, so the schedule and not the kicks' size was at fault. Fix: the bench first runs the ring free for 30 ns and times the kicks on the period it measures. ``signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold`` on 2026-12-22 (schematic and model) then gave every row at every corner: bandwidth 3.72 to 3.75, 3.34 to 3.50 and 4.05 to 5.15 MHz, phase margin 64.97, 66.45 and 61.62°, lock time 17.80, 17.21 and 17.87 µs, and a jitter estimate of 2.67 ps at tt (2.59 ps in the rehearsal, with the kicks timed on 800 MHz).
-
-Rebuilt detector
-----------------
-
-Each hold is now the opening of an NMOS bottom-plate switch. Its gate is a NOR whose hold input is a static flop's output, so the path from ck or ckb to a hold is the clock select, the flop's slave gate, its output inverter and the NOR, the same for both samplers. The NOR's other input comes from a second flop one ring period later, so each sampler starts to track a ring period after the other's hold. The top switch, an lvt NMOS, opens a fixed delay after the bottom switch, and a third switch grounds the bottom plate again once the top switch is open, so the held sample sits on the top plate against vss until its transfer. A replica pair samples a mid-supply divider on the same gates and transfer phases onto one hold, vrep, which the duty sensor compares with the mean of v3 and v4. phi1 rises as the second sampler's top switch opens and falls as the first's opens. The timing nodes carry wire estimates at the figures that the previous drawing measured for nets of the same kind (``doc/layout.rst``): 16 fF on the clock lines and hold gates, 10 fF on the flops' held nodes, 20 fF on the flop outputs, 17 fF on the top plates and 24 fF on the top-switch gates.
-
-The runs below are ``signoff sim`` of one bench at one or three corners on 2026-12-22 (schematic), or development decks made from a bench's own run folder; each names its bench.
-
-Slave of flop d lost its state at ss_hot
-   Cause: the pull-down of the slave's feedback stack had its inner node named ``gnd``, which ngspice takes for ground, so the slave was pulled low whenever the clock was low. At ss_hot its held node sank within a ring period, qd pulsed twice a cycle and the divider bench read -4942 ps at /6. Fix: node renamed; the flops' feedback is now an inverter and a transmission gate (next note).
-
-2.02 V across a flop's feedback device at tt
-   Cause: a clocked-inverter feedback left its stack node floating while its data input was off, and the clock edge lifted it past the rail (stress bench at tt, xmpc4). Fix: each latch is held by an inverter and a transmission gate, so every flop node is driven.
-
-Held samples 55 to 78 mV low
-   Cause: the top switch's NMOS leaves part of its channel on the top plate when it opens, and a dummy on the bottom plate, switched by gn, drew its whole channel from the floating bottom plate while the bottom switch's 80 ps edge returns most of its own channel to vss. With 12, 3 and 0 µm of bottom dummy the replica's sample sat 78, 67 and 55 mV under its input at ss_hot (development deck from the divider bench at ss_hot /6). Fix: a 6 µm lvt dummy on the top plate, switched by r once the top switch is open, with the 8 µm bottom dummy of the next note: 10 mV low at ss_hot.
-
-Hold spacing spread with sigma of about 9 ps
-   Cause: the first flops had a 1/0.5 µm master inverter that drove the slave's held node through a 1.5/2 µm gate at the hold, so its threshold mismatch set the delay. Five tt samples gave -10.8 to +14.0 ps, alike at 6, 7 and 8 (divider bench). Fix: master inverter 4/2 µm, slave gate 3/4 µm, outputs 12/6 µm, clock select 4 µm and select drivers 2/1 µm. The ten tt samples then spread -5.5 to +3.9 ps at 6 and 8, and -7.5 to +8.1 ps at 7, where the ring's ck against ckb added up to 8.5 ps. The ring's taps on stages 2 and 4 were widened to the 4/2 µm of stages 1 and 3 and its ck buffers to 8/4 µm, which left the ten tt samples within -4.4 to +4.1 ps at every ratio (commit 845d833). That ring was about 1.5% slower: with the tuning table and loop presets written again for it, the 800 MHz point at ss_hot moved from vctrl 0.87 to 0.98 V in band 0 and K_VCO from 141.5 to 118.5 MHz/V, and in the CI rehearsal of commit 13bc534 the logic around the model never locked at ss_hot /7 (its park code left the ring 1.8% off, three times) and the logic bench failed 12 checks against 4. The taps went back to 2/1 µm with the former table and presets, and only the 8/4 µm ck buffers stay (``ring_taps``).
-
-Plates pushed below vss at vx's rails
-   Cause: the stress bench's new run with the ring 1% fast (design review R30) puts holds on vx's flat bottom, where the slope stage holds vx with its current source only. The hold's kick then pulled vx to -0.22 V and the held plate to -0.27 V, 2.07 V across the transfer gate's PMOS at tt. With a transmission gate on the top plate, a sample of vx's flat top sat above vdd as well. Fix: the top and transfer switches are lvt NMOS alone, so samples clip near 1.3 V and a transfer gate whose plate dips sits at vss; the top switch went from 32 to 16 µm, the bottom switch from 24 to 16 µm with an 8 µm dummy on gn. A development deck from the stress bench with the holds on vx's flats gave 1.92 V at tt.
-
-Replica's input pulled 40 to 74 mV low
-   Cause: at start-up the replica's plates and vrep take their charge from the replica's input. Through the bias's vmid (its ladder and 1 pF) the input sat 40 mV under mid-supply at tt 75 ns after the start, and through a 93 kΩ divider 74 mV (development deck from the stress bench). The refbuf bench starts each trim step from its operating point, so the trim nulled vx's duty 40 mV under mid-supply, 49.56% at tt (code 51). Fix: the replica samples its own divider of two 10 kΩ res_high_po with 1 pF, which settles within a cycle: 49.94% at tt (code 57) and 49.64% at ss_hot (code 59), nominal, on commit 2242489. vmid left the detector's ports.
-
-Nodes 60 to 110 mV past a rail at ff_cold
-   Cause: at 1.89 V a node may pass a rail by 60 mV only. Small, lightly loaded inverters with fast inputs (the top-switch gate t and its copies r and u, the flops' feedback nodes and qn outputs, phi1b) overshot by 60 to 110 mV at ff_cold (development decks from the stress bench with the holds on the crossings and on vx's flats; 1.999 V on phi1b's NOR in the stress bench). Fix: the wire estimates above, gn and t driven by 3/1.5 and 12/6 µm inverters, the phi1 logic fed from slow copies of t, and outputs of 12/6 µm: 1.944 V locked at /8 and 1.934 V with holds on vx's flats in the same decks. The top switch now opens about 220 ps after the bottom switch at ss_hot.
-
-Flop b late at ss_hot /7
-   Cause: at /7 flop b takes divb on ckb half a ring period after the divider's ck edge, and its master node, 20 fF with the new estimates through a 0.84 µm gate, had not settled: divb arrived 371 ps before clkb, flop b ran 9 ps late against flop a, and the spacing read -8.98 ps, or -419.6 ps with every wire estimate doubled (divider bench at ss_hot). Fix: data gates of 2 µm and a 4/2 µm divb driver: 0.79 ps, and -1.70 ps doubled.
-
-Divider bench missed the seventh ck edge at ff_cold /7
-   Cause: the bench reads N ring periods between 14 and 25 ns, and the slower ring put the seventh rise past 25 ns at ff_cold /7. Fix: the first pass runs to 28 ns.
-
-Nonoverlap bench miscounted at 1.15 GHz at ss_hot
-   Cause: the bench's 6/3 µm driver on ck, standing for the ring's buffer, gave the divider slow edges under the detector's wider clock select, and the divider's /7 output skipped a count (gap -627 ps). Fix: the driver is the ring's new 8/4 µm buffer: 692 ps (development deck from the bench at ss_hot, commit 845d833).
-
-Wire sensitivity
-   The divider bench on this detector (commit 13bc534, nominal) gives a spacing of -1.08, 0.83 and -0.95 ps at 6, 7 and 8 at tt, -1.19, 0.79 and -0.73 ps at ss_hot and -0.94, 0.73 and -0.88 ps at ff_cold. With every wire estimate in the detector doubled it gives -1.09, 0.76 and -0.13 ps, -0.73, -1.70 and 1.97 ps, and -1.03, 0.62 and -0.65 ps. The largest move is 2.69 ps at ss_hot /8 and 2.49 ps at /7, over the 2 ps aimed at (``signoff/pending``, wire_sensitivity).
-
-Nodes that float
-   The top plates c1, c2, cr1 and cr2 float from the top switch's opening to their transfer and again after it until tracking starts, v3, v4 and vrep between transfers, and the bottom plates for about 250 ps after each hold. They are the held samples, so they must float. Every other node of the detector is driven at all times.
-
