@@ -693,10 +693,10 @@ Duty above the spacing at ss_hot
 Changes kept in the history
 ---------------------------
 
-Four changes were built and run on 2026-12-21 and 2026-12-22 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them. The ring's bank was held again in a later change (Bank plate holds, below), which is in the tree.
+Four changes were built and run from 2026-12-21 to 2026-12-23 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them. The ring's bank was held again in a later change (Bank plate holds, below), which is in the tree.
 
 Rebuilt detector (branch head 1100cb6)
-   The detector was rebuilt with bottom-plate sampling as the plan now describes it: NMOS bottom-plate switches driven from static flops through one NOR each, the same path for both samplers, a second flop a ring period later for each track start, lvt NMOS top and transfer switches with dummies on both plates, and a replica pair on its own mid-supply divider against which the duty sensor compares the held mean. Its design notes (section Rebuilt detector at that commit) record eleven failures met on the way. In the CI rehearsal of commit 13bc534 every hold_spacing sample lay within 5.7 ps (tt -4.3 to +4.3, ss_hot -5.2 to +5.7, ff_cold -3.6 to +3.8 ps), nominal spacing within 1.2 ps at every corner and ratio, nonoverlap_gap measured from the top gates 716, 926 and 564 ps, and the loop wandered 3.71, 2.84 and 5.23 ps. It was set aside for three reasons. First, the CI rehearsal of commit ae90f1f (2026-12-22 and 23, schematic) gave 1.963 V of detector_stress at ff_cold on the stress bench's new run with the ring 1% fast, and 1.953 V on the locked run at /8, against 1.95 V, which this tree's detector meets. Second, ref_duty failed in 5 of 30 samples, with 9 samples at the trim's top code, because vx's own duty under the detector sits about 2.5% low (probably the track start's charge on vx's current-limited flats, not verified). Third, doubling its wire estimates moved the spacing by up to 2.69 ps at ss_hot. Its ring taps on stages 2 and 4, widened to 4/2 µm, had left the logic around the model unable to lock at ss_hot /7 and were reverted there.
+   The detector was rebuilt with bottom-plate sampling as the plan now describes it: NMOS bottom-plate switches driven from static flops through one NOR each, the same path for both samplers, a second flop a ring period later for each track start, lvt NMOS top and transfer switches with dummies on both plates, and a replica pair on its own mid-supply divider against which the duty sensor compares the held mean. Its design notes (section Rebuilt detector at that commit) record eleven failures met on the way. In the CI rehearsal of commit 13bc534 (schematic, stopped after about an hour, before its stress, duty_step and bank benches had finished) every hold_spacing sample lay within 5.7 ps (tt -4.3 to +4.3, ss_hot -5.2 to +5.7, ff_cold -3.6 to +3.8 ps), nominal spacing within 1.2 ps at every corner and ratio, nonoverlap_gap measured from the top gates 716, 926 and 564 ps, and the loop wandered 3.71, 2.84 and 5.23 ps. It was set aside for three reasons. First, the CI rehearsal of commit ae90f1f (2026-12-22 and 23, schematic) gave 1.963 V of detector_stress at ff_cold on the stress bench's new run with the ring 1% fast, and 1.953 V on the locked run at /8, against 1.95 V, which this tree's detector meets. Second, ref_duty failed in 5 of 30 samples, with 9 samples at the trim's top code, because vx's own duty under the detector sits about 2.5% low (probably the track start's charge on vx's current-limited flats, not verified). Third, doubling its wire estimates moved the spacing by up to 2.69 ps at ss_hot (divider bench, ``signoff sim`` of commit 13bc534 and of a copy with the estimates doubled, nominal, schematic). Its ring taps on stages 2 and 4, widened to 4/2 µm, had left the logic around the model unable to lock at ss_hot /7 in the rehearsal of commit 13bc534, and were reverted in commit ae90f1f.
 
 Held bank plates (commit e7b3af7)
    Cause: each off plate of the ring's bank was held at mid-supply from a ladder inside the ring through res_xhigh_po (0.18 to 1.43 MΩ). The plates stayed within -0.053 to 1.733 V at ss_hot and the drift after a band step fell from -76 to -15 ppm, but band 0 at ss_hot now reached 800 MHz only near vctrl 1.06 V, where the ring gains about 100 MHz/V, and the loop bench's vctrl preset stopped on two pre-runs whose frequencies scattered by 0.1%. The kit's res_xhigh_po model also made every ring deck 2.7 times slower to simulate, which the loop and CI cannot carry. Fix: not made yet. A hold whose model adds no nodes, and a band-0 margin at ss_hot, are needed (``band_plate_bias``).

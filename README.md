@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits
 
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-22 (commit f8cb688, 78 minutes on eight cores), on the circuits, logic and model of this change. That run ended SIGNOFF FAIL (exit 1): the model bench at ss_hot stopped because its impulse-sensitivity kicks, timed on an 800 MHz period, fell in three bunches on the ring's 804.3 MHz, so bandwidth, phase_margin and lock_time had no value at ss_hot and the filter fault could catch nothing. The next commit (b1f3684) times the kicks on the ring's own period, and the model rows below come from `signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold` on it (2026-12-22); The project's closing CI run of commit 9e5b4f9 (the tree of this section) passed in 4749 s (79 minutes); its figures were not kept, so the table still gives those of commit f8cb688. The commits after f8cb688 change only this file, the design notes, the design-review table, the text of `signoff/pending`, `doc/plots/tuning.png`, and the layout script's internal tables (the drawing of `circuits/detector.spice` is the same shape for shape). A detector rebuilt with bottom-plate sampling was built and rehearsed on 2026-12-22 and is kept in the history only (branch head 1100cb6): it held every hold_spacing sample within 5.7 ps, but reached 1.963 V of detector_stress at ff_cold and failed ref_duty in 5 of 30 samples (design notes, Changes kept in the history). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. No row of the whole IP comes from an extracted layout yet; the drawn detector's own configuration is described below. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-22 (commit f8cb688, 78 minutes on eight cores), on the circuits, logic and model of this change. That run ended SIGNOFF FAIL (exit 1): the model bench at ss_hot stopped because its impulse-sensitivity kicks, timed on an 800 MHz period, fell in three bunches on the ring's 804.3 MHz, so bandwidth, phase_margin and lock_time had no value at ss_hot and the filter fault could catch nothing. The next commit (b1f3684) times the kicks on the ring's own period, and the model rows below come from `signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold` on it (2026-12-22); The project's closing CI run of commit 9e5b4f9 (the tree of this section) passed in 4749 s (79 minutes); its figures were not kept, so the table still gives those of commit f8cb688. The commits after f8cb688 change only this file, the design notes, the design-review table, the text of `signoff/pending`, `doc/plots/tuning.png`, and the layout script's internal tables (the drawing of `circuits/detector.spice` is the same shape for shape). A detector rebuilt with bottom-plate sampling was built and rehearsed on 2026-12-22 and 23 and is kept in the history only (branch head 1100cb6): it held every hold_spacing sample within 5.7 ps and failed ref_duty in 5 of 30 samples (CI rehearsal of commit 13bc534, schematic), and reached 1.963 V of detector_stress at ff_cold (CI rehearsal of commit ae90f1f, schematic; design notes, Changes kept in the history). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. No row of the whole IP comes from an extracted layout yet; the drawn detector's own configuration is described below. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
