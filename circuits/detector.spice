@@ -151,22 +151,26 @@ xmng2b gate2 qdn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xmpg2a pg2 qa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpg2b gate2 qdn pg2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* top-plate gates open a fixed delay after the bottom-plate switch, 300 to 320 ps at ss_hot
+* top-plate gates open a fixed delay after the bottom-plate switch, 256 to 274 ps at ss_hot
 * r grounds the bottom plate again once the top gate is open, so the held sample sits on the top
-* plate against vss until its transfer, and the bottom plate floats for about 350 ps a cycle
+* plate against vss until its transfer, and the bottom plate floats for about 300 ps a cycle
 * t's driver is wide so that vx's slope, which reaches t through the top switch's channel while it
 * tracks, lifts t by 40 mV at ff_cold and not 54; gn's small driver gives t's driver a slow input, so
 * gn's rise kicks t by less than 30 mV where the hold meets vx's dip below vss
-xmpt1a gn1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnt1a gn1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gn's driver also sets how far vx moves between the hold and the top switch's opening, which the
+* floating bottom plate passes to the sample in part, less after a rising hold, where the nmos top
+* switch stops following vx near 1.3 V: at 2/1 um vx's duty was trimmed 0.33% high at ss_hot, at
+* 3/1.5 um 0.26% low, and at 2.5/1.25 um within 0.05% at tt and ss_hot
+xmpt1a gn1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnt1a gn1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpt1b t1 gn1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnt1b t1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpt1c r1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnt1c r1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt1d u1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnt1d u1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpt2a gn2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnt2a gn2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpt2a gn2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnt2a gn2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xmpt2b t2 gn2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnt2b t2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpt2c r2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1268,13 +1268,16 @@ Nonoverlap bench miscounted at 1.15 GHz at ss_hot
    Cause: the bench's 6/3 µm driver on ck, standing for the ring's buffer, gave the divider slow edges under the detector's wider clock select, and the divider's /7 output skipped a count (gap -627 ps). Fix: the driver is the ring's new 8/4 µm buffer: 692 ps (development deck from the bench at ss_hot, commit 845d833).
 
 1.953 V on early_out and 1.963 V across a top switch at ff_cold
-   Cause: in the CI rehearsal of commit ae90f1f the stress bench at ff_cold read 1.953 V on the early_out inverter, locked at /8, and 1.963 V between the top switch's gate t1 and vx in the run with the ring 1% off. early_out's 2/1 µm inverter was large against its load and took divb's sharp edge. On the sweep, the worst hold fell 0.5 ns before vx's rise: the hold's kick and the slope stage's own switch kick (next note) held vx 40 mV below vss while gn's rise lifted t1 to 1.92 V through its driver. Away from the holds, vx's slope lifted t through the top switch's channel by up to 54 mV. Development decks from the stress bench at ff_cold /8, with the crystal placed for holds on the crossings and at the sweep's worst point, gave 1.953 and 1.964 V. Fix: early_out's inverter 1/0.5 µm (1.928 V), a 16/8 µm driver on t behind a 2/1 µm gn stage (t at most 1.930 V), divb's driver with an lvt NMOS (next but one note), and dummies in the reference buffer (next note). The same decks then gave 1.943 V at most.
+   Cause: in the CI rehearsal of commit ae90f1f the stress bench at ff_cold read 1.953 V on the early_out inverter, locked at /8, and 1.963 V between the top switch's gate t1 and vx in the run with the ring 1% off. early_out's 2/1 µm inverter was large against its load and took divb's sharp edge. On the sweep, the worst hold fell 0.5 ns before vx's rise: the hold's kick and the slope stage's own switch kick (next note) held vx 40 mV below vss while gn's rise lifted t1 to 1.92 V through its driver. Away from the holds, vx's slope lifted t through the top switch's channel by up to 54 mV. Development decks from the stress bench at ff_cold /8, with the crystal placed for holds on the crossings and at the sweep's worst point, gave 1.953 and 1.964 V. Fix: early_out's inverter 1/0.5 µm (1.928 V), a 16/8 µm driver on t behind a 2/1 µm gn stage (t at most 1.930 V; gn's stage later became 2.5/1.25 µm, below), divb's driver with an lvt NMOS (Flop a 3.3 ps late with the wire estimates doubled), and dummies in the reference buffer (next note). The same decks then gave 1.943 V at most. ``signoff sim`` of the stress bench at ff_cold on the tree that brings these notes gave 1.9464 V, on flop a's master node (xmpa2), locked at /8 and on the sweep alike.
 
 vx 0.15 V below vss from the slope stage's own switches
    Cause: the slope stage's switches sit between the current sources and the rails. n3's falling edge put charge through the 19 µm NMOS switch's overlap and channel onto sn, and the current source passed it on to vx, so vx dipped 0.15 V below vss just before each rise at ff_cold where no plate was tracking, and 40 to 57 mV where one was (the decks above). Fix: half-size dummies on sn and sp (5 and 10 µm), gated by n2, n3's complement, which moves a little before n3. Dummies driven from a separate inverter on n3 came 20 ps late and left 1.943 V at the sweep's worst point, against 1.916 V when gated by n2.
 
 Trim at its top code
-   Cause: the top switch is an NMOS alone, so a plate follows vx from vss up to the crossing on the rising slope, but only from about 1.3 V down to the crossing on the falling slope. The plates therefore slow vx's rise more than its fall, and vx's duty sits about 3% low under the detector. The trim ended at code 57 to 60 in nominal runs and at 63 in 9 of 30 samples (CI rehearsal of commit 13bc534). With the dummies above it ended at 63 at tt (50.04%, refbuf bench, nominal). Fix: two units sunk against the steered ones instead of 32, so that the middle code makes up the detector's load. The refbuf bench, nominal, then ended at code 34 at tt (50.133%), 38 at ss_hot (50.327%) and 32 at ff_cold (50.064%), with 30 codes to spare either way (signoff sim, 2026-12-23, before the divider-output changes below, which do not touch the samplers). A transmission gate on the top plate would have loaded both slopes alike, but the stress run puts the plates past vdd at vx's top flat (Plates pushed below vss at vx's rails).
+   Cause: the top switch is an NMOS alone, so a plate follows vx from vss up to the crossing on the rising slope, but only from about 1.3 V down to the crossing on the falling slope. The plates therefore slow vx's rise more than its fall, and vx's duty sits about 3% low under the detector. The trim ended at code 57 to 60 in nominal runs and at 63 in 9 of 30 samples (CI rehearsal of commit 13bc534). With the dummies above it ended at 63 at tt (50.04%, refbuf bench, nominal). Fix: two units sunk against the steered ones instead of 32, so that the middle code makes up the detector's load. The refbuf bench, nominal, then ended at code 34 at tt (50.133%), 38 at ss_hot (50.327%) and 32 at ff_cold (50.064%), with 30 codes to spare either way (signoff sim, 2026-12-23, before the divider-output changes below, which do not touch the samplers). ``make refbuf-div8 CORNER=tt`` (the same search at /8 and 800 MHz, commit 5f300e0) ended at code 34, 50.098%. A transmission gate on the top plate would have loaded both slopes alike, but the stress run puts the plates past vdd at vx's top flat (Plates pushed below vss at vx's rails).
+
+vx's duty trimmed 0.3% high at ss_hot with the top switch opening late
+   Cause: between a hold and its top switch's opening the bottom plate floats, so the sample keeps a share Cp/(C1 + Cp) of vx's further move, Cp being the bottom plate's own capacitance. After a rising hold the NMOS top switch stops following vx near 1.3 V, so that share is smaller than after a falling hold, and the held mean sits under the crossing by an amount that grows with the delay. The trim then sets vx's duty high. With gn's driver at 2/1 µm (the top switch opening 300 to 320 ps after the hold at ss_hot) the refbuf bench, nominal, ended at 50.133% at tt (code 34) and 50.327% at ss_hot (code 38). In the CI rehearsal of commit 5f300e0 every one of the 30 samples ended between codes 12 and 46, but ss_hot samples 1 and 2 read 50.77 and 50.64%. With gn's driver at 3/1.5 µm ss_hot read 49.741% (code 32). Fix: gn's driver 2.5/1.25 µm, so the top switch opens 256 to 274 ps after the hold at ss_hot: 49.955% at tt (code 32) and 49.976% at ss_hot (code 35), nominal (signoff sim, 2026-12-23). The stress bench at ff_cold gave 1.9464 V on that detector, the same as at 2/1 µm.
 
 Flop a 3.3 ps late with the wire estimates doubled
    Cause: flop a took div straight from the divider's 2/1 µm output. At ss_hot /8, each time ck fell, the masters' nodes shared their charge with div through the data gates. div fell from 1.71 to 1.30 V, and was still 50 mV low when flop a captured, so flop a's master sat at 1.58 V against flop b's 1.69 V. With every wire estimate doubled flop a ran 3.3 ps late and the spacing moved by 3.49 ps. Doubling only the flop nodes' estimates gave the same move, and a flat vx gave it as well (development decks from the divider bench at ss_hot /8). Feeding both flops from div, with a restoring inverter in flop b's master, made it worse: 26.7 ps doubled at ss_hot /8. Fix: flop a takes divd, a 5/2.5 µm driver behind a 1/0.5 µm stage from div, and flop b takes divb, a 5/2.5 µm driver with an lvt NMOS. The data gates of flops a and b went from 2 to 4 µm, because flop b's master at ss_hot /7 still settled late with the estimates doubled: the move there was 3.16 ps at 2 µm, 1.70 at 3 µm and 1.21 at 4 µm.
@@ -1283,5 +1286,5 @@ Wire sensitivity
    The divider bench on this detector (``signoff sim``, nominal, 2026-12-23, schematic, on the tree of the commit that brings this note) gives a spacing of -1.07, 0.72 and -0.99 ps at 6, 7 and 8 at tt, -1.20, 0.74 and -1.02 ps at ss_hot and -0.90, 0.63 and -0.89 ps at ff_cold. A copy with every wire estimate in the detector doubled gives -1.22, 0.59 and -0.91 ps, -1.34, -0.47 and -0.99 ps, and -0.99, 0.59 and -0.76 ps. The largest move is 1.21 ps, at ss_hot /7; every other is 0.15 ps or less. Before the changes of the note Flop a 3.3 ps late with the wire estimates doubled, the same pair of runs on commit 13bc534 moved by up to 2.69 ps at ss_hot /8 and 2.49 ps at /7.
 
 Nodes that float
-   The top plates c1, c2, cr1 and cr2 float from the top switch's opening to their transfer and again after it until tracking starts, v3, v4 and vrep between transfers, and the bottom plates for about 350 ps after each hold. They are the held samples, so they must float. Every other node of the detector is driven at all times.
+   The top plates c1, c2, cr1 and cr2 float from the top switch's opening to their transfer and again after it until tracking starts, v3, v4 and vrep between transfers, and the bottom plates for about 300 ps after each hold. They are the held samples, so they must float. Every other node of the detector is driven at all times.
 

@@ -263,7 +263,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - A bottom switch fast enough for the tracking lag carries enough channel charge to lift both samples by 0.1 to 0.2 V, which the duty sensor's mean keeps.
      - serious
      - Dummies on both plates (the samples sit 10 mV low at ss_hot) and a replica pair on a mid-supply divider whose held value, vrep, the duty sensor compares with the mean of v3 and v4.
-     - Rows ref_duty with samples and duty_step; the refbuf search at /8 is not run yet (``refbuf_div8``).
+     - Rows ref_duty with samples and duty_step; the refbuf search at /8 at tt, ``make refbuf-div8``, ended at code 34 with vx's duty at 50.098% (commit 5f300e0, schematic; design notes, Trim at its top code).
    * - R29
      - A sampler's track start on the same ck edge as the other's hold kicks vx inside that hold.
      - serious

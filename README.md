@@ -14,7 +14,7 @@ xin ─► refbuf ──vx──► detector ──v3,v4──► gm_stage ─�
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports.
 
-The detector holds each sample by opening an NMOS switch between the hold capacitor's bottom plate and vss. The switch's gate is a NOR driven by a static flop on the ring's ck (or ckb, for the falling edge at /7), the same for both samplers, and a second flop a ring period later starts the other sampler's tracking. An lvt NMOS on the top plate opens a fixed delay after the hold. A replica pair samples a mid-supply divider on the same gates and transfer phases, and the duty sensor compares the mean of the two held samples with the replica's held value, so the switches' pedestal drops out of the duty trim. The design notes (Rebuilt detector) give the sizes' reasons and each failure met.
+The detector holds each sample by opening an NMOS switch between the hold capacitor's bottom plate and vss. The switch's gate is a NOR driven by a static flop on the ring's ck (or ckb, for the falling edge at /7), the same for both samplers, and a second flop a ring period later starts the other sampler's tracking. An lvt NMOS on the top plate opens a fixed delay after the hold. A replica pair samples a mid-supply divider on the same gates and transfer phases, and the duty sensor compares the mean of the two held samples with the replica's held value, so the switches' pedestal drops out of the duty trim. Each retiming flop takes its data from a strong driver inside the detector. The plates load vx's rising slope more than its falling one, and the reference buffer's duty trim is centred on that load. The design notes (Rebuilt detector) give the sizes' reasons and each failure met.
 
 ## Results
 
@@ -122,7 +122,7 @@ The measurement code that turns a run into figures (`schram/measure.py`, `schram
 | benches | sign-off decks, the netlist that the refbuf and duty_step decks share, and the loop presets |
 | schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
 | rtl | the logic in SystemVerilog |
-| signoff | the sign-off configurations (the whole IP, and the drawn detector), the locked limits and the pending list |
+| signoff | the sign-off configuration of the whole IP, the locked limits and the pending list |
 | dev | the behavioural development deck, the block-swap harness and the tight-tolerance loop runs |
 | doc | the model, the logic, the previous detector's drawing, design notes, the design-review table and plots |
 | tests | pytest cases, the cocotb modules of the logic bench (tests/logic), planted faults (tests/faults) and the tests' own inputs (tests/cases) |
