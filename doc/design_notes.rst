@@ -1277,7 +1277,7 @@ Trim at its top code
    Cause: the top switch is an NMOS alone, so a plate follows vx from vss up to the crossing on the rising slope, but only from about 1.3 V down to the crossing on the falling slope. The plates therefore slow vx's rise more than its fall, and vx's duty sits about 3% low under the detector. The trim ended at code 57 to 60 in nominal runs and at 63 in 9 of 30 samples (CI rehearsal of commit 13bc534). With the dummies above it ended at 63 at tt (50.04%, refbuf bench, nominal). Fix: two units sunk against the steered ones instead of 32, so that the middle code makes up the detector's load. The refbuf bench, nominal, then ended at code 34 at tt (50.133%), 38 at ss_hot (50.327%) and 32 at ff_cold (50.064%), with 30 codes to spare either way (signoff sim, 2026-12-23, before the divider-output changes below, which do not touch the samplers). ``make refbuf-div8 CORNER=tt`` (the same search at /8 and 800 MHz, commit 5f300e0) ended at code 34, 50.098%. A transmission gate on the top plate would have loaded both slopes alike, but the stress run puts the plates past vdd at vx's top flat (Plates pushed below vss at vx's rails).
 
 vx's duty trimmed 0.3% high at ss_hot with the top switch opening late
-   Cause: between a hold and its top switch's opening the bottom plate floats, so the sample keeps a share Cp/(C1 + Cp) of vx's further move, Cp being the bottom plate's own capacitance. After a rising hold the NMOS top switch stops following vx near 1.3 V, so that share is smaller than after a falling hold, and the held mean sits under the crossing by an amount that grows with the delay. The trim then sets vx's duty high. With gn's driver at 2/1 µm (the top switch opening 300 to 320 ps after the hold at ss_hot) the refbuf bench, nominal, ended at 50.133% at tt (code 34) and 50.327% at ss_hot (code 38). In the CI rehearsal of commit 5f300e0 every one of the 30 samples ended between codes 12 and 46, but ss_hot samples 1 and 2 read 50.77 and 50.64%. With gn's driver at 3/1.5 µm ss_hot read 49.741% (code 32). Fix: gn's driver 2.5/1.25 µm, so the top switch opens 256 to 274 ps after the hold at ss_hot: 49.955% at tt (code 32) and 49.976% at ss_hot (code 35), nominal (signoff sim, 2026-12-23). The stress bench at ff_cold gave 1.9464 V on that detector, the same as at 2/1 µm.
+   Cause: between a hold and its top switch's opening the bottom plate floats, so the sample keeps a share Cp/(C1 + Cp) of vx's further move, Cp being the bottom plate's own capacitance. After a rising hold the NMOS top switch stops following vx near 1.3 V, so that share is smaller than after a falling hold, and the held mean sits under the crossing by an amount that grows with the delay. The trim then sets vx's duty high. With gn's driver at 2/1 µm (the top switch opening 300 to 320 ps after the hold at ss_hot) the refbuf bench, nominal, ended at 50.133% at tt (code 34) and 50.327% at ss_hot (code 38). In the CI rehearsal of commit 5f300e0 every one of the 30 samples ended between codes 12 and 46, but ss_hot samples 1 and 2 read 50.77 and 50.64%. With gn's driver at 3/1.5 µm ss_hot read 49.741% (code 32). Fix: gn's driver 2.5/1.25 µm, so the top switch opens 256 to 274 ps after the hold at ss_hot: 49.955% at tt (code 32) and 49.976% at ss_hot (code 35), nominal (signoff sim, 2026-12-23). ``make refbuf-div8 CORNER=tt``, the same search at /8 and 800 MHz, ended at code 32 with 49.939% on commit acd9328. The stress bench at ff_cold gave 1.9464 V on that detector, the same as at 2/1 µm.
 
 Flop a 3.3 ps late with the wire estimates doubled
    Cause: flop a took div straight from the divider's 2/1 µm output. At ss_hot /8, each time ck fell, the masters' nodes shared their charge with div through the data gates. div fell from 1.71 to 1.30 V, and was still 50 mV low when flop a captured, so flop a's master sat at 1.58 V against flop b's 1.69 V. With every wire estimate doubled flop a ran 3.3 ps late and the spacing moved by 3.49 ps. Doubling only the flop nodes' estimates gave the same move, and a flat vx gave it as well (development decks from the divider bench at ss_hot /8). Feeding both flops from div, with a restoring inverter in flop b's master, made it worse: 26.7 ps doubled at ss_hot /8. Fix: flop a takes divd, a 5/2.5 µm driver behind a 1/0.5 µm stage from div, and flop b takes divb, a 5/2.5 µm driver with an lvt NMOS. The data gates of flops a and b went from 2 to 4 µm, because flop b's master at ss_hot /7 still settled late with the estimates doubled: the move there was 3.16 ps at 2 µm, 1.70 at 3 µm and 1.21 at 4 µm.

@@ -263,7 +263,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - A bottom switch fast enough for the tracking lag carries enough channel charge to lift both samples by 0.1 to 0.2 V, which the duty sensor's mean keeps.
      - serious
      - Dummies on both plates (the samples sit 10 mV low at ss_hot) and a replica pair on a mid-supply divider whose held value, vrep, the duty sensor compares with the mean of v3 and v4.
-     - Rows ref_duty with samples and duty_step; the refbuf search at /8 at tt, ``make refbuf-div8``, ended at code 34 with vx's duty at 50.098% (commit 5f300e0, schematic; design notes, Trim at its top code).
+     - Rows ref_duty with samples and duty_step; the refbuf search at /8 at tt, ``make refbuf-div8``, ended at code 32 with vx's duty at 49.939% (commit acd9328, schematic; design notes, vx's duty trimmed 0.3% high at ss_hot with the top switch opening late).
    * - R29
      - A sampler's track start on the same ck edge as the other's hold kicks vx inside that hold.
      - serious
@@ -272,7 +272,7 @@ The last column names the bench, row or run that covers the finding. Where that 
    * - R30
      - During acquisition a hold on vx's flat top with the pedestal on it lifts a plate past 1.95 V.
      - serious
-     - The stress bench adds a run with the ring 1% fast, so that the holds sweep all of vx. It showed holds on vx's flat bottom pulling a plate 0.27 V below vss, which NMOS top and transfer switches and a bottom dummy removed (design notes, Plates pushed below vss at vx's rails).
+     - The stress bench adds a run with the ring 1% fast, so that the holds sweep all of vx. It showed holds on vx's flat bottom pulling a plate 0.27 V below vss, which NMOS top and transfer switches and a bottom dummy removed (design notes, Plates pushed below vss at vx's rails). At ff_cold the sweep then put 1.963 V between a top switch's gate and vx, which the reference buffer's switch dummies and the detector's resized drivers brought to 1.9464 V (design notes, 1.953 V on early_out and 1.963 V across a top switch at ff_cold).
      - Row detector_stress over both runs at every corner.
    * - R31
      - The sample is isolated only when the top gate opens, while the nonoverlap row measured phi2 from phi1.
