@@ -3,9 +3,10 @@ CORNER ?= tt
 ITRIM_CODE ?= 15
 BENCH ?= loop
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 LOOP_RUN := build/signoff/schram.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: setup test refbuf-div8 loop tight-loop long-loop itrim-step bench signoff presets plots dev clean
+.PHONY: setup test layout layout-plot loop tight-loop long-loop itrim-step bench signoff presets plots dev clean
 
 # python packages at the versions CI uses, and the simulators the benches call
 setup:
@@ -15,6 +16,13 @@ setup:
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# the detector's drawing, from circuits/detector.spice; PYTHON_EXE must have the klayout module
+layout:
+	$(PYTHON_EXE) layout/detector.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/detector.gds doc/plots/detector_layout.png --width 900
 
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -34,15 +42,6 @@ itrim-step:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# the refbuf bench's trim search at /8 and 800 MHz instead of /7, on a copy of the committed tree
-refbuf-div8:
-	rm -rf build/dev/refbuf8 && mkdir -p build/dev/refbuf8
-	git archive HEAD | tar -x -C build/dev/refbuf8
-	cd build/dev/refbuf8 && sed -i -e 's/^rratio1 ratio1 0 1k/rratio1 vcode ratio1 1k/' -e 's/^rratio0 vcode ratio0 1k/rratio0 ratio0 0 1k/' \
-	  -e 's/0.674286n 1.428571n)/0.585n 1.25n)/' benches/refbuf_blocks.inc && \
-	  grep -q 'rratio1 vcode ratio1' benches/refbuf_blocks.inc && grep -c '0.585n 1.25n)' benches/refbuf_blocks.inc | grep -q 2 && \
-	  signoff sim signoff/schram.toml refbuf --corner $(CORNER) --samples 0
 
 tuning bank nonoverlap divider bias ringstart gm:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -45,7 +45,7 @@ xdrv90 p90 clk90 vdd vss clock_driver
 cload0 clk0 vss 150f
 cload90 clk90 vss 150f
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
-xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 
 * reference slope at 2 V/ns, placed after a first pass so that vx crosses mid-supply at the holds
@@ -121,11 +121,11 @@ foreach n 6 7 8
   alter vratio0 dc = $r0
   alter @vref[pulse] = [ 0 $vd 3n 0.9n 0.9n 4.1n 10n ]
 
-* run to 28 ns, read the ring's period and the phase of the holds, place vx and go on
+* run to 25 ns, read the ring's period and the phase of the holds, place vx and go on
 * the stop and resume keep one run a ratio, since the ring's start-up is half of it
 * 7 ps a step moved the spacing by 0.2 ps at most against 5 ps, and 10 ps by up to 0.5 ps (design notes)
   delete all
-  stop when time > 28n
+  stop when time > 25n
   tran 5p 80n 0 7p
   meas tran first when v(ck)=$vh rise=1 td=14n
   meas tran last when v(ck)=$vh rise=$n td=14n
@@ -134,7 +134,7 @@ foreach n 6 7 8
   let shift = hold - 0.45n
   let delay = shift - reference*floor(shift/reference)
   let width = reference/2 - 0.9n
-  let next = hold + reference*ceil((28n - hold)/reference)
+  let next = hold + reference*ceil((25n - hold)/reference)
   let from1 = next - 1n
   let stop = next + 2*reference
   set delay = "$&delay"

@@ -1,11 +1,9 @@
-nonoverlap gap between the detector's top-plate gates and the transfer phases
+nonoverlap gap between the detector's phi1 and the transfer phases
 .include ../circuits/divider.spice
 
-* the ring's ck buffer; a 6/3 um driver left the divider miscounting at 1.15 GHz at ss_hot under the
-* detector's clock select
 .subckt bench_inverter in out vdd vss
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends bench_inverter
 
 vsup vdd 0 {vdd}
@@ -29,7 +27,7 @@ rvx vxs vx 1k
 cw_vx vx vss 40f
 
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
-xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 
 * next stages and wires
@@ -81,7 +79,7 @@ foreach case 1 2 3 4
   let width = $period/2 - 40p
   let reference = $n * $period
   let settle = 3 * reference
-  let stop = 6 * reference
+  let stop = 5 * reference
   set width = "$&width"
   set settle = "$&settle"
   set stop = "$&stop"
@@ -92,23 +90,19 @@ foreach case 1 2 3 4
 * at most 4 ps a step: against 2 ps every gap moved by 0.6 ps at most and gap_ps by 0.05 ps (design notes)
   tran 2p $stop 0 4p
 
-* in the fourth reference cycle: each transfer starts after the top gate that ends its sampler's
-* hold has opened, and ends before that sampler's bottom-plate gate rises to track again
-  meas tran open2 when v(xdet.t2)=$vh fall=1 td=$settle
-  meas tran open1 when v(xdet.t1)=$vh fall=1 td=open2
-* each transfer edge is looked for from a quarter period before its top gate, so an overlap reads negative
-  let before2b = open2 - reference/4
-  let before2 = open1 - reference/4
-  meas tran rise2b when v(phi2b)=$vh rise=1 td=before2b
-  meas tran fall2b when v(phi2b)=$vh fall=1 td=rise2b
-  meas tran track2 when v(xdet.gate2)=$vh rise=1 td=rise2b
-  meas tran rise2 when v(phi2)=$vh rise=1 td=before2
-  meas tran fall2 when v(phi2)=$vh fall=1 td=rise2
-  meas tran track1 when v(xdet.gate1)=$vh rise=1 td=rise2
-  let on2 = (rise2 - open1) * 1e12
-  let off2 = (track1 - fall2) * 1e12
-  let on2b = (rise2b - open2) * 1e12
-  let off2b = (track2 - fall2b) * 1e12
+* phi1 edges in the fourth reference cycle, each transfer edge beside them
+  meas tran rise1 when v(phi1)=$vh rise=1 td=$settle
+  meas tran fall1 when v(phi1)=$vh fall=1 td=rise1
+  let before_rise = rise1 - reference/2
+  let before_fall = fall1 - reference/4
+  meas tran fall2 when v(phi2)=$vh fall=1 td=before_rise
+  meas tran rise2 when v(phi2)=$vh rise=1 td=fall1
+  meas tran rise2b when v(phi2b)=$vh rise=1 td=rise1
+  meas tran fall2b when v(phi2b)=$vh fall=1 td=before_fall
+  let on2 = (rise2 - fall1) * 1e12
+  let off2 = (rise1 - fall2) * 1e12
+  let on2b = (rise2b - rise1) * 1e12
+  let off2b = (fall1 - fall2b) * 1e12
   echo case $case at $n: phi2 on $&on2 off $&off2, phi2b on $&on2b off $&off2b
   if on2 < $least_on2
     set least_on2 = "$&on2"

@@ -5,7 +5,7 @@ reference buffer duty after the trim search on the duty comparator, /7 at 700 MH
 
 .control
 set num_threads=1
-save v(vx) v(xdet.gate1) v(xdet.gate2) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vrep) v(xdiv.xcell1.a) v(xdiv.xcell1.outb) v(xdiv.xcell1.e1b) v(xdiv.xcell1.s) v(xdiv.xcell2.a) v(xdiv.xcell2.outb) v(xdiv.xcell2.e1b) v(xdiv.xcell2.s) v(xdiv.xcell3.a) v(xdiv.xcell3.outb) v(xdiv.xcell3.e1b) v(xdiv.xcell3.s) v(xdiv.w1) v(xdiv.w2) v(xdiv.w3) v(xdiv.late8b)
+save v(vx) v(xdet.gate1) v(xdet.gate2) v(xdet.c1) v(xdet.c2) v(phi2) v(phi2b) v(dcmp) v(vmid) v(xdiv.xcell1.a) v(xdiv.xcell1.outb) v(xdiv.xcell1.e1b) v(xdiv.xcell1.s) v(xdiv.xcell2.a) v(xdiv.xcell2.outb) v(xdiv.xcell2.e1b) v(xdiv.xcell2.s) v(xdiv.xcell3.a) v(xdiv.xcell3.outb) v(xdiv.xcell3.e1b) v(xdiv.xcell3.s) v(xdiv.w1) v(xdiv.w2) v(xdiv.w3) v(xdiv.late8b)
 
 * every vector that lives across runs is made here, before the first analysis
 let vd = @vsup[dc]
@@ -269,8 +269,8 @@ while step < 7
     let held_b = held_b + sample_b/4
     let j = j + 1
   end
-  meas tran vrep_at find v(vrep) at=$&at
-  echo "run $&runs step $&step code $&now highs $&count of $&k held $&held_a $&held_b vrep $&vrep_at"
+  meas tran vmid_at find v(vmid) at=$&at
+  echo "run $&runs step $&step code $&now highs $&count of $&k held $&held_a $&held_b vmid $&vmid_at"
 
 * the loop keeps the held samples equal as the duty moves, so the crystal follows too
   let lost = (held_a lt rail) | (held_b lt rail) | (held_a gt vd - rail) | (held_b gt vd - rail)

@@ -57,11 +57,11 @@ rd0 d0 dtrim0 1k
 xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vx refclk ib_ref vdd 0 refbuf
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
-xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd 0 detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd 0 detector
 xnov phi1 early_out phi2 phi2b vdd 0 nonoverlap
 
 * duty sensor, as in the core
-xsense v3 v4 vrep phi2 dcmp vdd 0 duty_sensor
+xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor
 
 * next stages: gm input pair on v3 and v4, bias consumers, logic and window comparator clocks
 cgm3 v3 0 23f

@@ -58,17 +58,14 @@ xm_rp vrep vrep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.5
 xm_rn vrep vrep sr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_rf sr en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* duty trim, dtrim units steered into vrep and 2 sunk
+* duty trim, dtrim units steered into vrep and 32 sunk
 * units at l 15 for matching, because the carry into dtrim5 sets 32 units against 31
 xm_mt vbt ib_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_dt vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
 xm_offt vbt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_pt vbu vbt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
 xm_du vbu vbu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
-* two units sunk, not 32: the detector's plates load vx's rising slope from vss to the crossing
-* and its falling slope only from where the nmos top switch conducts, about 1.3 V, so vx's duty
-* sits about 3% low under the detector, and the trim's middle code lands where that is made up
-xm_tsnk vrep vbu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xm_tsnk vrep vbu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 * an unselected unit is dumped to ground rather than cut off, so its drain stays near vrep and
 * a code step, or a code alternating every cycle, moves no stored charge into vrep
 * switches widen with the bit, because at ss_hot a minimum switch dropped 0.65 V at 32 units
@@ -112,11 +109,6 @@ xm_swp sp n3 vdd vdd sky130_fd_pr__pfet_01v8 w=38 l=0.15 nf=19 ad=11.02 as=11.02
 xm_sp vx vbp sp vdd sky130_fd_pr__pfet_01v8 w=38 l=0.25 nf=19 ad=11.02 as=11.02 pd=87.02 ps=87.02
 xm_sn vx vbn sn vss sky130_fd_pr__nfet_01v8 w=19 l=0.25 nf=19 ad=5.51 as=5.51 pd=49.02 ps=49.02
 xm_swn sn n3 vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.15 nf=19 ad=5.51 as=5.51 pd=49.02 ps=49.02
-* half-size dummies on the switches' inner nodes, gated by n2, n3's complement, which moves a little
-* before n3: they take back the charge that n3's edges put through the switches onto sn and sp, which
-* the current sources passed on to vx and pulled vx 0.15 V below vss at ff_cold where no plate held it
-xm_dsn sn n2 sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_dsp sp n2 sp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm_xoff vx enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cw_vx vx vss 20f
 

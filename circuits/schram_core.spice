@@ -11,7 +11,7 @@ xring vctrl band4 band3 band2 band1 band0 ring_en ib_ring ck ckb p0 p90 vdd vss 
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd vss divider
 
 * detector and filter
-xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd vss detector
+xdet vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd vss detector
 xnov phi1 early_out phi2 phi2b vdd vss nonoverlap
 xgm v3 v4 gtrim4 gtrim3 gtrim2 gtrim1 gtrim0 vctrl ib_gm vdd vss gm_stage
 xlf vctrl park vpark vdd vss loop_filter
@@ -19,7 +19,7 @@ xlf vctrl park vpark vdd vss loop_filter
 * duty sensor after each transfer, window sensors once a reference cycle
 * the window sensors look through an rc much slower than a cycle, so a latch's kick and its
 * reset average out before they reach vctrl
-xsense v3 v4 vrep phi2 dcmp vdd vss duty_sensor
+xsense v3 v4 vmid phi2 dcmp vdd vss duty_sensor
 xrw vctrl vctrls vss sky130_fd_pr__res_high_po w=0.35 l=215
 xcw vctrls vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcmph vctrls vctrls vhi vhi refclk whi vdd vss comparator

@@ -3,8 +3,6 @@ Design notes
 
 Each note is a failure met while the blocks were designed or the loop was closed, with its cause and its fix. Figures name the run that showed them. All runs are schematic simulations in ngspice with the kit's combined models.
 
-The detector was rebuilt around its hold instants (Rebuilt detector, the last section). The sections before it that name the detector's boosters, late dummies, hld and trk nodes or its drawing concern the previous detector, which stays in the history at commit 13b0c78.
-
 Loop closure
 ------------
 
@@ -695,7 +693,20 @@ Duty above the spacing at ss_hot
 Changes kept in the history
 ---------------------------
 
-Three changes were built and run on 2026-12-21 and 2026-12-22 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them. The ring's bank was held again in a later change (Bank plate holds, below), which is in the tree.
+Four changes were built and run from 2026-12-21 to 2026-12-23 and are kept in the history only, because each broke a row that the present tree meets. Their own notes travel with them. The ring's bank was held again in a later change (Bank plate holds, below), which is in the tree.
+
+Rebuilt detector (branch heads 1100cb6 and f54c83e)
+   The detector was rebuilt with bottom-plate sampling as the plan now describes it: NMOS bottom-plate switches driven from static flops through one NOR each, the same path for both samplers, a second flop a ring period later for each track start, lvt NMOS top and transfer switches with dummies on both plates, and a replica pair on its own mid-supply divider against which the duty sensor compares the held mean. Its design notes (section Rebuilt detector at that commit) record eleven failures met on the way. In the CI rehearsal of commit 13bc534 (schematic, stopped after about an hour, before its stress, duty_step and bank benches had finished) every hold_spacing sample lay within 5.7 ps (tt -4.3 to +4.3, ss_hot -5.2 to +5.7, ff_cold -3.6 to +3.8 ps), nominal spacing within 1.2 ps at every corner and ratio, nonoverlap_gap measured from the top gates 716, 926 and 564 ps, and the loop wandered 3.71, 2.84 and 5.23 ps. It was set aside for three reasons. First, the CI rehearsal of commit ae90f1f (2026-12-22 and 23, schematic) gave 1.963 V of detector_stress at ff_cold on the stress bench's new run with the ring 1% fast, and 1.953 V on the locked run at /8, against 1.95 V, which this tree's detector meets. Second, ref_duty failed in 5 of 30 samples, with 9 samples at the trim's top code, because vx's own duty under the detector sits about 2.5% low (probably the track start's charge on vx's current-limited flats, not verified). Third, doubling its wire estimates moved the spacing by up to 2.69 ps at ss_hot (divider bench, ``signoff sim`` of commit 13bc534 and of a copy with the estimates doubled, nominal, schematic). Its ring taps on stages 2 and 4, widened to 4/2 µm, had left the logic around the model unable to lock at ss_hot /7 in the rehearsal of commit 13bc534, and were reverted in commit ae90f1f. A second attempt followed on 2026-12-23 (branch head f54c83e). It is the detector of 1100cb6 with early_out's inverter at 1/0.5 µm, divb's driver at 5/2.5 µm with an lvt NMOS, flop a fed from a local two-stage copy of div, data gates of 4 µm, and the top-switch driver at 16/8 µm behind a 2.5/1.25 µm gn stage. Its reference buffer adds half-size dummies on the slope stage's switch nodes and sinks two trim units instead of 32. Its design notes (section Rebuilt detector at that commit) record six more failures, each with cause and fix. Its CI run (commit acd9328, 2026-12-23; schematic, and model where marked) gave:
+
+   - ref_duty in all 30 samples: tt 49.78 to 50.16%, ss_hot 49.67 to 50.37%, ff_cold 49.93 to 50.09%, with every trim code between 13 and 43.
+   - hold_spacing in all 30 samples: tt -6.57 to +5.83 ps, ss_hot -9.30 to +7.50 ps, ff_cold -5.33 to +5.42 ps. Nominal spacing within 1.2 ps at every corner and ratio.
+   - nonoverlap_gap 717, 927 and 564 ps.
+   - detector_stress 1.856, 1.776 and 1.9464 V, the last over the locked runs and the 1%-off sweep alike. held_scatter 0.93, 1.06 and 1.27 mV.
+   - Model: phase margin 65.4, 66.6 and 62.0°, lock time 17.80, 17.20 and 17.85 µs, jitter 2.81 ps at tt (an estimate).
+   - Doubling every wire estimate in the detector moved the spacing by 1.21 ps at most (divider bench, ``signoff sim``, nominal).
+   - ``make refbuf-div8`` at tt on the same commit ended at code 32, 49.939%.
+
+   It was set aside for two misses, both of rows that this tree meets. First, the loop bench's wander at tt was 10.49 ps against 10 (7.17 and 9.05 ps at ss_hot and ff_cold), so lock_typical and lock_corners failed at tt. On commit 5f300e0, which differs only in gn's stage (2/1 µm), the same bench read 4.24, 8.88 and 8.97 ps in a rehearsal stopped before its last benches. Neither figure comes from a converged run, so they do not show whether the loop or the integrator's meander moved (design review L18; ``loop_run_settled``). Second, bandwidth at ss_hot /6 was 2.98 MHz against the 3 MHz floor (model), because the detector's gain moved and the filter was not re-centred. The stop's time did not allow a rerun of either.
 
 Held bank plates (commit e7b3af7)
    Cause: each off plate of the ring's bank was held at mid-supply from a ladder inside the ring through res_xhigh_po (0.18 to 1.43 MΩ). The plates stayed within -0.053 to 1.733 V at ss_hot and the drift after a band step fell from -76 to -15 ppm, but band 0 at ss_hot now reached 800 MHz only near vctrl 1.06 V, where the ring gains about 100 MHz/V, and the loop bench's vctrl preset stopped on two pre-runs whose frequencies scattered by 0.1%. The kit's res_xhigh_po model also made every ring deck 2.7 times slower to simulate, which the loop and CI cannot carry. Fix: not made yet. A hold whose model adds no nodes, and a band-0 margin at ss_hot, are needed (``band_plate_bias``).
@@ -1229,62 +1240,3 @@ Model bench on the held bank
 
 Impulse-sensitivity kicks in three bunches
    Cause: the model bench times its 32 kicks on the ring's nodes a1 and a2 at golden-ratio places of an 800 MHz period. On the ring with the held bank the preset vctrl at ss_hot gave 804.3 MHz in the kick deck, so each kick on one node moved on by 0.32 of a cycle instead of a golden-ratio step, and the kicks fell in three bunches with gaps of 0.32 cycle. The bench stopped at ss_hot in the CI rehearsal of 2026-12-22 (commit f8cb688), so bandwidth, phase_margin and lock_time had no value there. A run of the same deck with kicks of a quarter of the charge gave the same bunches, so the schedule and not the kicks' size was at fault. Fix: the bench first runs the ring free for 30 ns and times the kicks on the period it measures. ``signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold`` on 2026-12-22 (schematic and model) then gave every row at every corner: bandwidth 3.72 to 3.75, 3.34 to 3.50 and 4.05 to 5.15 MHz, phase margin 64.97, 66.45 and 61.62°, lock time 17.80, 17.21 and 17.87 µs, and a jitter estimate of 2.67 ps at tt (2.59 ps in the rehearsal, with the kicks timed on 800 MHz).
-
-Rebuilt detector
-----------------
-
-Each hold is now the opening of an NMOS bottom-plate switch. Its gate is a NOR whose hold input is a static flop's output, so the path from ck or ckb to a hold is the clock select, the flop's slave gate, its output inverter and the NOR, the same for both samplers. The NOR's other input comes from a second flop one ring period later, so each sampler starts to track a ring period after the other's hold. The top switch, an lvt NMOS, opens a fixed delay after the bottom switch, and a third switch grounds the bottom plate again once the top switch is open, so the held sample sits on the top plate against vss until its transfer. A replica pair samples a mid-supply divider on the same gates and transfer phases onto one hold, vrep, which the duty sensor compares with the mean of v3 and v4. phi1 rises as the second sampler's top switch opens and falls as the first's opens. The timing nodes carry wire estimates at the figures that the previous drawing measured for nets of the same kind (``doc/layout.rst``): 16 fF on the clock lines and hold gates, 10 fF on the flops' held nodes, 20 fF on the flop outputs, 17 fF on the top plates and 24 fF on the top-switch gates.
-
-The runs below are ``signoff sim`` of one bench at one or three corners on 2026-12-22 (schematic), or development decks made from a bench's own run folder; each names its bench.
-
-Slave of flop d lost its state at ss_hot
-   Cause: the pull-down of the slave's feedback stack had its inner node named ``gnd``, which ngspice takes for ground, so the slave was pulled low whenever the clock was low. At ss_hot its held node sank within a ring period, qd pulsed twice a cycle and the divider bench read -4942 ps at /6. Fix: node renamed; the flops' feedback is now an inverter and a transmission gate (next note).
-
-2.02 V across a flop's feedback device at tt
-   Cause: a clocked-inverter feedback left its stack node floating while its data input was off, and the clock edge lifted it past the rail (stress bench at tt, xmpc4). Fix: each latch is held by an inverter and a transmission gate, so every flop node is driven.
-
-Held samples 55 to 78 mV low
-   Cause: the top switch's NMOS leaves part of its channel on the top plate when it opens, and a dummy on the bottom plate, switched by gn, drew its whole channel from the floating bottom plate while the bottom switch's 80 ps edge returns most of its own channel to vss. With 12, 3 and 0 µm of bottom dummy the replica's sample sat 78, 67 and 55 mV under its input at ss_hot (development deck from the divider bench at ss_hot /6). Fix: a 6 µm lvt dummy on the top plate, switched by r once the top switch is open, with the 8 µm bottom dummy of the next note: 10 mV low at ss_hot.
-
-Hold spacing spread with sigma of about 9 ps
-   Cause: the first flops had a 1/0.5 µm master inverter that drove the slave's held node through a 1.5/2 µm gate at the hold, so its threshold mismatch set the delay. Five tt samples gave -10.8 to +14.0 ps, alike at 6, 7 and 8 (divider bench). Fix: master inverter 4/2 µm, slave gate 3/4 µm, outputs 12/6 µm, clock select 4 µm and select drivers 2/1 µm. The ten tt samples then spread -5.5 to +3.9 ps at 6 and 8, and -7.5 to +8.1 ps at 7, where the ring's ck against ckb added up to 8.5 ps. The ring's taps on stages 2 and 4 were widened to the 4/2 µm of stages 1 and 3 and its ck buffers to 8/4 µm, which left the ten tt samples within -4.4 to +4.1 ps at every ratio (commit 845d833). That ring was about 1.5% slower: with the tuning table and loop presets written again for it, the 800 MHz point at ss_hot moved from vctrl 0.87 to 0.98 V in band 0 and K_VCO from 141.5 to 118.5 MHz/V, and in the CI rehearsal of commit 13bc534 the logic around the model never locked at ss_hot /7 (its park code left the ring 1.8% off, three times) and the logic bench failed 12 checks against 4. The taps went back to 2/1 µm with the former table and presets, and only the 8/4 µm ck buffers stay (``ring_taps``).
-
-Plates pushed below vss at vx's rails
-   Cause: the stress bench's new run with the ring 1% fast (design review R30) puts holds on vx's flat bottom, where the slope stage holds vx with its current source only. The hold's kick then pulled vx to -0.22 V and the held plate to -0.27 V, 2.07 V across the transfer gate's PMOS at tt. With a transmission gate on the top plate, a sample of vx's flat top sat above vdd as well. Fix: the top and transfer switches are lvt NMOS alone, so samples clip near 1.3 V and a transfer gate whose plate dips sits at vss; the top switch went from 32 to 16 µm, the bottom switch from 24 to 16 µm with an 8 µm dummy on gn. A development deck from the stress bench with the holds on vx's flats gave 1.92 V at tt.
-
-Replica's input pulled 40 to 74 mV low
-   Cause: at start-up the replica's plates and vrep take their charge from the replica's input. Through the bias's vmid (its ladder and 1 pF) the input sat 40 mV under mid-supply at tt 75 ns after the start, and through a 93 kΩ divider 74 mV (development deck from the stress bench). The refbuf bench starts each trim step from its operating point, so the trim nulled vx's duty 40 mV under mid-supply, 49.56% at tt (code 51). Fix: the replica samples its own divider of two 10 kΩ res_high_po with 1 pF, which settles within a cycle: 49.94% at tt (code 57) and 49.64% at ss_hot (code 59), nominal, on commit 2242489. vmid left the detector's ports.
-
-Nodes 60 to 110 mV past a rail at ff_cold
-   Cause: at 1.89 V a node may pass a rail by 60 mV only. Small, lightly loaded inverters with fast inputs (the top-switch gate t and its copies r and u, the flops' feedback nodes and qn outputs, phi1b) overshot by 60 to 110 mV at ff_cold (development decks from the stress bench with the holds on the crossings and on vx's flats; 1.999 V on phi1b's NOR in the stress bench). Fix: the wire estimates above, gn and t driven by 3/1.5 and 12/6 µm inverters, the phi1 logic fed from slow copies of t, and outputs of 12/6 µm: 1.944 V locked at /8 and 1.934 V with holds on vx's flats in the same decks. The top switch now opens about 220 ps after the bottom switch at ss_hot.
-
-Flop b late at ss_hot /7
-   Cause: at /7 flop b takes divb on ckb half a ring period after the divider's ck edge, and its master node, 20 fF with the new estimates through a 0.84 µm gate, had not settled: divb arrived 371 ps before clkb, flop b ran 9 ps late against flop a, and the spacing read -8.98 ps, or -419.6 ps with every wire estimate doubled (divider bench at ss_hot). Fix: data gates of 2 µm and a 4/2 µm divb driver: 0.79 ps, and -1.70 ps doubled.
-
-Divider bench missed the seventh ck edge at ff_cold /7
-   Cause: the bench reads N ring periods between 14 and 25 ns, and the slower ring put the seventh rise past 25 ns at ff_cold /7. Fix: the first pass runs to 28 ns.
-
-Nonoverlap bench miscounted at 1.15 GHz at ss_hot
-   Cause: the bench's 6/3 µm driver on ck, standing for the ring's buffer, gave the divider slow edges under the detector's wider clock select, and the divider's /7 output skipped a count (gap -627 ps). Fix: the driver is the ring's new 8/4 µm buffer: 692 ps (development deck from the bench at ss_hot, commit 845d833).
-
-1.953 V on early_out and 1.963 V across a top switch at ff_cold
-   Cause: in the CI rehearsal of commit ae90f1f the stress bench at ff_cold read 1.953 V on the early_out inverter, locked at /8, and 1.963 V between the top switch's gate t1 and vx in the run with the ring 1% off. early_out's 2/1 µm inverter was large against its load and took divb's sharp edge. On the sweep, the worst hold fell 0.5 ns before vx's rise: the hold's kick and the slope stage's own switch kick (next note) held vx 40 mV below vss while gn's rise lifted t1 to 1.92 V through its driver. Away from the holds, vx's slope lifted t through the top switch's channel by up to 54 mV. Development decks from the stress bench at ff_cold /8, with the crystal placed for holds on the crossings and at the sweep's worst point, gave 1.953 and 1.964 V. Fix: early_out's inverter 1/0.5 µm (1.928 V), a 16/8 µm driver on t behind a 2/1 µm gn stage (t at most 1.930 V; gn's stage later became 2.5/1.25 µm, below), divb's driver with an lvt NMOS (Flop a 3.3 ps late with the wire estimates doubled), and dummies in the reference buffer (next note). The same decks then gave 1.943 V at most. ``signoff sim`` of the stress bench at ff_cold on the tree that brings these notes gave 1.9464 V, on flop a's master node (xmpa2), locked at /8 and on the sweep alike.
-
-vx 0.15 V below vss from the slope stage's own switches
-   Cause: the slope stage's switches sit between the current sources and the rails. n3's falling edge put charge through the 19 µm NMOS switch's overlap and channel onto sn, and the current source passed it on to vx, so vx dipped 0.15 V below vss just before each rise at ff_cold where no plate was tracking, and 40 to 57 mV where one was (the decks above). Fix: half-size dummies on sn and sp (5 and 10 µm), gated by n2, n3's complement, which moves a little before n3. Dummies driven from a separate inverter on n3 came 20 ps late and left 1.943 V at the sweep's worst point, against 1.916 V when gated by n2.
-
-Trim at its top code
-   Cause: the top switch is an NMOS alone, so a plate follows vx from vss up to the crossing on the rising slope, but only from about 1.3 V down to the crossing on the falling slope. The plates therefore slow vx's rise more than its fall, and vx's duty sits about 3% low under the detector. The trim ended at code 57 to 60 in nominal runs and at 63 in 9 of 30 samples (CI rehearsal of commit 13bc534). With the dummies above it ended at 63 at tt (50.04%, refbuf bench, nominal). Fix: two units sunk against the steered ones instead of 32, so that the middle code makes up the detector's load. The refbuf bench, nominal, then ended at code 34 at tt (50.133%), 38 at ss_hot (50.327%) and 32 at ff_cold (50.064%), with 30 codes to spare either way (signoff sim, 2026-12-23, before the divider-output changes below, which do not touch the samplers). ``make refbuf-div8 CORNER=tt`` (the same search at /8 and 800 MHz, commit 5f300e0) ended at code 34, 50.098%. A transmission gate on the top plate would have loaded both slopes alike, but the stress run puts the plates past vdd at vx's top flat (Plates pushed below vss at vx's rails).
-
-vx's duty trimmed 0.3% high at ss_hot with the top switch opening late
-   Cause: between a hold and its top switch's opening the bottom plate floats, so the sample keeps a share Cp/(C1 + Cp) of vx's further move, Cp being the bottom plate's own capacitance. After a rising hold the NMOS top switch stops following vx near 1.3 V, so that share is smaller than after a falling hold, and the held mean sits under the crossing by an amount that grows with the delay. The trim then sets vx's duty high. With gn's driver at 2/1 µm (the top switch opening 300 to 320 ps after the hold at ss_hot) the refbuf bench, nominal, ended at 50.133% at tt (code 34) and 50.327% at ss_hot (code 38). In the CI rehearsal of commit 5f300e0 every one of the 30 samples ended between codes 12 and 46, but ss_hot samples 1 and 2 read 50.77 and 50.64%. With gn's driver at 3/1.5 µm ss_hot read 49.741% (code 32). Fix: gn's driver 2.5/1.25 µm, so the top switch opens 256 to 274 ps after the hold at ss_hot: 49.955% at tt (code 32) and 49.976% at ss_hot (code 35), nominal (signoff sim, 2026-12-23). ``make refbuf-div8 CORNER=tt``, the same search at /8 and 800 MHz, ended at code 32 with 49.939% on commit acd9328. The stress bench at ff_cold gave 1.9464 V on that detector, the same as at 2/1 µm.
-
-Flop a 3.3 ps late with the wire estimates doubled
-   Cause: flop a took div straight from the divider's 2/1 µm output. At ss_hot /8, each time ck fell, the masters' nodes shared their charge with div through the data gates. div fell from 1.71 to 1.30 V, and was still 50 mV low when flop a captured, so flop a's master sat at 1.58 V against flop b's 1.69 V. With every wire estimate doubled flop a ran 3.3 ps late and the spacing moved by 3.49 ps. Doubling only the flop nodes' estimates gave the same move, and a flat vx gave it as well (development decks from the divider bench at ss_hot /8). Feeding both flops from div, with a restoring inverter in flop b's master, made it worse: 26.7 ps doubled at ss_hot /8. Fix: flop a takes divd, a 5/2.5 µm driver behind a 1/0.5 µm stage from div, and flop b takes divb, a 5/2.5 µm driver with an lvt NMOS. The data gates of flops a and b went from 2 to 4 µm, because flop b's master at ss_hot /7 still settled late with the estimates doubled: the move there was 3.16 ps at 2 µm, 1.70 at 3 µm and 1.21 at 4 µm.
-
-Wire sensitivity
-   The divider bench on this detector (``signoff sim``, nominal, 2026-12-23, schematic, on the tree of the commit that brings this note) gives a spacing of -1.07, 0.72 and -0.99 ps at 6, 7 and 8 at tt, -1.20, 0.74 and -1.02 ps at ss_hot and -0.90, 0.63 and -0.89 ps at ff_cold. A copy with every wire estimate in the detector doubled gives -1.22, 0.59 and -0.91 ps, -1.34, -0.47 and -0.99 ps, and -0.99, 0.59 and -0.76 ps. The largest move is 1.21 ps, at ss_hot /7; every other is 0.15 ps or less. Before the changes of the note Flop a 3.3 ps late with the wire estimates doubled, the same pair of runs on commit 13bc534 moved by up to 2.69 ps at ss_hot /8 and 2.49 ps at /7.
-
-Nodes that float
-   The top plates c1, c2, cr1 and cr2 float from the top switch's opening to their transfer and again after it until tracking starts, v3, v4 and vrep between transfers, and the bottom plates for about 300 ps after each hold. They are the held samples, so they must float. Every other node of the detector is driven at all times.
-

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), one found by the refbuf bench (R22), the findings from reading the logic, model and corners (L8 to L15), those from a review of the plan's changes after them (R23 to R27), the findings from reading the detector's drawing and its repairs (L16 to L20), and those from a review of the plan's changes after them (R28 to R32). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), one found by the refbuf bench (R22), the findings from reading the logic, model and corners (L8 to L15), and those from a review of the plan's changes after them (R23 to R27). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -198,7 +198,7 @@ The last column names the bench, row or run that covers the finding. Where that 
      - The detector was sized against wire estimates of 0 to 10 fF a node, and its first drawing measured 12 to 47 fF, which parted the hold instants on the extraction.
      - serious
      - Put the drawn figures into the schematic's estimates, resize, then draw. A first resizing with each net's extracted capacitance held phase_spacing, nonoverlap_gap, detector_stress and held_scatter but drove the duty trim to its top code and missed lock_typical at tt. A second, with sampler 2's booster settled on vx's high level, held hold_spacing in 28 of 30 samples but missed lock_corners at ss_hot with 15.36 ps of wander and ran the trim to its top code there. Both are kept in the history and not in this tree. The drawing follows the netlist, and its third floorplan brings the second resizing's timing nodes to within its estimates but for gate1 and gate2.
-     - The previous detector and its drawing were retired (L16). The rebuilt detector carries the first drawing's figures as its estimates (design notes, Rebuilt detector), and its drawing is listed as ``detector_drawing`` and ``fault_layout``.
+     - ``signoff/detector.toml``: DRC, LVS, extraction and row hold_spacing on the extracted detector at every corner (``doc/layout.rst``). Listed as ``detector_layout``, ``detector:lvs``, ``detector:spec:hold_spacing``, ``detector:faults:booster_well_on_other_top`` and ``detector_dc_state``.
    * - L14
      - CI took 58 to 84 minutes on eight cores against the 30 aimed at.
      - moderate
@@ -234,53 +234,3 @@ The last column names the bench, row or run that covers the finding. Where that 
      - serious
      - Each half of the centring range covers 1.2 times the whole drift at the highest vpark, and Cs is preset to mid before a search rerun. Not built yet.
      - Listed as ``centring_path``.
-   * - L16
-     - The boosted samplers did not settle at ss_hot, held a 0.3 V offset and a pedestal, put 4 to 11 ps into the spacing and reached 2.03 V on the extraction.
-     - serious
-     - Bottom-plate sampling: an NMOS from each hold capacitor's bottom plate to vss sets the hold and an lvt NMOS on the top plate opens after it, with dummies on both plates; no boost and no node above vdd.
-     - Rows hold_spacing, phase_spacing, ref_duty, detector_stress and held_scatter at every corner (schematic). On the extraction: listed as ``detector_drawing``.
-   * - L17
-     - The hold lay seven stages from ck, four of them loaded or starved, and mismatch spread the spacing with sigma of 10 to 24 ps.
-     - serious
-     - Clock select, a static flop, its output inverter and a NOR, the same for both samplers, with no load capacitor or starved device; each flop's data from a strong local driver; the ring's ck buffers widened, its taps on stages 2 and 4 not (``ring_taps``). Doubling every wire estimate moves the spacing by 1.21 ps at most, at ss_hot /7, against the 2 ps aimed at.
-     - Row hold_spacing with ten samples at every corner; the divider bench with the estimates doubled, nominal, at every corner and ratio (design notes, Wire sensitivity).
-   * - L18
-     - The loop bench's wander is mostly the integrator's meander at reltol 2e-3.
-     - serious
-     - A loop run of 1.6 µs or longer at tolerances fixed by convergence. Not built yet.
-     - Listed as ``loop_run_settled``.
-   * - L19
-     - The layout script had grown into a router with a placement search.
-     - moderate
-     - A short hand-placed script for the rebuilt detector. The previous script was retired with its detector.
-     - Listed as ``detector_drawing``.
-   * - L20
-     - CI took 79 minutes on one machine and 190 on another of the same kind.
-     - serious
-     - The simpler detector's benches, and the README's figures from the closing run.
-     - The README's table and bench times; listed as ``ci_wall_time``.
-   * - R28
-     - A bottom switch fast enough for the tracking lag carries enough channel charge to lift both samples by 0.1 to 0.2 V, which the duty sensor's mean keeps.
-     - serious
-     - Dummies on both plates (the samples sit 10 mV low at ss_hot) and a replica pair on a mid-supply divider whose held value, vrep, the duty sensor compares with the mean of v3 and v4.
-     - Rows ref_duty with samples and duty_step; the refbuf search at /8 at tt, ``make refbuf-div8``, ended at code 32 with vx's duty at 49.939% (commit acd9328, schematic; design notes, vx's duty trimmed 0.3% high at ss_hot with the top switch opening late).
-   * - R29
-     - A sampler's track start on the same ck edge as the other's hold kicks vx inside that hold.
-     - serious
-     - Each sampler starts to track a ring period after the other's hold, from a second static flop on the same clock.
-     - Rows held_scatter and hold_spacing.
-   * - R30
-     - During acquisition a hold on vx's flat top with the pedestal on it lifts a plate past 1.95 V.
-     - serious
-     - The stress bench adds a run with the ring 1% fast, so that the holds sweep all of vx. It showed holds on vx's flat bottom pulling a plate 0.27 V below vss, which NMOS top and transfer switches and a bottom dummy removed (design notes, Plates pushed below vss at vx's rails). At ff_cold the sweep then put 1.963 V between a top switch's gate and vx, which the reference buffer's switch dummies and the detector's resized drivers brought to 1.9464 V (design notes, 1.953 V on early_out and 1.963 V across a top switch at ff_cold).
-     - Row detector_stress over both runs at every corner.
-   * - R31
-     - The sample is isolated only when the top gate opens, while the nonoverlap row measured phi2 from phi1.
-     - moderate
-     - phi1 rises and falls as the top gates open, and the gap is measured from the top gate that ends each hold to the transfer, and from the transfer's end to that sampler's next track start.
-     - Row nonoverlap_gap at every corner.
-   * - R32
-     - A convergence rule on one 20-cycle window is unsound.
-     - serious
-     - Runs of 1.6 µs or longer, judged on the rms of clk0's phase difference against a rerun at half the tolerances over the last 40 cycles. Not built yet.
-     - Listed as ``loop_run_settled``.

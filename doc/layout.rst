@@ -1,9 +1,9 @@
-Previous detector layout
-========================
+Detector layout
+===============
 
-This page records the drawing of the previous detector, whose samplers had boosted gates. That detector and its drawing were retired together: the script (``layout/detector.py``), its configuration (``signoff/detector.toml``), its layout fault and its plot stay in the history at commit 13b0c78. The rebuilt detector is not drawn yet (``signoff/pending``, ``detector_drawing``). Its estimated wire loads are taken from the wiring that this drawing measured on nets of the same kind, in the tables below.
+The double-sampling detector with its retiming flops is drawn by ``layout/detector.py``, a klayout.db script that reads the devices, nets and sizes (w, l, nf, m) of ``circuits/detector.spice`` and writes ``build/layout/detector.gds`` (``make layout``). The kit's KLayout PCell library is not installed, so the script draws every layer of every device itself. The GDS is built in CI before sign-off and is never committed. ``make layout-plot`` draws ``doc/plots/detector_layout.png`` from it with ``layout/plot.py``.
 
-The previous drawing was made by a klayout.db script that read the devices, nets and sizes of the detector's netlist and drew every layer of every device itself, because the kit's KLayout PCell library is not installed.
+.. image:: plots/detector_layout.png
 
 Floorplan
 ---------

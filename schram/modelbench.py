@@ -513,7 +513,7 @@ def detector_deck(deck, presets, dtrim, gtrim, delay, stop, steps, raw):
     lines += deck.instance("xgm", "gm_stage", {"vss": "0", "iout": "iout"}, gtrim)
     lines += [f"vout iout 0 {presets['vctrl']:.4f}"]
     # duty sensor, as in the core
-    lines += ["xsense v3 v4 vrep phi2 dcmp vdd 0 duty_sensor"]
+    lines += ["xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor"]
     lines += ["cw_vx vx 0 15f", "cw_v3 v3 0 5f", "cw_v4 v4 0 5f", "cw_phi1 phi1 0 10f", "cw_early early_out 0 8f",
               "cdcmp dcmp 0 10f", "crefclk refclk 0 20f"]
     probes = "v(sine) v(vx) v(v3) v(v4) v(phi2) v(xdet.gate1) v(xdet.gate2) i(vout)"

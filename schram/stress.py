@@ -1,10 +1,8 @@
-"""Stress bench: the detector with its real neighbours over locked cycles at 6, 7 and 8, and
-with the ring 1% off 8 times the reference so that its holds sweep all of vx.
+"""Stress bench: the detector with its real neighbours over locked cycles at 6, 7 and 8.
 
 Run by the sign-off tool as a command bench. It prints max_terminal_v, the largest voltage
-between two terminals of any 1.8 V device in the detector over all four runs, and
-held_scatter_mv, the cycle-to-cycle scatter of the held difference v3 - v4 read just before
-each transfer in the locked runs.
+between two terminals of any 1.8 V device in the detector, and held_scatter_mv, the
+cycle-to-cycle scatter of the held difference v3 - v4 read just before each transfer.
 """
 
 import argparse
@@ -40,19 +38,11 @@ NULL_LARGEST_STEP = 1e-9
 SETTLED_CYCLES = 12
 POINTS_PER_CYCLE = 200
 OPTIONS = "reltol=1e-4"
-# a ring 1% fast moves the holds across vx by a hundredth of a reference period a cycle, so 100
-# cycles after the start put a hold on every part of vx, its flat top and bottom too
-SWEEP_RATIO = 8
-SWEEP_OFFSET = 0.01
-SWEEP_START = 60e-9
-SWEEP_CYCLES = 101
-SWEEP_POINTS = 60
-SWEEP_OPTIONS = "reltol=1e-3"
 THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 DETECTOR = "detector"
 INSTANCE = "xdet"
 DETECTOR_PORTS = {"vx": "vx", "div": "div", "ck": "ck", "ckb": "ckb", "odd": "odd", "phi2": "phi2",
-                  "phi2b": "phi2b", "phi1": "phi1", "early_out": "early_out", "v3": "v3", "v4": "v4", "vrep": "vrep",
+                  "phi2b": "phi2b", "phi1": "phi1", "early_out": "early_out", "v3": "v3", "v4": "v4",
                   "vdd": "vdd", "vss": "0"}
 TERMINAL_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
 
@@ -176,17 +166,17 @@ def terminal_stress(devices, waves, start=None, stop=None):
     return found
 
 
-def worst_terminal(per_run):
-    """Largest terminal voltage over runs: (volts, device, pair, run).
+def worst_terminal(per_ratio):
+    """Largest terminal voltage over runs: (volts, device, pair, ratio).
 
-    per_run maps a run (a ratio or a name) to the result of terminal_stress.
+    per_ratio maps a ratio to the result of terminal_stress.
     """
     worst = None
-    for run, found in per_run.items():
+    for ratio, found in per_ratio.items():
         for name, pairs in found.items():
             for pair, volts in pairs.items():
                 if worst is None or volts > worst[0]:
-                    worst = (volts, name, pair, run)
+                    worst = (volts, name, pair, ratio)
     if worst is None:
         raise StressError("no device stress was measured")
     return worst
@@ -233,13 +223,13 @@ def scatter(series):
 
 # deck
 
-def ring_period(ratio, offset=0.0):
-    return REFERENCE_PERIOD / ratio / (1 + offset)
+def ring_period(ratio):
+    return REFERENCE_PERIOD / ratio
 
 
 def deck(header, netlist, vdd, ratio, crystal_delay, stop, raw, options, probes, codes=None, points=POINTS_PER_CYCLE,
-         preset=None, offset=0.0):
-    period = ring_period(ratio, offset)
+         preset=None):
+    period = ring_period(ratio)
     ratio1, ratio0 = RATIO_CODES[ratio]
     high = lambda bit: "vcode" if bit else "0"
     width = period / 2 - CLOCK_EDGE
@@ -252,8 +242,7 @@ def deck(header, netlist, vdd, ratio, crystal_delay, stop, raw, options, probes,
     bus = lambda prefix: " ".join(sorted((name for name in codes if name.startswith(prefix)),
                                          key=lambda name: -int(name[len(prefix):])))
     dtrim, gtrim = bus("dtrim"), bus("gtrim")
-    title = f"/{ratio}" if offset == 0 else f"/{ratio} with the ring {100 * offset:+.1f}% off"
-    return f"""detector stress, {title}
+    return f"""detector stress, /{ratio}
 .include {header}
 .include {netlist}
 {parents}
@@ -279,7 +268,7 @@ vsine sine 0 sin(0 0.6 100meg 0 0)
 bclip clip 0 v = 0.4*tanh(v(sine)/0.4)
 rsource clip xin 50
 
-* ring clocks at {ratio} times the reference{'' if offset == 0 else f' and {100 * offset:+.1f}%'}, with edges near the ring's (about 240 ps
+* ring clocks at exactly {ratio} times the reference, with edges near the ring's (about 240 ps
 * from 10 to 90% at tt): the divider bench's sharper edges overshoot the rails by 70 mV at ff_cold
 vckp ckp 0 pulse(0 {vdd} {clock_start:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.9e} {period:.9e})
 vckn ckn 0 pulse({vdd} 0 {clock_start:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.9e} {period:.9e})
@@ -292,13 +281,13 @@ xckn cknin ck vdd 0 bench_inverter
 xbias en ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 itrim4 itrim3 itrim2 itrim1 itrim0 ib_ref ib_gm ib_ring ib_cmp vmid vhi vlo vpark vdd 0 bias
 xref xin en {dtrim} vx refclk ib_ref vdd 0 refbuf
 xdiv ck ckb ratio1 ratio0 div early odd divclk vdd 0 divider
-{INSTANCE} vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vrep vdd 0 {DETECTOR}
+{INSTANCE} vx div ck ckb odd phi2 phi2b phi1 early_out v3 v4 vdd 0 {DETECTOR}
 xnov phi1 early_out phi2 phi2b vdd 0 nonoverlap
 xgm v3 v4 {gtrim} vctrl ib_gm vdd 0 gm_stage
 xlf vctrl park vpark vdd 0 loop_filter
 
 * duty sensor
-xsense v3 v4 vrep phi2 dcmp vdd 0 duty_sensor
+xsense v3 v4 vmid phi2 dcmp vdd 0 duty_sensor
 
 * ring, window comparators and logic as loads
 rring ib_ring 0 50k
@@ -443,21 +432,9 @@ def run_ratio(directory, header, netlist, vdd, ratio, devices, codes, options, p
             "points": run["time"].size, "run": run}
 
 
-def run_sweep(directory, header, netlist, vdd, devices, codes, ratio=SWEEP_RATIO, offset=SWEEP_OFFSET):
-    """The detector with the ring off N times the reference, so that its holds sweep all of vx."""
-    probes = probe_list(devices)
-    stop = SWEEP_START + SWEEP_CYCLES * REFERENCE_PERIOD
-    run = simulate(directory / "sweep", "sweep", deck(header, netlist, vdd, ratio, 0.0, stop, "sweep.raw", SWEEP_OPTIONS, probes,
-                                                        codes, SWEEP_POINTS, offset=offset))
-    holds = measure.crossings(run["time"], run[f"v({INSTANCE}.gate1)"], vdd / 2, "fall")
-    if np.sum(holds > SWEEP_START) < SWEEP_CYCLES - 2:
-        raise StressError(f"the sweep run holds {np.sum(holds > SWEEP_START)} times after its start, {SWEEP_CYCLES - 2} needed")
-    return {"ratio": ratio, "offset": offset, "stress": terminal_stress(devices, run, SWEEP_START), "points": run["time"].size}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m schram.stress")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--options", default=OPTIONS)
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE)
     arguments = parser.parse_args(argv)
@@ -475,12 +452,10 @@ def main(argv=None):
         devices = thin_oxide_devices(text)
         codes = trim_codes(text)
         print(f"1.8 V devices in the detector: {len(devices)}")
-        with ThreadPoolExecutor(max_workers=max(1, min(arguments.workers, len(RATIOS) + 1))) as pool:
-            sweep = pool.submit(run_sweep, directory, header, netlist, vdd, devices, codes)
+        with ThreadPoolExecutor(max_workers=max(1, min(arguments.workers, len(RATIOS)))) as pool:
             jobs = [pool.submit(run_ratio, directory, header, netlist, vdd, ratio, devices, codes, arguments.options, arguments.points)
                     for ratio in RATIOS]
             results = [job.result() for job in jobs]
-            swept = sweep.result()
     except (StressError, SpiceError, measure.MeasureError, OSError) as failure:
         print(f"stress bench failed: {failure}", file=sys.stderr)
         return 1
@@ -494,14 +469,9 @@ def main(argv=None):
               f"worst {name} v{''.join(pair)} {volts:.3f} V, held v3 - v4 before phi2 "
               f"{1e3 * rising.mean():+.2f} mV p-p {1e3 * np.ptp(rising):.2f}, before phi2b "
               f"{1e3 * falling.mean():+.2f} mV p-p {1e3 * np.ptp(falling):.2f}")
-    volts, name, pair, _ = worst_terminal({swept["ratio"]: swept["stress"]})
-    print(f"/{swept['ratio']} with the ring {100 * swept['offset']:+.1f}% off, holds over the whole period: {swept['points']} points, "
-          f"worst {name} v{''.join(pair)} {volts:.3f} V")
-    runs = {f"/{result['ratio']}": result["stress"] for result in results}
-    runs[f"/{swept['ratio']} off frequency"] = swept["stress"]
-    volts, name, pair, run = worst_terminal(runs)
+    volts, name, pair, ratio = worst_terminal({result["ratio"]: result["stress"] for result in results})
     held = max(scatter(result["held"]) for result in results)
-    print(f"worst terminal pair: {INSTANCE}.{name} v{''.join(pair)} at {run}")
+    print(f"worst terminal pair: {INSTANCE}.{name} v{''.join(pair)} at /{ratio}")
     print(f"max_terminal_v = {volts:.4f}")
     print(f"held_scatter_mv = {held * 1e3:.3f}")
     return 0

@@ -192,23 +192,6 @@ def test_deck_carries_ratio_codes_and_clock_period():
     assert ".ic v(v3)=0.9000 v(v4)=0.9000" in text
 
 
-
-@pytest.mark.parametrize("offset", [0.01, -0.005])
-def test_deck_off_frequency_moves_only_the_ring_clocks(offset):
-    text = stress.deck("h.spice", "n.spice", 1.8, 8, 0.0, 1.07e-6, "x.raw", "reltol=1e-3", ["v(vx)"], trims(), 60, offset=offset)
-    period = 10e-9 / 8 / (1 + offset)
-    assert f"{period:.9e})" in text
-    assert f"{10e-9 / 8:.9e})" not in text
-    assert "sin(0 0.6 100meg 0 0)" in text
-    assert f"tran 5p 1.070000e-06 0 {period / 60:.4e}" in text
-    assert f"{100 * offset:+.1f}% off" in text
-
-
-def test_ring_period_with_an_offset():
-    assert stress.ring_period(8) == pytest.approx(1.25e-9)
-    assert stress.ring_period(8, 0.01) == pytest.approx(1.25e-9 / 1.01)
-    assert stress.ring_period(6, -0.01) > stress.ring_period(6)
-
 def placement_run(hold_rise, hold_fall, vdd=1.8):
     """vx rising at 2 ns and falling at 7 ns of each 10 ns cycle; holds at the given offsets."""
     time = np.arange(0, 60e-9, 5e-12)

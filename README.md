@@ -8,17 +8,15 @@ The loop is a type-II sampling PLL without a PFD or charge pump. A differential 
 xin ─► refbuf ──vx──► detector ──v3,v4──► gm_stage ──► loop_filter ──vctrl──► ring ──► clock_driver ×2 ──► clk0, clk90
         ▲ dtrim        ▲ phi2,phi2b  │phi1,early   ▲ gtrim        ▲ park, vpark      │ band
         │              └─ nonoverlap ◄┘                                              ├── ck, ckb ──► detector (retimer)
-  comparator ×3: duty (v3, v4 through a preamp against vrep), vctrl high, vctrl low  └── divider ÷6,7,8 ──div──► detector
+  comparator ×3: duty (v3, v4 through a preamp against vmid), vctrl high, vctrl low  └── divider ÷6,7,8 ──div──► detector
   bias (beta multiplier with start-up, enabled by the IP's enable pin) ──► every block
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in `circuits/`, with junction areas and estimated wire loads. `schram_core` connects them and brings the digital codes out as ports.
 
-The detector holds each sample by opening an NMOS switch between the hold capacitor's bottom plate and vss. The switch's gate is a NOR driven by a static flop on the ring's ck (or ckb, for the falling edge at /7), the same for both samplers, and a second flop a ring period later starts the other sampler's tracking. An lvt NMOS on the top plate opens a fixed delay after the hold. A replica pair samples a mid-supply divider on the same gates and transfer phases, and the duty sensor compares the mean of the two held samples with the replica's held value, so the switches' pedestal drops out of the duty trim. Each retiming flop takes its data from a strong driver inside the detector. The plates load vx's rising slope more than its falling one, and the reference buffer's duty trim is centred on that load. The design notes (Rebuilt detector) give the sizes' reasons and each failure met.
-
 ## Results
 
-The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-22 (commit f8cb688, 78 minutes on eight cores), on the circuits, logic and model of this change. That run ended SIGNOFF FAIL (exit 1): the model bench at ss_hot stopped because its impulse-sensitivity kicks, timed on an 800 MHz period, fell in three bunches on the ring's 804.3 MHz, so bandwidth, phase_margin and lock_time had no value at ss_hot and the filter fault could catch nothing. The next commit (b1f3684) times the kicks on the ring's own period, and the model rows below come from `signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold` on it (2026-12-22); The project's closing CI run of commit 9e5b4f9 (the tree of this section) passed in 4749 s (79 minutes); its figures were not kept, so the table still gives those of commit f8cb688. The commits after it change only this file, the design notes, the design-review table, the text of `signoff/pending`, `doc/plots/tuning.png`, and the layout script's internal tables (the drawing of `circuits/detector.spice` is the same shape for shape). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. No row of the whole IP comes from an extracted layout yet; the drawn detector's own configuration is described below. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
+The figures below come from a run of `.ci/run` in a fresh clone beside a copy of the shared specification with an empty HOME on 2026-12-22 (commit f8cb688, 78 minutes on eight cores), on the circuits, logic and model of this change. That run ended SIGNOFF FAIL (exit 1): the model bench at ss_hot stopped because its impulse-sensitivity kicks, timed on an 800 MHz period, fell in three bunches on the ring's 804.3 MHz, so bandwidth, phase_margin and lock_time had no value at ss_hot and the filter fault could catch nothing. The next commit (b1f3684) times the kicks on the ring's own period, and the model rows below come from `signoff sim signoff/schram.toml model --corner tt,ss_hot,ff_cold` on it (2026-12-22); The project's closing CI run of commit 9e5b4f9 (the tree of this section) passed in 4749 s (79 minutes); its figures were not kept, so the table still gives those of commit f8cb688. The commits after f8cb688 change only this file, the design notes, the design-review table, the text of `signoff/pending`, `doc/plots/tuning.png`, and the layout script's internal tables (the drawing of `circuits/detector.spice` is the same shape for shape). A detector rebuilt with bottom-plate sampling is kept in the history only (branch heads 1100cb6 and f54c83e). In the CI run of its second attempt (commit acd9328, 2026-12-23, schematic) it met ref_duty and hold_spacing in all 30 samples, 49.67 to 50.37% and within 9.3 ps, and detector_stress at 1.9464 V at ff_cold. It missed lock_typical at tt with 10.49 ps of wander against 10, and bandwidth at ss_hot /6 with 2.98 MHz against 3 (model). This tree meets both rows (design notes, Changes kept in the history). Rows marked schematic are ngspice runs of the transistor cells with junction areas and estimated wire loads. Rows marked model come from the phase-domain model fed by block runs at the same corner, and its noise figures are estimates. No row of the whole IP comes from an extracted layout yet; the drawn detector's own configuration is described below. Samples are fixed-seed mismatch runs. Rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|
@@ -104,7 +102,7 @@ The tests of the measurement code, the model and the logic's acquisition model (
 
 Both first run `make setup`, which installs the Python packages of `requirements.txt` at the versions CI uses (numpy, pytest, cocotb) and Icarus Verilog where it is missing, so they work on a fresh machine that has ngspice, the kit and `signoff`. `.ci/run` calls `make setup` and `make test` before sign-off.
 
-The detector has no drawing yet. The drawing of the previous detector, with boosted samplers, was retired with it, and its script and configuration stay in the history (commit 13b0c78); `doc/layout.rst` keeps what that drawing measured, because the rebuilt detector's wire estimates come from it.
+`make layout` draws the detector into `build/layout/detector.gds` from `circuits/detector.spice` with the klayout module of `$PYTHON_EXE`, and `make layout-plot` redraws `doc/plots/detector_layout.png`; `.ci/run` builds the drawing before sign-off. The drawing is described in `doc/layout.rst`.
 
 Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make tight-loop` runs the last loop bench run again at reltol 1e-4 with 50 or more time points a ring cycle, about 30 minutes at tt. `make long-loop` does the same for 3 µs and prints the phase error of every reference cycle. `make itrim-step ITRIM_CODE=15` runs it again with one itrim step once the loop has settled and prints the step's phase excursion, about 50 minutes at ff_cold. `make presets` rewrites `benches/loop_presets.csv` from the tuning bench, `make plots` draws the lock transient of the last loop run, and `make dev` runs the behavioural development deck. The plots need matplotlib, which the tests and sign-off do not.
 
@@ -112,7 +110,9 @@ Any bench at any corner runs with `make bench BENCH=tuning CORNER=ss_hot`. `make
 
 The project needs the `signoff` command (the machine's sign-off tool), ngspice 45, the SKY130 kit under `$PDK_ROOT`, Icarus Verilog and cocotb (from the Python registry; `.ci/run` installs it). `make signoff` runs `signoff run signoff/schram.toml`, which simulates every bench at the three corners (tt, ss_hot at 1.71 V and 105 °C, ff_cold at 1.89 V and -40 °C) and holds each figure to the specification's limits in `signoff/schram.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row stands in `signoff/pending` the verdict can be at best SIGNOFF OPEN. The pending list holds every row not met yet and every part of the specification not built yet, each with its reason.
 
-The measurement code that turns a run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/spice.py`, `schram/loopbench.py`, `schram/modelbench.py`, `schram/stress.py`, `schram/phases.py`, `schram/duty.py`, `schram/jitter.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here. Two planted faults, each a patch that sign-off applies to a copy, must be caught: an inverted rounding of the duty trim's last decision in the logic (logic bench) and a zero-capacitor unit wired to vctrl in the filter (model bench, row phase_margin). The layout fault of the previous drawing went with it, and the fourth fault waits for the rebuilt detector's drawing (`signoff/pending`).
+The measurement code that turns a run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/spice.py`, `schram/loopbench.py`, `schram/modelbench.py`, `schram/stress.py`, `schram/phases.py`, `schram/duty.py`, `schram/jitter.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here. Three planted faults, each a patch that sign-off applies to a copy, must be caught: an inverted rounding of the duty trim's last decision in the logic (logic bench), a zero-capacitor unit wired to vctrl in the filter (model bench, row phase_margin), and the second booster's n-well tapped to top1 in the detector's drawing (LVS of `signoff/detector.toml`).
+
+`signoff run signoff/detector.toml` signs off the drawn detector on its own: DRC in KLayout and Magic, LVS, capacitance extraction and row hold_spacing of `benches/detector_hold.sp` on the extracted netlist at the three corners. The whole configuration `signoff/schram.toml` still simulates the detector's schematic, because it gives the detector no layout.
 
 ## Layout of the repository
 
@@ -122,7 +122,8 @@ The measurement code that turns a run into figures (`schram/measure.py`, `schram
 | benches | sign-off decks, the netlist that the refbuf and duty_step decks share, and the loop presets |
 | schram | measurement code, the command benches (loop, model, stress, phases, logic), the model, the gain rule, presets and plots |
 | rtl | the logic in SystemVerilog |
-| signoff | the sign-off configuration of the whole IP, the locked limits and the pending list |
+| signoff | the sign-off configurations (the whole IP, and the drawn detector), the locked limits and the pending list |
+| layout | the detector's klayout.db drawing and its plot script |
 | dev | the behavioural development deck, the block-swap harness and the tight-tolerance loop runs |
-| doc | the model, the logic, the previous detector's drawing, design notes, the design-review table and plots |
+| doc | the model, the logic, the detector's layout, design notes, the design-review table and plots |
 | tests | pytest cases, the cocotb modules of the logic bench (tests/logic), planted faults (tests/faults) and the tests' own inputs (tests/cases) |
