@@ -703,10 +703,10 @@ Rebuilt detector (branch heads 1100cb6 and f54c83e)
    - nonoverlap_gap 717, 927 and 564 ps.
    - detector_stress 1.856, 1.776 and 1.9464 V, the last over the locked runs and the 1%-off sweep alike. held_scatter 0.93, 1.06 and 1.27 mV.
    - Model: phase margin 65.4, 66.6 and 62.0°, lock time 17.80, 17.20 and 17.85 µs, jitter 2.81 ps at tt (an estimate).
-   - Doubling every wire estimate in the detector moved the spacing by 1.21 ps at most (divider bench, ``signoff sim``, nominal).
+   - Outside that run: doubling every wire estimate in the detector moved the spacing by 1.21 ps at most (divider bench, ``signoff sim``, nominal, schematic, on the detector of commit 5f300e0, whose hold path is the same).
    - ``make refbuf-div8`` at tt on the same commit ended at code 32, 49.939%.
 
-   It was set aside for two misses, both of rows that this tree meets. First, the loop bench's wander at tt was 10.49 ps against 10 (7.17 and 9.05 ps at ss_hot and ff_cold), so lock_typical and lock_corners failed at tt. On commit 5f300e0, which differs only in gn's stage (2/1 µm), the same bench read 4.24, 8.88 and 8.97 ps in a rehearsal stopped before its last benches. Neither figure comes from a converged run, so they do not show whether the loop or the integrator's meander moved (design review L18; ``loop_run_settled``). Second, bandwidth at ss_hot /6 was 2.98 MHz against the 3 MHz floor (model), because the detector's gain moved and the filter was not re-centred. The stop's time did not allow a rerun of either.
+   It was set aside for two misses, both of rows that this tree meets. First, the loop bench's wander at tt was 10.49 ps against 10 (7.17 and 9.05 ps at ss_hot and ff_cold), so lock_typical and lock_corners failed at tt. On commit 5f300e0, whose circuits differ only in gn's stage (2/1 µm), the same bench read 4.24, 8.88 and 8.97 ps in a rehearsal stopped before its last benches. Neither figure comes from a converged run, so they do not show whether the loop or the integrator's meander moved (design review L18; ``loop_run_settled``). Second, bandwidth at ss_hot /6 was 2.98 MHz against the 3 MHz floor (model), probably because the detector's gain moved; the gain was not compared with the previous detector's, and the filter was not re-centred. The stop's time did not allow a rerun of either.
 
 Held bank plates (commit e7b3af7)
    Cause: each off plate of the ring's bank was held at mid-supply from a ladder inside the ring through res_xhigh_po (0.18 to 1.43 MΩ). The plates stayed within -0.053 to 1.733 V at ss_hot and the drift after a band step fell from -76 to -15 ppm, but band 0 at ss_hot now reached 800 MHz only near vctrl 1.06 V, where the ring gains about 100 MHz/V, and the loop bench's vctrl preset stopped on two pre-runs whose frequencies scattered by 0.1%. The kit's res_xhigh_po model also made every ring deck 2.7 times slower to simulate, which the loop and CI cannot carry. Fix: not made yet. A hold whose model adds no nodes, and a band-0 margin at ss_hot, are needed (``band_plate_bias``).
