@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 and S2), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), one found by the refbuf bench (R22), the findings from reading the logic, model and corners (L8 to L15), and those from a review of the plan's changes after them (R23 to R27). No limit was eased for any of them.
+The plan was taken apart before design work began by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second set of cases, found later by reading the plan and the specification, follows (S1 to S3), then the findings from reading the first transistor loop (L1 to L7), from a review of the plan's changes after it (R13 to R17), one found by the phases bench (R18), three found while the bias's trims and the wider gain trim were built (R19 to R21), one found by the refbuf bench (R22), the findings from reading the logic, model and corners (L8 to L15), and those from a review of the plan's changes after them (R23 to R27). No limit was eased for any of them.
 
 The last column names the bench, row or run that covers the finding. Where that part is not built yet, the finding is listed in ``signoff/pending`` under the key given.
 
@@ -84,6 +84,11 @@ The last column names the bench, row or run that covers the finding. Where that 
      - serious
      - en low forces opposite levels on the two outputs of every stage, so a release always starts from a legal state.
      - Bench ``ringstart``: release of en at every band, and starts from the equal-output state, at every corner (rows ring_start and ring_start_time).
+   * - S3
+     - bias_ready had no driver or window. Lock follows it, so a late rise misses 20 µs; tied high, the search can start before the bias settles.
+     - moderate
+     - The logic's port table gives both.
+     - Row lock_time (bias_ready at 2 µs).
    * - L1
      - The detector's boosted sampler gates reach about 3.3 V, and booster devices saw more than 1.8 V between terminals.
      - serious

@@ -32,7 +32,7 @@ The figures below come from a run of `.ci/run` in a fresh clone beside a copy of
 | bias_start (µs) | ≤ 5 | 0.89 | 0.89 | 0.89 | schematic, bias |
 | bandwidth (MHz, over /6, /7, /8) | 3 to 6 | 3.72 to 3.75 | 3.34 to 3.50 | 4.05 to 5.15 | model, model (b1f3684) |
 | phase_margin (°) | ≥ 55 | 64.97 | 66.45 | 61.62 | model, model (b1f3684) |
-| lock_time (µs, worst of /6, /7, /8) | ≤ 20 | 17.80 | 17.21 | 17.87 | RTL around the model, model (b1f3684) |
+| lock_time (µs, worst of /6, /7, /8, with bias_ready 2 µs after reset) | ≤ 20 | 17.80 | 17.21 | 17.87 | RTL around the model, model (b1f3684) |
 | jitter, jitter_stretch (ps rms, 10 kHz to 50 MHz, estimate) | ≤ 12, stretch ≤ 8 | 2.67 | | | model, model (b1f3684) |
 | spur_stretch (dBc) | ≤ -40 | -82.6 | -90.9 | -83.6 | model, model (b1f3684) |
 | power (mW) | ≤ 10 | 7.05 | | | schematic, loop |
@@ -112,7 +112,7 @@ The project needs the `signoff` command (the machine's sign-off tool), ngspice 4
 
 The measurement code that turns a run into figures (`schram/measure.py`, `schram/rawfile.py`, `schram/spice.py`, `schram/loopbench.py`, `schram/modelbench.py`, `schram/stress.py`, `schram/phases.py`, `schram/duty.py`, `schram/jitter.py`) is product code with its own tests in `tests/`. Checks that the sign-off tool makes are not repeated here. Three planted faults, each a patch that sign-off applies to a copy, must be caught: an inverted rounding of the duty trim's last decision in the logic (logic bench), a zero-capacitor unit wired to vctrl in the filter (model bench, row phase_margin), and the second booster's n-well tapped to top1 in the detector's drawing (LVS of `signoff/detector.toml`).
 
-`signoff run signoff/detector.toml` signs off the drawn detector on its own: DRC in KLayout and Magic, LVS, capacitance extraction and row hold_spacing of `benches/detector_hold.sp` on the extracted netlist at the three corners. The whole configuration `signoff/schram.toml` still simulates the detector's schematic, because it gives the detector no layout.
+`signoff run signoff/detector.toml` signs off the drawn detector on its own: DRC in KLayout and Magic, LVS, capacitance extraction and row hold_spacing of `benches/detector_hold.sp` on the extracted netlist at the three corners. The whole configuration `signoff/schram.toml` still simulates the detector's schematic, because it gives the detector no layout. On its extraction the closed loop fails to lock at ss_hot, and at tt it locks with the reference duty and the duty sensor's input far from their nulls (closed-loop runs of schram_core at /8 with the extracted detector, capacitance only, in place of its schematic, released from park at the codes that the logic sets at its first release); with the schematic detector in its place the same runs lock.
 
 ## Layout of the repository
 
