@@ -85,10 +85,10 @@ The last column names the bench, row or run that covers the finding. Where that 
      - en low forces opposite levels on the two outputs of every stage, so a release always starts from a legal state.
      - Bench ``ringstart``: release of en at every band, and starts from the equal-output state, at every corner (rows ring_start and ring_start_time).
    * - S3
-     - bias_ready had no driver or window. Lock follows it, so a late rise misses 20 µs; tied high, the search can start before the bias settles.
+     - bias_ready had no driver or window. Lock follows it, so a late rise can miss 20 µs; tied high, the search can start before the bias settles.
      - moderate
      - The logic's port table gives both.
-     - Row lock_time (bias_ready at 2 µs).
+     - Row lock_time, at 2 µs only.
    * - L1
      - The detector's boosted sampler gates reach about 3.3 V, and booster devices saw more than 1.8 V between terminals.
      - serious

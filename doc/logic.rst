@@ -20,7 +20,7 @@ Ports
      - divider output, counted in its own domain
    * - bias_ready, whi, wlo, dcmp
      - in
-     - bias ready, vctrl above vhi, vctrl below vlo, duty comparator (high when vx's high time is too long); each passes two flops. schram_core has no bias-ready output: bias_ready is driven by the integrating chip's power-on logic, high once en has been high for the bias start-up time (0.89 µs from the start of the supply ramp with en tied to the supply, at all three corners, bias bench of the CI run of commit f8cb688 on 2026-12-22, schematic) and no later than 2 µs after reset. Every lock time in this document assumes bias_ready 2 µs after reset, and lock follows bias_ready one for one, so a later rise can miss the specification's 20 µs from reset. Tied high, it starts the band search 0.2 µs after reset, which can be before the bias has settled.
+     - bias ready, vctrl above vhi, vctrl below vlo, duty comparator (high when vx's high time is too long); each passes two flops. schram_core has no bias-ready output: bias_ready is driven by the integrating chip's power-on logic, high once en has been high for the bias start-up time (0.89 µs from the start of the supply ramp with en tied to the supply, at all three corners, bias bench of the CI run of commit f8cb688 on 2026-12-22, schematic) and no later than 2 µs after reset. Every lock time in this document assumes bias_ready 2 µs after reset, and lock follows bias_ready one for one, so a later rise can miss the specification's 20 µs from reset. Tied high, it starts the band search about 0.2 µs after reset (the sequence timing below, logic bench, model), which can be before the bias has settled.
    * - address[2:0], write_data[31:0], write_strobe, read_data[31:0]
      - in, out
      - synchronous single-port register interface; read_data is registered
