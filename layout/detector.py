@@ -27,6 +27,8 @@ TRACK_WIDTH = 0.40
 STRAP_WIDTH = 0.40
 
 RAIL_WIDTH = 0.48
+# the kit's least enclosure of diffusion or tap by its select implant (nsd.5a, psd.5a), on every side
+IMPLANT_OVER_TAP = 0.125
 TAP_TO_DEVICE = 0.55
 CAP_GAP = 1.2
 
@@ -160,7 +162,8 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
 
     # diffusion and implant
     frame.box("diff", 0, 0, width, finger)
-    frame.box("psdm" if p_type else "nsdm", -0.125, -0.125, width + 0.125, finger + 0.125)
+    frame.box("psdm" if p_type else "nsdm", -IMPLANT_OVER_TAP, -IMPLANT_OVER_TAP,
+              width + IMPLANT_OVER_TAP, finger + IMPLANT_OVER_TAP)
 
     # gates and their contact bar
     pad_y = finger + 0.35
@@ -546,7 +549,8 @@ class Band:
         net = slot["name"][5:]
         x0, y0 = slot["x"], self.p_base - 0.6
         c.box("tap", x0, y0, x0 + 0.6, self.p_base)
-        c.box("nsdm", x0 - 0.125, y0 - 0.125, x0 + 0.725, self.p_base + 0.125)
+        c.box("nsdm", x0 - IMPLANT_OVER_TAP, y0 - IMPLANT_OVER_TAP, x0 + 0.6 + IMPLANT_OVER_TAP,
+              self.p_base + IMPLANT_OVER_TAP)
         cx, cy = x0 + 0.3, y0 + 0.3
         c.square("licon", cx, cy, 0.17)
         c.box("li", cx - 0.085, cy - 0.165, cx + 0.085, cy + 0.165)
@@ -604,7 +608,8 @@ class Band:
         c.box("met1", self.rail_x0, 0, self.rail_x1, RAIL_WIDTH)
         for low, high, inside in self.tap_runs(thick_groups):
             c.box("tap", low, 0.02, high, RAIL_WIDTH - 0.02)
-            c.box("psdm", low - 0.125, -0.065, high + 0.125, RAIL_WIDTH + 0.065)
+            c.box("psdm", low - IMPLANT_OVER_TAP, 0.02 - IMPLANT_OVER_TAP,
+                  high + IMPLANT_OVER_TAP, RAIL_WIDTH - 0.02 + IMPLANT_OVER_TAP)
             self.contacts(low, high, RAIL_WIDTH / 2)
 
         # vdd rail
@@ -616,7 +621,8 @@ class Band:
             c.box("nwell", low, self.channel_high + 0.3, high, rail_low + RAIL_WIDTH + 0.45)
             if body == "vdd":
                 c.box("tap", low + 0.4, rail_low + 0.02, high - 0.4, rail_low + RAIL_WIDTH - 0.02)
-                c.box("nsdm", low + 0.275, rail_low - 0.065, high - 0.275, rail_low + RAIL_WIDTH + 0.065)
+                c.box("nsdm", low + 0.4 - IMPLANT_OVER_TAP, rail_low + 0.02 - IMPLANT_OVER_TAP,
+                      high - 0.4 + IMPLANT_OVER_TAP, rail_low + RAIL_WIDTH - 0.02 + IMPLANT_OVER_TAP)
                 self.contacts(low + 0.4, high - 0.4, rail_low + RAIL_WIDTH / 2)
 
         # thick-oxide marker over each group, rails included, and one tip implant over its n devices

@@ -96,11 +96,11 @@ The main job, the closed loop on transistors at the typical corner:
 
     make loop
 
-The tests of the measurement code, the model and the logic's acquisition model (pytest):
+The tests of the measurement code, the model, the logic's acquisition model and the select implants of the detector's drawing (pytest):
 
     make test
 
-Both first run `make setup`, which installs the Python packages of `requirements.txt` at the versions CI uses (numpy, pytest, cocotb) and Icarus Verilog where it is missing, so they work on a fresh machine that has ngspice, the kit and `signoff`. `.ci/run` calls `make setup` and `make test` before sign-off.
+Both first run `make setup`, which installs the Python packages of `requirements.txt` at the versions CI uses (numpy, pytest, cocotb, klayout) and Icarus Verilog where it is missing, so they work on a fresh machine that has ngspice, the kit and `signoff`. `.ci/run` calls `make setup` and `make test` before sign-off.
 
 `make layout` draws the detector into `build/layout/detector.gds` from `circuits/detector.spice` with the klayout module of `$PYTHON_EXE`, and `make layout-plot` redraws `doc/plots/detector_layout.png`; `.ci/run` builds the drawing before sign-off. The drawing is described in `doc/layout.rst`.
 
