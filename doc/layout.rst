@@ -209,9 +209,9 @@ Extracted against schematic
 
 Sign-off of the drawn block is ``signoff/detector.toml``, of kind analog: DRC in the kit's KLayout deck and in Magic, LVS, capacitance extraction, and row hold_spacing on the extracted detector at tt, ss_hot and ff_cold. The row's bench (``benches/detector_hold.sp``) drives the detector with the divider and the nonoverlap generator from their schematics, clocked at 600, 700 and 800 MHz by sources with 60 ps edges through 50 Ω and two inverters, with ckb half a period after ck. vx is the reference slope at 2 V/ns through 50 Ω, placed after a first pass so that it crosses mid-supply at the holds, and v3 and v4 carry 23 fF each for the Gm stage's inputs. The figure is the worst over 6, 7 and 8 of the falling-edge hold instant (gate2 through mid-supply) against half a reference period after the rising-edge one (gate1), averaged over two reference cycles.
 
-``signoff run signoff/detector.toml --only drc,lvs,pex`` of 2026-12-24 on this tree passes DRC (KLayout and Magic) and extraction and fails lvs, because ``circuits/detector.spice`` still carries its ten estimated wire loads as ideal capacitors, which signoff's lvs refuses. The same run with faults added, on a scratch configuration whose schematic is a copy without them, matches (185 devices, 13 ports) and catches the planted fault.
+``signoff run signoff/detector.toml --only drc,lvs,pex`` of 2026-12-24 on this tree passes DRC (KLayout and Magic) and extraction and fails lvs, because ``circuits/detector.spice`` still carries its ten estimated wire loads as ideal capacitors, which signoff's lvs refuses. The same run with faults added, on a scratch configuration whose schematic is a copy without them, matches (185 devices, 13 ports) and catches the planted fault. The estimates stay in the schematic while the loop and the other benches simulate it.
 
-The select implants (nsdm, psdm) enclose every diffusion and tap by at least 0.125 µm, the kit's rules nsd.5a and psd.5a, the rail taps included. Neither the kit's KLayout deck that signoff runs nor Magic reports these rules, so ``tests/test_layout.py`` checks them on a fresh drawing in ``make test``. The estimates stay in the schematic while the loop and the other benches simulate it.
+The select implants (nsdm, psdm) enclose every diffusion and tap by at least 0.125 µm, the kit's rules nsd.5a and psd.5a, the rail taps included. Neither the kit's KLayout deck that signoff runs nor Magic reports these rules, so ``tests/test_layout.py`` checks them on a fresh drawing in ``make test``.
 
 Row hold_spacing (ps, limit ±15), worst of 6, 7 and 8 and each ratio:
 

@@ -106,6 +106,12 @@ class View:
         self.canvas.label(layer, text, self.x + x, self.map(y))
 
 
+def implanted(view, active, implant, x0, y0, x1, y1):
+    """Draws diffusion or tap with its select implant IMPLANT_OVER_TAP past it on every side."""
+    view.box(active, x0, y0, x1, y1)
+    view.box(implant, x0 - IMPLANT_OVER_TAP, y0 - IMPLANT_OVER_TAP, x1 + IMPLANT_OVER_TAP, y1 + IMPLANT_OVER_TAP)
+
+
 class Frame:
     """Maps a device's local coordinates, channel side at +y, onto the block."""
 
@@ -161,9 +167,7 @@ def draw_mos(canvas, device, x, y, sense, rail_net, flip=False, drop=TAP_TO_DEVI
     nets = column_nets(device, flip)
 
     # diffusion and implant
-    frame.box("diff", 0, 0, width, finger)
-    frame.box("psdm" if p_type else "nsdm", -IMPLANT_OVER_TAP, -IMPLANT_OVER_TAP,
-              width + IMPLANT_OVER_TAP, finger + IMPLANT_OVER_TAP)
+    implanted(frame, "diff", "psdm" if p_type else "nsdm", 0, 0, width, finger)
 
     # gates and their contact bar
     pad_y = finger + 0.35
@@ -548,9 +552,7 @@ class Band:
         # an n-well tap of its own, on the net that biases a booster's well
         net = slot["name"][5:]
         x0, y0 = slot["x"], self.p_base - 0.6
-        c.box("tap", x0, y0, x0 + 0.6, self.p_base)
-        c.box("nsdm", x0 - IMPLANT_OVER_TAP, y0 - IMPLANT_OVER_TAP, x0 + 0.6 + IMPLANT_OVER_TAP,
-              self.p_base + IMPLANT_OVER_TAP)
+        implanted(c, "tap", "nsdm", x0, y0, x0 + 0.6, self.p_base)
         cx, cy = x0 + 0.3, y0 + 0.3
         c.square("licon", cx, cy, 0.17)
         c.box("li", cx - 0.085, cy - 0.165, cx + 0.085, cy + 0.165)
@@ -607,9 +609,7 @@ class Band:
         # vss rail and its p-tap strip, broken round the thick-oxide groups
         c.box("met1", self.rail_x0, 0, self.rail_x1, RAIL_WIDTH)
         for low, high, inside in self.tap_runs(thick_groups):
-            c.box("tap", low, 0.02, high, RAIL_WIDTH - 0.02)
-            c.box("psdm", low - IMPLANT_OVER_TAP, 0.02 - IMPLANT_OVER_TAP,
-                  high + IMPLANT_OVER_TAP, RAIL_WIDTH - 0.02 + IMPLANT_OVER_TAP)
+            implanted(c, "tap", "psdm", low, 0.02, high, RAIL_WIDTH - 0.02)
             self.contacts(low, high, RAIL_WIDTH / 2)
 
         # vdd rail
@@ -620,9 +620,7 @@ class Band:
         for low, high, body, thick in self.wells():
             c.box("nwell", low, self.channel_high + 0.3, high, rail_low + RAIL_WIDTH + 0.45)
             if body == "vdd":
-                c.box("tap", low + 0.4, rail_low + 0.02, high - 0.4, rail_low + RAIL_WIDTH - 0.02)
-                c.box("nsdm", low + 0.4 - IMPLANT_OVER_TAP, rail_low + 0.02 - IMPLANT_OVER_TAP,
-                      high - 0.4 + IMPLANT_OVER_TAP, rail_low + RAIL_WIDTH - 0.02 + IMPLANT_OVER_TAP)
+                implanted(c, "tap", "nsdm", low + 0.4, rail_low + 0.02, high - 0.4, rail_low + RAIL_WIDTH - 0.02)
                 self.contacts(low + 0.4, high - 0.4, rail_low + RAIL_WIDTH / 2)
 
         # thick-oxide marker over each group, rails included, and one tip implant over its n devices
